@@ -1,0 +1,126 @@
+* sampler resolution testbench
+
+* supplies
+Vdd vdd 0 {vdd}
+
+* clock source and local inverter pair
+Vclk clksrc 0 pulse(0 {vdd} 230p 20p 20p 105p 250p)
+Rclk clksrc clkin 100
+Npd1 clkm clkin vdd vdd pmos_lvt l=20n nfin=6
+Nd1 clkm clkin 0 0 nmos_lvt l=20n nfin=6
+Npd2 clkdrv clkm vdd vdd pmos_lvt l=20n nfin=24
+Nd2 clkdrv clkm 0 0 nmos_lvt l=20n nfin=24
+Cclkm clkm 0 {0.15f*cscale*wscale}
+Cclkdrv clkdrv 0 {0.15f*cscale*wscale}
+Vmclk clkdrv clk 0
+
+* vref through the ladder impedance and byte route
+Vref vrefsrc 0 {vddq/2}
+Rref vrefsrc vref {1k*rscale}
+Cref vref 0 {30f*cscale*wscale}
+
+* drive inp with +20 mV, a full 1, -20 mV and a full 0 in turn
+* The sampled bits (+20 and -20 mV) land on clk rising edges, so the sampler flips every cycle.
+Vin insrc 0 pwl(0 {vddq/2+0.02}
++ 47.5p {vddq/2+0.02} 77.5p {vddq} 172.5p {vddq} 202.5p {vddq/2-0.02} 297.5p {vddq/2-0.02} 327.5p 0 422.5p 0
++ 452.5p {vddq/2+0.02} 500p {vddq/2+0.02}) r=0
+Rin insrc pad 50
+Cpad pad 0 {5f*cscale*wscale}
+Vmin pad inp 0
+
+* sampler under test and its loads
+* Tie the load flops' ck low to hold their masters open, the heavier d load.
+Xs inp vref clk q qb vdd 0 rx_sampler
+Xfq q 0 fq vdd 0 rx_flop
+Xfqb qb 0 fqb vdd 0 rx_flop
+Cq q 0 {0.15f*cscale*wscale}
+Cqb qb 0 {0.15f*cscale*wscale}
+
+.tran 0.5p 2000p
+.options maxstep=1p
+
+.control
+run
+meas tran vsup find v(vdd) at=10p
+let vh = vsup/2
+
+* preset every measure so that a failed one is caught
+let tc4 = -1
+let tq4 = -1
+let tc5 = -1
+let tb5 = -1
+let tc6 = -1
+let tq6 = -1
+let tc7 = -1
+let tb7 = -1
+let qclk = -1
+let qin = -1
+
+* resolve on two cycles of each polarity
+meas tran tc4 when v(clk)=$&vh rise=1 td=900p
+meas tran tq4 when v(q)=$&vh rise=1 td=900p
+meas tran tc5 when v(clk)=$&vh rise=1 td=1150p
+meas tran tb5 when v(qb)=$&vh rise=1 td=1150p
+meas tran tc6 when v(clk)=$&vh rise=1 td=1400p
+meas tran tq6 when v(q)=$&vh rise=1 td=1400p
+meas tran tc7 when v(clk)=$&vh rise=1 td=1650p
+meas tran tb7 when v(qb)=$&vh rise=1 td=1650p
+
+* charge into clk over its rising edge
+let tq1 = tc6 - 50p
+let tq2 = tc6 + 80p
+meas tran qclk integ i(vmclk) from=$&tq1 to=$&tq2
+
+* charge into inp over the step from +20 mV to a full 1
+meas tran vi1 find v(inp) at=1540p
+meas tran vi2 find v(inp) at=1610p
+meas tran qin integ i(vmin) from=1540p to=1610p
+
+let bad = 0
+if tc4 < 0
+  let bad = 1
+end
+if tq4 < 0
+  let bad = 1
+end
+if tc5 < 0
+  let bad = 1
+end
+if tb5 < 0
+  let bad = 1
+end
+if tc6 < 0
+  let bad = 1
+end
+if tq6 < 0
+  let bad = 1
+end
+if tc7 < 0
+  let bad = 1
+end
+if tb7 < 0
+  let bad = 1
+end
+if qclk < 0
+  let bad = 1
+end
+if qin < 0
+  let bad = 1
+end
+
+if bad = 0
+  let pos = 1e12*max(tq4 - tc4, tq6 - tc6)
+  let neg = 1e12*max(tb5 - tc5, tb7 - tc7)
+  let res = max(pos, neg)
+  let cclk = 1e15*qclk/vsup
+  let cin = 1e15*qin/(vi2 - vi1)
+  echo "resolve_ps = $&res"
+  echo "resolve_pos_ps = $&pos"
+  echo "resolve_neg_ps = $&neg"
+  echo "cclk_ff = $&cclk"
+  echo "cin_ff = $&cin"
+else
+  echo "sampler: a measure failed, no figures"
+end
+.endc
+.end

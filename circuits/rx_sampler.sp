@@ -1,0 +1,39 @@
+* strongarm sampler
+.subckt rx_sampler inp vref clk q qb vdd vss
+
+* tail and input pair
+Ntail tail clk vss vss nmos_slvt l=20n nfin=48 $ 48 fins: 16.7 ps to resolve 20 mV at ss (sampler bench)
+Ninp fp inp tail vss nmos_slvt l=20n nfin=64 $ 64 fins: 4.4 mV offset sigma on the pair
+Nref fm vref tail vss nmos_slvt l=20n nfin=64 $ matched to the inp device
+
+* regenerative latch
+Nlm outm outp fp vss nmos_slvt l=20n nfin=16 $ 16 fins: keeps the latch share of offset small
+Nlp outp outm fm vss nmos_slvt l=20n nfin=16 $ matched pair
+Nplm outm outp vdd vdd pmos_slvt l=20n nfin=16 $ 16 fins: offset, as the nmos pair
+Nplp outp outm vdd vdd pmos_slvt l=20n nfin=16 $ matched pair
+
+* precharge while clk is low
+Nppm outm clk vdd vdd pmos_lvt l=20n nfin=4
+Nppp outp clk vdd vdd pmos_lvt l=20n nfin=4
+Npfm fp clk vdd vdd pmos_lvt l=20n nfin=4
+Npfp fm clk vdd vdd pmos_lvt l=20n nfin=4
+
+* nand set-reset latch
+Npq1 q outm vdd vdd pmos_lvt l=20n nfin=3
+Npq2 q qb vdd vdd pmos_lvt l=20n nfin=3
+Nq1 q outm nq vss nmos_lvt l=20n nfin=3
+Nq2 nq qb vss vss nmos_lvt l=20n nfin=3
+Npb1 qb outp vdd vdd pmos_lvt l=20n nfin=3
+Npb2 qb q vdd vdd pmos_lvt l=20n nfin=3
+Nb1 qb outp nb vss nmos_lvt l=20n nfin=3
+Nb2 nb q vss vss nmos_lvt l=20n nfin=3
+
+* internal wiring
+Ctail tail vss {0.15f*cscale*wscale}
+Cfp fp vss {0.15f*cscale*wscale}
+Cfm fm vss {0.15f*cscale*wscale}
+Coutm outm vss {0.15f*cscale*wscale}
+Coutp outp vss {0.15f*cscale*wscale}
+Cnq nq vss {0.15f*cscale*wscale}
+Cnb nb vss {0.15f*cscale*wscale}
+.ends rx_sampler

@@ -1,0 +1,363 @@
+"""Measurement code tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+import measure
+
+UI = 125e-12
+
+
+def byte_rows(values):
+    return np.array([[(value >> line) & 1 for line in range(8)] for value in values], dtype=np.uint8)
+
+
+def toggles(encoded):
+    previous = np.vstack([np.zeros((1, 8), dtype=np.uint8), encoded[:-1]])
+    return np.count_nonzero(encoded != previous, axis=1)
+
+
+def nrz(bits, t, delay, edge):
+    # Sum linear edges that start at each bit boundary
+    x = np.zeros_like(t)
+    previous = 0
+    for index, bit in enumerate(int(value) for value in bits):
+        x += (bit - previous) * np.clip((t - delay - index * UI) / edge, 0.0, 1.0)
+        previous = bit
+    return x
+
+
+def lane_wave(bits, delay, offset=0.05, swing=0.7, isi=0.07, edge=30e-12):
+    t = np.arange(0.0, (len(bits) + 4) * UI, 0.5e-12)
+    bits = np.asarray(bits, dtype=int)
+    current = nrz(bits, t, delay, edge)
+    previous = nrz(np.r_[0, bits[:-1]], t, delay, edge)
+    return t, offset + swing * current + isi * (previous - 0.5)
+
+
+def write_table(path, rows):
+    path.write_text("".join(" ".join(f"{value:.8e}" for value in row) + "\n" for row in rows))
+    return path
+
+
+# PRBS
+
+def test_prbs7_period_and_balance():
+    bits = measure.prbs7(3 * 127)
+    assert bits.dtype == np.uint8
+    assert np.array_equal(bits[:127], bits[127:254])
+    assert np.array_equal(bits[:127], bits[254:])
+    assert int(bits[:127].sum()) == 64
+    for period in range(1, 127):
+        assert not np.array_equal(bits[:127], np.roll(bits[:127], period))
+
+
+def test_prbs7_first_bits_default_seed():
+    # Worked by hand from s[n] = s[n-7] ^ s[n-6] with all seven register bits at one
+    expected = [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 1, 0]
+    assert measure.prbs7(20).tolist() == expected
+
+
+def test_prbs7_other_seed_is_a_shift():
+    default = measure.prbs7(254)
+    other = measure.prbs7(127, seed=0x01)
+    assert any(np.array_equal(other, default[shift:shift + 127]) for shift in range(127))
+    assert not np.array_equal(other, default[:127])
+
+
+@pytest.mark.parametrize("seed", [0, 0x80, -1, 1.5])
+def test_prbs7_bad_seed_fails(seed):
+    with pytest.raises(ValueError):
+        measure.prbs7(10, seed=seed)
+
+
+def test_prbs_words_lsb_first():
+    assert measure.prbs_words([1, 0, 0, 0, 1, 1, 0, 1], 4) == [[1, 0, 0, 0], [1, 1, 0, 1]]
+    words = measure.prbs_words(measure.prbs7(160), 16)
+    assert len(words) == 10 and words[0] == measure.prbs7(16).tolist()
+
+
+@pytest.mark.parametrize("bits, width", [([1, 0, 1], 2), ([1, 2, 0, 1], 2), ([1, 0], 0), ([], 4)])
+def test_prbs_words_bad_input_fails(bits, width):
+    with pytest.raises(ValueError):
+        measure.prbs_words(bits, width)
+
+
+# DBI-AC
+
+def test_dbi_whole_byte_flip_is_inverted():
+    data = byte_rows([0x00, 0xFF, 0x00, 0xFF])
+    encoded, dbi = measure.dbi_ac_encode(data)
+    assert dbi.tolist() == [0, 1, 0, 1]
+    assert not encoded.any()
+
+
+def test_dbi_first_ui_counts_from_zeros():
+    encoded, dbi = measure.dbi_ac_encode(byte_rows([0xFF, 0x0F, 0xF1]))
+    assert dbi.tolist() == [1, 0, 1]
+    assert np.array_equal(encoded, byte_rows([0x00, 0x0F, 0x0E]))
+
+
+def test_dbi_four_and_four_never_inverted():
+    data = byte_rows([0x00, 0x0F, 0xFF, 0xF0] * 8)
+    encoded, dbi = measure.dbi_ac_encode(data)
+    assert not dbi.any()
+    assert np.array_equal(encoded, data)
+    assert toggles(encoded).tolist() == [0] + [4] * 31
+
+
+def test_dbi_five_toggles_inverted():
+    encoded, dbi = measure.dbi_ac_encode(byte_rows([0x1F]))
+    assert dbi.tolist() == [1]
+    assert np.array_equal(encoded, byte_rows([0xE0]))
+
+
+def test_dbi_random_bytes_round_trip():
+    data = np.random.default_rng(7).integers(0, 2, size=(500, 8)).astype(np.uint8)
+    encoded, dbi = measure.dbi_ac_encode(data)
+    assert toggles(encoded).max() <= 4
+    assert 0 < dbi.sum() < len(dbi)
+    assert np.array_equal(measure.dbi_ac_decode(encoded, dbi), data)
+
+
+@pytest.mark.parametrize("data", [np.zeros((4, 7)), np.full((4, 8), 2), np.zeros((0, 8)), np.zeros(8)])
+def test_dbi_bad_shape_or_values_fail(data):
+    with pytest.raises(ValueError):
+        measure.dbi_ac_encode(data)
+
+
+def test_dbi_decode_mismatched_lengths_fail():
+    with pytest.raises(ValueError):
+        measure.dbi_ac_decode(np.zeros((4, 8)), np.zeros(3))
+
+
+# Bit compare
+
+def test_compare_finds_latency_five():
+    sent = measure.prbs7(127)
+    received = np.r_[[1, 0, 1, 1, 0], sent, [0, 1, 1]]
+    assert measure.compare_bits(sent, received, 8) == (0, 127, 5)
+
+
+def test_compare_counts_one_flipped_bit():
+    sent = measure.prbs7(127)
+    received = np.r_[[0] * 5, sent, [0] * 10]
+    received[5 + 60] ^= 1
+    assert measure.compare_bits(sent, received, 10) == (1, 127, 5)
+
+
+@pytest.mark.parametrize("latency", [0, 3, 9])
+def test_compare_best_latency_in_any_position(latency):
+    sent = measure.prbs7(100)
+    received = np.r_[np.ones(latency, dtype=np.uint8), sent, np.zeros(9 - latency, dtype=np.uint8)]
+    errors, compared, found = measure.compare_bits(sent, received, 9)
+    assert (errors, compared, found) == (0, 100, latency)
+
+
+def test_compare_span_is_the_same_for_every_latency():
+    # A flipped last bit lies outside the common span, so latency 0 stays clean
+    sent = measure.prbs7(40)
+    received = sent.copy()
+    received[-1] ^= 1
+    assert measure.compare_bits(sent, received, 3) == (0, 37, 0)
+    assert measure.compare_bits(sent, received, 0) == (1, 40, 0)
+
+
+@pytest.mark.parametrize("sent, received, latency", [
+    ([1, 0, 2], [1, 0, 1], 0),
+    ([], [1, 0], 0),
+    ([1, 0], [], 0),
+    ([1, 0, 1], [1, 0], 2),
+    ([1, 0], [1, 0], -1),
+])
+def test_compare_bad_input_fails(sent, received, latency):
+    with pytest.raises(ValueError):
+        measure.compare_bits(sent, received, latency)
+
+
+# Eye
+
+# With 0.7 V swing, 30 ps edges, 70 mV of one-UI ISI and 50 mV offset, the opening is
+# 0.63 V. At the 0.40 V mid level the eye opens 16.5 ps after the edge starts (f = 0.5
+# + 0.07 / 1.4) and closes 15 ps into the next edge, so it is 123.5 ps wide.
+
+@pytest.mark.parametrize("delay", [40e-12, 40e-12 + UI / 2])
+def test_eye_known_height_and_width(delay):
+    bits = measure.prbs7(160)
+    t, v = lane_wave(bits, delay)
+    result = measure.eye(t, v, bits, 0.0, UI)
+    assert result["height"] == pytest.approx(0.63, abs=1e-3)
+    assert result["vth"] == pytest.approx(0.40, abs=1e-3)
+    assert result["width"] == pytest.approx(123.5e-12, abs=1e-12)
+    assert result["width_ui"] == pytest.approx(123.5 / 125, abs=0.008)
+    assert result["centre_tau"] == pytest.approx(delay + 78.25e-12, abs=1e-12)
+
+
+def test_eye_at_offset_threshold_has_uneven_edges():
+    # At 0.45 V the eye opens at f = 0.435 / 0.7 and closes at f = 0.265 / 0.63
+    bits = measure.prbs7(160)
+    t, v = lane_wave(bits, 40e-12)
+    left = 30 * 0.435 / 0.7
+    right = 125 + 30 * 0.265 / 0.63
+    result = measure.eye(t, v, bits, 0.0, UI, vth=0.45)
+    assert result["vth"] == 0.45
+    assert result["width"] == pytest.approx((right - left) * 1e-12, abs=1e-12)
+    assert result["centre_tau"] == pytest.approx((40 + (left + right) / 2) * 1e-12, abs=1e-12)
+    assert result["height"] == pytest.approx(0.63, abs=1e-3)
+    assert measure.width_at(t, v, bits, 0.0, UI, 0.45) == pytest.approx((right - left) / 125, abs=0.008)
+
+
+def test_eye_smaller_swing_gives_smaller_height():
+    bits = measure.prbs7(160)
+    t, v = lane_wave(bits, 40e-12, swing=0.35, isi=0.0)
+    result = measure.eye(t, v, bits, 0.0, UI)
+    assert result["height"] == pytest.approx(0.35, abs=1e-3)
+    assert result["width"] == pytest.approx(125e-12, abs=1e-12)
+
+
+def test_eye_swapped_labels_are_closed():
+    bits = measure.prbs7(160)
+    t, v = lane_wave(bits, 40e-12)
+    result = measure.eye(t, v, 1 - bits, 0.0, UI)
+    assert result["height"] <= 0
+    assert result["width"] == 0
+
+
+def test_eye_threshold_above_rail_has_no_width():
+    bits = measure.prbs7(160)
+    t, v = lane_wave(bits, 40e-12)
+    assert measure.eye(t, v, bits, 0.0, UI, vth=0.9)["width"] == 0
+    assert measure.width_at(t, v, bits, 0.0, UI, 0.9) == 0
+
+
+def test_eye_bad_input_fails():
+    bits = measure.prbs7(160)
+    t, v = lane_wave(bits, 40e-12)
+    with pytest.raises(ValueError):
+        measure.eye(t, v, bits, 4 * UI, UI)
+    with pytest.raises(ValueError):
+        measure.eye(t, v, bits[:15], 0.0, UI)
+    with pytest.raises(ValueError):
+        measure.eye(t, v, np.ones(160, dtype=np.uint8), 0.0, UI)
+    with pytest.raises(ValueError):
+        measure.eye(t, v[:-1], bits, 0.0, UI)
+    with pytest.raises(ValueError):
+        measure.width_at(t, v, bits, 0.0, UI, math.nan)
+    with pytest.raises(ValueError):
+        measure.width_at(t, v, bits, 0.0, UI, None)
+
+
+# Energy
+
+METERS = {"victim": [(0.4e-12, 1.0), (0.6e-12, 1.0)], "strobe": [(9e-12, 1.0)], "bench": [(8e-12, 1.0)]}
+
+
+def test_energy_counts_victim_and_ninth_of_strobe():
+    assert measure.energy_pj_per_bit(METERS, 10) == pytest.approx(0.2, rel=1e-9)
+    assert measure.energy_pj_per_bit({**METERS, "decap": [(5e-12, 1.0)]}, 10) == pytest.approx(0.2, rel=1e-9)
+
+
+def test_energy_scales_with_supply_voltage():
+    meters = {"victim": [(1e-12, 0.7)], "strobe": [(9e-12, 0.7)]}
+    assert measure.energy_pj_per_bit(meters, 10) == pytest.approx(0.14, rel=1e-9)
+
+
+@pytest.mark.parametrize("meters, bits", [
+    ({"victim": [(1e-12, 1.0)], "strobe": [(9e-12, 1.0)], "clock": [(1e-12, 1.0)]}, 10),
+    ({"victim": [(1e-12, 1.0)]}, 10),
+    ({"strobe": [(9e-12, 1.0)]}, 10),
+    ({"victim": [], "strobe": [(9e-12, 1.0)]}, 10),
+    ({"victim": [(1e-12, 1.0)], "strobe": [(9e-12, 1.0)]}, 0),
+    ({"victim": [(-1e-12, 1.0)], "strobe": [(9e-12, 1.0)]}, 10),
+    ({"victim": [(1e-12,)], "strobe": [(9e-12, 1.0)]}, 10),
+    ({"victim": [(math.nan, 1.0)], "strobe": [(9e-12, 1.0)]}, 10),
+])
+def test_energy_bad_input_fails(meters, bits):
+    with pytest.raises(ValueError):
+        measure.energy_pj_per_bit(meters, bits)
+
+
+# Waveform files
+
+def test_read_wrdata_both_layouts(tmp_path):
+    t = np.linspace(0.0, 1e-9, 11)
+    pad = 0.35 + 0.3 * np.sin(2e9 * math.pi * t)
+    vddq = 0.7 - 0.01 * t / 1e-9
+    paired = write_table(tmp_path / "paired.data", np.column_stack([t, pad, t, vddq]))
+    single = write_table(tmp_path / "single.data", np.column_stack([t, pad, vddq]))
+    for path in (paired, single):
+        times, waves = measure.read_wrdata(str(path), ["pad", "vddq"])
+        assert np.allclose(times, t, rtol=1e-7, atol=0)
+        assert np.allclose(waves["pad"], pad, rtol=1e-7) and np.allclose(waves["vddq"], vddq, rtol=1e-7)
+    times, waves = measure.read_wrdata(str(paired), ["pad", "dq", "vddq"])
+    assert list(waves) == ["pad", "dq", "vddq"] and np.allclose(waves["vddq"], vddq, rtol=1e-7)
+
+
+@pytest.mark.parametrize("text", [
+    "0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n2e-12 0.1 2e-12\n",
+    "0 0.1 0 0.2\n1e-12 0.1 1e-12 abc\n",
+    "0 0.1 0 0.2\n1e-12 nan 1e-12 0.2\n",
+    "0 0.1 0 0.2\n0 0.1 0 0.2\n",
+    "0 0.1 0 0.2\n1e-12 0.1 2e-12 0.2\n",
+    "0 0.1 0.2 0.3 0.4\n1e-12 0.1 0.2 0.3 0.4\n",
+    "0 0.1 0 0.2\n",
+    "",
+])
+def test_read_wrdata_garbled_fails(tmp_path, text):
+    path = tmp_path / "bad.data"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(str(path), ["pad", "vddq"])
+
+
+def test_read_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(str(tmp_path / "absent.data"), ["pad"])
+
+
+# Sampling, charge and peak-to-peak
+
+def test_sample_interpolates_and_checks_range():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.0, 0.7, 0.1])
+    assert measure.sample(t, v, [0.5e-9, 1.5e-9]) == pytest.approx([0.35, 0.4])
+    with pytest.raises(ValueError):
+        measure.sample(t, v, [2.1e-9])
+    with pytest.raises(ValueError):
+        measure.sample(t, v, [-1e-12])
+
+
+def test_charge_of_constant_and_ramp():
+    t = np.sort(np.r_[0.0, np.random.default_rng(3).uniform(0, 10e-9, 200), 10e-9])
+    assert measure.charge(t, np.full_like(t, 2e-3), 1.25e-9, 7.5e-9) == pytest.approx(12.5e-12, rel=1e-9)
+    ramp = 1e6 * t
+    assert measure.charge(t, ramp, 1.25e-9, 7.5e-9) == pytest.approx(0.5e6 * (7.5e-9**2 - 1.25e-9**2), rel=1e-9)
+
+
+@pytest.mark.parametrize("window", [(-1e-9, 5e-9), (1e-9, 11e-9), (5e-9, 1e-9)])
+def test_window_outside_data_fails(window):
+    t = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        measure.charge(t, np.ones_like(t), *window)
+    with pytest.raises(ValueError):
+        measure.peak_to_peak(t, np.ones_like(t), *window)
+
+
+def test_peak_to_peak_of_sine():
+    t = np.arange(0.0, 5e-9 + 0.5e-12, 1e-12)
+    v = 0.7 + 0.025 * np.sin(2e9 * math.pi * t)
+    assert measure.peak_to_peak(t, v, 0.0, 5e-9) == pytest.approx(0.05, abs=1e-6)
+    part = 0.025 * (math.sin(2 * math.pi * 0.2) - math.sin(2 * math.pi * 0.1))
+    assert measure.peak_to_peak(t, v, 0.1e-9, 0.2e-9) == pytest.approx(part, abs=1e-6)
+
+
+def test_peak_to_peak_uneven_extremes_in_both_orders():
+    t = np.linspace(0.0, 4e-9, 401)
+    v = np.full_like(t, 0.7)
+    v[100] = 0.73
+    v[300] = 0.68
+    assert measure.peak_to_peak(t, v, 0.0, 4e-9) == pytest.approx(0.05, abs=1e-9)
+    assert measure.peak_to_peak(t, v[::-1], 0.0, 4e-9) == pytest.approx(0.05, abs=1e-9)
+    assert measure.peak_to_peak(t, v, 0.0, 2e-9) == pytest.approx(0.03, abs=1e-9)
