@@ -15,21 +15,23 @@ Kradex lane, one DQ at 8 Gb/s
 .param logic_clk_ff=2f dly_in_ff=0.6f
 
 * transmit die supplies and meters
-Vvdd_tx vdd_tx 0 {vdd}
+* The lane starts from zero and ramps its supplies, because the operating point of the
+* whole byte with its latches and floating fine loads does not converge at ff.
+Vvdd_tx vdd_tx 0 PWL(0 0 100p {vdd})
 Vm_ser vdd_tx vdd_ser 0
 Vm_ck vdd_tx vdd_ck 0
 Vm_pre vdd_tx vdd_pre 0
 Vm_stx vdd_tx vdd_stx 0
-Vvddq_ext vddq_ext 0 {vddq}
+Vvddq_ext vddq_ext 0 PWL(0 0 100p {vddq})
 Xpdn vddq_ext vddq_die 0 pdn_vddq
 Vm_drv vddq_die vddq_drv 0
 Vm_sdrv vddq_die vddq_sdrv 0
 
 * receive die supplies and meters
-Vvdd_rx vdd_rx 0 {vdd}
+Vvdd_rx vdd_rx 0 PWL(0 0 100p {vdd})
 Vm_srx vdd_rx vdd_srx 0
 Vm_rxs vdd_rx vdd_rxs 0
-Vvddq_rx vddq_rx 0 {vddq}
+Vvddq_rx vddq_rx 0 PWL(0 0 100p {vddq})
 Vm_vref vddq_rx vddq_ref 0
 
 * bench clocks, differential, 50 ohm and 20 ps edges
@@ -157,7 +159,7 @@ Cw6 w6 0 {0.15f*cscale*wscale}
 Cw7 w7 0 {0.15f*cscale*wscale}
 
 .options method=gear
-.tran {tstep} {tstop} 0 {tmax}
+.tran {tstep} {tstop} 0 {tmax} uic
 
 .control
 set wr_singlescale

@@ -39,3 +39,33 @@ Each entry gives what failed, the cause and the fix, in the order met.
 **Every bit reported as an error.** In a `.control` block, `>` and `<` redirect output, so `let got = ybit > vth` wrote a file and the check saw 64 errors in 64 bits. The comparisons now use `gt` and `lt`.
 
 **Good run reported as failed.** A measure-failed marker of −1 caught a low bit that sampled at −20 µV. The marker is now 99, checked with `gt 10`.
+
+## Strobe receive path
+
+**Uneven first coarse step.** A NAND4 and NOR2 select tree put each tap at a different stack position, so the step from tap 0 to tap 1 was about 2.5 ps larger than the rest at tt. Each tap now drives a shared node through its own pass gate.
+
+**Fine loads that shrank on one edge.** Fine loads made by switching the source and drain of a MOS capacitor accumulate when off, so the complement edge's step fell as units were added (1.4 ps against 3.0 ps at ss) and ff went non-monotonic by −6 ps. Each unit is now a pass gate to an NMOS and PMOS gate load, the same structure as the taps, so the steps track the taps over corners (design review R9).
+
+**History-dependent delay.** Off fine units floated and moved the delay by 0.8 ps with the code history. Each unit has an NMOS pull-down while off.
+
+**Strobe buffer too weak.** With 12 fins rx_clkbuf swung only 0.03 to 0.61 V at 4 GHz into 63 fF. It is now 8 fins then 32 fins.
+
+**Divider stuck.** The AOI22 pull-up network of the divider's toggle logic was miswired, so the XOR output stuck high and ck1 never toggled. The network was rewired as (q1 ∥ q2) in series with (q1b ∥ q2b).
+
+**Reset passing through the synchroniser.** The first synchroniser flop had its input tied to vdd, so its master held 1 during reset and a release while ck was high passed straight through, one edge early. Its input is now rst_n (`rx_div` bench, three start states, phase errors 0 at every corner).
+
+**Operating point of the strobe receiver.** The self-biased receiver's bias nodes ran away at ff in the operating point on some codes, and gmin stepping took 10 s a run. The `dly` bench uses source stepping only, 10 GΩ shunts, node sets on the bias nodes and one transient for the whole sweep, with a slot per code that scales with wscale and a check that each edge lies in its own slot.
+
+**Fine step over 5 ps with doubled wire loads.** At ss with wscale = 2 the largest step is 5.85 ps on the falling edge, because doubling the 0.15 fF net loads raises the fine step more than the tap. No row of the specification is set there, and the line stays monotonic.
+
+## Lane
+
+**Lane run killed at its time-out.** The first lane run at tt took longer than the bench's 30 minutes and was stopped with no figures. The lane holds about 2,000 BSIM-CMG devices, and at a 1 to 2 ps step each device evaluation costs about 10 µs, so 27 ns of lane took about 40 minutes with other runs beside it. The run was shortened to 23 words (25 ns, still 33 settling bits and 128 compared bits), the bench time-out raised to 60 minutes, and the byte's current sources were put on the clock sources' own breakpoints (below).
+
+**Current sources forcing extra time steps.** The other eight lines' supply currents were first written as PWL tables on a 2 ps grid, and later on a 12.5 ps grid. Every PWL point is a breakpoint, and ngspice cuts the step after each one, so the transient took about 22,700 points for 25 ns against 12,500 at the 2 ps step limit. The currents are now averaged onto the bench clocks' breakpoints (every 62.5 ps and 20 ps after), which keeps each edge's charge and adds no breakpoints, and the word and aggressor sources start on the same grid. A 10.5 ns lane run went from about 18 to 14.5 minutes.
+
+**Large time steps abort the transient.** With a maximum step of 5 or 10 ps the transient stopped with "timestep too small" at a word input of the retiming rank, where a 300 Ω source meets a pass-gate flop input. The maximum step stays at 2 ps, which ran clean and, over the first 3 ns of the transmit side, moved the far-end pad by at most 5.5 mV and the serialiser output by at most 14 mV against a 1 ps step.
+
+**No operating point at ff.** In the first sign-off run the lane's operating point failed at ff: gmin stepping and source stepping both failed on internal nodes of the delay line and a clock buffer, and the transient stopped before its first point. The byte holds latches, a self-biased strobe receiver and fine loads that float behind off pass gates, so its DC solution is poorly conditioned. The lane now skips the operating point (`uic`) and ramps every supply from zero over 100 ps, 100 ps before the first bench clock edge. The divider's reset and the 33 settling bits come long after the ramp, and the tt figures came out the same as before.
+
+**Current source past the end of the run.** A short lane run stopped in the stimulus writer, because an edge late in the pattern fell beyond the last current sample. Edges past the end of the run are now skipped.
