@@ -17,7 +17,7 @@ The serialiser follows the multiphase-clocked tree of the reference design (Wang
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with estimated wire loads) in ngspice. No layout exists yet, and nothing here comes from the model, which is not built. The block figures are from one `signoff run signoff/kradex.toml` in `.ci/run` on a clean clone (commit e624a5c). The lane figures at tt and ss are from the same run. In that run the lane's operating point did not converge at ff, so the lane now starts from zero with its supplies ramped over 100 ps. The ff column is from a direct run of `scripts/lane.py` with that change, which gave the same tt figures as the sign-off run.
+Every figure below comes from the schematic (hand-written SPICE with estimated wire loads) in ngspice. No layout exists yet, and nothing here comes from the model, which is not built. Every figure is from one `signoff run signoff/kradex.toml` in `.ci/run` on a clean clone of commit 007aec3, which ended `SIGNOFF OPEN` with 26 of its 48 items passed, in 27 minutes on 8 cores.
 
 ### Lane, one DQ on transistors
 
