@@ -145,7 +145,7 @@ def byte_pattern():
     reps = int(np.ceil(n_ui / 127))
     payload = np.tile(payload, reps)[:, :n_ui].T
     encoded, dbi = measure.dbi_ac_encode(payload)
-    return payload, np.asarray(encoded, dtype=int), np.asarray(dbi, dtype=int)
+    return np.asarray(encoded, dtype=int), np.asarray(dbi, dtype=int)
 
 
 def pwl_bits(bits, start, period, edge, high):
@@ -247,14 +247,8 @@ VICTIM_METERS = {"vm_ser": "vdd", "vm_ck": "vdd", "vm_pre": "vdd", "vm_drv": "vd
 STROBE_METERS = {"vm_stx": "vdd", "vm_sdrv": "vddq", "vm_srx": "vdd", "vm_vref": "vddq"}
 
 
-def rising_edges(t, v, level):
-    above = v > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
 def received_words(t, waves, vdd):
-    edges = rising_edges(t, waves["ck1"], vdd / 2)
+    edges = measure.rising_edges(t, waves["ck1"], vdd / 2)
     edges = edges[(edges > RESET_RELEASE + 2e-9) & (edges < t[-1] - 50e-12)]
     if len(edges) < COMPARE_WORDS + 1:
         raise SystemExit(f"lane: only {len(edges)} word clocks after reset")
@@ -266,7 +260,7 @@ def received_words(t, waves, vdd):
         if np.any(undecided):
             raise SystemExit(f"lane: {name} is between the rails at a word clock")
         words.append((level > vdd / 2).astype(int))
-    return np.array(words).T, edges
+    return np.array(words).T
 
 
 def main():
@@ -277,7 +271,7 @@ def main():
     wave_t, wave_i, driver_values = driver_current(run_dir, header, netlist)
 
     say("writing the byte pattern, DBI-AC encoded")
-    payload, encoded, dbi = byte_pattern()
+    encoded, dbi = byte_pattern()
     code = write_stimulus(run_dir, params, encoded, dbi, wave_t, wave_i)
     print(f"line_rise_charge_pc = {driver_values['rise_charge_pc']:.4f}")
 
@@ -296,7 +290,7 @@ def report(run_dir, params, encoded, code):
     t, waves = measure.read_wrdata(run_dir / "lane_waves.txt", WAVES)
 
     # compare the last whole words with the bits sent
-    words, clocks = received_words(t, waves, vdd)
+    words = received_words(t, waves, vdd)
     received = words[-COMPARE_WORDS:].reshape(-1)
     sent = encoded[:, VICTIM]
     errors, bits, latency = measure.compare_bits(received, sent, len(sent) - len(received))

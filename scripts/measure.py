@@ -150,6 +150,13 @@ def sample(t, v, times):
     return np.interp(_inside(t, times), t, v)
 
 
+def rising_edges(t, v, level):
+    t, v = _trace(t, v)
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
 def charge(t, i, t_start, t_end):
     times, current = _window(t, i, t_start, t_end)
     return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times)))

@@ -5,17 +5,12 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import rising_edges as rising  # noqa: E402
+
 SKIP_WORDS = 3
 READ_BEFORE = 20e-12
 RUN_END = 17e-9
-
-
-def rising(t, v, level):
-    """Return the times where v rises through level."""
-    above = v >= level
-    idx = np.nonzero(~above[:-1] & above[1:])[0]
-    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
 def main():

@@ -361,3 +361,21 @@ def test_peak_to_peak_uneven_extremes_in_both_orders():
     assert measure.peak_to_peak(t, v, 0.0, 4e-9) == pytest.approx(0.05, abs=1e-9)
     assert measure.peak_to_peak(t, v[::-1], 0.0, 4e-9) == pytest.approx(0.05, abs=1e-9)
     assert measure.peak_to_peak(t, v, 0.0, 2e-9) == pytest.approx(0.03, abs=1e-9)
+
+
+def test_rising_edges_interpolated_and_one_way():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0]) * 1e-12
+    v = np.array([0.0, 0.2, 0.6, 0.6, 0.1, 0.7])
+    edges = measure.rising_edges(t, v, 0.35)
+    assert np.allclose(edges, [1.375e-12, 4.4166666666666667e-12])
+    assert len(measure.rising_edges(t, -v, -0.35)) == 1
+
+
+@pytest.mark.parametrize("t, v", [
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0]),
+    ([0.0], [0.0]),
+])
+def test_rising_edges_bad_trace_fails(t, v):
+    with pytest.raises(ValueError):
+        measure.rising_edges(np.array(t), np.array(v), 0.5)
