@@ -3,10 +3,12 @@
 
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
@@ -27,40 +29,13 @@ def log(message):
     print("channel: " + message, file=sys.stderr, flush=True)
 
 
-def compose(bench, header, netlist, folder):
-    with open(os.path.join(BENCHES, bench + ".sp")) as handle:
-        body = handle.read().splitlines(True)[1:]
-    deck = os.path.join(folder, bench + ".sp")
-    with open(deck, "w") as handle:
-        handle.write("* %s, composed by scripts/channel.py\n" % bench)
-        handle.write(".include %s\n" % os.path.abspath(header))
-        handle.write(".include %s\n" % os.path.abspath(netlist))
-        handle.writelines(body)
-    return deck
-
-
-def write_spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-        handle.write("osdi %s/asap7/models/osdi/bsimcmg.osdi\n" % pdk)
-
-
 def run_deck(bench, header, netlist, folder):
-    deck = compose(bench, header, netlist, folder)
-    log_path = os.path.join(folder, bench + ".log")
-    log("running ngspice on %s" % os.path.basename(deck))
-    with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    with open(log_path) as handle:
-        text = handle.read()
-
-    # ngspice can exit 0 after an abort, so read the log too
-    bad = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or bad or (bench + " done") not in text:
-        raise BenchError("%s failed (exit %d): %s" % (bench, result.returncode,
-                                                      "; ".join(bad[:3]) or "no end marker"))
+    deck = spice.compose(os.path.join(BENCHES, bench + ".sp"), folder, header, netlist, bench)
+    log("running ngspice on %s" % deck.name)
+    try:
+        spice.run(deck, [FAILURE], marker=bench + " done")
+    except spice.SpiceError as failure:
+        raise BenchError(str(failure))
     return os.path.join(folder, bench + ".txt")
 
 
@@ -148,15 +123,15 @@ def main():
         log("%s is not set" % missing)
         return 2
     os.makedirs(folder, exist_ok=True)
-    write_spiceinit(folder)
 
     try:
+        spice.write_spiceinit(folder)
         ac = run_ac(header, netlist, folder)
         log("ac sweep read, %d points" % ac["freq"].size)
         pulse = run_pulse(header, netlist, folder)
         log("transient read, %d points" % pulse["time"].size)
         result = figures(ac, pulse)
-    except (BenchError, OSError, ValueError) as failure:
+    except (BenchError, spice.SpiceError, OSError, ValueError) as failure:
         log(str(failure))
         return 1
 

@@ -3,7 +3,6 @@
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 125e-12
@@ -75,45 +75,6 @@ def header_params(header):
     return params
 
 
-def write_spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
-    if not osdi.is_file():
-        raise SystemExit(f"lane: {osdi} is missing")
-    folder.joinpath(".spiceinit").write_text(
-        "set num_threads=1\n"
-        "set ng_nomodcheck\n"
-        "set norefvalue\n"
-        f"osdi {osdi}\n"
-        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
-    )
-
-
-def compose(deck, folder, header, netlist):
-    lines = deck.read_text().splitlines()
-    body = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
-    path = folder / "run.sp"
-    path.write_text("\n".join(body) + "\n")
-    return path
-
-
-def ngspice(folder, deck, label):
-    log = folder / "run.log"
-    with log.open("w") as handle:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-            stderr=subprocess.STDOUT, check=False,
-        )
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SystemExit(f"lane: {label} ngspice exited {result.returncode}, see {log}")
-    for pattern in FAIL_PATTERNS:
-        match = pattern.search(text)
-        if match:
-            raise SystemExit(f"lane: {label} failed ({match.group(0).strip()}), see {log}")
-    return text
-
-
 def figures(text):
     values = {}
     for line in text.splitlines():
@@ -126,10 +87,10 @@ def figures(text):
 def driver_current(run_dir, header, netlist):
     folder = run_dir / "driver"
     folder.mkdir(exist_ok=True)
-    write_spiceinit(folder)
-    deck = compose(ROOT / "benches/driver.sp", folder, header, netlist)
+    spice.write_spiceinit(folder)
+    deck = spice.compose(ROOT / "benches/driver.sp", folder, header, netlist)
     say("running the driver bench for the byte's supply currents")
-    text = ngspice(folder, deck, "driver bench")
+    text = spice.run(deck, FAIL_PATTERNS)
     values = figures(text)
     if "rise_charge_pc" not in values:
         raise SystemExit("lane: the driver bench printed no rise_charge_pc")
@@ -264,9 +225,15 @@ def received_words(t, waves, vdd):
 
 
 def main():
+    try:
+        return bench()
+    except spice.SpiceError as failure:
+        raise SystemExit(f"lane: {failure}")
+
+
+def bench():
     run_dir, header, netlist, params = environment()
-    vdd, vddq = params["vdd"], params["vddq"]
-    write_spiceinit(run_dir)
+    spice.write_spiceinit(run_dir)
 
     wave_t, wave_i, driver_values = driver_current(run_dir, header, netlist)
 
@@ -276,10 +243,8 @@ def main():
     print(f"line_rise_charge_pc = {driver_values['rise_charge_pc']:.4f}")
 
     say("running the lane")
-    deck = compose(ROOT / "benches/lane.sp", run_dir, header, netlist)
-    text = ngspice(run_dir, deck, "lane")
-    if "lane_done = 1" not in text:
-        raise SystemExit("lane: the lane run did not finish")
+    deck = spice.compose(ROOT / "benches/lane.sp", run_dir, header, netlist)
+    spice.run(deck, FAIL_PATTERNS, marker="lane_done = 1")
 
     report(run_dir, params, encoded, code)
     return 0
@@ -314,7 +279,7 @@ def report(run_dir, params, encoded, code):
     energy = measure.energy_pj_per_bit(meters, bits)
     bounce = measure.peak_to_peak(t, waves["vddq_die"], start, window_end)
 
-    np.savetxt(run_dir / "lane_bits.txt", np.column_stack([received, sent[latency:latency + bits]]),
+    np.savetxt(run_dir / "lane_bits.txt", np.column_stack([received, window]),
                fmt="%d", header="received sent")
     summary = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "start_s": start, "ui_s": UI,

@@ -27,7 +27,7 @@ def run_tt(folder):
     with open(header, "w") as handle:
         handle.write("* tt\n.include %s/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n" % pdk)
         handle.write(".param vdd=0.7 vddq=0.7 rscale=1.0 cscale=1.0 wscale=1.0\n")
-    channel.write_spiceinit(folder)
+    channel.spice.write_spiceinit(folder)
     netlist = os.path.join(ROOT, "circuits", "chan_interposer.sp")
     return channel.run_ac(header, netlist, folder)
 
