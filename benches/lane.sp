@@ -143,8 +143,17 @@ Cck2b ck2b 0 {(30f+0.15f)*cscale*wscale+8*slice_ck2b_ff}
 Cck1 ck1 0 {(30f+0.15f)*cscale*wscale+8*slice_ck1_ff+logic_clk_ff}
 Cck1b ck1b 0 {(30f+0.15f)*cscale*wscale+8*slice_ck1b_ff}
 
-* Vref ladder across the byte
+* Vref ladder across the byte, decoupled beside each of the nine slices
 Xvref vc5 vc4 vc3 vc2 vc1 vc0 vref vddq_ref 0 rx_vref
+Xvref_dcap0 vref 0 rx_vref_dcap
+Xvref_dcap1 vref 0 rx_vref_dcap
+Xvref_dcap2 vref 0 rx_vref_dcap
+Xvref_dcap3 vref 0 rx_vref_dcap
+Xvref_dcap4 vref 0 rx_vref_dcap
+Xvref_dcap5 vref 0 rx_vref_dcap
+Xvref_dcap6 vref 0 rx_vref_dcap
+Xvref_dcap7 vref 0 rx_vref_dcap
+Xvref_dcap8 vref 0 rx_vref_dcap
 Cvref vref 0 {(30f+0.15f)*cscale*wscale+16*sampler_cin_ff}
 
 * victim receive slice
@@ -158,13 +167,17 @@ Cw5 w5 0 {0.15f*cscale*wscale}
 Cw6 w6 0 {0.15f*cscale*wscale}
 Cw7 w7 0 {0.15f*cscale*wscale}
 
-.options method=gear
-.tran {tstep} {tstop} 0 {tmax} uic
+* Trapezoidal at 2 ps is 0.7 ps off a 1 ps reference on clock edges (gear 2.2 ps), and KLU aborts it at ff
+.options method=trap
+.tran {tstep} {tstop} 0 2p uic
 
 .control
 set wr_singlescale
 save v(pad_far) v(pad_near) v(clk) v(ck1) v(ck1b) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(vddq_die) v(vref) v(dqs_t_far) v(dqs_c_far) vm_ser#branch vm_ck#branch vm_pre#branch vm_stx#branch vm_drv#branch vm_sdrv#branch vm_srx#branch vm_rxs#branch vm_vref#branch
 run
+* Put the output on the 1 ps grid, because trapezoidal steps can land two time points closer
+* than the written digits resolve.
+linearize v(pad_far) v(pad_near) v(clk) v(ck1) v(ck1b) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(vddq_die) v(vref) v(dqs_t_far) v(dqs_c_far) vm_ser#branch vm_ck#branch vm_pre#branch vm_stx#branch vm_drv#branch vm_sdrv#branch vm_srx#branch vm_rxs#branch vm_vref#branch
 wrdata lane_waves.txt v(pad_far) v(pad_near) v(clk) v(ck1) v(ck1b) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(vddq_die) v(vref) v(dqs_t_far) v(dqs_c_far) vm_ser#branch vm_ck#branch vm_pre#branch vm_stx#branch vm_drv#branch vm_sdrv#branch vm_srx#branch vm_rxs#branch vm_vref#branch
 echo "lane_done = 1"
 quit

@@ -5,8 +5,10 @@
 Vdd vdd 0 {vdd}
 
 * strobe phases, first clk rising edge at 250 ps
+* clkb starts low with clk, so that both samplers precharge in the operating point and it
+* converges with vref held at its initial condition.
 Vclk clksrc 0 pulse(0 {vdd} 240p 20p 20p 105p 250p)
-Vclkb clkbsrc 0 pulse({vdd} 0 240p 20p 20p 105p 250p)
+Vclkb clkbsrc 0 pulse(0 {vdd} 365p 20p 20p 105p 250p)
 Rclk clksrc clk 200
 Rclkb clkbsrc clkb 200
 Cclk clk 0 {45f*cscale*wscale}
@@ -26,10 +28,20 @@ Cck2b ck2b 0 {30f*cscale*wscale}
 Cck1 ck1 0 {30f*cscale*wscale}
 Cck1b ck1b 0 {30f*cscale*wscale}
 
-* vref at half of vddq through the ladder impedance
+* vref at half of vddq through the ladder impedance, byte route and the byte's decoupling
 Vref vrefsrc 0 {vddq/2}
 Rref vrefsrc vref {1k*rscale}
 Cref vref 0 {30f*cscale*wscale}
+Xdec0 vref 0 rx_vref_dcap
+Xdec1 vref 0 rx_vref_dcap
+Xdec2 vref 0 rx_vref_dcap
+Xdec3 vref 0 rx_vref_dcap
+Xdec4 vref 0 rx_vref_dcap
+Xdec5 vref 0 rx_vref_dcap
+Xdec6 vref 0 rx_vref_dcap
+Xdec7 vref 0 rx_vref_dcap
+Xdec8 vref 0 rx_vref_dcap
+.ic v(vref)={vddq/2}
 
 * PRBS7 at 8 Gb/s, bit centres on the clk and clkb rising edges at the slice
 Vin insrc 0 pwl(0 0 930.5p 0 960.5p {vddq} 1055.5p {vddq} 1085.5p 0 1680.5p 0

@@ -14,10 +14,20 @@ Cclkm clkm 0 {0.15f*cscale*wscale}
 Cclkdrv clkdrv 0 {0.15f*cscale*wscale}
 Vmclk clkdrv clk 0
 
-* vref through the ladder impedance and byte route
+* vref at half of vddq through the ladder impedance, byte route and the byte's decoupling
 Vref vrefsrc 0 {vddq/2}
 Rref vrefsrc vref {1k*rscale}
 Cref vref 0 {30f*cscale*wscale}
+Xdec0 vref 0 rx_vref_dcap
+Xdec1 vref 0 rx_vref_dcap
+Xdec2 vref 0 rx_vref_dcap
+Xdec3 vref 0 rx_vref_dcap
+Xdec4 vref 0 rx_vref_dcap
+Xdec5 vref 0 rx_vref_dcap
+Xdec6 vref 0 rx_vref_dcap
+Xdec7 vref 0 rx_vref_dcap
+Xdec8 vref 0 rx_vref_dcap
+.ic v(vref)={vddq/2}
 
 * drive inp with +20 mV, a full 1, -20 mV and a full 0 in turn
 * The sampled bits (+20 and -20 mV) land on clk rising edges, so the sampler flips every cycle.

@@ -1,8 +1,5 @@
 * strobe delay line
 .subckt rx_dlyline in code6 code5 code4 code3 code2 code1 code0 out outb vdd vss
-* The coarse select is decoded straight from the code pins. Retiming it into the
-* delayed-strobe domain, so that a tap change lands while both taps are low, is
-* not in this cut, so the code must only change while the line is idle.
 
 * input buffer
 Nn1 inb in vss vss nmos_lvt l=20n nfin=1 $ same input load as the dummy on clkb
@@ -10,543 +7,211 @@ Np2 inb in vdd vdd pmos_lvt l=20n nfin=1
 Nn3 tap0 inb vss vss nmos_lvt l=20n nfin=1 $ matches the chain inverters
 Np4 tap0 inb vdd vdd pmos_lvt l=20n nfin=1
 
-* coarse chain, two inverters a tap
-Nn5 mid0 tap0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: with its gate loads, 17 ps a tap at tt (dly tt)
-Np6 mid0 tap0 vdd vdd pmos_lvt l=20n nfin=1
-Nn7 tap1 mid0 vss vss nmos_lvt l=20n nfin=1
-Np8 tap1 mid0 vdd vdd pmos_lvt l=20n nfin=1
-Nn9 vss mid0 vss vss nmos_lvt l=20n nfin=2 $ inner node load
-Np10 vdd mid0 vdd vdd pmos_lvt l=20n nfin=2
-Nn11 vss tap0 vss vss nmos_lvt l=20n nfin=3 $ 3 fins: keeps the tap above the fine full scale at every corner
-Np12 vdd tap0 vdd vdd pmos_lvt l=20n nfin=3
-Nn13 mid1 tap1 vss vss nmos_lvt l=20n nfin=1
-Np14 mid1 tap1 vdd vdd pmos_lvt l=20n nfin=1
-Nn15 tap2 mid1 vss vss nmos_lvt l=20n nfin=1
-Np16 tap2 mid1 vdd vdd pmos_lvt l=20n nfin=1
-Nn17 vss mid1 vss vss nmos_lvt l=20n nfin=2
-Np18 vdd mid1 vdd vdd pmos_lvt l=20n nfin=2
-Nn19 vss tap1 vss vss nmos_lvt l=20n nfin=3
-Np20 vdd tap1 vdd vdd pmos_lvt l=20n nfin=3
-Nn21 mid2 tap2 vss vss nmos_lvt l=20n nfin=1
-Np22 mid2 tap2 vdd vdd pmos_lvt l=20n nfin=1
-Nn23 tap3 mid2 vss vss nmos_lvt l=20n nfin=1
-Np24 tap3 mid2 vdd vdd pmos_lvt l=20n nfin=1
-Nn25 vss mid2 vss vss nmos_lvt l=20n nfin=2
-Np26 vdd mid2 vdd vdd pmos_lvt l=20n nfin=2
-Nn27 vss tap2 vss vss nmos_lvt l=20n nfin=3
-Np28 vdd tap2 vdd vdd pmos_lvt l=20n nfin=3
-Nn29 mid3 tap3 vss vss nmos_lvt l=20n nfin=1
-Np30 mid3 tap3 vdd vdd pmos_lvt l=20n nfin=1
-Nn31 tap4 mid3 vss vss nmos_lvt l=20n nfin=1
-Np32 tap4 mid3 vdd vdd pmos_lvt l=20n nfin=1
-Nn33 vss mid3 vss vss nmos_lvt l=20n nfin=2
-Np34 vdd mid3 vdd vdd pmos_lvt l=20n nfin=2
-Nn35 vss tap3 vss vss nmos_lvt l=20n nfin=3
-Np36 vdd tap3 vdd vdd pmos_lvt l=20n nfin=3
-Nn37 mid4 tap4 vss vss nmos_lvt l=20n nfin=1
-Np38 mid4 tap4 vdd vdd pmos_lvt l=20n nfin=1
-Nn39 tap5 mid4 vss vss nmos_lvt l=20n nfin=1
-Np40 tap5 mid4 vdd vdd pmos_lvt l=20n nfin=1
-Nn41 vss mid4 vss vss nmos_lvt l=20n nfin=2
-Np42 vdd mid4 vdd vdd pmos_lvt l=20n nfin=2
-Nn43 vss tap4 vss vss nmos_lvt l=20n nfin=3
-Np44 vdd tap4 vdd vdd pmos_lvt l=20n nfin=3
-Nn45 mid5 tap5 vss vss nmos_lvt l=20n nfin=1
-Np46 mid5 tap5 vdd vdd pmos_lvt l=20n nfin=1
-Nn47 tap6 mid5 vss vss nmos_lvt l=20n nfin=1
-Np48 tap6 mid5 vdd vdd pmos_lvt l=20n nfin=1
-Nn49 vss mid5 vss vss nmos_lvt l=20n nfin=2
-Np50 vdd mid5 vdd vdd pmos_lvt l=20n nfin=2
-Nn51 vss tap5 vss vss nmos_lvt l=20n nfin=3
-Np52 vdd tap5 vdd vdd pmos_lvt l=20n nfin=3
-Nn53 mid6 tap6 vss vss nmos_lvt l=20n nfin=1
-Np54 mid6 tap6 vdd vdd pmos_lvt l=20n nfin=1
-Nn55 tap7 mid6 vss vss nmos_lvt l=20n nfin=1
-Np56 tap7 mid6 vdd vdd pmos_lvt l=20n nfin=1
-Nn57 vss mid6 vss vss nmos_lvt l=20n nfin=2
-Np58 vdd mid6 vdd vdd pmos_lvt l=20n nfin=2
-Nn59 vss tap6 vss vss nmos_lvt l=20n nfin=3
-Np60 vdd tap6 vdd vdd pmos_lvt l=20n nfin=3
-Nn61 mid7 tap7 vss vss nmos_lvt l=20n nfin=1
-Np62 mid7 tap7 vdd vdd pmos_lvt l=20n nfin=1
-Nn63 tap8 mid7 vss vss nmos_lvt l=20n nfin=1
-Np64 tap8 mid7 vdd vdd pmos_lvt l=20n nfin=1
-Nn65 vss mid7 vss vss nmos_lvt l=20n nfin=2
-Np66 vdd mid7 vdd vdd pmos_lvt l=20n nfin=2
-Nn67 vss tap7 vss vss nmos_lvt l=20n nfin=3
-Np68 vdd tap7 vdd vdd pmos_lvt l=20n nfin=3
-Nn69 mid8 tap8 vss vss nmos_lvt l=20n nfin=1
-Np70 mid8 tap8 vdd vdd pmos_lvt l=20n nfin=1
-Nn71 tap9 mid8 vss vss nmos_lvt l=20n nfin=1
-Np72 tap9 mid8 vdd vdd pmos_lvt l=20n nfin=1
-Nn73 vss mid8 vss vss nmos_lvt l=20n nfin=2
-Np74 vdd mid8 vdd vdd pmos_lvt l=20n nfin=2
-Nn75 vss tap8 vss vss nmos_lvt l=20n nfin=3
-Np76 vdd tap8 vdd vdd pmos_lvt l=20n nfin=3
-Nn77 mid9 tap9 vss vss nmos_lvt l=20n nfin=1
-Np78 mid9 tap9 vdd vdd pmos_lvt l=20n nfin=1
-Nn79 tap10 mid9 vss vss nmos_lvt l=20n nfin=1
-Np80 tap10 mid9 vdd vdd pmos_lvt l=20n nfin=1
-Nn81 vss mid9 vss vss nmos_lvt l=20n nfin=2
-Np82 vdd mid9 vdd vdd pmos_lvt l=20n nfin=2
-Nn83 vss tap9 vss vss nmos_lvt l=20n nfin=3
-Np84 vdd tap9 vdd vdd pmos_lvt l=20n nfin=3
-Nn85 mid10 tap10 vss vss nmos_lvt l=20n nfin=1
-Np86 mid10 tap10 vdd vdd pmos_lvt l=20n nfin=1
-Nn87 tap11 mid10 vss vss nmos_lvt l=20n nfin=1
-Np88 tap11 mid10 vdd vdd pmos_lvt l=20n nfin=1
-Nn89 vss mid10 vss vss nmos_lvt l=20n nfin=2
-Np90 vdd mid10 vdd vdd pmos_lvt l=20n nfin=2
-Nn91 vss tap10 vss vss nmos_lvt l=20n nfin=3
-Np92 vdd tap10 vdd vdd pmos_lvt l=20n nfin=3
-Nn93 mid11 tap11 vss vss nmos_lvt l=20n nfin=1
-Np94 mid11 tap11 vdd vdd pmos_lvt l=20n nfin=1
-Nn95 tap12 mid11 vss vss nmos_lvt l=20n nfin=1
-Np96 tap12 mid11 vdd vdd pmos_lvt l=20n nfin=1
-Nn97 vss mid11 vss vss nmos_lvt l=20n nfin=2
-Np98 vdd mid11 vdd vdd pmos_lvt l=20n nfin=2
-Nn99 vss tap11 vss vss nmos_lvt l=20n nfin=3
-Np100 vdd tap11 vdd vdd pmos_lvt l=20n nfin=3
-Nn101 mid12 tap12 vss vss nmos_lvt l=20n nfin=1
-Np102 mid12 tap12 vdd vdd pmos_lvt l=20n nfin=1
-Nn103 tap13 mid12 vss vss nmos_lvt l=20n nfin=1
-Np104 tap13 mid12 vdd vdd pmos_lvt l=20n nfin=1
-Nn105 vss mid12 vss vss nmos_lvt l=20n nfin=2
-Np106 vdd mid12 vdd vdd pmos_lvt l=20n nfin=2
-Nn107 vss tap12 vss vss nmos_lvt l=20n nfin=3
-Np108 vdd tap12 vdd vdd pmos_lvt l=20n nfin=3
-Nn109 mid13 tap13 vss vss nmos_lvt l=20n nfin=1
-Np110 mid13 tap13 vdd vdd pmos_lvt l=20n nfin=1
-Nn111 tap14 mid13 vss vss nmos_lvt l=20n nfin=1
-Np112 tap14 mid13 vdd vdd pmos_lvt l=20n nfin=1
-Nn113 vss mid13 vss vss nmos_lvt l=20n nfin=2
-Np114 vdd mid13 vdd vdd pmos_lvt l=20n nfin=2
-Nn115 vss tap13 vss vss nmos_lvt l=20n nfin=3
-Np116 vdd tap13 vdd vdd pmos_lvt l=20n nfin=3
-Nn117 mid14 tap14 vss vss nmos_lvt l=20n nfin=1
-Np118 mid14 tap14 vdd vdd pmos_lvt l=20n nfin=1
-Nn119 tap15 mid14 vss vss nmos_lvt l=20n nfin=1
-Np120 tap15 mid14 vdd vdd pmos_lvt l=20n nfin=1
-Nn121 vss mid14 vss vss nmos_lvt l=20n nfin=2
-Np122 vdd mid14 vdd vdd pmos_lvt l=20n nfin=2
-Nn123 vss tap14 vss vss nmos_lvt l=20n nfin=3
-Np124 vdd tap14 vdd vdd pmos_lvt l=20n nfin=3
-Nn125 mid15 tap15 vss vss nmos_lvt l=20n nfin=1
-Np126 mid15 tap15 vdd vdd pmos_lvt l=20n nfin=1
-Nn127 tapend mid15 vss vss nmos_lvt l=20n nfin=1
-Np128 tapend mid15 vdd vdd pmos_lvt l=20n nfin=1
-Nn129 vss mid15 vss vss nmos_lvt l=20n nfin=2
-Np130 vdd mid15 vdd vdd pmos_lvt l=20n nfin=2
-Nn131 vss tap15 vss vss nmos_lvt l=20n nfin=3
-Np132 vdd tap15 vdd vdd pmos_lvt l=20n nfin=3
+* coarse taps
+X0 tap0 tap1 muxout hi0b lo0b vdd vss dly_tap
+X1 tap1 tap2 muxout hi0b lo1b vdd vss dly_tap
+X2 tap2 tap3 muxout hi0b lo3b vdd vss dly_tap
+X3 tap3 tap4 muxout hi0b lo2b vdd vss dly_tap
+X4 tap4 tap5 muxout hi1b lo2b vdd vss dly_tap
+X5 tap5 tap6 muxout hi1b lo3b vdd vss dly_tap
+X6 tap6 tap7 muxout hi1b lo1b vdd vss dly_tap
+X7 tap7 tap8 muxout hi1b lo0b vdd vss dly_tap
+X8 tap8 tap9 muxout hi3b lo0b vdd vss dly_tap
+X9 tap9 tap10 muxout hi3b lo1b vdd vss dly_tap
+X10 tap10 tap11 muxout hi3b lo3b vdd vss dly_tap
+X11 tap11 tap12 muxout hi3b lo2b vdd vss dly_tap
+X12 tap12 tap13 muxout hi2b lo2b vdd vss dly_tap
+X13 tap13 tap14 muxout hi2b lo3b vdd vss dly_tap
+X14 tap14 tap15 muxout hi2b lo1b vdd vss dly_tap
+X15 tap15 tapend muxout hi2b lo0b vdd vss dly_tap
 
 * chain end load
-Nn133 vss tapend vss vss nmos_lvt l=20n nfin=2 $ stands in for the next tap
-Np134 vdd tapend vdd vdd pmos_lvt l=20n nfin=2
+Nn5 vss tapend vss vss nmos_lvt l=20n nfin=2 $ stands in for the next tap
+Np6 vdd tapend vdd vdd pmos_lvt l=20n nfin=2
 
-* code complements
-Nn135 code6b code6 vss vss nmos_lvt l=20n nfin=1
-Np136 code6b code6 vdd vdd pmos_lvt l=20n nfin=1
-Nn137 code5b code5 vss vss nmos_lvt l=20n nfin=1
-Np138 code5b code5 vdd vdd pmos_lvt l=20n nfin=1
-Nn139 code4b code4 vss vss nmos_lvt l=20n nfin=1
-Np140 code4b code4 vdd vdd pmos_lvt l=20n nfin=1
-Nn141 code3b code3 vss vss nmos_lvt l=20n nfin=1
-Np142 code3b code3 vdd vdd pmos_lvt l=20n nfin=1
+* coarse code register
+* The Gray bits are taken on the rising edge of the selected tap, so a bit that
+* changes near the edge has most of the high phase to settle before any tap
+* latch can act on it.
+Xr6 code6 g6 g6b ck ckb vdd vss dly_flop
+Xr5 code5 g5 g5b ck ckb vdd vss dly_flop
+Xr4 code4 g4 g4b ck ckb vdd vss dly_flop
+Xr3 code3 g3 g3b ck ckb vdd vss dly_flop
 
-* Gray decode to one-hot select
-Np143 sel0 code6 sel0_s0 vdd pmos_lvt l=20n nfin=1 $ static select
-Np144 sel0_s0 code5 sel0_s1 vdd pmos_lvt l=20n nfin=1
-Np145 sel0_s1 code4 sel0_s2 vdd pmos_lvt l=20n nfin=1
-Np146 sel0_s2 code3 vdd vdd pmos_lvt l=20n nfin=1
-Nn147 sel0 code6 vss vss nmos_lvt l=20n nfin=1
-Nn148 sel0 code5 vss vss nmos_lvt l=20n nfin=1
-Nn149 sel0 code4 vss vss nmos_lvt l=20n nfin=1
-Nn150 sel0 code3 vss vss nmos_lvt l=20n nfin=1
-Nn151 sel0b sel0 vss vss nmos_lvt l=20n nfin=1
-Np152 sel0b sel0 vdd vdd pmos_lvt l=20n nfin=1
-Np153 sel1 code6 sel1_s0 vdd pmos_lvt l=20n nfin=1
-Np154 sel1_s0 code5 sel1_s1 vdd pmos_lvt l=20n nfin=1
-Np155 sel1_s1 code4 sel1_s2 vdd pmos_lvt l=20n nfin=1
-Np156 sel1_s2 code3b vdd vdd pmos_lvt l=20n nfin=1
-Nn157 sel1 code6 vss vss nmos_lvt l=20n nfin=1
-Nn158 sel1 code5 vss vss nmos_lvt l=20n nfin=1
-Nn159 sel1 code4 vss vss nmos_lvt l=20n nfin=1
-Nn160 sel1 code3b vss vss nmos_lvt l=20n nfin=1
-Nn161 sel1b sel1 vss vss nmos_lvt l=20n nfin=1
-Np162 sel1b sel1 vdd vdd pmos_lvt l=20n nfin=1
-Np163 sel2 code6 sel2_s0 vdd pmos_lvt l=20n nfin=1
-Np164 sel2_s0 code5 sel2_s1 vdd pmos_lvt l=20n nfin=1
-Np165 sel2_s1 code4b sel2_s2 vdd pmos_lvt l=20n nfin=1
-Np166 sel2_s2 code3b vdd vdd pmos_lvt l=20n nfin=1
-Nn167 sel2 code6 vss vss nmos_lvt l=20n nfin=1
-Nn168 sel2 code5 vss vss nmos_lvt l=20n nfin=1
-Nn169 sel2 code4b vss vss nmos_lvt l=20n nfin=1
-Nn170 sel2 code3b vss vss nmos_lvt l=20n nfin=1
-Nn171 sel2b sel2 vss vss nmos_lvt l=20n nfin=1
-Np172 sel2b sel2 vdd vdd pmos_lvt l=20n nfin=1
-Np173 sel3 code6 sel3_s0 vdd pmos_lvt l=20n nfin=1
-Np174 sel3_s0 code5 sel3_s1 vdd pmos_lvt l=20n nfin=1
-Np175 sel3_s1 code4b sel3_s2 vdd pmos_lvt l=20n nfin=1
-Np176 sel3_s2 code3 vdd vdd pmos_lvt l=20n nfin=1
-Nn177 sel3 code6 vss vss nmos_lvt l=20n nfin=1
-Nn178 sel3 code5 vss vss nmos_lvt l=20n nfin=1
-Nn179 sel3 code4b vss vss nmos_lvt l=20n nfin=1
-Nn180 sel3 code3 vss vss nmos_lvt l=20n nfin=1
-Nn181 sel3b sel3 vss vss nmos_lvt l=20n nfin=1
-Np182 sel3b sel3 vdd vdd pmos_lvt l=20n nfin=1
-Np183 sel4 code6 sel4_s0 vdd pmos_lvt l=20n nfin=1
-Np184 sel4_s0 code5b sel4_s1 vdd pmos_lvt l=20n nfin=1
-Np185 sel4_s1 code4b sel4_s2 vdd pmos_lvt l=20n nfin=1
-Np186 sel4_s2 code3 vdd vdd pmos_lvt l=20n nfin=1
-Nn187 sel4 code6 vss vss nmos_lvt l=20n nfin=1
-Nn188 sel4 code5b vss vss nmos_lvt l=20n nfin=1
-Nn189 sel4 code4b vss vss nmos_lvt l=20n nfin=1
-Nn190 sel4 code3 vss vss nmos_lvt l=20n nfin=1
-Nn191 sel4b sel4 vss vss nmos_lvt l=20n nfin=1
-Np192 sel4b sel4 vdd vdd pmos_lvt l=20n nfin=1
-Np193 sel5 code6 sel5_s0 vdd pmos_lvt l=20n nfin=1
-Np194 sel5_s0 code5b sel5_s1 vdd pmos_lvt l=20n nfin=1
-Np195 sel5_s1 code4b sel5_s2 vdd pmos_lvt l=20n nfin=1
-Np196 sel5_s2 code3b vdd vdd pmos_lvt l=20n nfin=1
-Nn197 sel5 code6 vss vss nmos_lvt l=20n nfin=1
-Nn198 sel5 code5b vss vss nmos_lvt l=20n nfin=1
-Nn199 sel5 code4b vss vss nmos_lvt l=20n nfin=1
-Nn200 sel5 code3b vss vss nmos_lvt l=20n nfin=1
-Nn201 sel5b sel5 vss vss nmos_lvt l=20n nfin=1
-Np202 sel5b sel5 vdd vdd pmos_lvt l=20n nfin=1
-Np203 sel6 code6 sel6_s0 vdd pmos_lvt l=20n nfin=1
-Np204 sel6_s0 code5b sel6_s1 vdd pmos_lvt l=20n nfin=1
-Np205 sel6_s1 code4 sel6_s2 vdd pmos_lvt l=20n nfin=1
-Np206 sel6_s2 code3b vdd vdd pmos_lvt l=20n nfin=1
-Nn207 sel6 code6 vss vss nmos_lvt l=20n nfin=1
-Nn208 sel6 code5b vss vss nmos_lvt l=20n nfin=1
-Nn209 sel6 code4 vss vss nmos_lvt l=20n nfin=1
-Nn210 sel6 code3b vss vss nmos_lvt l=20n nfin=1
-Nn211 sel6b sel6 vss vss nmos_lvt l=20n nfin=1
-Np212 sel6b sel6 vdd vdd pmos_lvt l=20n nfin=1
-Np213 sel7 code6 sel7_s0 vdd pmos_lvt l=20n nfin=1
-Np214 sel7_s0 code5b sel7_s1 vdd pmos_lvt l=20n nfin=1
-Np215 sel7_s1 code4 sel7_s2 vdd pmos_lvt l=20n nfin=1
-Np216 sel7_s2 code3 vdd vdd pmos_lvt l=20n nfin=1
-Nn217 sel7 code6 vss vss nmos_lvt l=20n nfin=1
-Nn218 sel7 code5b vss vss nmos_lvt l=20n nfin=1
-Nn219 sel7 code4 vss vss nmos_lvt l=20n nfin=1
-Nn220 sel7 code3 vss vss nmos_lvt l=20n nfin=1
-Nn221 sel7b sel7 vss vss nmos_lvt l=20n nfin=1
-Np222 sel7b sel7 vdd vdd pmos_lvt l=20n nfin=1
-Np223 sel8 code6b sel8_s0 vdd pmos_lvt l=20n nfin=1
-Np224 sel8_s0 code5b sel8_s1 vdd pmos_lvt l=20n nfin=1
-Np225 sel8_s1 code4 sel8_s2 vdd pmos_lvt l=20n nfin=1
-Np226 sel8_s2 code3 vdd vdd pmos_lvt l=20n nfin=1
-Nn227 sel8 code6b vss vss nmos_lvt l=20n nfin=1
-Nn228 sel8 code5b vss vss nmos_lvt l=20n nfin=1
-Nn229 sel8 code4 vss vss nmos_lvt l=20n nfin=1
-Nn230 sel8 code3 vss vss nmos_lvt l=20n nfin=1
-Nn231 sel8b sel8 vss vss nmos_lvt l=20n nfin=1
-Np232 sel8b sel8 vdd vdd pmos_lvt l=20n nfin=1
-Np233 sel9 code6b sel9_s0 vdd pmos_lvt l=20n nfin=1
-Np234 sel9_s0 code5b sel9_s1 vdd pmos_lvt l=20n nfin=1
-Np235 sel9_s1 code4 sel9_s2 vdd pmos_lvt l=20n nfin=1
-Np236 sel9_s2 code3b vdd vdd pmos_lvt l=20n nfin=1
-Nn237 sel9 code6b vss vss nmos_lvt l=20n nfin=1
-Nn238 sel9 code5b vss vss nmos_lvt l=20n nfin=1
-Nn239 sel9 code4 vss vss nmos_lvt l=20n nfin=1
-Nn240 sel9 code3b vss vss nmos_lvt l=20n nfin=1
-Nn241 sel9b sel9 vss vss nmos_lvt l=20n nfin=1
-Np242 sel9b sel9 vdd vdd pmos_lvt l=20n nfin=1
-Np243 sel10 code6b sel10_s0 vdd pmos_lvt l=20n nfin=1
-Np244 sel10_s0 code5b sel10_s1 vdd pmos_lvt l=20n nfin=1
-Np245 sel10_s1 code4b sel10_s2 vdd pmos_lvt l=20n nfin=1
-Np246 sel10_s2 code3b vdd vdd pmos_lvt l=20n nfin=1
-Nn247 sel10 code6b vss vss nmos_lvt l=20n nfin=1
-Nn248 sel10 code5b vss vss nmos_lvt l=20n nfin=1
-Nn249 sel10 code4b vss vss nmos_lvt l=20n nfin=1
-Nn250 sel10 code3b vss vss nmos_lvt l=20n nfin=1
-Nn251 sel10b sel10 vss vss nmos_lvt l=20n nfin=1
-Np252 sel10b sel10 vdd vdd pmos_lvt l=20n nfin=1
-Np253 sel11 code6b sel11_s0 vdd pmos_lvt l=20n nfin=1
-Np254 sel11_s0 code5b sel11_s1 vdd pmos_lvt l=20n nfin=1
-Np255 sel11_s1 code4b sel11_s2 vdd pmos_lvt l=20n nfin=1
-Np256 sel11_s2 code3 vdd vdd pmos_lvt l=20n nfin=1
-Nn257 sel11 code6b vss vss nmos_lvt l=20n nfin=1
-Nn258 sel11 code5b vss vss nmos_lvt l=20n nfin=1
-Nn259 sel11 code4b vss vss nmos_lvt l=20n nfin=1
-Nn260 sel11 code3 vss vss nmos_lvt l=20n nfin=1
-Nn261 sel11b sel11 vss vss nmos_lvt l=20n nfin=1
-Np262 sel11b sel11 vdd vdd pmos_lvt l=20n nfin=1
-Np263 sel12 code6b sel12_s0 vdd pmos_lvt l=20n nfin=1
-Np264 sel12_s0 code5 sel12_s1 vdd pmos_lvt l=20n nfin=1
-Np265 sel12_s1 code4b sel12_s2 vdd pmos_lvt l=20n nfin=1
-Np266 sel12_s2 code3 vdd vdd pmos_lvt l=20n nfin=1
-Nn267 sel12 code6b vss vss nmos_lvt l=20n nfin=1
-Nn268 sel12 code5 vss vss nmos_lvt l=20n nfin=1
-Nn269 sel12 code4b vss vss nmos_lvt l=20n nfin=1
-Nn270 sel12 code3 vss vss nmos_lvt l=20n nfin=1
-Nn271 sel12b sel12 vss vss nmos_lvt l=20n nfin=1
-Np272 sel12b sel12 vdd vdd pmos_lvt l=20n nfin=1
-Np273 sel13 code6b sel13_s0 vdd pmos_lvt l=20n nfin=1
-Np274 sel13_s0 code5 sel13_s1 vdd pmos_lvt l=20n nfin=1
-Np275 sel13_s1 code4b sel13_s2 vdd pmos_lvt l=20n nfin=1
-Np276 sel13_s2 code3b vdd vdd pmos_lvt l=20n nfin=1
-Nn277 sel13 code6b vss vss nmos_lvt l=20n nfin=1
-Nn278 sel13 code5 vss vss nmos_lvt l=20n nfin=1
-Nn279 sel13 code4b vss vss nmos_lvt l=20n nfin=1
-Nn280 sel13 code3b vss vss nmos_lvt l=20n nfin=1
-Nn281 sel13b sel13 vss vss nmos_lvt l=20n nfin=1
-Np282 sel13b sel13 vdd vdd pmos_lvt l=20n nfin=1
-Np283 sel14 code6b sel14_s0 vdd pmos_lvt l=20n nfin=1
-Np284 sel14_s0 code5 sel14_s1 vdd pmos_lvt l=20n nfin=1
-Np285 sel14_s1 code4 sel14_s2 vdd pmos_lvt l=20n nfin=1
-Np286 sel14_s2 code3b vdd vdd pmos_lvt l=20n nfin=1
-Nn287 sel14 code6b vss vss nmos_lvt l=20n nfin=1
-Nn288 sel14 code5 vss vss nmos_lvt l=20n nfin=1
-Nn289 sel14 code4 vss vss nmos_lvt l=20n nfin=1
-Nn290 sel14 code3b vss vss nmos_lvt l=20n nfin=1
-Nn291 sel14b sel14 vss vss nmos_lvt l=20n nfin=1
-Np292 sel14b sel14 vdd vdd pmos_lvt l=20n nfin=1
-Np293 sel15 code6b sel15_s0 vdd pmos_lvt l=20n nfin=1
-Np294 sel15_s0 code5 sel15_s1 vdd pmos_lvt l=20n nfin=1
-Np295 sel15_s1 code4 sel15_s2 vdd pmos_lvt l=20n nfin=1
-Np296 sel15_s2 code3 vdd vdd pmos_lvt l=20n nfin=1
-Nn297 sel15 code6b vss vss nmos_lvt l=20n nfin=1
-Nn298 sel15 code5 vss vss nmos_lvt l=20n nfin=1
-Nn299 sel15 code4 vss vss nmos_lvt l=20n nfin=1
-Nn300 sel15 code3 vss vss nmos_lvt l=20n nfin=1
-Nn301 sel15b sel15 vss vss nmos_lvt l=20n nfin=1
-Np302 sel15b sel15 vdd vdd pmos_lvt l=20n nfin=1
+* predecode, one active-low line for each value of a Gray bit pair
+Xh0 g6b g5b hi0b vdd vss dly_nand2
+Xh1 g6b g5 hi1b vdd vss dly_nand2
+Xh2 g6 g5b hi2b vdd vss dly_nand2
+Xh3 g6 g5 hi3b vdd vss dly_nand2
+Xl0 g4b g3b lo0b vdd vss dly_nand2
+Xl1 g4b g3 lo1b vdd vss dly_nand2
+Xl2 g4 g3b lo2b vdd vss dly_nand2
+Xl3 g4 g3 lo3b vdd vss dly_nand2
 
-* tap select
-* One pass gate a tap onto a shared node gives every tap the same path, where a
-* gate tree would add a different stack position to each tap.
-Nn303 muxout sel0 tap0 vss nmos_lvt l=20n nfin=1 $ 1 fin each side
-Np304 muxout sel0b tap0 vdd pmos_lvt l=20n nfin=1
-Nn305 muxout sel1 tap1 vss nmos_lvt l=20n nfin=1
-Np306 muxout sel1b tap1 vdd pmos_lvt l=20n nfin=1
-Nn307 muxout sel2 tap2 vss nmos_lvt l=20n nfin=1
-Np308 muxout sel2b tap2 vdd pmos_lvt l=20n nfin=1
-Nn309 muxout sel3 tap3 vss nmos_lvt l=20n nfin=1
-Np310 muxout sel3b tap3 vdd pmos_lvt l=20n nfin=1
-Nn311 muxout sel4 tap4 vss nmos_lvt l=20n nfin=1
-Np312 muxout sel4b tap4 vdd pmos_lvt l=20n nfin=1
-Nn313 muxout sel5 tap5 vss nmos_lvt l=20n nfin=1
-Np314 muxout sel5b tap5 vdd pmos_lvt l=20n nfin=1
-Nn315 muxout sel6 tap6 vss nmos_lvt l=20n nfin=1
-Np316 muxout sel6b tap6 vdd pmos_lvt l=20n nfin=1
-Nn317 muxout sel7 tap7 vss nmos_lvt l=20n nfin=1
-Np318 muxout sel7b tap7 vdd pmos_lvt l=20n nfin=1
-Nn319 muxout sel8 tap8 vss nmos_lvt l=20n nfin=1
-Np320 muxout sel8b tap8 vdd pmos_lvt l=20n nfin=1
-Nn321 muxout sel9 tap9 vss nmos_lvt l=20n nfin=1
-Np322 muxout sel9b tap9 vdd pmos_lvt l=20n nfin=1
-Nn323 muxout sel10 tap10 vss nmos_lvt l=20n nfin=1
-Np324 muxout sel10b tap10 vdd pmos_lvt l=20n nfin=1
-Nn325 muxout sel11 tap11 vss nmos_lvt l=20n nfin=1
-Np326 muxout sel11b tap11 vdd pmos_lvt l=20n nfin=1
-Nn327 muxout sel12 tap12 vss nmos_lvt l=20n nfin=1
-Np328 muxout sel12b tap12 vdd pmos_lvt l=20n nfin=1
-Nn329 muxout sel13 tap13 vss nmos_lvt l=20n nfin=1
-Np330 muxout sel13b tap13 vdd pmos_lvt l=20n nfin=1
-Nn331 muxout sel14 tap14 vss nmos_lvt l=20n nfin=1
-Np332 muxout sel14b tap14 vdd pmos_lvt l=20n nfin=1
-Nn333 muxout sel15 tap15 vss nmos_lvt l=20n nfin=1
-Np334 muxout sel15b tap15 vdd pmos_lvt l=20n nfin=1
+* register clock
+* The clock is the selected tap itself, seen at the mux. The predecode lines move
+* 45 ps (ff) to 125 ps (ss with doubled wire loads) after it rises, so after the
+* next tap has risen too (13 to 40 ps later), and no tap latch that could act is
+* open. The tap latches then switch in the following low phase, while the old
+* and the new tap are both low. A line that comes after the taps have fallen
+* only delays the switch within that phase, so the window holds at ss and ff.
+Nn7 ck muxout vss vss nmos_lvt l=20n nfin=1 $ 1 fin: keeps the load on the mux small
+Np8 ck muxout vdd vdd pmos_lvt l=20n nfin=1
+Nn9 ckb ck vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sixteen register latch gates
+Np10 ckb ck vdd vdd pmos_lvt l=20n nfin=2
 
 * fine stage
-Nn335 fine muxout vss vss nmos_lvt l=20n nfin=3 $ 3 fins: sets the fine step near an eighth of a tap
-Np336 fine muxout vdd vdd pmos_lvt l=20n nfin=3
-* Each unit is an NMOS and a PMOS gate load, as on the taps, behind a pass gate,
-* so both edges see the same step and the step tracks the tap over corners.
-Nn337 code0_off code0 vss vss nmos_lvt l=20n nfin=1
-Np338 code0_off code0 vdd vdd pmos_lvt l=20n nfin=1
-Nn339 code0_load0 code0 fine vss nmos_lvt l=20n nfin=1 $ 1 fin each side
-Np340 code0_load0 code0_off fine vdd pmos_lvt l=20n nfin=1
-Nn341 code0_load0 code0_off vss vss nmos_lvt l=20n nfin=1 $ holds an unused load low, so it never floats
-Nn342 vss code0_load0 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: a unit is about an eighth of a tap load
-Np343 vdd code0_load0 vdd vdd pmos_lvt l=20n nfin=2
-Nn344 code1_off code1 vss vss nmos_lvt l=20n nfin=1
-Np345 code1_off code1 vdd vdd pmos_lvt l=20n nfin=1
-Nn346 code1_load0 code1 fine vss nmos_lvt l=20n nfin=1
-Np347 code1_load0 code1_off fine vdd pmos_lvt l=20n nfin=1
-Nn348 code1_load0 code1_off vss vss nmos_lvt l=20n nfin=1
-Nn349 vss code1_load0 vss vss nmos_lvt l=20n nfin=2
-Np350 vdd code1_load0 vdd vdd pmos_lvt l=20n nfin=2
-Nn351 code1_load1 code1 fine vss nmos_lvt l=20n nfin=1
-Np352 code1_load1 code1_off fine vdd pmos_lvt l=20n nfin=1
-Nn353 code1_load1 code1_off vss vss nmos_lvt l=20n nfin=1
-Nn354 vss code1_load1 vss vss nmos_lvt l=20n nfin=2
-Np355 vdd code1_load1 vdd vdd pmos_lvt l=20n nfin=2
-Nn356 code2_off code2 vss vss nmos_lvt l=20n nfin=1
-Np357 code2_off code2 vdd vdd pmos_lvt l=20n nfin=1
-Nn358 code2_load0 code2 fine vss nmos_lvt l=20n nfin=1
-Np359 code2_load0 code2_off fine vdd pmos_lvt l=20n nfin=1
-Nn360 code2_load0 code2_off vss vss nmos_lvt l=20n nfin=1
-Nn361 vss code2_load0 vss vss nmos_lvt l=20n nfin=2
-Np362 vdd code2_load0 vdd vdd pmos_lvt l=20n nfin=2
-Nn363 code2_load1 code2 fine vss nmos_lvt l=20n nfin=1
-Np364 code2_load1 code2_off fine vdd pmos_lvt l=20n nfin=1
-Nn365 code2_load1 code2_off vss vss nmos_lvt l=20n nfin=1
-Nn366 vss code2_load1 vss vss nmos_lvt l=20n nfin=2
-Np367 vdd code2_load1 vdd vdd pmos_lvt l=20n nfin=2
-Nn368 code2_load2 code2 fine vss nmos_lvt l=20n nfin=1
-Np369 code2_load2 code2_off fine vdd pmos_lvt l=20n nfin=1
-Nn370 code2_load2 code2_off vss vss nmos_lvt l=20n nfin=1
-Nn371 vss code2_load2 vss vss nmos_lvt l=20n nfin=2
-Np372 vdd code2_load2 vdd vdd pmos_lvt l=20n nfin=2
-Nn373 code2_load3 code2 fine vss nmos_lvt l=20n nfin=1
-Np374 code2_load3 code2_off fine vdd pmos_lvt l=20n nfin=1
-Nn375 code2_load3 code2_off vss vss nmos_lvt l=20n nfin=1
-Nn376 vss code2_load3 vss vss nmos_lvt l=20n nfin=2
-Np377 vdd code2_load3 vdd vdd pmos_lvt l=20n nfin=2
+* The fine loads switch straight from the code pins. Units that connect while
+* the fine node is high share their charge with it, and with doubled wire loads
+* at ss seven units at once pull it below mid-rail for one pulse.
+Nn11 fine muxout vss vss nmos_lvt l=20n nfin=3 $ 3 fins: sets the fine step near an eighth of a tap
+Np12 fine muxout vdd vdd pmos_lvt l=20n nfin=3
+Nn13 code0b code0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: four unit gates at most
+Np14 code0b code0 vdd vdd pmos_lvt l=20n nfin=1
+Nn15 code1b code1 vss vss nmos_lvt l=20n nfin=1
+Np16 code1b code1 vdd vdd pmos_lvt l=20n nfin=1
+Nn17 code2b code2 vss vss nmos_lvt l=20n nfin=1
+Np18 code2b code2 vdd vdd pmos_lvt l=20n nfin=1
+Xf0 fine code0 code0b vdd vss dly_fine
+Xf1 fine code1 code1b vdd vss dly_fine
+Xf2 fine code1 code1b vdd vss dly_fine
+Xf3 fine code2 code2b vdd vss dly_fine
+Xf4 fine code2 code2b vdd vss dly_fine
+Xf5 fine code2 code2b vdd vss dly_fine
+Xf6 fine code2 code2b vdd vss dly_fine
 * eighth unit, held off so the node sees eight pass gates on every code
-Nn378 spare_load vss fine vss nmos_lvt l=20n nfin=1
-Np379 spare_load vdd fine vdd pmos_lvt l=20n nfin=1
-Nn380 spare_load vdd vss vss nmos_lvt l=20n nfin=1
-Nn381 vss spare_load vss vss nmos_lvt l=20n nfin=2
-Np382 vdd spare_load vdd vdd pmos_lvt l=20n nfin=2
+Xf7 fine vss vdd vdd vss dly_fine
 
 * phase split
-Nn383 splitb vdd fine vss nmos_lvt l=20n nfin=1 $ pass gate matches one inverter delay
-Np384 splitb vss fine vdd pmos_lvt l=20n nfin=1
-Nn385 out splitb vss vss nmos_lvt l=20n nfin=4 $ drives the 8-fin rx_clkbuf input
-Np386 out splitb vdd vdd pmos_lvt l=20n nfin=4
-Nn387 split fine vss vss nmos_lvt l=20n nfin=1
-Np388 split fine vdd vdd pmos_lvt l=20n nfin=1
-Nn389 outb split vss vss nmos_lvt l=20n nfin=4
-Np390 outb split vdd vdd pmos_lvt l=20n nfin=4
+Nn19 splitb vdd fine vss nmos_lvt l=20n nfin=1 $ pass gate matches one inverter delay
+Np20 splitb vss fine vdd pmos_lvt l=20n nfin=1
+Nn21 out splitb vss vss nmos_lvt l=20n nfin=4 $ drives the 8-fin rx_clkbuf input
+Np22 out splitb vdd vdd pmos_lvt l=20n nfin=4
+Nn23 split fine vss vss nmos_lvt l=20n nfin=1
+Np24 split fine vdd vdd pmos_lvt l=20n nfin=1
+Nn25 outb split vss vss nmos_lvt l=20n nfin=4
+Np26 outb split vdd vdd pmos_lvt l=20n nfin=4
 
 * local net loads
 Cinb inb vss {0.15f*cscale*wscale}
 Ctap0 tap0 vss {0.15f*cscale*wscale}
-Cmid0 mid0 vss {0.15f*cscale*wscale}
-Ctap1 tap1 vss {0.15f*cscale*wscale}
-Cmid1 mid1 vss {0.15f*cscale*wscale}
-Ctap2 tap2 vss {0.15f*cscale*wscale}
-Cmid2 mid2 vss {0.15f*cscale*wscale}
-Ctap3 tap3 vss {0.15f*cscale*wscale}
-Cmid3 mid3 vss {0.15f*cscale*wscale}
-Ctap4 tap4 vss {0.15f*cscale*wscale}
-Cmid4 mid4 vss {0.15f*cscale*wscale}
-Ctap5 tap5 vss {0.15f*cscale*wscale}
-Cmid5 mid5 vss {0.15f*cscale*wscale}
-Ctap6 tap6 vss {0.15f*cscale*wscale}
-Cmid6 mid6 vss {0.15f*cscale*wscale}
-Ctap7 tap7 vss {0.15f*cscale*wscale}
-Cmid7 mid7 vss {0.15f*cscale*wscale}
-Ctap8 tap8 vss {0.15f*cscale*wscale}
-Cmid8 mid8 vss {0.15f*cscale*wscale}
-Ctap9 tap9 vss {0.15f*cscale*wscale}
-Cmid9 mid9 vss {0.15f*cscale*wscale}
-Ctap10 tap10 vss {0.15f*cscale*wscale}
-Cmid10 mid10 vss {0.15f*cscale*wscale}
-Ctap11 tap11 vss {0.15f*cscale*wscale}
-Cmid11 mid11 vss {0.15f*cscale*wscale}
-Ctap12 tap12 vss {0.15f*cscale*wscale}
-Cmid12 mid12 vss {0.15f*cscale*wscale}
-Ctap13 tap13 vss {0.15f*cscale*wscale}
-Cmid13 mid13 vss {0.15f*cscale*wscale}
-Ctap14 tap14 vss {0.15f*cscale*wscale}
-Cmid14 mid14 vss {0.15f*cscale*wscale}
-Ctap15 tap15 vss {0.15f*cscale*wscale}
-Cmid15 mid15 vss {0.15f*cscale*wscale}
 Ctapend tapend vss {0.15f*cscale*wscale}
-Ccode6b code6b vss {0.15f*cscale*wscale}
-Ccode5b code5b vss {0.15f*cscale*wscale}
-Ccode4b code4b vss {0.15f*cscale*wscale}
-Ccode3b code3b vss {0.15f*cscale*wscale}
-Csel0 sel0 vss {0.15f*cscale*wscale}
-Csel0_s0 sel0_s0 vss {0.15f*cscale*wscale}
-Csel0_s1 sel0_s1 vss {0.15f*cscale*wscale}
-Csel0_s2 sel0_s2 vss {0.15f*cscale*wscale}
-Csel0b sel0b vss {0.15f*cscale*wscale}
-Csel1 sel1 vss {0.15f*cscale*wscale}
-Csel1_s0 sel1_s0 vss {0.15f*cscale*wscale}
-Csel1_s1 sel1_s1 vss {0.15f*cscale*wscale}
-Csel1_s2 sel1_s2 vss {0.15f*cscale*wscale}
-Csel1b sel1b vss {0.15f*cscale*wscale}
-Csel2 sel2 vss {0.15f*cscale*wscale}
-Csel2_s0 sel2_s0 vss {0.15f*cscale*wscale}
-Csel2_s1 sel2_s1 vss {0.15f*cscale*wscale}
-Csel2_s2 sel2_s2 vss {0.15f*cscale*wscale}
-Csel2b sel2b vss {0.15f*cscale*wscale}
-Csel3 sel3 vss {0.15f*cscale*wscale}
-Csel3_s0 sel3_s0 vss {0.15f*cscale*wscale}
-Csel3_s1 sel3_s1 vss {0.15f*cscale*wscale}
-Csel3_s2 sel3_s2 vss {0.15f*cscale*wscale}
-Csel3b sel3b vss {0.15f*cscale*wscale}
-Csel4 sel4 vss {0.15f*cscale*wscale}
-Csel4_s0 sel4_s0 vss {0.15f*cscale*wscale}
-Csel4_s1 sel4_s1 vss {0.15f*cscale*wscale}
-Csel4_s2 sel4_s2 vss {0.15f*cscale*wscale}
-Csel4b sel4b vss {0.15f*cscale*wscale}
-Csel5 sel5 vss {0.15f*cscale*wscale}
-Csel5_s0 sel5_s0 vss {0.15f*cscale*wscale}
-Csel5_s1 sel5_s1 vss {0.15f*cscale*wscale}
-Csel5_s2 sel5_s2 vss {0.15f*cscale*wscale}
-Csel5b sel5b vss {0.15f*cscale*wscale}
-Csel6 sel6 vss {0.15f*cscale*wscale}
-Csel6_s0 sel6_s0 vss {0.15f*cscale*wscale}
-Csel6_s1 sel6_s1 vss {0.15f*cscale*wscale}
-Csel6_s2 sel6_s2 vss {0.15f*cscale*wscale}
-Csel6b sel6b vss {0.15f*cscale*wscale}
-Csel7 sel7 vss {0.15f*cscale*wscale}
-Csel7_s0 sel7_s0 vss {0.15f*cscale*wscale}
-Csel7_s1 sel7_s1 vss {0.15f*cscale*wscale}
-Csel7_s2 sel7_s2 vss {0.15f*cscale*wscale}
-Csel7b sel7b vss {0.15f*cscale*wscale}
-Csel8 sel8 vss {0.15f*cscale*wscale}
-Csel8_s0 sel8_s0 vss {0.15f*cscale*wscale}
-Csel8_s1 sel8_s1 vss {0.15f*cscale*wscale}
-Csel8_s2 sel8_s2 vss {0.15f*cscale*wscale}
-Csel8b sel8b vss {0.15f*cscale*wscale}
-Csel9 sel9 vss {0.15f*cscale*wscale}
-Csel9_s0 sel9_s0 vss {0.15f*cscale*wscale}
-Csel9_s1 sel9_s1 vss {0.15f*cscale*wscale}
-Csel9_s2 sel9_s2 vss {0.15f*cscale*wscale}
-Csel9b sel9b vss {0.15f*cscale*wscale}
-Csel10 sel10 vss {0.15f*cscale*wscale}
-Csel10_s0 sel10_s0 vss {0.15f*cscale*wscale}
-Csel10_s1 sel10_s1 vss {0.15f*cscale*wscale}
-Csel10_s2 sel10_s2 vss {0.15f*cscale*wscale}
-Csel10b sel10b vss {0.15f*cscale*wscale}
-Csel11 sel11 vss {0.15f*cscale*wscale}
-Csel11_s0 sel11_s0 vss {0.15f*cscale*wscale}
-Csel11_s1 sel11_s1 vss {0.15f*cscale*wscale}
-Csel11_s2 sel11_s2 vss {0.15f*cscale*wscale}
-Csel11b sel11b vss {0.15f*cscale*wscale}
-Csel12 sel12 vss {0.15f*cscale*wscale}
-Csel12_s0 sel12_s0 vss {0.15f*cscale*wscale}
-Csel12_s1 sel12_s1 vss {0.15f*cscale*wscale}
-Csel12_s2 sel12_s2 vss {0.15f*cscale*wscale}
-Csel12b sel12b vss {0.15f*cscale*wscale}
-Csel13 sel13 vss {0.15f*cscale*wscale}
-Csel13_s0 sel13_s0 vss {0.15f*cscale*wscale}
-Csel13_s1 sel13_s1 vss {0.15f*cscale*wscale}
-Csel13_s2 sel13_s2 vss {0.15f*cscale*wscale}
-Csel13b sel13b vss {0.15f*cscale*wscale}
-Csel14 sel14 vss {0.15f*cscale*wscale}
-Csel14_s0 sel14_s0 vss {0.15f*cscale*wscale}
-Csel14_s1 sel14_s1 vss {0.15f*cscale*wscale}
-Csel14_s2 sel14_s2 vss {0.15f*cscale*wscale}
-Csel14b sel14b vss {0.15f*cscale*wscale}
-Csel15 sel15 vss {0.15f*cscale*wscale}
-Csel15_s0 sel15_s0 vss {0.15f*cscale*wscale}
-Csel15_s1 sel15_s1 vss {0.15f*cscale*wscale}
-Csel15_s2 sel15_s2 vss {0.15f*cscale*wscale}
-Csel15b sel15b vss {0.15f*cscale*wscale}
 Cmuxout muxout vss {0.15f*cscale*wscale}
 Cfine fine vss {0.15f*cscale*wscale}
-Ccode0_off code0_off vss {0.15f*cscale*wscale}
-Ccode0_load0 code0_load0 vss {0.15f*cscale*wscale}
-Ccode1_off code1_off vss {0.15f*cscale*wscale}
-Ccode1_load0 code1_load0 vss {0.15f*cscale*wscale}
-Ccode1_load1 code1_load1 vss {0.15f*cscale*wscale}
-Ccode2_off code2_off vss {0.15f*cscale*wscale}
-Ccode2_load0 code2_load0 vss {0.15f*cscale*wscale}
-Ccode2_load1 code2_load1 vss {0.15f*cscale*wscale}
-Ccode2_load2 code2_load2 vss {0.15f*cscale*wscale}
-Ccode2_load3 code2_load3 vss {0.15f*cscale*wscale}
-Cspare_load spare_load vss {0.15f*cscale*wscale}
-Csplitb splitb vss {0.15f*cscale*wscale}
 Csplit split vss {0.15f*cscale*wscale}
+Csplitb splitb vss {0.15f*cscale*wscale}
+Cck ck vss {0.15f*cscale*wscale}
+Cckb ckb vss {0.15f*cscale*wscale}
+Cg6 g6 vss {0.15f*cscale*wscale}
+Cg6b g6b vss {0.15f*cscale*wscale}
+Cg5 g5 vss {0.15f*cscale*wscale}
+Cg5b g5b vss {0.15f*cscale*wscale}
+Cg4 g4 vss {0.15f*cscale*wscale}
+Cg4b g4b vss {0.15f*cscale*wscale}
+Cg3 g3 vss {0.15f*cscale*wscale}
+Cg3b g3b vss {0.15f*cscale*wscale}
+Chi0b hi0b vss {0.15f*cscale*wscale}
+Chi1b hi1b vss {0.15f*cscale*wscale}
+Chi2b hi2b vss {0.15f*cscale*wscale}
+Chi3b hi3b vss {0.15f*cscale*wscale}
+Clo0b lo0b vss {0.15f*cscale*wscale}
+Clo1b lo1b vss {0.15f*cscale*wscale}
+Clo2b lo2b vss {0.15f*cscale*wscale}
+Clo3b lo3b vss {0.15f*cscale*wscale}
+Ccode0b code0b vss {0.15f*cscale*wscale}
+Ccode1b code1b vss {0.15f*cscale*wscale}
+Ccode2b code2b vss {0.15f*cscale*wscale}
 .ends rx_dlyline
+
+* coarse tap
+* The select latch drops the tap only while it is low, and takes it only while
+* it and the next tap are low, so the tap and whichever neighbour was selected
+* are both low at the switch. The latch runs on the taps themselves, so it
+* settles to the predecode even when no tap drives the mux, as at power-up.
+* One pass gate a tap onto the shared node gives every tap the same path.
+.subckt dly_tap tap next muxout hib lob vdd vss
+Nn1 mid tap vss vss nmos_lvt l=20n nfin=1 $ 1 fin: with its gate loads, 17 ps a tap at tt
+Np2 mid tap vdd vdd pmos_lvt l=20n nfin=1
+Nn3 next mid vss vss nmos_lvt l=20n nfin=1
+Np4 next mid vdd vdd pmos_lvt l=20n nfin=1
+
+* node loads
+* With the latch gates these give the tap 3 fins of NMOS and 3 of PMOS gate and
+* the inner node 4 and 5, which keeps the tap above the fine full scale on both
+* edges at every corner.
+Nn5 vss tap vss vss nmos_lvt l=20n nfin=1
+Np6 vdd mid vdd vdd pmos_lvt l=20n nfin=3
+
+* select latch
+Np7 set_a tap vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: the take has half a period less a tap
+Np8 set_b next set_a vdd pmos_lvt l=20n nfin=1
+Np9 set_c hib set_b vdd pmos_lvt l=20n nfin=1
+Np10 sel lob set_c vdd pmos_lvt l=20n nfin=1
+Nn11 sel hib drop vss nmos_lvt l=20n nfin=2 $ 2 fins: drops the old tap early in its low phase
+Nn12 sel lob drop vss nmos_lvt l=20n nfin=2
+Nn13 drop mid vss vss nmos_lvt l=20n nfin=3 $ 3 fins: part of the inner node load
+Np14 keep_p selb vdd vdd pmos_lvt l=20n nfin=1 $ keeper, on while the tap is high
+Np15 sel mid keep_p vdd pmos_lvt l=20n nfin=1
+Nn16 sel tap keep_n vss nmos_lvt l=20n nfin=1
+Nn17 keep_n selb vss vss nmos_lvt l=20n nfin=1
+Nn18 selb sel vss vss nmos_lvt l=20n nfin=1
+Np19 selb sel vdd vdd pmos_lvt l=20n nfin=1
+
+* pass gate
+Nn20 muxout sel tap vss nmos_lvt l=20n nfin=1 $ 1 fin each side
+Np21 muxout selb tap vdd pmos_lvt l=20n nfin=1
+
+Ctap tap vss {0.15f*cscale*wscale}
+Cmid mid vss {0.15f*cscale*wscale}
+Cset_a set_a vss {0.15f*cscale*wscale}
+Cset_b set_b vss {0.15f*cscale*wscale}
+Cset_c set_c vss {0.15f*cscale*wscale}
+Cdrop drop vss {0.15f*cscale*wscale}
+Ckeep_p keep_p vss {0.15f*cscale*wscale}
+Ckeep_n keep_n vss {0.15f*cscale*wscale}
+Csel sel vss {0.15f*cscale*wscale}
+Cselb selb vss {0.15f*cscale*wscale}
+.ends dly_tap
+
+* Gray bit flop, taking d on the rising edge of ckb
+.subckt dly_flop d q qb ck ckb vdd vss
+Xmaster d master_s master_qb ck ckb vdd vss dly_latch
+Xslave master_qb qb q ckb ck vdd vss dly_latch
+Cmaster_s master_s vss {0.15f*cscale*wscale}
+Cmaster_qb master_qb vss {0.15f*cscale*wscale}
+.ends dly_flop
+
+* latch, open while ck is high, with its storage node brought out
+.subckt dly_latch d s qb ck ckb vdd vss
+Nn1 s ck d vss nmos_lvt l=20n nfin=1 $ 1 fin throughout: off the strobe path
+Np2 s ckb d vdd pmos_lvt l=20n nfin=1
+Nn3 qb s vss vss nmos_lvt l=20n nfin=1
+Np4 qb s vdd vdd pmos_lvt l=20n nfin=1
+Np5 keep_p qb vdd vdd pmos_lvt l=20n nfin=1
+Np6 s ck keep_p vdd pmos_lvt l=20n nfin=1
+Nn7 s ckb keep_n vss nmos_lvt l=20n nfin=1
+Nn8 keep_n qb vss vss nmos_lvt l=20n nfin=1
+Ckeep_p keep_p vss {0.15f*cscale*wscale}
+Ckeep_n keep_n vss {0.15f*cscale*wscale}
+.ends dly_latch
+
+* predecode gate
+.subckt dly_nand2 a b y vdd vss
+Np1 y a vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin throughout: four tap latches, off the strobe path
+Np2 y b vdd vdd pmos_lvt l=20n nfin=1
+Nn3 y a y_s vss nmos_lvt l=20n nfin=1
+Nn4 y_s b vss vss nmos_lvt l=20n nfin=1
+Cy_s y_s vss {0.15f*cscale*wscale}
+.ends dly_nand2
+
+* fine unit
+* An NMOS and a PMOS gate load, as on the taps, behind a pass gate, so both
+* edges see the same step and the step tracks the tap over corners.
+.subckt dly_fine fine en enb vdd vss
+Nn1 load en fine vss nmos_lvt l=20n nfin=1 $ 1 fin each side
+Np2 load enb fine vdd pmos_lvt l=20n nfin=1
+Nn3 load enb vss vss nmos_lvt l=20n nfin=1 $ holds an unused load low, so it never floats
+Nn4 vss load vss vss nmos_lvt l=20n nfin=2 $ 2 fins: a unit is about an eighth of a tap load
+Np5 vdd load vdd vdd pmos_lvt l=20n nfin=2
+Cload load vss {0.15f*cscale*wscale}
+.ends dly_fine

@@ -2,7 +2,10 @@
 .subckt rx_sampler inp vref clk q qb vdd vss
 
 * tail and input pair
-Ntail tail clk vss vss nmos_slvt l=20n nfin=48 $ 48 fins: 16.7 ps to resolve 20 mV at ss (sampler bench)
+* The tail is high-Vt so that it turns on late in the clk rise and off early in the fall.
+* The kick that an evaluating sampler draws from vref then meets the charge that its
+* precharging partner on the other phase returns (vref_kick bench).
+Ntail tail clk vss vss nmos_sram l=20n nfin=48 $ 48 fins: 20.1 ps to resolve 20 mV at ss (sampler bench)
 Ninp fp inp tail vss nmos_slvt l=20n nfin=64 $ 64 fins: 4.4 mV offset sigma on the pair
 Nref fm vref tail vss nmos_slvt l=20n nfin=64 $ matched to the inp device
 

@@ -19,7 +19,7 @@ First review
      - A Vref ladder from 0.15 to 0.55 of VDDQ stops below the top of a rail-to-rail eye. At ss a 385 mV eye passes codes 10 to 63, centring puts Vref 79 mV low and the width falls to about 0.5 UI.
      - high
      - 64 taps from 0.20 to 0.80 of VDDQ with code 32 at exactly half (``rx_vref``), and a flag when the passing run reaches one end only.
-     - ``vref`` bench (code 32 error at every corner); the lane prints the Vref it used beside the eye's vertical centre. Logic-bench cases with a tall and a shifted eye are *pending*.
+     - ``vref`` bench (code 32 error at every corner); the lane prints the Vref it used beside the eye's vertical centre. The ``logic`` bench trains on an eye taller than the ladder and on a shifted eye and checks both flags (``logic_bench``).
    * - R2
      - The logic launching on 1 GHz 0° and the 45° phase flop capturing 125 ps later leaves 37 to 65 ps of negative slack at ss.
      - high
@@ -29,12 +29,12 @@ First review
      - Framing once at the mid code before the sweep times out for about 40% of strobe insertion delays, code jumps make runts, and a self-synchronising checker passes every slip.
      - high
      - Sweep delay first, then Vref, then frame and verify with a lockstep compare; one code step at a time; Gray-coded coarse select; centre the widest run that touches neither end.
-     - Gray-coded coarse field in ``rx_dlyline`` and the ``dly`` bench, which sweeps in that code. Model and logic cases are *pending*.
+     - Gray-coded coarse field in ``rx_dlyline`` and the ``dly`` bench, which sweeps in that code. ``dly_switch`` steps the index across every coarse boundary at 4 GHz and counts runts and divider slips (rows ``delay_switch_runts`` and ``delay_switch_slips``). ``train_seq`` sweeps delay, then Vref, then frames and verifies, one code step at a time, in the ``logic`` bench and in the ``model`` bench at every corner.
    * - R4
      - Nine free-running divide-by-4 dividers without reset agree with probability 4^-8, so DBI decode uses the wrong flag and training times out.
      - high
      - One resettable byte divider ``rx_div``, reset released on the delayed strobe, driving all nine slices and the logic.
-     - ``rx_div`` bench from two initial states (phase errors must be 0) and the lane, whose one divider clocks the slice. The Icarus reset test and the model case with the DBI lane 2 UI off are *pending*.
+     - ``rx_div`` bench from two initial states (phase errors must be 0) and the lane, whose one divider clocks the slice. The Icarus ``reset`` test (no unknown output after reset) and the ``logic`` case with the DBI lane 2 UI off, which must time out with its flag.
    * - R5
      - Only part of the 200 pF damped leaves Q near 5 at ff, and the legal DBI-on byte 0x00, 0x0F, 0xFF, 0xF0 rings it to about 60 mV.
      - high
@@ -79,12 +79,12 @@ A second reading of the plan and the specification reported four cases. Each was
      - Training accepts only a passing run clear of both ends of the delay range. Windows repeat every 125 ps, so with 215 ps of range at ff a window wider than 90 ps can touch an end in both of its copies (for example 100 ps at -5 to 95 and 120 to 220 ps), and a healthy link times out.
      - high
      - When no run is clear of both ends but at least one code fails, centre on the widest run.
-     - *pending*: the training sequencer and a model run at ff with the strobe skew stepped across a whole UI.
+     - ``train_seq`` centres on the widest run when no run is clear of both ends. The ``logic`` bench steps the strobe insertion delay across one whole UI on the ff delay table and must train at every step.
    * - S2
      - A PRBS compare cannot find the word boundary. A reference seeded from the received bits passes every slip, and a free-running one mistakes a latency error for a slip, because 128 bits is one more than the PRBS7 period.
      - high
      - Frame on a repeated marker word with a single one in 16 UI, then verify with PRBS.
-     - *pending*: gear_rx and a logic-bench case that compares user words from all 16 starting phases of the divider.
+     - ``gear_rx`` frames on the marker word and verifies with the lockstep compare. The ``logic`` bench compares user words from all 16 starting phases of the divider.
    * - S3
      - Slice outputs launched on ck1 change one clock-to-output after the edge on which the logic, behind its clock tree, captures them.
      - high
@@ -94,4 +94,64 @@ A second reading of the plan and the specification reported four cases. Each was
      - A binary coarse code going from 0111 to 1000 can be sampled as 1111 while its bits cross into the strobe domain, so the tap jumps eight places at once. Error counts read bit by bit can be taken as zero at a failing code.
      - high
      - The coarse field of the delay code is Gray-coded, so one bit changes per step. Error counts are frozen in the receive domain and read after a synchronised done flag.
-     - ``rx_dlyline`` decodes the Gray field, and the ``dly`` bench sweeps all 128 codes in that code. The count handshake is *pending*.
+     - ``rx_dlyline`` takes the Gray field into a register on the selected tap, and ``dly_switch`` counts no runt across every coarse boundary. In ``kradex_ctrl`` each count is frozen in the receive domain with a done toggle and read by the core after the synchronised toggle, on every check that the ``logic`` bench runs.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as built and its tt run repeated, and the changes that followed were read once more with arithmetic on the recorded figures. Each finding below lists the run that now covers it. Figures marked tt, ss and ff are from ``signoff sim`` of the named bench at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Eighteen samplers kick the shared, undecoupled Vref coherently: 64 mV peak-to-peak and 24 mV low at the decision instant at tt, of which up to 13.5 mV follows the other lines' data.
+     - high
+     - About 3 pF of decoupling split across the byte (nine ``rx_vref_dcap``) and an nmos_sram sampler tail, which evaluates later and kicks less.
+     - ``vref_kick`` at codes 0, 32 and 63 with 18 samplers and the other lines at 0, at 1 and toggling: error −1.14, +0.52 and −2.43 mV and spread 0.81, 0.72 and 1.37 mV at tt, ss and ff (rows ``vref_kick_error``, 3 mV, and ``vref_kick_spread``, 2 mV).
+   * - L2
+     - The sampling point drifts with the receive supply and temperature after training, about 37 ps from a cold, high-supply training to a hot, low-supply run, and no run showed it.
+     - high
+     - The ``dly`` bench prints the strobe path's insertion delay over ±5% supply and 0 to 105 °C. The timing budget carries a drift term and the supply sensitivity times the stated receive supply noise. ``train_seq`` has a tracking mode that re-centres from the current code.
+     - ``dly`` at tt, ss and ff: 0.44, 0.56 and 0.32 ps/mV and 25.4, 25.9 and 24.0 ps over temperature. ``logic`` drifts the model's strobe by −52 ps over 200 µs during traffic, and tracking must keep every user word. ``model`` applies the drift in its margin at 1e-12.
+   * - L3
+     - The lane costs about 11 CPU seconds a bit, ten times the plan.
+     - medium
+     - KLU where results are unchanged, trapezoidal integration at a 2 ps limit chosen against a recorded 1 ps reference, and settling trimmed to what the divider reset and Vref need.
+     - The lane runs trap at 2 ps (0.67 ps on clock edges and 1.3 mV on the eye against the reference) without KLU, which aborted at ff, over 23 ns with 32 settling bits. CI starts four lane runs side by side.
+   * - L4
+     - The fine delay step is 5.85 ps at ss with doubled wire loads, over the 5 ps step limit.
+     - medium
+     - Size the fine loads so that the step stays at or below 5 ps at ss with doubled wire loads.
+     - Printed row ``delay_step_wire2``. The retimed line steps 6.98 ps there (``dly`` at ss, wscale 2), so the row is still missed and the fine loads are still to be resized.
+   * - L5
+     - With 3 pF on Vref, a lane that starts from zero compares its first bits with Vref 157 mV low at ss, and settling takes 335 UI.
+     - high
+     - Every deck that starts from zero sets the Vref node to the ladder's DC value, and the lane fails if Vref is more than 1 mV off during the compared bits.
+     - ``lane``, ``vref_kick`` and ``rx_slice`` carry the initial condition. The lane's worst word-average Vref offset over the compared bits is 0.06, 0.29 and 0.05 mV at tt, ss and ff.
+   * - L6
+     - A tracking run that checks every code across the window takes 4 to 12 µs, and a window moved by more than half its width leaves no passing code.
+     - high
+     - Keep the last two edge codes, walk without checks to two codes inside each, check five codes there, and raise retrain-needed and walk back when the start code fails or an edge is not found.
+     - ``logic`` cases with the window shifted by 40 ps and with the window at code 0, which must raise retrain-needed.
+   * - L7
+     - Drift measured at one code understates it up to 2.5 times at ss, because training can choose a code much later in the line.
+     - medium
+     - Training takes the lowest code among passing runs within two codes of the widest, and the drift is measured at the largest code that this rule can choose at the corner.
+     - ``train_seq`` and the ``logic`` bench. ``dly`` measures the drift at index 86, 62 and 110 at tt, ss and ff.
+   * - L8
+     - The lane's critical path is at least 44 minutes, and the rule against lane-row faults left R8 without its test.
+     - medium
+     - The model's delay table comes from short decks of the 16 taps and 8 fine steps, the full sweep stays in ``dly``, and the dead-time fault of R8 aims at the driver bench's skew row.
+     - ``model`` builds its tables from short decks. The two planted faults rerun ``training_done`` (``model``) and ``logic_bench`` at every corner, and none aims at a lane row. The dead-time fault is *pending*.
+   * - L9
+     - The plan's doubled-wire step budget read as met while the first cut stepped 5.85 ps.
+     - low
+     - The budget states the measured step.
+     - ``delay_step_wire2`` prints 6.98 ps at ss with doubled wire loads, as L4.

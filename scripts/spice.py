@@ -1,9 +1,19 @@
 # ngspice runs for the command benches
 import os
+import re
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# Log lines that void a run
+FAILURES = (
+    re.compile(r"^\s*Error", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"aborted", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"no such (vector|variable)", re.IGNORECASE),
+    re.compile(r"could not find", re.IGNORECASE),
+)
 
 
 class SpiceError(RuntimeError):

@@ -17,69 +17,135 @@ The serialiser follows the multiphase-clocked tree of the reference design (Wang
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with estimated wire loads) in ngspice. No layout exists yet, and nothing here comes from the model, which is not built. Every figure is from one `signoff run signoff/kradex.toml` in `.ci/run` on a clean clone of commit 007aec3, which ended `SIGNOFF OPEN` with 26 of its 48 items passed, in 27 minutes on 8 cores.
+Every figure below is from the schematic (hand-written SPICE with estimated wire loads) in ngspice, or from the real-number model where the table says so. No layout exists yet. Each bench was run on its own with `signoff sim signoff/kradex.toml BENCH --corner C` on the sources of this commit, and the table names the bench. The whole sign-off run repeats all of them.
 
-### Lane, one DQ on transistors
+### Link after training
 
-The lane carries the victim's DBI-encoded PRBS7 from the logic word to the deserialised word, with both neighbours switching and the other eight lines' VDDQ currents on the die node. 128 bits are compared after 33 bits of settling, so a run shows no low error rate. The strobe delay code (index 43) and Vref code (32) are fixed from the tt block benches for now.
+The model bench builds the logic and the model in Verilator, with parameters from short block decks at the corner, and trains the link from reset. The lane bench then runs one DQ on transistors with the trained delay index and Vref code. It carries the victim's DBI-encoded PRBS7 from the logic's encoder, with both neighbours switching and the other lines' VDDQ currents on the die node. 128 bits are compared after 32 bits of settling, so a run shows no low error rate. The timing margin at 1e-12 is an estimate from the model's statistical eye, which assumes 1 ps rms random jitter, 10 mV peak-to-peak of receive supply noise and a drift of 5 °C and 10 mV between re-centrings.
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| PRBS7 errors in 128 bits | 0 | 11 | 0 | 0 |
-| far-end eye height (mV) | 522 | 321 | 661 | ≥ 300 at ss |
-| far-end eye width (UI) | 0.93 | 0.73 | 0.98 | ≥ 0.6 at ss |
-| eye width at the Vref used (UI) | 0.94 | 0.71 | 0.98 | |
-| energy (pJ/bit) | 0.171 | 0.145 | 0.189 | ≤ 0.6 at tt |
-| VDDQ peak-to-peak on the die, DBI on (mV) | 19.3 | 13.8 | 23.8 | |
+| figure | source | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| training time (µs) | model | 34.38 | 34.52 | 34.24 | ≤ 40 |
+| trained delay index, Vref code | model | 38, 32 | 14, 30 | 64, 32 | |
+| timing margin at 1e-12 (UI) | model | 0.752 | 0.480 | 0.790 | ≥ 0.3 (goal) |
+| PRBS7 errors in 128 bits on the trained codes | lane | @tt_err@ | @ss_err@ | @ff_err@ | 0 |
+| far-end eye height (mV) | lane | @tt_h@ | @ss_h@ | @ff_h@ | ≥ 300 at ss |
+| far-end eye width (UI) | lane | @tt_w@ | @ss_w@ | @ff_w@ | ≥ 0.6 at ss |
+| model against lane, eye height (%) | lane | @tt_eh@ | @ss_eh@ | @ff_eh@ | ≤ 20 |
+| model against lane, eye width (%) | lane | @tt_ew@ | @ss_ew@ | @ff_ew@ | ≤ 20 |
+| worst word-average Vref offset over the compared bits (mV) | lane | @tt_v@ | @ss_v@ | @ff_v@ | ≤ 1 |
+| energy (pJ/bit) | lane | @tt_e@ | @ss_e@ | @ff_e@ | ≤ 0.6 at tt |
 
-At ss the far-end eye meets its rows, but the receiver makes 11 errors, because the delay code chosen at tt puts the sampling point about 75 ps from the eye centre on the slower ss delay line (136 ps at code 0 against 95 ps at tt). The codes that training finds at each corner will replace it. With every wire load doubled at ss the eye is 247 mV and 0.58 UI (stretch rows, 2 errors).
+Training sweeps the delay index at Vref code 32, then Vref at the new centre, then frames on the marker word and verifies with the lockstep PRBS compare. At ss the passing delay run is 1 to 27 and the Vref run 6 to 53. With every wire load doubled at ss the model's margin is 0 UI, because the falling strobe insertion delay is 54 to 66 ps shorter than the rising one there, and the lane gives @w2@ (stretch rows).
 
-Energy at tt splits into 82 fJ/bit for the victim's driver, 16 fJ/bit for the transmit clock buffers, 4.0 fJ/bit for the predriver, 1.6 fJ/bit for the serialiser and 8.1 fJ/bit for the receive slice, plus one ninth of the strobe path (425 fJ/bit of strobe drivers, 67 fJ/bit of strobe receiver, delay line, buffers and divider, 22 fJ/bit of strobe muxes and predrivers, 17 fJ/bit of Vref ladder).
+`make budget CORNER=ss` prints the timing budget from a model run. At ss, delay index 14, it sums to 71.2 ps (0.569 UI): ISI 16.5 ps, random jitter at 1e-12 14.1 ps, strobe both-edge mismatch 9.3 ps, drift between re-centrings 9.1 ps, crosstalk 8.8 ps, supply-noise jitter 4.1 ps, and allowances for duty, mux mismatch, skew and supply. That leaves 0.43 UI.
+
+The plots in `doc/plots` show the channel's loss and crosstalk, the far-end eyes at tt and ss from the lane runs above (with the trained Vref and sampling instants marked), the training trace of the tt model run, and the bathtubs at 1e-12 at tt, ss and ff with a Vref scan at ss, computed by the model's statistical eye from the same runs. `make plots` redraws them from the run folders under `build/`.
+
+### Logic
+
+The logic (`rtl/`, top `kradex_ctrl`) holds the PRBS7 and PRBS15 generator and checker, the DBI-AC encoder and decoder, the 16:8 and 8:16 gearboxes at 1 GHz, the register file and the training sequencer. Verilator (`-Wall`) and Yosys (`read_slang`, `synth`) read it without a warning (`make lint`).
+
+| bench | figure | result | limit |
+|---|---|---|---|
+| logic | failed checks, every case | 0 | 0 |
+| logic | PRBS bits compared | 278,400 | ≥ 32,767 |
+| logic | closed eye gives its flag | 1 | 1 |
+| reset | outputs unknown after reset, of 266 checked | 0 | 0 |
+
+The logic bench closes the logic around the model with the committed tt and ff parameter includes. Its cases are whole PRBS7 and PRBS15 periods through gearbox and DBI, the registers, training on a typical eye, a closed eye, an eye taller than the ladder and a shifted eye, strobe insertion delay stepped across one UI on the ff table, user words from all 16 start phases of the divider, the DBI lane 2 UI late, a strobe drift of −52 ps over 200 µs during traffic, and tracking with the window moved by 40 ps and with the window at code 0.
+
+Tracking keeps the last edge codes of the delay window and re-checks five codes at each edge every TRACK_INTERVAL. It follows an edge that moves by at most one code between runs, and raises retrain_needed when the start code fails, an edge is lost or the window touches an end of the line.
+
+#### Registers
+
+The core writes and reads the registers on `clk_core` (500 MHz) through `reg_write`, `reg_addr[4:0]`, `reg_wdata[31:0]` and `reg_rdata[31:0]`. Unused bits read 0.
+
+| address | name | bits | reset | access | meaning |
+|---|---|---|---|---|---|
+| 0x00 | MODE | [0] prbs15, [1] dbi_enable, [2] user, [3] div_hold, [4] track_auto | 0x02 | RW | pattern, DBI, user traffic, divider held in reset, tracking at TRACK_INTERVAL |
+| 0x01 | CMD | [0] train, [1] track, [2] frame, [3] check, [4] clear | 0 | W, pulses | a command while busy is ignored, except a new DELAY or VREF target |
+| 0x02 | DRIVE | [1:0] | 2 | RW | drive code |
+| 0x03 | DELAY | [6:0] | 64 | RW | strobe delay index; a write walks one step every 8 ns |
+| 0x04 | VREF | [5:0] | 32 | RW | Vref code |
+| 0x05 | STATUS | [0] busy, [1] trained, [2] timeout, [3] closed_eye, [4] vref_one_end, [5] vref_both_ends, [6] retrain_needed, [7] framed, [8] delay run touches an end, [9] tracking | 0 | R | |
+| 0x06 | ERRORS | [15:0] | 0 | R | errors of the last check, 0xFFFF with no frame or lock |
+| 0x07 | TRAIN_CYCLES | [15:0] | 0 | R | core cycles of the last training or tracking run |
+| 0x08 | DELAY_EDGES | [6:0] low, [14:8] high | 0 | R | passing delay run |
+| 0x09 | VREF_EDGES | [5:0] low, [13:8] high | 0 | R | passing Vref run |
+| 0x0A | CHECK_WORDS | [15:0] | 64 | RW | words a check compares |
+| 0x0B | CHECK_BITS | [31:0] | 0 | R | bits compared by the last check |
+| 0x0C | TRACK_INTERVAL | [15:0] | 256 | RW | tracking period in units of 128 ns, 0 stops it |
+| 0x0D | FRAME | [3:0] boundary, [8] framed | 0 | R | word boundary found by framing |
+| 0x0E | TRACK_COUNT | [15:0] | 0 | R | tracking runs since training |
 
 ### Blocks
 
-| block | figure | tt | ss | ff | target |
+| block | figure | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | serialiser | bits wrong of 64 | 0 | 0 | 0 | 0 |
 | serialiser | final mux delay (ps) | 10.1 | 14.1 | 7.9 | ≤ 20 at ss |
 | serialiser | 4 GHz duty error (ps) | 0.55 | 0.42 | 0.59 | ≤ 2 |
-| driver | impedance at drive code 2 (Ω) | 47.6 | 67.4 | 35.5 | 48 at tt |
+| driver | impedance at drive code 2 (Ω) | 47.6 | 67.4 | 35.5 | 43 to 53 at tt |
 | driver | pad rise minus fall delay (ps) | −0.75 | 1.12 | −0.40 | within ±2 |
 | driver | dead time, pull-up / pull-down (ps) | 6.2 / 4.4 | 9.1 / 6.1 | 5.0 / 3.6 | 3 to 10 |
 | channel | victim loss at 4 GHz (dB) | 1.999 | 1.999 | 1.999 | 2.0 ± 0.1 |
-| channel | pulse response against inverse FFT (%) | 0.60 | 0.60 | 0.60 | |
 | supply network | peak impedance at the die node (Ω) | 0.61 | 0.60 | 0.76 | < 0.8 |
-| strobe delay | range (ps) | 273 | 379 | 213 | ≥ 125 at ff |
-| strobe delay | largest / smallest step (ps) | 2.69 / 1.14 | 3.83 / 0.84 | 2.07 / 1.14 | ≤ 5 at ss, > 0 |
-| byte divider | start states ending in another phase | 0 of 3 | 0 of 3 | 0 of 3 | 0 |
-| sampler | resolve 20 mV overdrive (ps) | | 16.7 | | ≤ 50 at ss |
-| Vref | code 32 against half of VDDQ (mV) | −0.001 | −0.004 | −0.001 | |
-| receive slice | bits wrong of 112, bench clocks | 0 | 0 | 0 | 0 |
-| receive slice | word change after the logic's ck1 edge (ps) | 522 | 530 | 516 | ≥ 250 |
+| dly | range (ps) | 277 | 384 | 216 | ≥ 125 at ff |
+| dly | largest / smallest step (ps) | 2.77 / 1.09 | 3.97 / 0.90 | 2.13 / 1.02 | ≤ 5 at ss, > 0 |
+| dly | strobe path at the latest trainable index (ps) | 283 at 86 | 326 at 62 | 258 at 110 | |
+| dly | supply sensitivity there (ps/mV) | 0.44 | 0.56 | 0.32 | |
+| dly | change from 0 to 105 °C there (ps) | 25.4 | 25.9 | 24.0 | |
+| dly_switch | runts and divider slips, index walked across every coarse boundary | 0, 0 | 0, 0 | 0, 0 | 0 |
+| rx_div | start states ending in another phase | 0 of 3 | 0 of 3 | 0 of 3 | 0 |
+| sampler | resolve 20 mV overdrive (ps) | 15.0 | 20.1 | 13.2 | ≤ 50 at ss |
+| vref | code 32 against half of VDDQ (mV) | −0.001 | −0.004 | −0.001 | within ±1 |
+| vref_kick | Vref error at the decision instant, worst code and pattern (mV) | −1.14 | +0.52 | −2.43 | within ±3 |
+| vref_kick | spread of that error between patterns (mV) | 0.81 | 0.72 | 1.37 | ≤ 2 |
+| rx_slice | bits wrong of 112, bench clocks | 0 | 0 | 0 | 0 |
+| rx_slice | word change after the logic's ck1 edge (ps) | 522 | 530 | 516 | ≥ 250 |
 
-The plots are in `doc/plots`: the channel's loss and crosstalk (made by `scripts/plot_channel.py`) and the far-end eye at tt (made by `scripts/plot_eye.py` from the tt lane run of the sign-off run above).
+The serialiser, driver, channel, supply network and divider figures are from the sign-off run of commit 007aec3, whose circuits are unchanged here. With every wire load doubled the largest delay step at ss is 6.98 ps against the 5 ps of the printed row, and the fine loads are not yet sized for it.
 
-Still open, and listed in `signoff/pending`: the logic, the model and training, the VDDQ bounce bench, the sampler mismatch run, the IBIS views, the logic flow, the planted faults and the datasheet, and the PRBS row at ss.
+Every block bench was also run once at four crossings of the specification's ranges, outside CI (`make -k -j2 crossed`). No block stopped working or missed a row that binds at that crossing. Their table is in the document Crossed corners, in `doc`.
+
+Still open, and listed in `signoff/pending`: the VDDQ bounce bench, the sampler mismatch run, the IBIS views, the logic flow and its SDC, the serialiser arrival sweep, the fine loads for doubled wire loads and the margin table at wscale 2, the third and fourth planted faults and the datasheet.
 
 ## Running it
 
-You need ngspice 45 with the ASAP7 models under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is installed on the project's machines and not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. Until every part of the specification is built the whole run ends `SIGNOFF OPEN`, with every unmet row listed in `signoff/pending`.
+You need ngspice 45 with the ASAP7 models under `$PDK_ROOT` (default `/opt/pdk`), Verilator 5, Icarus Verilog 13 and Yosys with `read_slang`, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is installed on the project's machines and not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. Until every part of the specification is built the whole run ends `SIGNOFF OPEN`, with every unmet row listed in `signoff/pending`.
 
 ```
 make setup      # Python packages
-make lane       # the lane at tt on transistors, prints its figures
 make check      # the measurement tests, then signoff run on signoff/kradex.toml
 ```
 
-`make bench BENCH=dly CORNER=ss` runs one block bench at one corner. `make plots` redraws the channel loss plot and the far-end eye from the last tt lane run.
+These targets run one part at a time:
+
+| target | runs |
+|---|---|
+| `make lint` | Verilator and Yosys on the logic |
+| `make logic`, `make reset` | the logic bench on the model, the Icarus reset test |
+| `make model CORNER=ss` | block decks, the model and training at one corner |
+| `make lane CORNER=ss` | the same, then the transistor lane on the trained codes |
+| `make budget CORNER=ss` | the timing budget of the last model run at that corner |
+| `make bench BENCH=dly CORNER=ss` | one block bench at one corner |
+| `make -k -j2 crossed` | every block bench at the four crossed corners, outside CI |
+| `make model-cases` | the tt and ff parameter includes that the logic bench reads |
+| `make plots` | the plots in `doc/plots` from the last runs under `build/` |
+
+A run of the lane takes about 20 CPU minutes, the model about 3.5 and the logic bench about 3. `--corner` also applies to the doubled-wire rows, so at any corner `signoff sim` runs the lane, the model, dly and the sampler a second time with wscale = 2.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | circuits | one SPICE subcircuit a leaf block |
-| benches | ngspice decks, one a block bench, the parents they include and the lane deck |
-| scripts | the lane bench, the channel bench, measurement code and plots |
+| benches | ngspice decks, one a block bench, the model's parameter decks and the lane deck |
+| rtl | the logic, top `kradex_ctrl` |
+| model | the real-number model of the analog path, with its own README |
+| tb | the logic, model and reset testbenches |
+| scripts | the lane and model bench, the channel bench, the logic bench, measurement code, the timing budget and plots |
 | signoff | `kradex.toml`, the locked limits and the pending list |
-| doc | design review, design failure notes and plots |
-| tests | tests of the measurement code |
+| doc | design review, design failure notes, crossed corners and plots |
+| tests | tests of the measurement code, test cases and the planted faults |

@@ -69,3 +69,61 @@ Each entry gives what failed, the cause and the fix, in the order met.
 **No operating point at ff.** In the first sign-off run the lane's operating point failed at ff: gmin stepping and source stepping both failed on internal nodes of the delay line and a clock buffer, and the transient stopped before its first point. The byte holds latches, a self-biased strobe receiver and fine loads that float behind off pass gates, so its DC solution is poorly conditioned. The lane now skips the operating point (`uic`) and ramps every supply from zero over 100 ps, 100 ps before the first bench clock edge. The divider's reset and the 33 settling bits come long after the ramp, and the tt figures came out the same as before.
 
 **Current source past the end of the run.** A short lane run stopped in the stimulus writer, because an edge late in the pattern fell beyond the last current sample. Edges past the end of the run are now skipped.
+
+**Strobe runts on a coarse code change.** The coarse select was decoded from the Gray field straight into the tap pass gates, so a code that changed while the old or the new tap was high cut or stretched a strobe pulse (design review R3 and S4). The coarse bits are now taken into a register clocked by the selected tap itself, and each tap has a select latch that drops the tap only while it is low and takes it only while it and its neighbour are low. The `dly_switch` deck steps the index by one across every coarse boundary, both ways, at 4 GHz, and counts no runt and no divider slip at tt, ss and ff.
+
+**Falling edge faster than rising at ss with doubled wire loads.** After the retimed select went in, the model found the falling fine steps at ss with wscale = 2 going 6.3, 0.02 and −1.95 ps, and the falling insertion delay 54 to 66 ps shorter than the rising one (44 to 58 ps on the earlier line). The fine units that connect while the fine node is high share their charge with it. The model's both-edge table carries the gap, and the timing margin at 1e-12 is 0 there, a stretch row. It is left for the doubled-wire work on the fine loads.
+
+## Vref under kickback
+
+**Vref more than 3 mV off with 3 pF alone.** With about 3 pF of decoupling split across the byte, Vref at the decision instant was −4.0 mV at tt (code 63), −6.0 mV at ff and −2.8 mV at ss. The evaluating sampler draws charge from the line as its clock passes the tail threshold, and the partner sampler returns its charge only late in the falling edge of its own clock, about 15 ps later with 50 ps strobe edges, so Vref dips for about 25 ps around the decision. Three attempts at tt, code 63: 8-fin precharge devices (−3.6 mV), a PMOS tail precharge (−3.75 mV) and an lvt tail (−3.2 mV). An rvt tail gave −1.8 mV at tt but −4.4 mV at ff. The tail became an nmos_sram device, which gives −1.1 mV at tt, +0.5 mV at ss and −2.4 mV at ff (`vref_kick`), and costs sampler resolution (16.7 to 20.1 ps at ss against 50 ps). Without decoupling the kick is −66 mV with the old tail and +30 mV with the new one, so the 3 pF stays.
+
+**No operating point in the kickback deck.** With both strobe phases starting low the operating point returned NaN on the sampler nodes. The deck drives complementary clocks and starts every line at 1.
+
+**Slice deck failed with the Vref initial condition.** The `rx_slice` operating point failed once `.ic` held Vref. clkb now starts low, as it does after the divider reset.
+
+## Logic
+
+**Tracking lost an edge under fast drift.** A strobe drift of 52 ps over 60 µs moved the window about 1.2 codes between tracking runs, and the edge search, which looks one code outward, lost the edge and flagged a retrain. Tracking follows an edge that moves at most one code a run. The bench's drift was set to the measured worst size over 200 µs (about 0.25 code a run), and faster drift raises retrain_needed.
+
+**Drift ran the window off code 0.** A drift toward smaller delay walked the low edge below code 0, where it cannot be seen. The drift case now runs toward larger delay, and a window that touches an end raises retrain_needed.
+
+**Second register write dropped.** A DELAY write while the code was still walking was ignored. A walk now takes a new target at any step.
+
+**Retrain kept the tracking cycle count.** Starting training from tracking left TRAIN_CYCLES counting from the first training. A train command now restarts it.
+
+**Late result answered the next request.** A check result that crossed from the receive domain after the core had timed out its request was taken as the answer to the following one. Requests and results are tagged.
+
+**Deep popcount.** A 128-bit error popcount with its accumulator in one cycle missed 1 GHz in synthesis. It runs in two pipeline stages.
+
+**Tool pitfalls.** `checker` is a keyword of SystemVerilog 2009 and cannot name an instance. Icarus rejects enum values from a ternary without a cast. Verilator is two-state, so `$isunknown` never fires there, and the reset test runs in Icarus. A loopback of 994 ps in place of 1000 ps slipped a bit every few hundred words.
+
+## Model
+
+**Plain edge superposition.** Summing one edge response for every transition gave a model eye of 0.90 UI against 0.73 UI on transistors at ss (23.5% off). A behavioural driver run gave 0.76 UI, which showed the superposition at fault: an edge one UI after an opposite edge is up to 117 mV off a lone edge. The driver now uses separate responses for an edge after a long run and after an opposite edge, which gives 12.1 to 12.6%.
+
+**Strobe crossing from an isolated edge.** The far-end strobe crossing of a lone edge is 16 ps later at ss than that of a toggling train, so the model sampled 18 ps early. The strobe table comes from a toggling train, and the model now samples within 2 to 3 ps of the transistor eye centre.
+
+**Delay table from taps with tap 0 selected.** Tap delays measured with tap 0 selected were 4 ps off at the first tap step. They are measured with tap 15 selected, and the composed table lies within 0.7 ps of the `dly` sweep.
+
+**Slots too short at ss with doubled wire loads.** The tap-by-tap deck lost pulses at ss with wscale = 2. Each pulse is now followed tap by tap, with 500 and 1000 ps slots.
+
+**Wrong small-overdrive decisions.** The sampler deck's input pad took a 9 mV kick and the sampler showed 5 mV of hysteresis, so bisection settled wrongly. The pad is loaded, each bisection step follows a decision of each sign, and resolution is fitted from 15 and 30 mV.
+
+**Crosstalk drift from behavioural tables.** A PWL table keeps its last slope, so the crosstalk response drifted by −5 mV. The tables end flat.
+
+**Slow strobe deck.** Hundreds of PWL breakpoints halved the time step. The deck uses coefficient functions of time, 95 to 40 s.
+
+**Slow Vref deck.** One operating point per tap took 77 s. One operating point reads all 64 taps in 4 s.
+
+**Slow model build.** Verilator expanded constant arrays and unrolled loops into 16 MB of C++ and took 2 minutes to build, and signed 64-bit modulo took 45% of run time. Tables are copied once, loops have run-time bounds and the modulo is a power-of-two mask, for a 20 to 40 s build and a five times faster run. `$error` stopped runs, so assertions print and count.
+
+**Composed table not monotonic.** The composed delay table dipped 0.27 ps from index 119 to 120 at ss. The model's monotonic check allows 0.5 ps.
+
+## Lane cost
+
+**Method and step.** Against a recorded run with trap at 1 ps (reltol 1e-4, 14 ns at tt, 1360 CPU s), gear at 2 ps moved clock edges by 2.2 ps, and trap at 2 ps by 0.67 ps with eye figures within 1.3 mV. Trap at 3 ps aborted at ff. The lane runs trap with a 2 ps limit.
+
+**KLU aborts with trap.** KLU saved 12% with trap at tt, but aborted at ff with "timestep too small" on the Vref decoder node. 0.15 fF on the code nets, xmu = 0.49 and itl4 = 40 did not help, so the lane runs without KLU.
+
+**Settling set by Vref.** Supplies settle in 99 ps, the strobe reaches its final phase in 0.81 ns at tt (1.87 ns at ss with doubled wire loads and code 127), and every word is right from the third ck1 edge. Vref, with its 3 pF and initial condition, dips 0.85 to 1.95 mV during the supply ramp, so it sets the settling. The reset is released at 2.03 ns, 32 bits settle and the run ends at 23 ns.
