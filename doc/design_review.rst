@@ -134,7 +134,7 @@ The first transistor lane was read as built and its tt run repeated, and the cha
      - With 3 pF on Vref, a lane that starts from zero compares its first bits with Vref 157 mV low at ss, and settling takes 335 UI.
      - high
      - Every deck that starts from zero sets the Vref node to the ladder's DC value, and the lane fails if Vref is more than 1 mV off during the compared bits.
-     - ``lane``, ``vref_kick`` and ``rx_slice`` carry the initial condition. The lane's worst word-average Vref offset over the compared bits is 0.06, 0.29 and 0.05 mV at tt, ss and ff.
+     - ``lane``, ``vref_kick`` and ``rx_slice`` carry the initial condition. The lane's worst word-average Vref offset over the compared bits is 0.09, 0.38 and 0.05 mV at tt, ss and ff.
    * - L6
      - A tracking run that checks every code across the window takes 4 to 12 µs, and a window moved by more than half its width leaves no passing code.
      - high

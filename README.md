@@ -10,10 +10,12 @@ Kradex is one data byte of an 8 Gb/s per pin, HBM-style parallel interface betwe
    -> 19 flops on the byte divider (2 GHz, 1 GHz) -> 8b word on ck1b
  strobe: constant-input mux2 (4 GHz 90°) -> 2 matched drivers == pair == strobe receiver
    -> delay line (16 taps, 8 fine loads) -> 2 strobe buffers -> samplers and byte divider
- VDDQ: 40 pH + 30 mOhm -> die node, 200 pF as eight damped units      Vref: 64-tap ladder
+ VDDQ: 40 pH + 30 mOhm -> die node, 200 pF as eight damped units      Vref: 64-tap ladder, 3 pF
 ```
 
 The serialiser follows the multiphase-clocked tree of the reference design (Wang, "A 10 Gb/s OC-192 transmitter in 0.35 µm SiGe BiCMOS process", master's thesis, National Chiao-Tung University, 2004, section 3.2). Every 2:1 stage takes two inputs staggered by half their bit and selects in the middle of each input's stable window, so the final stage on the 4 GHz clock sets every output edge and no realigning latch is needed.
+
+The control logic (`kradex_ctrl`) sits beside the analog byte on each die. It sends and checks PRBS7 or PRBS15 with DBI-AC coding, and trains the receiver from reset in about 35 µs: a sweep of the strobe delay index, a sweep of the Vref code at the new centre, framing on a marker word and a verify. A tracking mode then re-centres the strobe during traffic.
 
 ## Results
 
@@ -28,17 +30,19 @@ The model bench builds the logic and the model in Verilator, with parameters fro
 | training time (µs) | model | 34.38 | 34.52 | 34.24 | ≤ 40 |
 | trained delay index, Vref code | model | 38, 32 | 14, 30 | 64, 32 | |
 | timing margin at 1e-12 (UI) | model | 0.752 | 0.480 | 0.790 | ≥ 0.3 (goal) |
-| PRBS7 errors in 128 bits on the trained codes | lane | @tt_err@ | @ss_err@ | @ff_err@ | 0 |
-| far-end eye height (mV) | lane | @tt_h@ | @ss_h@ | @ff_h@ | ≥ 300 at ss |
-| far-end eye width (UI) | lane | @tt_w@ | @ss_w@ | @ff_w@ | ≥ 0.6 at ss |
-| model against lane, eye height (%) | lane | @tt_eh@ | @ss_eh@ | @ff_eh@ | ≤ 20 |
-| model against lane, eye width (%) | lane | @tt_ew@ | @ss_ew@ | @ff_ew@ | ≤ 20 |
-| worst word-average Vref offset over the compared bits (mV) | lane | @tt_v@ | @ss_v@ | @ff_v@ | ≤ 1 |
-| energy (pJ/bit) | lane | @tt_e@ | @ss_e@ | @ff_e@ | ≤ 0.6 at tt |
+| PRBS7 errors in 128 bits on the trained codes | lane | 0 | 0 | 0 | 0 |
+| far-end eye height (mV) | lane | 528 | 325 | 660 | ≥ 300 at ss |
+| far-end eye width (UI) | lane | 0.93 | 0.73 | 0.98 | ≥ 0.6 at ss |
+| model against lane, eye height (%) | lane | 4.9 | 3.4 | 0.4 | ≤ 20 |
+| model against lane, eye width (%) | lane | 4.2 | 12.6 | 1.6 | ≤ 20 |
+| worst word-average Vref offset over the compared bits (mV) | lane | 0.09 | 0.38 | 0.05 | ≤ 1 |
+| energy (pJ/bit) | lane | 0.172 | 0.143 | 0.192 | ≤ 0.6 at tt |
 
-Training sweeps the delay index at Vref code 32, then Vref at the new centre, then frames on the marker word and verifies with the lockstep PRBS compare. At ss the passing delay run is 1 to 27 and the Vref run 6 to 53. With every wire load doubled at ss the model's margin is 0 UI, because the falling strobe insertion delay is 54 to 66 ps shorter than the rising one there, and the lane gives @w2@ (stretch rows).
+Training sweeps the delay index at Vref code 32, then Vref at the new centre, then frames on the marker word and verifies with the lockstep PRBS compare. At ss the passing delay run is 1 to 27 and the Vref run 6 to 53. With every wire load doubled at ss the model's margin is 0 UI, because the falling strobe insertion delay is 54 to 66 ps shorter than the rising one there, and the lane gives 245 mV and 0.58 UI with no errors in 128 bits (stretch rows).
 
-`make budget CORNER=ss` prints the timing budget from a model run. At ss, delay index 14, it sums to 71.2 ps (0.569 UI): ISI 16.5 ps, random jitter at 1e-12 14.1 ps, strobe both-edge mismatch 9.3 ps, drift between re-centrings 9.1 ps, crosstalk 8.8 ps, supply-noise jitter 4.1 ps, and allowances for duty, mux mismatch, skew and supply. That leaves 0.43 UI.
+`make budget CORNER=ss` prints the timing budget from a model run. At ss, delay index 14, it sums to 71.2 ps (0.569 UI): ISI 16.5 ps, random jitter at 1e-12 14.1 ps, strobe both-edge mismatch 9.3 ps, drift between re-centrings 9.1 ps, crosstalk 8.8 ps, supply-noise jitter 4.1 ps, and allowances for duty, mux mismatch, skew and supply. That leaves 0.43 UI, against 0.68 UI at tt and 0.72 UI at ff.
+
+Energy at tt splits into 84 fJ/bit for the victim's driver, 16 fJ/bit for the transmit clock buffers, 4.0 fJ/bit for the predriver, 1.6 fJ/bit for the serialiser and 7.1 fJ/bit for the receive slice, plus one ninth of the strobe path (425 fJ/bit of strobe drivers, 68 fJ/bit of strobe receiver, delay line, buffers and divider, 22 fJ/bit of strobe muxes and predrivers, 17 fJ/bit of Vref ladder).
 
 The plots in `doc/plots` show the channel's loss and crosstalk, the far-end eyes at tt and ss from the lane runs above (with the trained Vref and sampling instants marked), the training trace of the tt model run, and the bathtubs at 1e-12 at tt, ss and ff with a Vref scan at ss, computed by the model's statistical eye from the same runs. `make plots` redraws them from the run folders under `build/`.
 

@@ -118,6 +118,8 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Slow model build.** Verilator expanded constant arrays and unrolled loops into 16 MB of C++ and took 2 minutes to build, and signed 64-bit modulo took 45% of run time. Tables are copied once, loops have run-time bounds and the modulo is a power-of-two mask, for a 20 to 40 s build and a five times faster run. `$error` stopped runs, so assertions print and count.
 
+**Model eye too open with doubled wire loads.** At ss with wscale = 2 the model's far-end eye is 336 mV and 0.79 UI where the transistor lane gives 245 mV and 0.58 UI (37% and 36% off), against 3.4% and 12.6% at ss. The model takes its edges from the driver bench, so it misses the slower serialiser and predriver edges that the doubled transmit-side wire loads give, as it already misses part of their data-dependent jitter at ss (crossing spread 35 ps on transistors, 24 ps in the model). The comparison rows bind at wscale = 1 only. The transmit edges are to be taken from the lane's own serialiser with the margin table at wscale = 2.
+
 **Composed table not monotonic.** The composed delay table dipped 0.27 ps from index 119 to 120 at ss. The model's monotonic check allows 0.5 ps.
 
 ## Lane cost
