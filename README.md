@@ -89,7 +89,7 @@ The core writes and reads the registers on `clk_core` (500 MHz) through `reg_wri
 |---|---|---|---|---|---|
 | serialiser | bits wrong of 64 | 0 | 0 | 0 | 0 |
 | serialiser | final mux delay (ps) | 10.1 | 14.1 | 7.9 | ≤ 20 at ss |
-| serialiser | 4 GHz duty error (ps) | 0.55 | 0.42 | 0.59 | ≤ 2 |
+| serialiser | 4 GHz duty error (ps) | 0.56 | 0.43 | 0.55 | ≤ 2 |
 | driver | impedance at drive code 2 (Ω) | 47.6 | 67.4 | 35.5 | 43 to 53 at tt |
 | driver | pad rise minus fall delay (ps) | −0.75 | 1.12 | −0.40 | within ±2 |
 | driver | dead time, pull-up / pull-down (ps) | 6.2 / 4.4 | 9.1 / 6.1 | 5.0 / 3.6 | 3 to 10 |
@@ -109,7 +109,7 @@ The core writes and reads the registers on `clk_core` (500 MHz) through `reg_wri
 | rx_slice | bits wrong of 112, bench clocks | 0 | 0 | 0 | 0 |
 | rx_slice | word change after the logic's ck1 edge (ps) | 522 | 530 | 516 | ≥ 250 |
 
-The serialiser, driver, channel, supply network and divider figures are from the sign-off run of commit 007aec3, whose circuits are unchanged here. With every wire load doubled the largest delay step at ss is 6.98 ps against the 5 ps of the printed row, and the fine loads are not yet sized for it.
+The driver, channel, supply network and divider figures are those of the sign-off run of commit 007aec3, and the sign-off run of commit 58ad59a (`.ci/run` on a clean clone) gave the same. That run also gave every other figure of this table and of the link table above, except the serialiser's, which come from its bench with the 2 ps step limit that it now uses, and the sampler's at tt and ff, which come from its bench at those corners. With every wire load doubled the largest delay step at ss is 6.98 ps against the 5 ps of the printed row, and the fine loads are not yet sized for it.
 
 Every block bench was also run once at four crossings of the specification's ranges, outside CI (`make -k -j2 crossed`). No block stopped working or missed a row that binds at that crossing. Their table is in the document Crossed corners, in `doc`.
 
@@ -138,7 +138,7 @@ These targets run one part at a time:
 | `make model-cases` | the tt and ff parameter includes that the logic bench reads |
 | `make plots` | the plots in `doc/plots` from the last runs under `build/` |
 
-A run of the lane takes about 20 CPU minutes, the model about 3.5 and the logic bench about 3. `--corner` also applies to the doubled-wire rows, so at any corner `signoff sim` runs the lane, the model, dly and the sampler a second time with wscale = 2.
+A run of the lane takes about 20 CPU minutes, the model about 3.5 and the logic bench about 3. The whole sign-off run of commit 58ad59a took 37.5 minutes on 8 cores and 258 CPU minutes, over the budget of about 200 that a 2-core machine needs, which stays open in `signoff/pending`. `--corner` also applies to the doubled-wire rows, so at any corner `signoff sim` runs the lane, the model, dly and the sampler a second time with wscale = 2.
 
 ## Layout of the repository
 

@@ -129,3 +129,5 @@ Each entry gives what failed, the cause and the fix, in the order met.
 **KLU aborts with trap.** KLU saved 12% with trap at tt, but aborted at ff with "timestep too small" on the Vref decoder node. 0.15 fF on the code nets, xmu = 0.49 and itl4 = 40 did not help, so the lane runs without KLU.
 
 **Settling set by Vref.** Supplies settle in 99 ps, the strobe reaches its final phase in 0.81 ns at tt (1.87 ns at ss with doubled wire loads and code 127), and every word is right from the third ck1 edge. Vref, with its 3 pF and initial condition, dips 0.85 to 1.95 mV during the supply ramp, so it sets the settling. The reset is released at 2.03 ns, 32 bits settle and the run ends at 23 ns.
+
+**Sign-off run over its CPU budget.** The sign-off run of commit 58ad59a took 258 CPU minutes (37.5 minutes on 8 cores) against about 200. The four lanes take about 111 of it with their model parts, the dly bench about 53, because the retimed coarse select added 28% to the line's devices (498 against 390) and the drift runs added 10 ns to a 64 ns sweep, and the eleven model-bench runs (four model, four lane, three under the planted sampler fault) spend about 47 in their block decks and Verilator builds. Eight runs side by side also raise each run's CPU time by 12 to 24% over a lone run. Attempts: the lane's method, step and settling were trimmed (trap at 2 ps, no KLU, 32 settling bits, 23 ns), which was kept. dly at a 3 ps step limit saved only 6% and moved steps by up to 0.09 ps, and rx_slice at a 2 ps limit saved nothing, so neither was kept. The serialiser at a 2 ps limit ran 40% faster with its delays within 0.08 ps, which was kept. The budget stays open in the pending list.
