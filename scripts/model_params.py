@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+import measure
 import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -99,12 +100,9 @@ def load_table(path, columns, rows=2):
 
 def crossings(t, v, level, rising):
     """Times where v crosses level in one direction, linear between samples"""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float) - level
-    if not rising:
-        v = -v
-    index = np.nonzero((v[:-1] <= 0) & (v[1:] > 0))[0]
-    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    if rising:
+        return measure.rising_edges(t, v, level)
+    return measure.rising_edges(t, -np.asarray(v, dtype=float), -level)
 
 
 def first_after(times, start, what):
