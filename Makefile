@@ -97,6 +97,32 @@ $(CROSSED_LOGS): build/crossed/%.log:
 		$(call crossed_keys,$(patsubst %/,%,$(dir $*)),$(notdir $*)) \
 		-j 1 --out build/crossed/$* > $@ 2>&1
 
+# Doubled wire loads at every corner, outside CI (CI runs the printed rows at ss).
+# The lane runs the model and training first, so it gives the trained codes too.
+WIRE2_BENCHES := lane pdn dly dly_switch serialiser driver rx_div rx_slice sampler vref_kick
+WIRE2_LOGS := $(foreach corner,tt ss ff,$(patsubst %,build/wire2/$(corner)/%.log,$(WIRE2_BENCHES)))
+
+.PHONY: wire2 $(WIRE2_LOGS)
+
+# Run with make -k -j4 wire2
+wire2: $(WIRE2_LOGS)
+
+$(WIRE2_LOGS): build/wire2/%.log:
+	@mkdir -p $(@D)
+	@echo "wire2: $*"
+	/usr/bin/time -f "cpu: %U s user, %S s system, %e s elapsed" \
+		signoff sim $(CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --at wscale=2 \
+		-j 1 --out build/wire2/$* > $@ 2>&1
+
+# Logic through the OpenROAD flow, then its layout plot
+.PHONY: flow layout-plot
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
+layout-plot:
+	$(PYTHON) scripts/plot_layout.py
+
 test:
 	$(PYTHON) -m pytest -v tests
 
@@ -119,6 +145,23 @@ plots:
 	$(PYTHON) scripts/plot_eye.py $(LANE_SS_RUN) doc/plots/eye_ss.png --corner ss
 	$(PYTHON) scripts/plot_training.py $(TRAINING_RUN) doc/plots/training_tt.png
 	$(PYTHON) scripts/plot_bathtub.py doc/plots/bathtub_ss.png $(BATHTUB_RUNS)
+
+# Long sampler mismatch run at tt, outside CI. The short bench run gives the corner's
+# header and cells, then the same search runs over MC_LONG_SAMPLES draws.
+MC_LONG := build/sampler_mc_long
+MC_LONG_SAMPLES ?= 512
+MC_LONG_RUN := $(MC_LONG)/sim/spec/sampler_mc/tt
+
+.PHONY: sampler-mc-long
+
+sampler-mc-long:
+	@mkdir -p $(MC_LONG)
+	signoff sim $(CONFIG) sampler_mc --corner tt -j 1 --out $(MC_LONG)/sim
+	/usr/bin/time -f "cpu: %U s user, %S s system, %e s elapsed" \
+		$(PYTHON) scripts/sampler_mc.py --samples $(MC_LONG_SAMPLES) --max-sigma 6.8 \
+		--header $(MC_LONG_RUN)/header.spice --netlist $(MC_LONG_RUN)/cells.spice \
+		--out $(MC_LONG)/run > $(MC_LONG).log 2>&1; \
+		status=$$?; cat $(MC_LONG).log; exit $$status
 
 clean:
 	rm -rf build

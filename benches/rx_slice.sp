@@ -86,6 +86,6 @@ Cw7 w7 0 {1f*cscale*wscale}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata rx_slice_words.txt v(insrc) v(clk) v(clkb) v(ck1) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(vdd)
+wrdata rx_slice_words.txt v(insrc) v(clk) v(clkb) v(ck1) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(vdd) v(ck1b)
 .endc
 .end

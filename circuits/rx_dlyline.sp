@@ -61,43 +61,52 @@ Nn9 ckb ck vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sixteen register latch gates
 Np10 ckb ck vdd vdd pmos_lvt l=20n nfin=2
 
 * fine stage
-* The fine loads switch straight from the code pins. Units that connect while
-* the fine node is high share their charge with it, and with doubled wire loads
-* at ss seven units at once pull it below mid-rail for one pulse.
-Nn11 fine muxout vss vss nmos_lvt l=20n nfin=3 $ 3 fins: sets the fine step near an eighth of a tap
-Np12 fine muxout vdd vdd pmos_lvt l=20n nfin=3
-Nn13 code0b code0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: four unit gates at most
-Np14 code0b code0 vdd vdd pmos_lvt l=20n nfin=1
-Nn15 code1b code1 vss vss nmos_lvt l=20n nfin=1
-Np16 code1b code1 vdd vdd pmos_lvt l=20n nfin=1
-Nn17 code2b code2 vss vss nmos_lvt l=20n nfin=1
-Np18 code2b code2 vdd vdd pmos_lvt l=20n nfin=1
-Xf0 fine code0 code0b vdd vss dly_fine
-Xf1 fine code1 code1b vdd vss dly_fine
-Xf2 fine code1 code1b vdd vss dly_fine
-Xf3 fine code2 code2b vdd vss dly_fine
-Xf4 fine code2 code2b vdd vss dly_fine
-Xf5 fine code2 code2b vdd vss dly_fine
-Xf6 fine code2 code2b vdd vss dly_fine
-* eighth unit, held off so the node sees eight pass gates on every code
-Xf7 fine vss vdd vdd vss dly_fine
+* The fine loads sit on two nodes in series, so each node settles within a half
+* strobe period at ss with doubled wire loads. On one node the full-scale load
+* left it short of the rail, and the steps of one edge shrank while the coarse
+* step grew to 7 ps. Each code bit with two or more units has half of them on
+* each node, and every output edge passes one node rising and the other falling,
+* so the two edges see the same steps. The units switch straight from the code
+* pins, and units that connect while their node is high share charge with it.
+Nn11 fine1 muxout vss vss nmos_lvt l=20n nfin=4 $ 4 fins: the slow mux edge weakens this stage
+Np12 fine1 muxout vdd vdd pmos_lvt l=20n nfin=4
+Nn13 fine2 fine1 vss vss nmos_lvt l=20n nfin=3 $ 3 fins: sets the unit step on fine2 to that on fine1
+Np14 fine2 fine1 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: matches the rising step to the falling one
+Nn15 code0b code0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: four unit gates at most
+Np16 code0b code0 vdd vdd pmos_lvt l=20n nfin=1
+Nn17 code1b code1 vss vss nmos_lvt l=20n nfin=1
+Np18 code1b code1 vdd vdd pmos_lvt l=20n nfin=1
+Nn19 code2b code2 vss vss nmos_lvt l=20n nfin=1
+Np20 code2b code2 vdd vdd pmos_lvt l=20n nfin=1
+Xf0 fine1 code0 code0b vdd vss dly_fine
+Xf1 fine1 code1 code1b vdd vss dly_fine
+Xf2 fine2 code1 code1b vdd vss dly_fine
+Xf3 fine1 code2 code2b vdd vss dly_fine
+Xf4 fine1 code2 code2b vdd vss dly_fine
+Xf5 fine2 code2 code2b vdd vss dly_fine
+Xf6 fine2 code2 code2b vdd vss dly_fine
+* eighth unit, held off so both nodes see four pass gates on every code
+Xf7 fine2 vss vdd vdd vss dly_fine
 
 * phase split
-Nn19 splitb vdd fine vss nmos_lvt l=20n nfin=1 $ pass gate matches one inverter delay
-Np20 splitb vss fine vdd pmos_lvt l=20n nfin=1
-Nn21 out splitb vss vss nmos_lvt l=20n nfin=4 $ drives the 8-fin rx_clkbuf input
-Np22 out splitb vdd vdd pmos_lvt l=20n nfin=4
-Nn23 split fine vss vss nmos_lvt l=20n nfin=1
-Np24 split fine vdd vdd pmos_lvt l=20n nfin=1
-Nn25 outb split vss vss nmos_lvt l=20n nfin=4
-Np26 outb split vdd vdd pmos_lvt l=20n nfin=4
+* fine2 is inverted, so the inverter path gives the true output.
+Nn21 splitb vdd fine2 vss nmos_lvt l=20n nfin=1 $ pass gate matches one inverter delay
+Np22 splitb vss fine2 vdd pmos_lvt l=20n nfin=1
+Nn23 outb splitb vss vss nmos_lvt l=20n nfin=4 $ drives the 8-fin rx_clkbuf input
+Np24 outb splitb vdd vdd pmos_lvt l=20n nfin=4
+Nn25 split fine2 vss vss nmos_lvt l=20n nfin=1
+Np26 split fine2 vdd vdd pmos_lvt l=20n nfin=1
+Nn27 out split vss vss nmos_lvt l=20n nfin=4
+Np28 out split vdd vdd pmos_lvt l=20n nfin=4
 
 * local net loads
+* tap0 takes its 0.15 fF from the Ctap of X0, as every other tap does. A second
+* one here made the first coarse step 1.8 ps longer than the rest with doubled wire loads.
 Cinb inb vss {0.15f*cscale*wscale}
-Ctap0 tap0 vss {0.15f*cscale*wscale}
 Ctapend tapend vss {0.15f*cscale*wscale}
 Cmuxout muxout vss {0.15f*cscale*wscale}
-Cfine fine vss {0.15f*cscale*wscale}
+Cfine1 fine1 vss {0.15f*cscale*wscale}
+Cfine2 fine2 vss {0.15f*cscale*wscale}
 Csplit split vss {0.15f*cscale*wscale}
 Csplitb splitb vss {0.15f*cscale*wscale}
 Cck ck vss {0.15f*cscale*wscale}
@@ -211,7 +220,7 @@ Cy_s y_s vss {0.15f*cscale*wscale}
 Nn1 load en fine vss nmos_lvt l=20n nfin=1 $ 1 fin each side
 Np2 load enb fine vdd pmos_lvt l=20n nfin=1
 Nn3 load enb vss vss nmos_lvt l=20n nfin=1 $ holds an unused load low, so it never floats
-Nn4 vss load vss vss nmos_lvt l=20n nfin=2 $ 2 fins: a unit is about an eighth of a tap load
-Np5 vdd load vdd vdd pmos_lvt l=20n nfin=2
+Nn4 vss load vss vss nmos_lvt l=20n nfin=3 $ 3 fins: a unit step is an eighth of a tap
+Np5 vdd load vdd vdd pmos_lvt l=20n nfin=3
 Cload load vss {0.15f*cscale*wscale}
 .ends dly_fine

@@ -24,7 +24,7 @@ First review
      - The logic launching on 1 GHz 0° and the 45° phase flop capturing 125 ps later leaves 37 to 65 ps of negative slack at ss.
      - high
      - A retiming rank of eight ``tx_flop`` on the 1 GHz 180° edge, with the phase flops taking its bits in rotated order, gives the logic 500 ps.
-     - The rank is in the lane and in the ``serialiser`` bench at every corner. The flow's SDC against the rank and an arrival sweep from 0 to 450 ps are *pending*.
+     - The rank is in the lane and in the ``serialiser`` bench at every corner. The ``serialiser`` bench sweeps the word's arrival from 0 to 450 ps after the logic's clock, one word at each 45 ps step, and checks every bit at the output (rows ``serialiser_sweep_errors`` and ``serialiser_sweep_span`` at ss and ff). The flow's SDC (``flow/kradex_ctrl.sdc``) constrains the word outputs against the falling edge of the transmit clock, where the rank takes them, and the flow's slack rows hold it at ss and ff.
    * - R3
      - Framing once at the mid code before the sweep times out for about 40% of strobe insertion delays, code jumps make runts, and a self-synchronising checker passes every slip.
      - high
@@ -39,7 +39,7 @@ First review
      - Only part of the 200 pF damped leaves Q near 5 at ff, and the legal DBI-on byte 0x00, 0x0F, 0xFF, 0xF0 rings it to about 60 mV.
      - high
      - The whole 200 pF as eight damped units with 0.5 Ω of series resistance in all (``pdn_vddq``).
-     - ``pdn_z`` bench (peak impedance below 0.8 Ω at every corner) and the lane, which feeds every driver through ``pdn_vddq`` with the byte's other eight lines as current sources. The ``pdn`` bench with the searched worst byte is *pending*.
+     - ``pdn_z`` bench (peak impedance below 0.8 Ω at every corner) and the lane, which feeds every driver through ``pdn_vddq`` with the byte's other eight lines as current sources. The ``pdn`` bench runs the PRBS byte, the four-and-four byte at 4 and 5 UI periods, their alternation and the worst sequence that a search against the die node's response to one edge finds, through the logic's DBI encoder, on a transistor driver with the strobe drivers on the same node. The worst byte with DBI on gives 24.6, 17.5 and 31.4 mV at tt, ss and ff (row ``vddq_bounce``).
    * - R6
      - Energy from every supply counts the eight bench-source lines and both strobe drivers, about 1.6 pJ/bit.
      - high
@@ -49,12 +49,12 @@ First review
      - 32-fin input devices give a true offset sigma of 7.9 mV, so a 64-sample estimate fails the 8 mV row about 43% of the time.
      - high
      - Input devices of 64 fins or more and latch pairs of 16 or more, for about 6 mV.
-     - ``rx_sampler`` sizes. The ``sampler_mc`` bench at 64 seeds and the long recorded run are *pending*.
+     - ``rx_sampler`` sizes. The ``sampler_mc`` bench at 64 seeds gives 5.72 mV (row ``sampler_offset``), and ``make sampler-mc-long`` at 512 seeds gives 5.46 mV against the 6.8 mV that this finding sets.
    * - R8
      - The width budget summed to exactly 75 ps and left out rise and fall skew; a channel scaled with the die spread is 2.48 dB at ss and 1.58 dB at ff.
      - medium
      - Pad rise and fall delays matched within 2 ps at every corner, 5 ps of width margin kept, and the interposer ladder exempt from the die spread.
-     - ``channel`` bench (2.0 ± 0.1 dB at every corner) and ``driver`` bench (rise minus fall delay at every corner). The planted dead-time fault that must fail the eye width at ss is *pending*.
+     - ``channel`` bench (2.0 ± 0.1 dB at every corner) and ``driver`` bench (rise minus fall delay at every corner). The planted fault ``dead_time_skew.patch`` halves the device that turns the pull-down on, which moves the skew to −10.9, −5.7 and −7.1 ps at tt, ss and ff, so it fails ``driver_skew`` (L8 moved it there from the eye width).
    * - R9
      - Fine loads of one MOS type give the two strobe edges steps that differ by about 2, so one edge is not monotonic or steps over 5 ps at ss.
      - medium
@@ -89,7 +89,7 @@ A second reading of the plan and the specification reported four cases. Each was
      - Slice outputs launched on ck1 change one clock-to-output after the edge on which the logic, behind its clock tree, captures them.
      - high
      - The slice launches its word on ck1b, half a period from the logic's capture edge. The flow's SDC must use the flops' real minimum and maximum delays.
-     - ``rx_slice`` bench, row ``slice_word_hold`` (the words change about 520 ps after the ck1 edge at tt). The SDC is *pending*.
+     - ``rx_slice`` bench, row ``slice_word_hold`` (the words change about 520 ps after the ck1 edge at tt). ``rx_slice`` prints the word flops' delay from ck1b (30.3 to 32.5 ps at ss, 15.9 to 16.8 ps at ff), and the flow's SDC takes the receive word inputs from the falling edge of the receive clock with those extremes.
    * - S4
      - A binary coarse code going from 0111 to 1000 can be sampled as 1111 while its bits cross into the strobe domain, so the tap jumps eight places at once. Error counts read bit by bit can be taken as zero at a failing code.
      - high
@@ -129,7 +129,7 @@ The first transistor lane was read as built and its tt run repeated, and the cha
      - The fine delay step is 5.85 ps at ss with doubled wire loads, over the 5 ps step limit.
      - medium
      - Size the fine loads so that the step stays at or below 5 ps at ss with doubled wire loads.
-     - Printed row ``delay_step_wire2``. The retimed line steps 6.98 ps there (``dly`` at ss, wscale 2), so the row is still missed and the fine loads are still to be resized.
+     - Printed row ``delay_step_wire2``. The retimed line stepped 6.98 ps there. With the fine loads split over two nodes and the extra load on tap 0 removed, ``dly`` at ss with wscale 2 gives 4.61 ps, a range of 510 ps and a smallest step of 3.36 ps.
    * - L5
      - With 3 pF on Vref, a lane that starts from zero compares its first bits with Vref 157 mV low at ss, and settling takes 335 UI.
      - high
@@ -144,14 +144,14 @@ The first transistor lane was read as built and its tt run repeated, and the cha
      - Drift measured at one code understates it up to 2.5 times at ss, because training can choose a code much later in the line.
      - medium
      - Training takes the lowest code among passing runs within two codes of the widest, and the drift is measured at the largest code that this rule can choose at the corner.
-     - ``train_seq`` and the ``logic`` bench. ``dly`` measures the drift at index 86, 62 and 110 at tt, ss and ff.
+     - ``train_seq`` and the ``logic`` bench. ``dly`` measures the drift at index 87, 62 and 111 at tt, ss and ff.
    * - L8
      - The lane's critical path is at least 44 minutes, and the rule against lane-row faults left R8 without its test.
      - medium
      - The model's delay table comes from short decks of the 16 taps and 8 fine steps, the full sweep stays in ``dly``, and the dead-time fault of R8 aims at the driver bench's skew row.
-     - ``model`` builds its tables from short decks. The two planted faults rerun ``training_done`` (``model``) and ``logic_bench`` at every corner, and none aims at a lane row. The dead-time fault is *pending*.
+     - ``model`` builds its tables from short decks. The planted faults rerun ``training_done`` (``model``), ``logic_bench`` and ``driver_skew`` at every corner, and none aims at a lane row.
    * - L9
      - The plan's doubled-wire step budget read as met while the first cut stepped 5.85 ps.
      - low
      - The budget states the measured step.
-     - ``delay_step_wire2`` prints 6.98 ps at ss with doubled wire loads, as L4.
+     - ``delay_step_wire2`` prints 4.61 ps at ss with doubled wire loads, as L4.

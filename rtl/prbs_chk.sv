@@ -96,21 +96,34 @@ module prbs_chk
   window_state_t window_state;
   logic          window_lockstep;
   logic [15:0]   words_left;
+  logic          window_empty;
   logic [6:0]    lock_wait;
   logic          in_window;
   logic [127:0]  flagged;
   logic          flagged_valid;
   logic [7:0]    lane_counts [LANES];
   logic          counted_valid;
-  logic [7:0]    word_count;
+  logic [7:0]    half_sums [2];
+  logic [7:0]    half_counts [2];
+  logic          halved_valid;
+  logic [7:0]    word_total;
+  logic          summed_valid;
   logic [1:0]    drain;
   logic [15:0]   error_sum;
+  logic          error_overflow;
+  logic [16:0]   error_next;
   logic [31:0]   bit_sum;
+
+  // The sum saturates when it is read, through a sticky carry, because a compare
+  // behind the adder missed the clk_rx period at the slow corner after routing.
+  assign error_next = {1'b0, error_sum} + {9'd0, word_total};
 
   assign in_window = window_state == W_COUNT && word_valid
                      && (!window_lockstep || lock_state == L_LOCKED);
 
-  // Register the flagged bits, then each lane's count, then add them up
+  // Register the flagged bits, each lane's count, the sums of four lanes and the word's total,
+  // then accumulate. The eight-way sum takes two stages because in one it missed the clk_rx
+  // period at the slow corner.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       flagged       <= '0;
@@ -126,20 +139,38 @@ module prbs_chk
         lane_counts[lane] <= popcount16(flagged[16*lane +: 16]);
     end
 
-  always_comb begin
-    word_count = '0;
-    for (int lane = 0; lane < LANES; lane++)
-      word_count = word_count + lane_counts[lane];
-  end
+  always_comb
+    for (int half = 0; half < 2; half++) begin
+      half_sums[half] = '0;
+      for (int lane = half * LANES / 2; lane < (half + 1) * LANES / 2; lane++)
+        half_sums[half] = half_sums[half] + lane_counts[lane];
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      half_counts[0] <= '0;
+      half_counts[1] <= '0;
+      halved_valid   <= 1'b0;
+      word_total     <= '0;
+      summed_valid   <= 1'b0;
+    end else begin
+      half_counts[0] <= half_sums[0];
+      half_counts[1] <= half_sums[1];
+      halved_valid   <= counted_valid;
+      word_total     <= half_counts[0] + half_counts[1];
+      summed_valid   <= halved_valid;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       window_state    <= W_IDLE;
       window_lockstep <= 1'b0;
       words_left      <= '0;
+      window_empty    <= 1'b1;
       lock_wait       <= '0;
       drain           <= '0;
       error_sum       <= '0;
+      error_overflow  <= 1'b0;
       bit_sum         <= '0;
       errors          <= '0;
       bits            <= '0;
@@ -147,18 +178,20 @@ module prbs_chk
     end else begin
       done <= 1'b0;
 
-      if (counted_valid) begin
-        error_sum <= (error_sum > 16'hFFFF - {8'd0, word_count}) ? 16'hFFFF
-                                                                  : error_sum + {8'd0, word_count};
-        bit_sum   <= bit_sum + 32'd128;
+      if (summed_valid) begin
+        error_sum      <= error_next[15:0];
+        error_overflow <= error_overflow | error_next[16];
+        bit_sum        <= bit_sum + 32'd128;
       end
 
       // A new window replaces one still open
       if (start) begin
         window_lockstep <= lockstep;
         words_left      <= length;
+        window_empty    <= length == '0;
         lock_wait       <= '0;
         error_sum       <= '0;
+        error_overflow  <= 1'b0;
         bit_sum         <= '0;
         if (lockstep)
           window_state <= W_LOCK;
@@ -178,15 +211,20 @@ module prbs_chk
               window_state <= W_IDLE;
             end
           end
+        // The last word's count reaches error_sum on the third edge after this one.
+        // The zero test is registered beside the count, because the decrement and the
+        // test in series missed the clk_rx period at the slow corner.
         W_COUNT:
-          if (words_left == '0) begin
+          if (window_empty) begin
             window_state <= W_DRAIN;
             drain        <= 2'd3;
-          end else if (in_window)
-            words_left <= words_left - 16'd1;
+          end else if (in_window) begin
+            words_left   <= words_left - 16'd1;
+            window_empty <= words_left == 16'd1;
+          end
         W_DRAIN:
           if (drain == 2'd0) begin
-            errors       <= error_sum;
+            errors       <= error_overflow ? 16'hFFFF : error_sum;
             bits         <= bit_sum;
             done         <= 1'b1;
             window_state <= W_IDLE;

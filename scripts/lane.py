@@ -57,22 +57,22 @@ def say(text):
     print(f"lane: {text}", file=sys.stderr, flush=True)
 
 
-def environment():
+def environment(bench="lane"):
     needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
-        raise SystemExit(f"lane: missing environment {', '.join(missing)}")
+        raise SystemExit(f"{bench}: missing environment {', '.join(missing)}")
     run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     for path in (header, netlist):
         if not path.is_file():
-            raise SystemExit(f"lane: {path} is missing")
+            raise SystemExit(f"{bench}: {path} is missing")
     run_dir.mkdir(parents=True, exist_ok=True)
     params = header_params(header)
     for name in ("vdd", "vddq", "rscale", "cscale", "wscale"):
         if name not in params:
-            raise SystemExit(f"lane: the header sets no {name}")
+            raise SystemExit(f"{bench}: the header sets no {name}")
     params["name"] = os.environ.get("SIGNOFF_CORNER", "corner")
     return run_dir, header, netlist, params
 

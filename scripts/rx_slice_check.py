@@ -21,6 +21,9 @@ def main():
         print("rx_slice_check: no waveform file, the deck did not finish")
         return 1
     data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] < 15:
+        print("rx_slice_check: the waveform file lacks columns")
+        return 1
     t = data[:, 0]
     if t[-1] < 0.99 * RUN_END:
         print(f"rx_slice_check: run stopped at {t[-1] * 1e9:.2f} ns")
@@ -28,6 +31,7 @@ def main():
     source, clk, clkb, ck1 = data[:, 1], data[:, 2], data[:, 3], data[:, 4]
     words = data[:, 5:13]
     half = data[0, 13] / 2
+    ck1b = data[:, 14]
 
     # bits sent: the source at each sampling edge
     edges = np.sort(np.concatenate([rising(t, clk, half), rising(t, clkb, half)]))
@@ -77,12 +81,25 @@ def main():
     after = captures[np.searchsorted(captures, changes)]
     hold = float(np.min(changes - before))
     setup = float(np.min(after - changes))
+
+    # clock to output of the word flops from the ck1b edge that launched each change
+    launches = rising(t, ck1b, half)
+    index = np.searchsorted(launches, changes) - 1
+    if len(launches) == 0 or index.min() < 0:
+        print("rx_slice_check: a word changes before the first ck1b edge")
+        return 1
+    clock_to_q = changes - launches[index]
+    if clock_to_q.max() > 250e-12:
+        print(f"rx_slice_check: a word changes {clock_to_q.max() * 1e12:.1f} ps after ck1b, not launched on it")
+        return 1
     print(f"rx_slice_check: best fit {lag} bits back from the read edge")
     print(f"errors = {errors}")
     print(f"bits = {bits}")
     print(f"latency_ps = {latency * 1e12:.1f}")
     print(f"word_hold_ps = {hold * 1e12:.1f}")
     print(f"word_setup_ps = {setup * 1e12:.1f}")
+    print(f"ck1b_q_min_ps = {clock_to_q.min() * 1e12:.1f}")
+    print(f"ck1b_q_max_ps = {clock_to_q.max() * 1e12:.1f}")
     return 0
 
 

@@ -1,0 +1,38 @@
+# Kradex logic on ASAP7
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
+
+export DESIGN_NAME = kradex_ctrl
+export PLATFORM = asap7
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/kradex_pkg.sv \
+	$(filter-out $(PROJECT_DIR)/rtl/kradex_pkg.sv,$(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv)))
+export SDC_FILE = $(FLOW_DIR)/kradex_ctrl.sdc
+
+# Synthesise against the slow library, because the platform's default corner is the fast one
+export CORNER = WC
+
+# Repair and time at both corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 10
+
+# Floorplan
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.60
+
+# Keep one site free beside every cell. With abutted cells the router's pin access took
+# about eleven CPU minutes on this block, with the padding about one.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Run time
+export NUM_CORES = 6
+export GPL_TIMING_DRIVEN = 0
+export SKIP_LAST_GASP = 1
+export SKIP_REPORT_METRICS = 1

@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+"""Kradex logic through the OpenROAD flow, with its figures"""
+
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "flow"
+FLOW = "asap7/kradex_ctrl/base"
+CORNERS = {"ss": "SLOW_LIB_FILES", "ff": "FAST_LIB_FILES"}
+DERATE_KINDS = ("late_cell", "late_net", "early_cell", "early_net")
+
+
+class FlowError(Exception):
+    pass
+
+
+def say(text):
+    print(f"flow: {text}", flush=True)
+
+
+def read(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path} is missing")
+    return path.read_text(errors="replace")
+
+
+def route_violations(text):
+    """Violations left by the last detailed routing iteration of the log"""
+    counts = re.findall(r"Number of violations = (\d+)", text)
+    if not counts:
+        raise FlowError("the routing log gives no violation count")
+    if "Complete detail routing" not in text:
+        raise FlowError("the routing log does not reach the end of detailed routing")
+    return int(counts[-1])
+
+
+def summary(text):
+    """Key and value lines of the corner summary"""
+    keys = ("setup_slack_ps", "hold_slack_ps", "core_area_um2", "cells")
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in keys:
+            try:
+                found[fields[0]] = float(fields[1])
+            except ValueError as error:
+                raise FlowError(f"unreadable summary line: {line}") from error
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise FlowError(f"the summary lacks {', '.join(missing)}")
+    return found
+
+
+def unannotated(text):
+    """Loaded drivers with no or partial parasitics, from report_parasitic_annotation
+
+    The report lists every unannotated driver and the timing script adds a
+    "loads NAME COUNT" line for each. A driver with no load has no wire to annotate.
+    """
+    whole = re.search(r"Found (\d+) unannotated drivers", text)
+    partial = re.search(r"Found (\d+) partially unannotated drivers", text)
+    if not whole or not partial:
+        raise FlowError("the annotation report lacks its counts of unannotated drivers")
+    listed, loads = [], {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] == "Found":
+            continue
+        if fields[0] == "loads":
+            if len(fields) != 3 or not fields[2].isdigit():
+                raise FlowError(f"unreadable load line: {line}")
+            loads[fields[1]] = int(fields[2])
+        elif len(fields) == 1:
+            listed.append(fields[0])
+        else:
+            raise FlowError(f"unreadable annotation line: {line}")
+    if len(listed) != int(whole.group(1)) + int(partial.group(1)):
+        raise FlowError("the annotation report lists another number of drivers than it counts")
+    if set(listed) != set(loads):
+        raise FlowError("the annotation report lacks a load count for a listed driver")
+    return sum(1 for name in listed if loads[name] > 0)
+
+
+def power_mw(text):
+    """Total power in mW from report_power (watts in its Total line)"""
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "Total":
+            try:
+                return float(fields[4]) * 1e3
+            except (IndexError, ValueError) as error:
+                raise FlowError(f"unreadable power line: {line}") from error
+    raise FlowError("the power report has no Total line")
+
+
+ROW = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
+
+
+def load_paths(text):
+    """Cell and net delay of each path's data arrival, keyed by its pins and edges, from report_checks"""
+    blocks = text.split("Startpoint:")[1:]
+    if not blocks:
+        raise FlowError("a path report holds no paths")
+    paths = {}
+    for block in blocks:
+        if "data arrival time" not in block:
+            raise FlowError("a path in a report has no data arrival time")
+        pins = []
+        cell = 0.0
+        net = 0.0
+        previous = None
+        for line in block.split("data arrival time")[0].splitlines():
+            match = ROW.match(line)
+            if not match:
+                continue
+            delay, edge, pin = float(match.group(1)), match.group(3), match.group(4)
+            instance = pin.rsplit("/", 1)[0] if "/" in pin else None
+            if previous is not None:
+                if instance is not None and instance == previous:
+                    cell += delay
+                else:
+                    net += delay
+            pins.append(f"{pin} {edge}")
+            previous = instance
+        if len(pins) < 2:
+            raise FlowError("a path in a report has fewer than two pins")
+        paths[tuple(pins)] = (cell, net)
+    return paths
+
+
+def derate_ratios(derated, plain):
+    """Applied derate of cell and net delays, from the paths found in both reports"""
+    derated_paths = load_paths(derated)
+    plain_paths = load_paths(plain)
+    common = [pins for pins in derated_paths if pins in plain_paths]
+    if not common:
+        raise FlowError("no path is in both the derated and the plain report")
+    sums = [0.0, 0.0, 0.0, 0.0]
+    for pins in common:
+        for index, value in enumerate(derated_paths[pins] + plain_paths[pins]):
+            sums[index] += value
+    if sums[2] <= 0 or sums[3] <= 0:
+        raise FlowError("the common paths have no cell or no net delay")
+    return sums[0] / sums[2], sums[1] / sums[3]
+
+
+def derate_pct(late, early):
+    """Smallest derate, in percent, of the four read back (late ratios above 1, early below)"""
+    values = [late[0] - 1, late[1] - 1, 1 - early[0], 1 - early[1]]
+    return 100 * min(values)
+
+
+def flow_libs(corner):
+    result = subprocess.run([str(ROOT / "flow" / "run.sh"), f"print-{CORNERS[corner]}"],
+                            capture_output=True, text=True)
+    match = re.search(rf"^{CORNERS[corner]}: (.+)$", result.stdout, re.M)
+    if result.returncode != 0 or not match:
+        raise FlowError(f"the flow does not name its {corner} libraries")
+    return match.group(1).split()
+
+
+def run_flow():
+    say(f"running the flow from scratch in {WORK}")
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    log = WORK / "flow.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run([str(ROOT / "flow" / "run.sh")], stdout=handle,
+                                stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    say(f"flow took {cpu:.0f} CPU s")
+    if result.returncode != 0:
+        print(read(log)[-3000:], file=sys.stderr)
+        raise FlowError(f"the flow stopped (exit {result.returncode}), see {log}")
+    return cpu
+
+
+def report_corner(corner):
+    results = WORK / "results" / FLOW
+    reports = WORK / "reports" / FLOW / "final"
+    reports.mkdir(parents=True, exist_ok=True)
+    for name in ("6_final.odb", "6_final.spef"):
+        if not (results / name).is_file():
+            raise FlowError(f"{results / name} is missing")
+    env = dict(os.environ, FLOW_RESULTS=str(results), FLOW_REPORT_DIR=str(reports),
+               FLOW_CORNER=corner, FLOW_LIBS=" ".join(flow_libs(corner)),
+               FLOW_SDC=str(ROOT / "flow" / "kradex_ctrl.sdc"))
+    say(f"timing the routed block at {corner}")
+    log = reports / f"sta_{corner}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+                                 str(ROOT / "flow" / "report_corner.tcl")],
+                                env=env, stdout=handle, stderr=subprocess.STDOUT)
+    text = read(log)
+    if result.returncode != 0 or re.search(r"^(\[ERROR|Error)", text, re.M):
+        print(text[-3000:], file=sys.stderr)
+        raise FlowError(f"the {corner} timing run failed, see {log}")
+    figures = summary(read(reports / f"summary_{corner}.rpt"))
+    missing = unannotated(read(reports / f"annotation_{corner}.rpt"))
+    if missing:
+        raise FlowError(f"{missing} nets have no parasitics at {corner}")
+    figures["power_mw"] = power_mw(read(reports / f"power_{corner}.rpt"))
+    late = derate_ratios(read(reports / f"late_derated_{corner}.rpt"),
+                         read(reports / f"late_plain_{corner}.rpt"))
+    early = derate_ratios(read(reports / f"early_derated_{corner}.rpt"),
+                          read(reports / f"early_plain_{corner}.rpt"))
+    figures["derate_pct"] = derate_pct(late, early)
+    say(f"{corner}: late derate {late[0]:.4f} on cells and {late[1]:.4f} on nets, "
+        f"early {early[0]:.4f} and {early[1]:.4f}")
+    return figures
+
+
+def main():
+    if not os.environ.get("FLOW_HOME") or shutil.which("openroad") is None:
+        say("FAILED: FLOW_HOME or openroad is missing")
+        return 1
+    try:
+        cpu = run_flow()
+        violations = route_violations(read(WORK / "logs" / FLOW / "5_2_route.log"))
+        if not (WORK / "results" / FLOW / "6_final.gds").is_file():
+            raise FlowError("the flow wrote no 6_final.gds")
+        corners = {corner: report_corner(corner) for corner in CORNERS}
+    except FlowError as error:
+        say(f"FAILED: {error}")
+        return 1
+
+    slow = corners["ss"]
+    fast = corners["ff"]
+    print(f"route_violations = {violations}")
+    print(f"setup_slack_ss_ps = {slow['setup_slack_ps']:.2f}")
+    print(f"hold_slack_ss_ps = {slow['hold_slack_ps']:.2f}")
+    print(f"setup_slack_ff_ps = {fast['setup_slack_ps']:.2f}")
+    print(f"hold_slack_ff_ps = {fast['hold_slack_ps']:.2f}")
+    print(f"derate_pct = {min(slow['derate_pct'], fast['derate_pct']):.2f}")
+    print(f"core_area_um2 = {slow['core_area_um2']:.1f}")
+    print(f"cells = {slow['cells']:.0f}")
+    print(f"power_mw = {fast['power_mw']:.3f}")
+    print(f"power_ss_mw = {slow['power_mw']:.3f}")
+    print(f"cpu_s = {cpu:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

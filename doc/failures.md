@@ -14,6 +14,14 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Little margin at ff.** With 0.4 Ω of array resistance at ff (rscale 0.8), below the 0.5 Ω that 40 pH and 160 pF need for critical damping, the peak |Z| is 0.757 Ω against 0.8 Ω. The array stays at 0.50 Ω nominal, in the middle of its 0.45 to 0.55 Ω range.
 
+**Bounce transient stopped at ff.** Started from an operating point, the `pdn` transient stopped with "timestep too small" on the die node at the first strobe edge at ff, even with an ideal supply. It starts with `uic` and 100 ps supply ramps, as the lane does. A looser trtol of 25 or a charge tolerance of 1e-13 broke it again at tt or ff, and trtol 10 cut 20% of the time points and moved no figure by more than 0.05 mV, so that was kept.
+
+**Bounce bench over its CPU time.** The first cut (140 UI with 4 UI gaps, 24 UI PRBS stretches) took 160 to 225 CPU s a corner, because the 356 devices need 45 to 55 time points a UI. Packing 116 UI with 3 UI gaps and trtol 10 gives 118 to 134 s, of which the driver bench's edge current takes about 37 s. Packing moves no sequence's figure by more than 0.04 mV.
+
+**PRBS stretch below the whole period.** The 12 UI stretch of the PRBS that superposition ranks worst reads 1.1 mV below the whole PRBS7 period on transistors at tt (18.57 against 19.68 mV, a one-off run), because the period's extremes lie further apart. The bench prints the whole period's estimate beside it. The PRBS byte is not the worst DBI-on sequence at any corner.
+
+**Search missed the alternation.** The first search found 27.450 mV at ff against 27.473 mV for the alternation of the 4 UI and 5 UI patterns. The alternation is now one of the search's starting sequences. Superposition and transistors differ by −2.3 to +4.1 mV, so the searched sequence can come out about 0.3 mV under a runner-up on transistors.
+
 ## Driver
 
 **Negative dead time.** The first predriver cut gave a pull-down dead time of −2.1 ps at tt. The 1-fin NOR pull-down was too slow, so the pull-up gate turned off after the pull-down gate turned on. The fast-edge devices of the NOR and NAND went to 2 fins and the final stages were skewed harder, which gives 3.6 to 9.1 ps over the corners (`driver` bench).
@@ -31,6 +39,14 @@ Each entry gives what failed, the cause and the fix, in the order met.
 **Slice bench clkb equal to clk.** The first slice run gave 0 errors at tt and 13 at ss, all on the even words. The clkb source had a 115 ps delay, so after its first edge it rose with clk instead of 125 ps later, and the retime flop of S0 sampled while S0 was still resolving. The source delay is now 240 ps, and the check fails unless the clk and clkb edges are one UI apart.
 
 **Vref output resistance too high.** With a 4.8 kΩ ladder and 8-fin gates the output resistance was 2.55 kΩ at tt, mostly from the select gates, which are weak at mid-rail. 16-fin and 24-fin slvt gates and a 3.6 kΩ ladder give 1.5 kΩ at tt and 1.95 kΩ at ss (`vref` bench).
+
+**Mismatch decisions read too early.** The first `sampler_mc` search read q and qb 35 ps after the clock edge, where the NAND latch of the output was still flipping for inputs within 0.05 mV of threshold, because it needs up to 40 ps to flip from the opposite state. Decisions are read at 75 ps and rerun to 130 ps when the pair is still near mid-supply.
+
+**Operating point dearer than the transient.** Each search step took 290 to 370 operating-point iterations, because the sampler latch and the flops' latches are bistable. A `.nodeset` on every external node for each history brings it to 4 and halves the bench's CPU time. `reset` clears altered instance parameters, so delvtrand is applied again after each reset.
+
+**Search crawling at ss.** The regula falsi on the early output difference used a threshold level that is −10 to −18 mV, not zero, and at ss the slope is 14 times lower than at tt, so the search hit its step cap. The level is learned from the previous seed with a second reading at 14 ps, and the slope is halved whenever a step falls short.
+
+**Systematic offset of the sampler.** With no mismatch the thresholds are 12.3 mV after a 0 and 2.75 mV after a 1 at tt, a centre of 7.5 mV, against the 1.25 mV that the model deck found at ss with the pad's ESD. No row gates it and Vref training absorbs it. The likely cause, not yet tested, is the input device's gate charge carried by the 50 Ω input while Vref sits on 3 pF.
 
 ## Serialiser
 
@@ -56,7 +72,9 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Operating point of the strobe receiver.** The self-biased receiver's bias nodes ran away at ff in the operating point on some codes, and gmin stepping took 10 s a run. The `dly` bench uses source stepping only, 10 GΩ shunts, node sets on the bias nodes and one transient for the whole sweep, with a slot per code that scales with wscale and a check that each edge lies in its own slot.
 
-**Fine step over 5 ps with doubled wire loads.** At ss with wscale = 2 the largest step is 5.85 ps on the falling edge, because doubling the 0.15 fF net loads raises the fine step more than the tap. No row of the specification is set there, and the line stays monotonic.
+**Fine step over 5 ps with doubled wire loads.** At ss with wscale = 2 the largest step was 5.85 ps on the first line and 6.98 ps after the retimed select, on the rising edge at every coarse boundary. All fine loads sat on one node, which could not settle within a 125 ps half period there (52 ps 20 to 80% rise at code 7, 30 mV short of the rail), so the rising fine steps shrank to 2.1 ps and the eight of them summed to 25.7 ps against a 32.2 ps tap. Attempts on the one-node stage: a 2-fin fine driver NMOS made the boundary step −4.6 ps, and a 4-fin PMOS made the falling boundary step 9.8 ps. Splitting the loads over two inverter nodes with 3-fin drivers gave a −1.45 ps boundary step. The kept fix puts four pass gates on each of two nodes, driven by 4/4 and 3/4 fins, with 3+3-fin unit loads, so every output edge passes one node rising and the other falling. The largest step at ss with wscale = 2 is 4.61 ps.
+
+**First coarse step long with doubled wire loads.** With the fine stage split, the sweep at ss with wscale = 2 still gave 5.57 ps at index 7 to 8 on the falling edge. Tap 0 carried two wire loads, one at the top level and one inside its tap, so its step was 1.8 ps longer than the others. A heavier and a lighter input buffer moved it by +0.25 and −0.1 ps. The extra load was removed, which brought the step within 0.2 ps of the other taps.
 
 ## Lane
 
@@ -72,7 +90,11 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Strobe runts on a coarse code change.** The coarse select was decoded from the Gray field straight into the tap pass gates, so a code that changed while the old or the new tap was high cut or stretched a strobe pulse (design review R3 and S4). The coarse bits are now taken into a register clocked by the selected tap itself, and each tap has a select latch that drops the tap only while it is low and takes it only while it and its neighbour are low. The `dly_switch` deck steps the index by one across every coarse boundary, both ways, at 4 GHz, and counts no runt and no divider slip at tt, ss and ff.
 
-**Falling edge faster than rising at ss with doubled wire loads.** After the retimed select went in, the model found the falling fine steps at ss with wscale = 2 going 6.3, 0.02 and −1.95 ps, and the falling insertion delay 54 to 66 ps shorter than the rising one (44 to 58 ps on the earlier line). The fine units that connect while the fine node is high share their charge with it. The model's both-edge table carries the gap, and the timing margin at 1e-12 is 0 there, a stretch row. It is left for the doubled-wire work on the fine loads.
+**Falling edge faster than rising at ss with doubled wire loads.** After the retimed select went in, the model found the falling fine steps at ss with wscale = 2 going 6.3, 0.02 and −1.95 ps, and the falling insertion delay 54 to 66 ps shorter than the rising one (44 to 58 ps on the earlier line). The fine units that connect while the fine node is high share their charge with it. The model's both-edge table carries the gap, and the timing margin at 1e-12 is 0 there, a stretch row. The split fine stage made the falling fine steps monotonic (3.4 to 5.5 ps), so the model trains there with no assertion, but the margin is still 0 UI with a rise-to-fall mismatch of 65 ps. The cause is now in the model's strobe deck. It drives one lone 125 ps pulse into each slot after rest, and that pulse is only 103 ps wide at the far end at ss with wscale = 2, where the lane's strobe toggles every UI and the dly sweep on a toggling train sees 3 to 13 ps. The deck is to drive a continuous 4 GHz train through every slot and read each slot's last pulse. It also moves the model's mismatch at ss (wscale = 1) to −19.2 ps on the new line, where it was −9.3 ps.
+
+**Eye closed at ss with doubled wire loads.** With every wire load doubled the lane's far-end eye at ss is 245.8 mV and 0.581 UI with no errors in 128 bits, against 322.6 mV and 0.731 UI at wscale 1 and the specification's 300 mV and 0.6 UI. The doubled loads on the transmit side (the 10 fF pad route, the select and clock nets) slow the final mux, predriver and pad edges, which adds ISI and data-dependent jitter. The transmit path has not been resized for it yet, and the two stretch rows stay open.
+
+**Driver dead time with doubled wire loads.** At ss with wscale = 2 the pull-up dead time is 10.06 ps, just over the project's own 3 to 10 ps, because the doubled gate-net loads slow the predriver's pull-up turn-on more than its pull-down turn-off. The rise-minus-fall skew stays at 0.15 ps there. It is listed in the pending file.
 
 ## Vref under kickback
 
@@ -95,6 +117,18 @@ Each entry gives what failed, the cause and the fix, in the order met.
 **Late result answered the next request.** A check result that crossed from the receive domain after the core had timed out its request was taken as the answer to the following one. Requests and results are tagged.
 
 **Deep popcount.** A 128-bit error popcount with its accumulator in one cycle missed 1 GHz in synthesis. It runs in two pipeline stages.
+
+**Error sum over the receive clock.** In the flow the eight-lane error sum and its saturating add missed 1 GHz at the slow corner by about 400 ps. One extra register left −258 ps after clock tree synthesis. The count is now summed in two stages (two sums of four lanes, then the total) ahead of the accumulate, and the logic bench still passes.
+
+**Hold buffers on every bus input.** With the core-side port delays counted from the port, hold repair added 1,703 buffers, chains of them on every bus input. Counted from a core register's clock pin (`-reference_pin`), it adds 184.
+
+**Pin access on abutted cells.** The router's pin access took about 11 CPU minutes with abutted ASAP7 cells. One site of padding beside every cell brings it to about 1 minute.
+
+**Setup at ss after routing.** Three routed runs missed setup at ss, each on another path in the receive domain. The first missed by 1.99 ps on the window's word count, whose 16-bit decrement ran into the zero test and the next-state logic, so the zero test became a register beside the count. The second missed by 1.42 ps on the saturating accumulate, whose compare sat behind the adder with 40 ps of clock skew against the path, so the sum now wraps and a sticky carry saturates it when it is read. The third missed by 67.05 ps from the flagged error bits to a lane's popcount, a path that had slack in the runs before, with 38 ps of skew from the routed clock tree. The repair before routing leaves paths with a few picoseconds, and the routed tree's skew then varies by tens. A fourth run with a setup margin of 80 ps for the repair was stopped unfinished for time. The row stays open with the best figure, −1.42 ps.
+
+**Unloaded drivers read as missing parasitics.** The flow bench first failed on 201 drivers without parasitics. They were the sixteen unused upper bits of the register write bus and unused sum and carry outputs of adder cells, none of which drives a wire. The timing script now counts the loads of every unannotated driver, and only a loaded one fails the bench.
+
+**Detailed routing dominates the flow.** On this block of about 17,000 cells, detailed routing takes 91 CPU minutes of the flow's 104 (30 minutes on six threads). Its first pass leaves about 3,700 violations, which nine more passes clear. With two threads the first pass alone took 36 CPU minutes, so the thread count does not change the cost.
 
 **Tool pitfalls.** `checker` is a keyword of SystemVerilog 2009 and cannot name an instance. Icarus rejects enum values from a ternary without a cast. Verilator is two-state, so `$isunknown` never fires there, and the reset test runs in Icarus. A loopback of 994 ps in place of 1000 ps slipped a bit every few hundred words.
 
