@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "flow" / "results" / "asap7" / "kradex_ctrl" / "base" / "6_final.gds"
-PIXELS = 900
+PIXELS = 500
 
 
 def render(gds):
@@ -59,6 +59,10 @@ def main():
     png = pathlib.Path(args.png)
     png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png, bbox_inches="tight")
+
+    # Keep the file small with a 64-colour palette, because the routing is dense
+    from PIL import Image
+    Image.open(png).convert("RGB").quantize(colors=64).save(png, optimize=True)
     print(f"plot_layout: wrote {png} ({png.stat().st_size / 1024:.0f} kB)")
     return 0
 
