@@ -186,7 +186,7 @@ Each planted fault is a patch in `tests/faults` that the sign-off run applies to
 | `sampler_pair_swapped.patch` | the sampler's input pair wired to the wrong gates | training_done (model) |
 | `dead_time_skew.patch` | the predriver device that turns the pull-down on halved | driver_skew (driver) |
 | `dbi_threshold.patch` | the DBI encoder inverting at four toggles instead of five | logic_bench (logic) |
-| `core_utilisation.patch` | the core utilisation raised to 70% with the cell padding kept | flow_route (flow) |
+| `core_utilisation.patch` | the core utilisation raised to 70% with the cell padding kept | flow_route (flow), not counted: the flow stops in placement before it prints a figure, so the fault is listed as not caught |
 
 ## Running it
 
@@ -214,7 +214,7 @@ These targets run one part at a time:
 | `make model-cases` | the tt and ff parameter includes that the logic bench reads |
 | `make plots` | the plots in `doc/plots` from the last runs under `build/` |
 
-A run of the lane takes about 20 CPU minutes, the model about 3.5 and the logic bench about 3. The whole sign-off run of commit 58ad59a took 37.5 minutes on 8 cores and 258 CPU minutes, over the budget of about 200 that a 2-core machine needs, which stays open in `signoff/pending`. `--corner` also applies to the doubled-wire rows, so at any corner `signoff sim` runs the lane, the model, dly and the sampler a second time with wscale = 2.
+A run of the lane takes about 20 CPU minutes, the model about 3.5, the logic bench about 3 and the logic flow about 104, 91 of them in detailed routing. The whole sign-off run of commit 1d1ccb4 (`.ci/run` on a clean clone, 8 cores) took 60.3 minutes and 392 CPU minutes, about twice the budget of about 200 that a 2-core machine needs, which stays open in `signoff/pending`. `--corner` also applies to the doubled-wire rows, so at any corner `signoff sim` runs the lane, the model, dly and the sampler a second time with wscale = 2.
 
 ## Layout of the repository
 

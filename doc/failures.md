@@ -130,6 +130,8 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Detailed routing dominates the flow.** On this block of about 17,000 cells, detailed routing takes 91 CPU minutes of the flow's 104 (30 minutes on six threads). Its first pass leaves about 3,700 violations, which nine more passes clear. With two threads the first pass alone took 36 CPU minutes, so the thread count does not change the cost.
 
+**Layout fault not counted.** The planted utilisation slip stops global placement with GPL-0301 after about 3 CPU minutes, so the flow bench prints no figure, and the sign-off run counts a fault only where a row goes from a value that passes to one that fails. A slip caught by a printed figure, such as the transmit word constrained against the wrong clock edge, needs a second whole flow of about 100 CPU minutes. The fault stays in and is listed as not caught.
+
 **Tool pitfalls.** `checker` is a keyword of SystemVerilog 2009 and cannot name an instance. Icarus rejects enum values from a ternary without a cast. Verilator is two-state, so `$isunknown` never fires there, and the reset test runs in Icarus. A loopback of 994 ps in place of 1000 ps slipped a bit every few hundred words.
 
 ## Model
@@ -164,4 +166,4 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Settling set by Vref.** Supplies settle in 99 ps, the strobe reaches its final phase in 0.81 ns at tt (1.87 ns at ss with doubled wire loads and code 127), and every word is right from the third ck1 edge. Vref, with its 3 pF and initial condition, dips 0.85 to 1.95 mV during the supply ramp, so it sets the settling. The reset is released at 2.03 ns, 32 bits settle and the run ends at 23 ns.
 
-**Sign-off run over its CPU budget.** The sign-off run of commit 58ad59a took 258 CPU minutes (37.5 minutes on 8 cores) against about 200. The four lanes take about 111 of it with their model parts, the dly bench about 53, because the retimed coarse select added 28% to the line's devices (498 against 390) and the drift runs added 10 ns to a 64 ns sweep, and the eleven model-bench runs (four model, four lane, three under the planted sampler fault) spend about 47 in their block decks and Verilator builds. Eight runs side by side also raise each run's CPU time by 12 to 24% over a lone run. Attempts: the lane's method, step and settling were trimmed (trap at 2 ps, no KLU, 32 settling bits, 23 ns), which was kept. dly at a 3 ps step limit saved only 6% and moved steps by up to 0.09 ps, and rx_slice at a 2 ps limit saved nothing, so neither was kept. The serialiser at a 2 ps limit ran 40% faster with its delays within 0.08 ps, which was kept. The budget stays open in the pending list.
+**Sign-off run over its CPU budget.** The sign-off run of commit 58ad59a took 258 CPU minutes (37.5 minutes on 8 cores) against about 200. The four lanes take about 111 of it with their model parts, the dly bench about 53, because the retimed coarse select added 28% to the line's devices (498 against 390) and the drift runs added 10 ns to a 64 ns sweep, and the eleven model-bench runs (four model, four lane, three under the planted sampler fault) spend about 47 in their block decks and Verilator builds. Eight runs side by side also raise each run's CPU time by 12 to 24% over a lone run. Attempts: the lane's method, step and settling were trimmed (trap at 2 ps, no KLU, 32 settling bits, 23 ns), which was kept. dly at a 3 ps step limit saved only 6% and moved steps by up to 0.09 ps, and rx_slice at a 2 ps limit saved nothing, so neither was kept. The serialiser at a 2 ps limit ran 40% faster with its delays within 0.08 ps, which was kept. The budget stays open in the pending list. The model part is now run once for the lane and model benches at a corner, which saves 4 to 5 CPU minutes a lane. The logic flow then added about 104 CPU minutes on its own (126 in the sign-off run, beside the lanes), so the sign-off run of commit 1d1ccb4 took 392 CPU minutes and 60.3 minutes on 8 cores.
