@@ -626,15 +626,19 @@ module train_seq
       endcase
 
       // Count the run against its limit, ahead of any step above. A retrain restarts the count.
+      // Tracking that runs out walks back to its start code and stops there with the time-out
+      // flag, without a retrain, because a receive side that answers this slowly would stall
+      // the retrain too.
       if (busy && state != S_TRACK_BACK) begin
         if (run_cycles != 16'hFFFF)
           run_cycles <= run_cycles + 16'd1;
         if (run_limit != '0 && run_cycles == run_limit && state != S_FAIL) begin
           if (op == OP_TRACK) begin
-            delay_target <= start_code;
-            walk_timer   <= '0;
-            after_walk   <= S_TRACK_BACK;
-            state        <= S_WALK;
+            retrain_needed <= 1'b1;
+            delay_target   <= start_code;
+            walk_timer     <= '0;
+            after_walk     <= S_FAIL;
+            state          <= S_WALK;
           end else begin
             closed_eye <= 1'b1;
             state      <= S_FAIL;

@@ -15,6 +15,11 @@ module logic_tb;
   // Window moved at once for the tracking failure case (design review L6)
   localparam real JUMP_PS = 40.0;
 
+  // A tracking run ends after ten checks, in 1000 to 1300 cycles, so no eye of the model takes it to
+  // its limit of 2000. The time-out case loads the running limit with this value once tracking has
+  // started, which stops the run part way through its edge search.
+  localparam int SHORT_TRACK_LIMIT = 600;
+
   localparam int TRAIN_WAIT_CYCLES = 25000;
   localparam int STEP_MAX = 1;
   localparam longint TIME_LIMIT_PS = 64'd2_000_000_000;
@@ -718,6 +723,70 @@ module logic_tb;
     case_end();
   endtask
 
+  task automatic case_track_timeout();
+    logic [31:0] edges;
+    logic [31:0] tracks;
+    logic [31:0] value;
+    logic [15:0] last_busy;
+    bit          started;
+    bit          finished;
+    int          start_index;
+    int          start_vref;
+    case_begin("tracking_timeout");
+
+    // Train on a steady eye
+    train(finished);
+    check_trained("training before tracking");
+    start_index = train_index;
+    start_vref = train_vref;
+    read_register(ADDR_DELAY_EDGES, edges);
+    read_register(ADDR_TRACK_COUNT, tracks);
+
+    // Track with the short limit, keeping the last status seen while busy
+    write_register(ADDR_CMD, 32'h2);
+    started = 1'b0;
+    finished = 1'b0;
+    last_busy = '0;
+    for (int cycle = 0; cycle < 4 * SHORT_TRACK_LIMIT && !finished; cycle++) begin
+      @(negedge clk_core);
+      if (status[0]) begin
+        if (!started)
+          dut.sequencer.run_limit = 16'(SHORT_TRACK_LIMIT);
+        started = 1'b1;
+        last_busy = status;
+      end else
+        finished = started;
+    end
+    read_result();
+    check(finished, $sformatf("tracking did not stop within %0d cycles", 4 * SHORT_TRACK_LIMIT));
+    check(last_busy[9], $sformatf("the run that stopped was not tracking (status %h)", last_busy));
+
+    // Check the flags, the cycle count and the codes left behind
+    check(train_status[2] && train_status[6] && train_status[1] && !train_status[3] && !train_status[0],
+          $sformatf("status %h after the time-out, not timeout, retrain-needed and trained", train_status));
+    check(status == train_status, $sformatf("status port %h against the register's %h", status, train_status));
+    check(train_cycles >= SHORT_TRACK_LIMIT && train_cycles <= SHORT_TRACK_LIMIT + 4 * 127 + 8,
+          $sformatf("tracking ran %0d cycles against its limit of %0d", train_cycles, SHORT_TRACK_LIMIT));
+    check(train_index == start_index && index_of(dly_code) == start_index,
+          $sformatf("delay left at %0d (code %b), not at the start code %0d", train_index, dly_code, start_index));
+    check(train_vref == start_vref && int'(vref_code) == start_vref && drive_code == 2'd2,
+          $sformatf("Vref left at %0d and drive code %0d, not %0d and 2", train_vref, drive_code, start_vref));
+    check(train_low == int'(edges[6:0]) && train_high == int'(edges[14:8]),
+          $sformatf("delay edges moved to %0d and %0d", train_low, train_high));
+    read_register(ADDR_TRACK_COUNT, value);
+    check(value == tracks, $sformatf("%0d tracking runs counted as done", value - tracks));
+
+    // Train again, then clear the flags
+    train(finished);
+    check(finished, "training after the time-out did not finish");
+    check_trained("training after the time-out");
+    check_centred("retrained");
+    write_register(ADDR_CMD, 32'h10);
+    read_register(ADDR_STATUS, value);
+    check(value[1] && !value[2] && !value[6], $sformatf("status %h after the flags were cleared", value));
+    case_end();
+  endtask
+
   // Run the cases of the corner, or those named in +cases=
   string corner;
   string only = "";
@@ -755,6 +824,7 @@ module logic_tb;
       if (wanted("drift_tracking")) case_drift();
       if (wanted("window_jump")) case_jump();
       if (wanted("window_at_code_zero")) case_code_zero();
+      if (wanted("tracking_timeout")) case_track_timeout();
       if (wanted("tall_eye")) case_tall();
       if (wanted("shifted_eye")) case_shifted();
       if (wanted("closed_eye")) case_closed();
