@@ -114,6 +114,16 @@ $(WIRE2_LOGS): build/wire2/%.log:
 		signoff sim $(CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --at wscale=2 \
 		-j 1 --out build/wire2/$* > $@ 2>&1
 
+# IBIS model of the DQ driver, all four drive codes at tt, ss and ff. signoff compares the
+# built file with the committed one, so run ibis-commit after a change to the driver.
+.PHONY: ibis ibis-commit
+
+ibis:
+	$(PYTHON) scripts/ibis_gen.py --out build/ibis/kradex_dq.ibs --work build/ibis/runs
+
+ibis-commit: ibis
+	cp build/ibis/kradex_dq.ibs ibis/kradex_dq.ibs
+
 # Logic through the OpenROAD flow, then its layout plot
 .PHONY: flow layout-plot
 
@@ -129,7 +139,7 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-check: test signoff
+check: test ibis signoff
 
 # Plots from finished runs. Give the ss and ff lane runs their own --out folders
 # (build/signoff/kradex.sim.lane_ss, _ff), because every signoff sim empties its folder.

@@ -3,6 +3,7 @@
 import contextlib
 import fcntl
 import hashlib
+import importlib.metadata
 import io
 import json
 import os
@@ -255,6 +256,7 @@ def input_key(header, netlist):
     for tool in (["ngspice", "-v"], ["verilator", "--version"]):
         result = subprocess.run(tool, capture_output=True, text=True)
         digest.update((result.stdout + result.stderr).encode())
+    digest.update(importlib.metadata.version("pyibis-ami").encode())
     return digest.hexdigest()[:24]
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+import ibis_gen
 import measure
 import spice
 
@@ -114,24 +115,37 @@ def first_after(times, start, what):
 
 # Driver
 
-def read_driver(folder, values):
-    iv = load_table(Path(folder) / "model_iv.txt", 2, rows=20)
-    if iv.shape[0] % 2:
-        raise DeckError("model_iv.txt does not hold two equal sweeps")
-    half = iv.shape[0] // 2
-    low, high = iv[:half], iv[half:]
-    if not np.allclose(low[:, 0], high[:, 0]) or np.any(np.diff(low[:, 0]) <= 0):
-        raise DeckError("the two I-V sweeps are not on one voltage grid")
-    vt = load_table(Path(folder) / "model_vt.txt", 4, rows=1000)
-    for name in ("ccomp_ff", "tin_rise_ps", "tin_fall_ps"):
-        if name not in values:
-            raise DeckError(f"the driver deck printed no {name}")
-    return {
-        "v": low[:, 0], "pull_down": low[:, 1], "pull_up": high[:, 1],
-        "t_ps": vt[:, 0] * 1e12, "pad_g": vt[:, 2], "pad_q": vt[:, 3],
-        "ccomp_f": values["ccomp_ff"] * 1e-15,
-        "edge_ps": {"rise": values["tin_rise_ps"], "fall": values["tin_fall_ps"]},
-    }
+def read_driver(folder, header, netlist, code=2):
+    """Driver tables of one drive code at the run's own corner, through the IBIS writer and reader"""
+    folder = Path(folder)
+    try:
+        data = ibis_gen.run_code(folder, header, netlist, code)
+        temperature = ibis_gen.header_values(header)["temp"]
+        notes = ibis_gen.notes_text("the model part of scripts/lane.py", ["typ at this run's own corner"])
+        path = ibis_gen.write_ibis(folder / "kradex_dq_run.ibs", {"typ": {"temp": temperature, code: data}},
+                                   [code], notes)
+        return ibis_gen.read_model(path, code, "typ")
+    except ibis_gen.IbisError as failure:
+        raise DeckError(str(failure)) from None
+
+
+def pad_capacitance(netlist, params):
+    """Capacitance of the pad_esd cell, which must hold capacitors alone"""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+pad_esd\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise DeckError("the netlist holds no pad_esd")
+    total = 0.0
+    for line in match.group(1).splitlines()[1:]:
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0][0].lower() != "c" or len(fields) < 4:
+            raise DeckError(f"pad_esd holds more than capacitors ({fields[0]})")
+        total += spice_value(fields[3], params)
+    if not total > 0:
+        raise DeckError("pad_esd holds no capacitance")
+    return total
 
 
 def switching(tables, vddq, edge):
@@ -621,29 +635,32 @@ def build(run_dir, header, netlist, corner, say):
     vdd, vddq = corner["vdd"], corner["vddq"]
     decks = Path(run_dir) / "decks"
 
-    say("driver I-V and V-t tables at drive code 2")
-    folder = decks / "driver"
-    values = run_deck("benches/model_driver.sp", folder, header, netlist, "model_driver_done = 1")
-    tables = read_driver(folder, values)
+    say("driver IBIS tables at drive code 2")
+    tables = read_driver(decks / "driver", header, netlist)
     profiles = {edge: switching(tables, vddq, edge) for edge in ("rise", "fall")}
+
+    # The decks place pad_esd beside the behavioural driver, so it carries C_comp less the pad
+    driver = dict(tables, ccomp_f=tables["ccomp_f"] - pad_capacitance(netlist, corner))
+    if not driver["ccomp_f"] > 0:
+        raise DeckError("C_comp is smaller than the pad's own capacitance")
 
     say("channel step responses with the behavioural driver")
     folder = decks / "channel"
     folder.mkdir(parents=True, exist_ok=True)
-    channel_include(folder / "model_channel_drivers.inc", tables, profiles, vddq)
+    channel_include(folder / "model_channel_drivers.inc", driver, profiles, vddq)
     run_deck("benches/model_channel.sp", folder, header, netlist, "model_channel_done = 1")
     channel = channel_responses(folder)
 
     say("strobe path: fine steps, taps and supply sensitivity")
     folder = decks / "strobe"
     folder.mkdir(parents=True, exist_ok=True)
-    dly_include(folder / "model_dly_stimulus.inc", tables, profiles, vdd, DLY_SLOTS)
+    dly_include(folder / "model_dly_stimulus.inc", driver, profiles, vdd, DLY_SLOTS)
     run_deck("benches/model_dly.sp", folder, header, netlist, "model_dly_done = 1")
     warm_folder = decks / "strobe_temperature"
     warm_folder.mkdir(parents=True, exist_ok=True)
     warm_header, temperature, step_c = header_with_temperature(header, warm_folder, DLY_TEMPERATURE_STEP_C)
     say(f"strobe path taps at {temperature + step_c:g} C")
-    dly_include(warm_folder / "model_dly_stimulus.inc", tables, profiles, vdd, DLY_SLOTS_TEMPERATURE)
+    dly_include(warm_folder / "model_dly_stimulus.inc", driver, profiles, vdd, DLY_SLOTS_TEMPERATURE)
     run_deck("benches/model_dly.sp", warm_folder, warm_header, netlist, "model_dly_done = 1")
     delays = delay_tables(decks / "strobe", vdd, warm_folder, step_c)
 
