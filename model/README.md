@@ -54,14 +54,14 @@ The model counts failed checks in `assertion_failures`: unknown codes or `tx_wor
 
 | deck | what it gives |
 |---|---|
-| `benches/model_driver.sp` | pull-up and pull-down I-V of drive code 2 from -0.2 V to VDDQ + 0.2 V, rising and falling V-t into 50 Ω to ground and to VDDQ, and the pad capacitance at 1 GHz |
+| `benches/ibis_driver.sp`, through `scripts/ibis_gen.py` | the IBIS tables of drive code 2 at the run's own corner (pull-up, pull-down and clamp I-V, rising and falling V-t into 50 Ω to ground and to VDDQ, C_comp at 1 GHz), written as `decks/driver/kradex_dq_run.ibs` and read back through the IBIS reader. C_comp holds the pad, so the channel decks take C_comp less `pad_esd`, which they place themselves |
 | `benches/model_channel.sp` | far-end step responses of a behavioural driver built from those tables, on the interposer with its pads and sampler loads, alone and one UI after an edge of the other sign, the neighbours' responses from the lane's 40 Ω, 30 ps aggressor sources, and the far-end crossing of the strobe pair toggling every UI |
 | `benches/model_dly.sp` | strobe receiver, delay line and strobe buffers with the lane's loads, driven by the behavioural strobe drivers over the interposer: the eight fine steps on tap 0, the tap arrivals along the chain, and the change at ±20 mV of supply and at 20 °C away |
 | `benches/model_sampler.sp` | sampler offset and hysteresis (bisected thresholds after a decision of either sign), resolve times at 15 mV and 30 mV, and the sampling instant and aperture (bisected step times) |
 | `benches/model_vref.sp` | the 64 ladder taps from one operating point, with the selected path checked against its tap at codes 0, 32 and 63 |
 | `benches/driver.sp` | the supply current of one rising edge on the channel |
 
-The driver's switching coefficients come from the two fixture waveforms, as an IBIS writer would take them: at each time point the two fixtures give two equations `ku I_up(V) + kd I_down(V) = I_fixture(V) + C_comp dV/dt` in the two unknowns.
+The driver's switching coefficients come from the two fixture waveforms, as an IBIS simulator takes them: at each time point the two fixtures give two equations `ku I_up(V) + kd I_down(V) = I_fixture(V) + C_comp dV/dt` in the two unknowns.
 
 The delay table is composed as `D(8c + f) = D(0) + a_c - a_0 + F(f)`. `a_c` is the arrival of one pulse at tap *c* with tap 15 selected, so that no tap before it carries the select's load, and `F(f)` is the fine step measured on tap 0. Index 120 itself is measured directly. The composition assumes that every tap reaches the output through the same select path, and that the fine step does not depend on the tap, because the fine stage follows the tap select. The supply and temperature sensitivities are composed the same way from pulses on tap 0.
 
