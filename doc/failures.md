@@ -134,6 +134,8 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Tool pitfalls.** `checker` is a keyword of SystemVerilog 2009 and cannot name an instance. Icarus rejects enum values from a ternary without a cast. Verilator is two-state, so `$isunknown` never fires there, and the reset test runs in Icarus. A loopback of 994 ps in place of 1000 ps slipped a bit every few hundred words.
 
+**Tracking time-out started a retrain.** A tracking run that reached its cycle limit walked back to its start code and began a full retrain, which cleared the time-out flag, so the host never saw it. Tracking now stops at its start code with timeout and retrain_needed set, and the host starts the next training. The step limit of a tracking run still walks back and retrains, and no case reaches it.
+
 ## Model
 
 **Plain edge superposition.** Summing one edge response for every transition gave a model eye of 0.90 UI against 0.73 UI on transistors at ss (23.5% off). A behavioural driver run gave 0.76 UI, which showed the superposition at fault: an edge one UI after an opposite edge is up to 117 mV off a lone edge. The driver now uses separate responses for an edge after a long run and after an opposite edge, which gives 12.1 to 12.6%.
@@ -157,6 +159,20 @@ Each entry gives what failed, the cause and the fix, in the order met.
 **Model eye too open with doubled wire loads.** At ss with wscale = 2 the model's far-end eye is 336 mV and 0.79 UI where the transistor lane gives 245 mV and 0.58 UI (37% and 36% off), against 3.4% and 12.6% at ss. The model takes its edges from the driver bench, so it misses the slower serialiser and predriver edges that the doubled transmit-side wire loads give, as it already misses part of their data-dependent jitter at ss (crossing spread 35 ps on transistors, 24 ps in the model). The comparison rows bind at wscale = 1 only. The transmit edges are to be taken from the lane's own serialiser with the margin table at wscale = 2.
 
 **Composed table not monotonic.** The composed delay table dipped 0.27 ps from index 119 to 120 at ss. The model's monotonic check allows 0.5 ps.
+
+## IBIS view
+
+**False operating point.** The IBIS-driven pad of drive code 3 started at −4.07 V. Its pull-down table, clamps included, turns over below −0.63 V, and `pwl()` carries the end slope on, which gives a false root. The reader keeps only the pin range where both tables fall with voltage, and fails unless that range reaches −0.1 V and VDDQ + 0.1 V.
+
+**Clamps counted twice.** The first GND clamp table carried the off-state current over the whole range, so above VDDQ it counted that current a second time beside the POWER clamp. The sums were right and the clamp tables alone were wrong. The GND clamp now holds its VDDQ value above VDDQ.
+
+**Arrival 1 ps late.** The IBIS-driven edges arrived about 1 ps late, because the bench's 4-fin input inverter drove one driver where the characterisation deck's drives two. The bench now uses half of the deck's input chain (200 Ω, 1 and 2 fins), which brings the offset to −0.2 ps.
+
+**Generator over its budget.** The first generator took 143 CPU s, mostly in long transient windows and in gmin stepping with both pads forced, which also moved the tables by 12 µA. Shorter windows (0.62 ns), no separate operating point and one forced pad for each driving sweep bring it to 92 s.
+
+**Edge time on a reflection plateau.** At ff the falling edge of drive code 0, weaker than the line, pauses on its first reflection at 0.147 V, the 80% level to within a millivolt. The transistor trace touches it 8.5 ps before the IBIS trace, although the two differ by under 1 mV there, so that edge reads 16.75% against 1.4% or less for every other code and edge.
+
+**Vectors lost with a new plot.** A `let` vector made before a `dc` sweep is gone after it, because the sweep makes a new plot. The deck copies it to a `set` string first.
 
 ## Lane cost
 

@@ -35,15 +35,7 @@ The package is one micro-bump onto the silicon interposer. R_pkg (30 mΩ) and L_
 
 `signoff sim signoff/kradex.toml ibis --corner C` reads the committed file with the IBIS reader of pyibis-ami and counts the drive-code models it accepts. It then drives the interposer channel with each model at the corner's column and, beside it, with the transistor driver on the same channel, neighbours and data. Each drive code carries a rising and a falling step with the neighbours quiet. Drive code 2, which the link uses, then carries 127 bits of PRBS7 with both neighbours switching. The IBIS driver switches at the transistor run's own driver input crossings. A corner other than tt, ss or ff (doubled wire loads, or a crossed corner) uses the column of its process, and the bench says so.
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| models read by pyibis-ami | 4 | 4 | 4 | ≥ 4 |
-| far-end 20% to 80% edge time, IBIS against transistors, worst of codes and edges (%) | 0.81 | 1.40 | 16.75 | ≤ 20 |
-| far-end eye height at code 2, IBIS against transistors (%) | 0.35 | 0.74 | 0.05 | ≤ 20 |
-| far-end 50% arrival, IBIS less transistors, largest (ps) | -0.21 | -0.36 | -0.14 | |
-| far-end eye height at code 2, transistors (mV) | 516.3 | 333.8 | 640.3 | |
-
-The figures come from `signoff sim signoff/kradex.toml ibis --corner C` on the committed file, at about 1.4 CPU minutes a corner. The worst edge error at ff is the falling edge of drive code 0. That driver is weaker than the line, so the far end of its falling edge pauses on the first reflection at 0.147 V, which is the 80% level to within a millivolt. The transistor trace touches that level 8.5 ps before the IBIS trace does, although the two traces differ by under 1 mV on the plateau. Every other code and edge agrees within 1.4%.
+The results at each corner are in the datasheet (`doc/datasheet.md`, section IBIS model).
 
 The transistor driver in this check takes its input through half of the characterisation deck's input chain, because that chain drives two driver copies. With the full chain on one copy the input edge was faster, and the IBIS-driven edges arrived 1 ps late.
 
