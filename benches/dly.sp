@@ -226,7 +226,8 @@ let sweep_rise_ps = rise_ps[drift_index]
 * Each run holds the code at the drift index, starts from zero like the sweep,
 * and reads the fifth strobe pulse, by which time the line has settled. A new
 * transient under option temp gives the same delay as a separate run at that
-* temperature.
+* temperature. A condition that repeats an earlier one, such as 105 C at ss,
+* takes that run's result.
 let conditions = 5
 let supply = vector(conditions)
 let temperature = vector(conditions)
@@ -260,7 +261,9 @@ foreach bit 0 1 2 3 4 5 6
   let hold[3] = level*vd
   alter vcode$bit pwl = hold
 end
-let t_drift = 2.0e-9
+* Each run stops once the fifth pulse has left both phases. The fifth input fall
+* crosses at 1.24 ns, and a quarter of the sweep's delay covers the slowest condition.
+let t_drift = 1.24e-9 + 1.25e-12*max(rise_ps[drift_index], fall_ps[drift_index]) + 50e-12
 let ramp = vector(6)
 let ramp[0] = 0
 let ramp[1] = 0
@@ -274,6 +277,24 @@ let j = 0
 while j < conditions
   let supply_now = supply[j]
   let temp_now = temperature[j]
+  let same = -1
+  let i = j - 1
+  while i ge 0
+    if abs(supply[i] - supply_now) lt 1e-6 and abs(temperature[i] - temp_now) lt 1e-3
+      let same = i
+    end
+    let i = i - 1
+  end
+  if same ge 0
+    let drift_rise[j] = drift_rise[same]
+    let drift_fall[j] = drift_fall[same]
+    let rise_now = drift_rise[j]
+    let fall_now = drift_fall[j]
+    echo "drift run $&j: $&supply_now V, $&temp_now C, rise $&rise_now ps, fall $&fall_now ps, as run $&same"
+    let j = j + 1
+    continue
+  end
+
   let half_now = supply_now/2
   let lead = (sweep_rise_ps - 125)*1e-12
   let ramp[3] = supply_now

@@ -70,7 +70,9 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Reset passing through the synchroniser.** The first synchroniser flop had its input tied to vdd, so its master held 1 during reset and a release while ck was high passed straight through, one edge early. Its input is now rst_n (`rx_div` bench, three start states, phase errors 0 at every corner).
 
-**Operating point of the strobe receiver.** The self-biased receiver's bias nodes ran away at ff in the operating point on some codes, and gmin stepping took 10 s a run. The `dly` bench uses source stepping only, 10 GΩ shunts, node sets on the bias nodes and one transient for the whole sweep, with a slot per code that scales with wscale and a check that each edge lies in its own slot.
+**Operating point of the strobe receiver.** The self-biased receiver's bias nodes ran away at ff in the operating point on some codes, and gmin stepping took 10 s a run. The `dly` bench first used source stepping, 10 GΩ shunts and node sets on the bias nodes. It now starts from zero with its supply ramped (`uic`) and KLU, in one transient for the whole sweep, with a slot per code that scales with wscale and a check that each edge lies in its own slot.
+
+**Drift runs repeated a corner.** At ss the 105 °C drift run and at ff the 0 °C run repeated the corner's own run, and every drift run simulated 2.0 ns although the fifth pulse is out by about 1.7 ns. A repeated condition now takes the earlier result, and each run stops after its fifth pulse. The drift part fell from 79 to 103 s to 63 to 75 s a run, and `dly_table.txt` and every printed figure stayed identical at tt, ss, ff and ss with wscale = 2. The sweep itself is at its floor: the 2 ps step limit binds throughout (35,675 time points at every corner, none rejected), 92% of the time goes into about 560 BSIM-CMG devices at 3.5 Newton iterations a point, and a slot shorter than 425 ps would change the phase of every later code change against the strobe.
 
 **Fine step over 5 ps with doubled wire loads.** At ss with wscale = 2 the largest step was 5.85 ps on the first line and 6.98 ps after the retimed select, on the rising edge at every coarse boundary. All fine loads sat on one node, which could not settle within a 125 ps half period there (52 ps 20 to 80% rise at code 7, 30 mV short of the rail), so the rising fine steps shrank to 2.1 ps and the eight of them summed to 25.7 ps against a 32.2 ps tap. Attempts on the one-node stage: a 2-fin fine driver NMOS made the boundary step −4.6 ps, and a 4-fin PMOS made the falling boundary step 9.8 ps. Splitting the loads over two inverter nodes with 3-fin drivers gave a −1.45 ps boundary step. The kept fix puts four pass gates on each of two nodes, driven by 4/4 and 3/4 fins, with 3+3-fin unit loads, so every output edge passes one node rising and the other falling. The largest step at ss with wscale = 2 is 4.61 ps.
 
@@ -159,6 +161,8 @@ Each entry gives what failed, the cause and the fix, in the order met.
 **Model eye too open with doubled wire loads.** At ss with wscale = 2 the model's far-end eye is 336 mV and 0.79 UI where the transistor lane gives 245 mV and 0.58 UI (37% and 36% off), against 3.4% and 12.6% at ss. The model takes its edges from the driver bench, so it misses the slower serialiser and predriver edges that the doubled transmit-side wire loads give, as it already misses part of their data-dependent jitter at ss (crossing spread 35 ps on transistors, 24 ps in the model). The comparison rows bind at wscale = 1 only. The transmit edges are to be taken from the lane's own serialiser with the margin table at wscale = 2.
 
 **Composed table not monotonic.** The composed delay table dipped 0.27 ps from index 119 to 120 at ss. The model's monotonic check allows 0.5 ps.
+
+**Instance multiplier on OSDI devices.** `m` on a subcircuit instance scaled the resistors and capacitors inside but not the BSIM-CMG devices, whose current stayed at one copy, and nested subcircuits stopped with a parameter mismatch. So the eight identical vref_kick lines and the six serialiser predriver loads stay as separate instances.
 
 ## IBIS view
 
