@@ -162,8 +162,6 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Composed table not monotonic.** The composed delay table dipped 0.27 ps from index 119 to 120 at ss. The model's monotonic check allows 0.5 ps.
 
-**Instance multiplier on OSDI devices.** `m` on a subcircuit instance scaled the resistors and capacitors inside but not the BSIM-CMG devices, whose current stayed at one copy, and nested subcircuits stopped with a parameter mismatch. So the eight identical vref_kick lines and the six serialiser predriver loads stay as separate instances.
-
 ## IBIS view
 
 **False operating point.** The IBIS-driven pad of drive code 3 started at −4.07 V. Its pull-down table, clamps included, turns over below −0.63 V, and `pwl()` carries the end slope on, which gives a false root. The reader keeps only the pin range where both tables fall with voltage, and fails unless that range reaches −0.1 V and VDDQ + 0.1 V.
@@ -187,3 +185,5 @@ Each entry gives what failed, the cause and the fix, in the order met.
 **Settling set by Vref.** Supplies settle in 99 ps, the strobe reaches its final phase in 0.81 ns at tt (1.87 ns at ss with doubled wire loads and code 127), and every word is right from the third ck1 edge. Vref, with its 3 pF and initial condition, dips 0.85 to 1.95 mV during the supply ramp, so it sets the settling. The reset is released at 2.03 ns, 32 bits settle and the run ends at 23 ns.
 
 **Sign-off run over its CPU budget.** The sign-off run of commit 58ad59a took 258 CPU minutes (37.5 minutes on 8 cores) against about 200. The four lanes take about 111 of it with their model parts, the dly bench about 53, because the retimed coarse select added 28% to the line's devices (498 against 390) and the drift runs added 10 ns to a 64 ns sweep, and the eleven model-bench runs (four model, four lane, three under the planted sampler fault) spend about 47 in their block decks and Verilator builds. Eight runs side by side also raise each run's CPU time by 12 to 24% over a lone run. Attempts: the lane's method, step and settling were trimmed (trap at 2 ps, no KLU, 32 settling bits, 23 ns), which was kept. dly at a 3 ps step limit saved only 6% and moved steps by up to 0.09 ps, and rx_slice at a 2 ps limit saved nothing, so neither was kept. The serialiser at a 2 ps limit ran 40% faster with its delays within 0.08 ps, which was kept. The budget stays open in the pending list. The model part is now run once for the lane and model benches at a corner, which saves 4 to 5 CPU minutes a lane. The logic flow then added about 104 CPU minutes on its own (126 in the sign-off run, beside the lanes), so the sign-off run of commit 1d1ccb4 took 392 CPU minutes and 60.3 minutes on 8 cores.
+
+**Instance multiplier on OSDI devices.** `m` on a subcircuit instance scaled the resistors and capacitors inside but not the BSIM-CMG devices, whose current stayed at one copy, and nested subcircuits stopped with a parameter mismatch. So the eight identical vref_kick lines and the six serialiser predriver loads stay as separate instances.
