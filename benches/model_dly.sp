@@ -1,8 +1,8 @@
 * strobe path taps and fine steps for the model
 
-* strobe drivers, codes and the stepped receive supply, written by scripts/model_params.py
-* The strobe pair is driven as in the model's channel deck, by behavioural drivers, so that
-* the receiver sees the far-end edges that the model assumes.
+* strobe train, codes and the stepped receive supply, written by scripts/model_params.py
+* The strobe pair is driven as in the model's channel deck, by behavioural drivers toggling
+* every UI, so that the receiver sees the far-end edges that the model assumes.
 .include model_dly_stimulus.inc
 
 * strobe pair, pads and interposer
@@ -41,9 +41,9 @@ Xbuf_c doutb clkb vdd 0 rx_clkbuf
 Cclk clk 0 {(45f+0.15f)*cscale*wscale+9*slice_clk_ff+divider_clk_ff}
 Cclkb clkb 0 {(45f+0.15f)*cscale*wscale+9*slice_clkb_ff}
 
-* The taps are probed inside the line, so that one pulse gives the whole coarse chain.
-* The deck starts from zero with its supply ramped by the stimulus, because the operating
-* point of the line takes longer than the whole transient.
+* The taps are probed inside the line, so that each edge of the train can be followed
+* down the whole coarse chain. The deck starts from zero with its supply ramped by the
+* stimulus, because the operating point of the line takes longer than the whole transient.
 .tran 1p {tstop} 0 2p uic
 
 .control

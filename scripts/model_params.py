@@ -35,21 +35,22 @@ CHANNEL_QRISE_PS = 7725.0
 CHANNEL_STOP_PS = 8900.0
 STROBE_EDGES = 12
 
-# Strobe path deck slots: (kind, delay index, supply offset in V, length in ps). The supplies
-# settle from zero, two pulses load the retimed select, then come the eight fine codes on tap 0,
-# the supply 20 mV high and low on tap 0, and last the taps with tap 15 selected, so that no tap
-# before it carries the select load. The run at another temperature repeats a pulse on tap 0.
-# Each slot holds its pulse's falling edge out of the strobe buffers, or out of tap 15, at ss
-# with doubled wire loads.
-DLY_SLOTS = ([("settle", 0, 0.0, 200.0), ("warm", 0, 0.0, 500.0), ("warm", 0, 0.0, 500.0)]
-             + [("fine", fine, 0.0, 500.0) for fine in range(8)]
-             + [("supply", 0, 0.020, 1000.0), ("supply", 0, -0.020, 1000.0),
-                ("warm", 120, 0.0, 1000.0), ("taps", 120, 0.0, 1000.0)])
-DLY_SLOTS_TEMPERATURE = [("settle", 0, 0.0, 200.0), ("warm", 0, 0.0, 500.0), ("warm", 0, 0.0, 500.0),
-                         ("taps", 0, 0.0, 1000.0)]
+# Strobe path deck slots: (kind, delay index, supply offset in V, length in ps). A 4 GHz strobe
+# train runs from the end of the settle slot to the end of the run, as in operation, and each slot
+# is read on its last two whole edges of each direction. The line needs about five strobe periods
+# after power-up before the coarse select has loaded tap 0, so the first fine slot is the longest.
+# It also carries rising edges down the whole chain, as the reference for the supply and
+# temperature readings. The taps are read with tap 15 selected, so that no tap before it carries
+# the select load, and after the jump from tap 0 the output takes three periods to settle.
+DLY_SLOTS = ([("settle", 0, 0.0, 200.0), ("fine", 0, 0.0, 2250.0)]
+             + [("fine", fine, 0.0, 750.0) for fine in range(1, 8)]
+             + [("supply", 0, 0.020, 1250.0), ("supply", 0, -0.020, 1250.0), ("taps", 120, 0.0, 2000.0)])
+DLY_SLOTS_TEMPERATURE = [("settle", 0, 0.0, 200.0), ("fine", 0, 0.0, 2250.0)]
 DLY_TEMPERATURE_STEP_C = 20.0
-DLY_PULSE_START_PS = 40.0
-DLY_PULSE_WIDTH_PS = 125.0
+DLY_TRAIN_START_PS = 40.0
+
+# The last two edges of a direction in a slot must agree this closely, or the slot has not settled
+DLY_SETTLED_PS = 0.5
 
 # Sampler figures
 SAMPLER_TIME_AVAILABLE_PS = 100.0
@@ -393,15 +394,18 @@ def dly_slot_starts(slots):
     return starts[:-1], float(starts[-1])
 
 
+def dly_train(slots):
+    """Driver input edges of the strobe train, one a UI from the end of the settle slots to the end"""
+    starts, stop = dly_slot_starts(slots)
+    first = next(start for (kind, _, _, _), start in zip(slots, starts) if kind != "settle")
+    times = np.arange(first + DLY_TRAIN_START_PS, stop, UI_PS)
+    return [(float(time), "fall" if number % 2 else "rise") for number, time in enumerate(times)]
+
+
 def dly_include(path, tables, profiles, vdd, slots=DLY_SLOTS):
     starts, stop = dly_slot_starts(slots)
-    true_edges, complement_edges = [], []
-    for (kind, _, _, _), start in zip(slots, starts):
-        if kind == "settle":
-            continue
-        rise = start + DLY_PULSE_START_PS
-        true_edges += [(rise, "rise"), (rise + DLY_PULSE_WIDTH_PS, "fall")]
-        complement_edges += [(rise, "fall"), (rise + DLY_PULSE_WIDTH_PS, "rise")]
+    true_edges = dly_train(slots)
+    complement_edges = [(time, "rise" if edge == "fall" else "fall") for time, edge in true_edges]
     lines = ["* strobe drivers, codes and supply for the strobe path deck, written by scripts/model_params.py",
              f".param ccomp={tables['ccomp_f']:.6g} tstop={stop * 1e-12:.6g}"]
     lines += driver_lines("drv_t", "dqs_t_near", true_edges, tables, profiles)
@@ -422,48 +426,85 @@ def dly_include(path, tables, profiles, vdd, slots=DLY_SLOTS):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def first_between(times, start, end=np.inf):
+    found = times[(times > start) & (times <= end)]
+    return float(found[0]) if found.size else None
+
+
 class StrobeRun:
-    """Edges of one strobe path run, slot by slot"""
+    """Edges of one strobe path run on a toggling strobe, slot by slot"""
 
     def __init__(self, folder, vdd, slots):
         data = load_table(Path(folder) / "model_dly.txt", 22, rows=1000)
         self.t = data[:, 0] * 1e12
         self.slots = slots
         self.starts, _ = dly_slot_starts(slots)
-        self.half = vdd / 2
-        self.taps = data[:, 6:22]
+        half = vdd / 2
         difference = data[:, 2] - data[:, 3]
-        self.in_rise = crossings(self.t, difference, 0.0, True)
-        self.in_fall = crossings(self.t, difference, 0.0, False)
-        self.clk_rise = crossings(self.t, data[:, 4], self.half, True)
-        self.clkb_rise = crossings(self.t, data[:, 5], self.half, True)
+        self.inputs = {rising: crossings(self.t, difference, 0.0, rising) for rising in (True, False)}
+        self.taps = {rising: [crossings(self.t, data[:, 6 + tap], half, rising) for tap in range(16)]
+                     for rising in (True, False)}
+
+        # A rising strobe comes out on clk and a falling one on clkb, both rising
+        self.outputs = {True: crossings(self.t, data[:, 4], half, True),
+                        False: crossings(self.t, data[:, 5], half, True)}
+
+    def follow(self, edge_in, rising, selected, reach):
+        """Insertion delay of one far-end edge through the selected tap and its arrival at the
+        first reach taps, or None when the run ends first"""
+        arrival = np.zeros(max(reach, selected + 1))
+        times = [edge_in]
+
+        # Several edges are in the chain at once, so each is followed stage by stage, and the output
+        # is taken after the selected tap. A stage that takes two UI or more has lost the edge and
+        # passed on to the next one.
+        for tap in range(arrival.size + 1):
+            found = self.taps[rising][tap] if tap < arrival.size else self.outputs[rising]
+            after = times[-1] if tap < arrival.size else times[selected + 1]
+            time = first_between(found, after)
+            if time is None:
+                return None
+            if time - after >= 2 * UI_PS:
+                raise DeckError(f"the edge at {edge_in:.1f} ps is lost in the strobe path")
+            times.append(time)
+        arrival[:] = np.array(times[1:-1]) - edge_in
+        output = times[-1]
+        return output - edge_in, arrival[:reach]
+
+    def last_pulses(self, index, reach, directions=(True, False)):
+        """Delays and tap arrivals of the last whole edge of each direction in a slot, rising
+        first, each checked against the edge one period before"""
+        kind, code, _, length = self.slots[index]
+        start, end = self.starts[index], self.starts[index] + length
+        delays, arrivals = np.zeros(len(directions)), np.zeros((len(directions), reach))
+        for row, rising in enumerate(directions):
+            edges = self.inputs[rising]
+            found = []
+            for edge_in in edges[(edges > start) & (edges < end)][::-1]:
+                # count an edge once it is out of the buffers and past the last tap read
+                pulse = self.follow(edge_in, rising, code // 8, reach)
+                if pulse is not None and edge_in + max(pulse[0], pulse[1][-1]) <= end:
+                    found.append(pulse)
+                if len(found) == 2:
+                    break
+            name = "rising" if rising else "falling"
+            if len(found) < 2:
+                raise DeckError(f"slot {index} ({kind} {code}) holds fewer than two whole {name} edges")
+            (delay, arrival), (previous_delay, previous_arrival) = found
+            drift = max(abs(delay - previous_delay), float(np.max(np.abs(arrival - previous_arrival))))
+            if drift > DLY_SETTLED_PS:
+                raise DeckError(f"slot {index} ({kind} {code}) has not settled: its last two {name} edges "
+                                f"differ by {drift:.2f} ps")
+            delays[row], arrivals[row] = delay, arrival
+        return delays, arrivals
 
     def delays(self, index):
         """Rising and falling insertion delay of a slot, far-end crossing to clk and clkb"""
-        start = self.starts[index]
-        end = start + self.slots[index][3]
-        rise_in = first_after(self.in_rise, start, "strobe rise")
-        fall_in = first_after(self.in_fall, start, "strobe fall")
-        rise = first_after(self.clk_rise, rise_in, "clk rise") - rise_in
-        fall = first_after(self.clkb_rise, fall_in, "clkb rise") - fall_in
-        if rise_in + rise > end or fall_in + fall > end:
-            raise DeckError(f"the strobe path output of slot {index} falls outside its slot")
-        return np.array([rise, fall]), (rise_in, fall_in)
+        return self.last_pulses(index, 1)[0]
 
-    def arrivals(self, index):
-        """Insertion delay of a slot and the arrival of its pulse at the 16 taps, both edges"""
-        delay, (rise_in, fall_in) = self.delays(index)
-        arrival = np.zeros((2, 16))
-
-        # Follow the pulse down the chain, because the one before may still be in its last taps
-        for row, (edge_in, rising) in enumerate(((rise_in, True), (fall_in, False))):
-            time = edge_in
-            for tap in range(16):
-                time = first_after(crossings(self.t, self.taps[:, tap], self.half, rising), time, f"tap {tap}")
-                arrival[row, tap] = time - edge_in
-        if np.any(np.diff(arrival, axis=1) > 3 * (arrival[:, 1:2] - arrival[:, 0:1]) + 50.0):
-            raise DeckError(f"the pulse of slot {index} is lost along the taps")
-        return delay, arrival
+    def arrivals(self, index, directions=(True, False)):
+        """Insertion delay of a slot and the arrival of its edges at the 16 taps"""
+        return self.last_pulses(index, 16, directions)
 
     def index_of(self, kind, nth=0):
         found = [index for index, slot in enumerate(self.slots) if slot[0] == kind]
@@ -484,7 +525,7 @@ def delay_tables(folder, vdd, warm_folder, warm_delta_c):
     fine = np.zeros((2, 8))
     for index, (kind, code, _, _) in enumerate(DLY_SLOTS):
         if kind == "fine":
-            fine[:, code] = run.delays(index)[0]
+            fine[:, code] = run.delays(index)
     base = fine[:, :1].copy()
     fine -= base
     # A fine step that does not rise is the line's own, and the model reports it, but a fine
@@ -498,26 +539,26 @@ def delay_tables(folder, vdd, warm_folder, warm_delta_c):
     coarse[:, 15] = last_delay
     table = compose(coarse, fine)
 
-    # Supply sensitivity from the pulses 20 mV high and low, on the rising edge
-    high = run.arrivals(run.index_of("supply", 0))
-    low = run.arrivals(run.index_of("supply", 1))
+    # Supply sensitivity from the slots 20 mV high and low, on the rising edge
+    high = run.arrivals(run.index_of("supply", 0), (True,))
+    low = run.arrivals(run.index_of("supply", 1), (True,))
     span_mv = 1e3 * (DLY_SLOTS[run.index_of("supply", 0)][2] - DLY_SLOTS[run.index_of("supply", 1)][2])
     per_mv = change(low, high)[0] / span_mv
 
     # Temperature sensitivity from the run at another temperature
     warm = StrobeRun(warm_folder, vdd, DLY_SLOTS_TEMPERATURE)
-    nominal = run.arrivals(run.index_of("fine", 0))
-    per_c = change(warm.arrivals(warm.index_of("taps")), nominal)[0] / warm_delta_c
+    nominal = run.arrivals(run.index_of("fine", 0), (True,))
+    per_c = change(warm.arrivals(warm.index_of("fine", 0), (True,)), nominal)[0] / warm_delta_c
     return {"rise": table[0], "fall": table[1], "ps_per_mv": per_mv, "ps_per_c": per_c,
             "coarse_ps": coarse, "fine_ps": fine}
 
 
 def change(moved, base):
-    """Change of every index between two pulses on tap 0: that of index 0 and of the chain from
+    """Change of every index between two readings on tap 0: that of index 0 and of the chain from
     tap 0 to tap c, with the fine steps taken as unchanged"""
     (moved_delay, moved_arrival), (base_delay, base_arrival) = moved, base
     chain = (moved_arrival - moved_arrival[:, :1]) - (base_arrival - base_arrival[:, :1])
-    return compose((moved_delay - base_delay)[:, None] + chain, np.zeros((2, 8)))
+    return compose((moved_delay - base_delay)[:, None] + chain, np.zeros((chain.shape[0], 8)))
 
 
 # Sampler

@@ -121,6 +121,154 @@ def test_change_adds_the_chain_to_tap_0():
     assert mp.change((delay, arrival), moved)[0, 120] == pytest.approx(-(30.0 + 0.1 * 17.0 * 15))
 
 
+# Strobe path run on a made-up toggling strobe
+
+STROBE_SLOTS = [("settle", 0, 0.0, 200.0), ("fine", 0, 0.0, 1250.0), ("fine", 3, 0.0, 750.0),
+                ("taps", 120, 0.0, 1250.0)]
+FAR_END_PS = 100.0
+
+
+def square(t, rises, falls, low, high, ramp=10.0):
+    """Waveform that starts low and ramps to high at each rise and back at each fall"""
+    events = sorted([(time, high) for time in rises] + [(time, low) for time in falls])
+    times, levels, level = [t[0]], [low], low
+    for time, new in events:
+        times += [time - ramp / 2, time + ramp / 2]
+        levels += [level, new]
+        level = new
+    return np.interp(t, times + [t[-1] + 1.0], levels + [level])
+
+
+def write_strobe_run(folder, slots, timing, drop=None):
+    """Far-end train, taps and strobe buffer outputs. timing(slot, rising, number) gives the
+    insertion delay, the arrival at tap 0 and the tap step of an edge entering in that slot.
+    drop = (tap, rising, number) leaves out one edge at a tap, or at the output as tap 16."""
+    starts, stop = mp.dly_slot_starts(slots)
+    t = np.arange(0.0, stop, 0.5)
+    edges = {True: [], False: []}
+    for time, edge in mp.dly_train(slots):
+        edges[edge == "rise"].append(time + FAR_END_PS)
+    taps = {True: [[] for _ in range(16)], False: [[] for _ in range(16)]}
+    outputs = {True: [], False: []}
+    for rising in (True, False):
+        for number, edge_in in enumerate(edges[rising]):
+            slot = int(np.searchsorted(starts, edge_in, side="right") - 1)
+            delay, first, step = timing(slot, rising, number)
+            for tap in range(16):
+                if (tap, rising, number) != drop:
+                    taps[rising][tap].append(edge_in + first + step * tap)
+            if (16, rising, number) != drop:
+                outputs[rising].append(edge_in + delay)
+    difference = square(t, edges[True], edges[False], -0.15, 0.15)
+    clk = square(t, outputs[True], outputs[False], 0.0, 0.7)
+    clkb = square(t, outputs[False], outputs[True], 0.0, 0.7)
+    columns = [t * 1e-12, np.full_like(t, 0.7), 0.35 + difference, 0.35 - difference, clk, clkb]
+    columns += [square(t, taps[True][tap], taps[False][tap], 0.0, 0.7) for tap in range(16)]
+    np.savetxt(folder / "model_dly.txt", np.column_stack(columns))
+
+
+def plain_timing(slot, rising, number):
+    delay = {1: 150.0, 2: 162.0, 3: 460.0}.get(slot, 150.0)
+    return delay - (0.0 if rising else 9.0), 30.0 if rising else 28.0, 20.0 if rising else 19.0
+
+
+def test_dly_train_toggles_every_ui_after_the_settle_slot():
+    train = mp.dly_train(STROBE_SLOTS)
+    assert train[0] == (200.0 + mp.DLY_TRAIN_START_PS, "rise")
+    assert train[1] == (200.0 + mp.DLY_TRAIN_START_PS + mp.UI_PS, "fall")
+    assert [edge for _, edge in train[:4]] == ["rise", "fall", "rise", "fall"]
+    assert len(train) == int((3450.0 - 200.0 - mp.DLY_TRAIN_START_PS) // mp.UI_PS) + 1
+
+
+def test_strobe_run_known_answer(tmp_path):
+    write_strobe_run(tmp_path, STROBE_SLOTS, plain_timing)
+    run = mp.StrobeRun(tmp_path, 0.7, STROBE_SLOTS)
+    assert np.allclose(run.delays(1), [150.0, 141.0], atol=0.05)
+    assert np.allclose(run.delays(2), [162.0, 153.0], atol=0.05)
+    delay, arrival = run.arrivals(3)
+    assert np.allclose(delay, [460.0, 451.0], atol=0.05)
+    assert np.allclose(arrival[0], 30.0 + 20.0 * np.arange(16), atol=0.05)
+    assert np.allclose(arrival[1], 28.0 + 19.0 * np.arange(16), atol=0.05)
+
+
+def test_strobe_run_reads_the_last_pulses(tmp_path):
+    def timing(slot, rising, number):
+        delay, first, step = plain_timing(slot, rising, number)
+        # the first edges of the long slot come out late, as after a code change
+        return delay + (25.0 if slot == 1 and number < 2 else 0.0), first, step
+
+    write_strobe_run(tmp_path, STROBE_SLOTS, timing)
+    run = mp.StrobeRun(tmp_path, 0.7, STROBE_SLOTS)
+    assert np.allclose(run.delays(1), [150.0, 141.0], atol=0.05)
+
+
+@pytest.mark.parametrize("shift", [2.0, -2.0])
+def test_strobe_run_unsettled_slot_fails(tmp_path, shift):
+    last = last_whole_edge(True, 1450.0, 750.0, 162.0)
+
+    def timing(slot, rising, number):
+        delay, first, step = plain_timing(slot, rising, number)
+        return delay + (shift if rising and number == last - 1 else 0.0), first, step
+
+    write_strobe_run(tmp_path, STROBE_SLOTS, timing)
+    run = mp.StrobeRun(tmp_path, 0.7, STROBE_SLOTS)
+    with pytest.raises(mp.DeckError, match="settled"):
+        run.delays(2)
+
+
+def last_whole_edge(rising, slot_start, length, delay):
+    inputs = [time + FAR_END_PS for time, edge in mp.dly_train(STROBE_SLOTS) if (edge == "rise") == rising]
+    return max(number for number, time in enumerate(inputs) if slot_start < time < slot_start + length - delay)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_strobe_run_missing_output_edge_fails(tmp_path, rising):
+    last = last_whole_edge(rising, 1450.0, 750.0, 162.0 if rising else 153.0)
+    write_strobe_run(tmp_path, STROBE_SLOTS, plain_timing, drop=(16, rising, last))
+    run = mp.StrobeRun(tmp_path, 0.7, STROBE_SLOTS)
+    with pytest.raises(mp.DeckError, match="lost"):
+        run.delays(2)
+
+
+@pytest.mark.parametrize("tap", [0, 7])
+def test_strobe_run_missing_tap_edge_fails(tmp_path, tap):
+    last = last_whole_edge(True, 2200.0, 1250.0, 460.0)
+    write_strobe_run(tmp_path, STROBE_SLOTS, plain_timing, drop=(tap, True, last))
+    run = mp.StrobeRun(tmp_path, 0.7, STROBE_SLOTS)
+    with pytest.raises(mp.DeckError, match="lost"):
+        run.arrivals(3)
+
+
+def test_delay_tables_compose_from_the_train(tmp_path):
+    slots = mp.DLY_SLOTS
+
+    # 4 ps fine steps rising and 3 ps falling, a chain 10% slower at the low supply
+    def timing(slot, rising, number, warm=False):
+        kind, code, offset, _ = slots[slot]
+        scale = 1.0 - 2.5 * offset + (0.05 if warm else 0.0)
+        first, step = 30.0 * scale, (20.0 if rising else 19.0) * scale
+        if kind == "taps":
+            return first + 15 * step + 120.0, first, step
+        return first + 120.0 * scale + (4.0 if rising else 3.0) * code, first, step
+
+    main, warm = tmp_path / "main", tmp_path / "warm"
+    main.mkdir()
+    warm.mkdir()
+    write_strobe_run(main, slots, timing)
+    write_strobe_run(warm, mp.DLY_SLOTS_TEMPERATURE, lambda slot, rising, number: timing(slot, rising, number, True))
+    tables = mp.delay_tables(main, 0.7, warm, 20.0)
+    assert np.allclose(tables["fine_ps"][0], 4.0 * np.arange(8), atol=0.05)
+    assert np.allclose(tables["fine_ps"][1], 3.0 * np.arange(8), atol=0.05)
+    assert tables["rise"][8 * 5 + 3] == pytest.approx(150.0 + 100.0 + 12.0, abs=0.1)
+    assert tables["fall"][8 * 5 + 3] == pytest.approx(150.0 + 95.0 + 9.0, abs=0.1)
+    assert tables["rise"][120] == pytest.approx(30.0 + 300.0 + 120.0, abs=0.1)
+    # 40 mV moves the whole path by 10%, so index 0 by 15 ps and tap 15 by 30 ps more. The
+    # sensitivity is the slowdown per mV of supply drop.
+    assert tables["ps_per_mv"][0] == pytest.approx(15.0 / 40.0, abs=0.01)
+    assert tables["ps_per_mv"][120] == pytest.approx(45.0 / 40.0, abs=0.01)
+    assert tables["ps_per_c"][0] == pytest.approx(7.5 / 20.0, abs=0.01)
+
+
 # Sampler figures from made-up deck outputs
 
 def write_sampler_files(folder, polarity=1, tau=2.0, offset=1.0, hysteresis=4.0, delay=3.0, width=20.0):

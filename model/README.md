@@ -56,14 +56,26 @@ The model counts failed checks in `assertion_failures`: unknown codes or `tx_wor
 |---|---|
 | `benches/ibis_driver.sp`, through `scripts/ibis_gen.py` | the IBIS tables of drive code 2 at the run's own corner (pull-up, pull-down and clamp I-V, rising and falling V-t into 50 Ω to ground and to VDDQ, C_comp at 1 GHz), written as `decks/driver/kradex_dq_run.ibs` and read back through the IBIS reader. C_comp holds the pad, so the channel decks take C_comp less `pad_esd`, which they place themselves |
 | `benches/model_channel.sp` | far-end step responses of a behavioural driver built from those tables, on the interposer with its pads and sampler loads, alone and one UI after an edge of the other sign, the neighbours' responses from the lane's 40 Ω, 30 ps aggressor sources, and the far-end crossing of the strobe pair toggling every UI |
-| `benches/model_dly.sp` | strobe receiver, delay line and strobe buffers with the lane's loads, driven by the behavioural strobe drivers over the interposer: the eight fine steps on tap 0, the tap arrivals along the chain, and the change at ±20 mV of supply and at 20 °C away |
+| `benches/model_dly.sp` | strobe receiver, delay line and strobe buffers with the lane's loads, driven by the behavioural strobe drivers over the interposer with a 4 GHz strobe train: the eight fine steps on tap 0, the tap arrivals along the chain, and the change at ±20 mV of supply and at 20 °C away |
 | `benches/model_sampler.sp` | sampler offset and hysteresis (bisected thresholds after a decision of either sign), resolve times at 15 mV and 30 mV, and the sampling instant and aperture (bisected step times) |
 | `benches/model_vref.sp` | the 64 ladder taps from one operating point, with the selected path checked against its tap at codes 0, 32 and 63 |
 | `benches/driver.sp` | the supply current of one rising edge on the channel |
 
 The driver's switching coefficients come from the two fixture waveforms, as an IBIS simulator takes them: at each time point the two fixtures give two equations `ku I_up(V) + kd I_down(V) = I_fixture(V) + C_comp dV/dt` in the two unknowns.
 
-The delay table is composed as `D(8c + f) = D(0) + a_c - a_0 + F(f)`. `a_c` is the arrival of one pulse at tap *c* with tap 15 selected, so that no tap before it carries the select's load, and `F(f)` is the fine step measured on tap 0. Index 120 itself is measured directly. The composition assumes that every tap reaches the output through the same select path, and that the fine step does not depend on the tap, because the fine stage follows the tap select. The supply and temperature sensitivities are composed the same way from pulses on tap 0.
+The strobe deck runs the strobe as it toggles in operation, an edge every UI, from power-up to the end of the run. The run is cut into slots, each with its own delay code and supply, both set 20 to 40 ps into the slot. Each slot is read on its last two whole edges of each direction. An edge is whole when it has left the strobe buffers, and for a chain reading reached tap 15, before the slot ends. Because several edges are in the chain at once, each edge is followed stage by stage from its far-end crossing through the taps to the buffers. The run fails when a stage takes two UI or more (a lost edge), when a slot holds fewer than two whole edges of a direction, or when its last two edges differ by more than 0.5 ps.
+
+| slot | code, supply | length (ps) | read |
+|---|---|---|---|
+| settle | 0, nominal | 200 | supply ramp, no strobe |
+| fine 0 | 0, nominal | 2250 | both edges, and rising edges along the chain |
+| fine 1 to 7 | 1 to 7, nominal | 750 each | both edges |
+| supply | 0, +20 mV and −20 mV | 1250 each | rising edges along the chain |
+| taps | 120, nominal | 2000 | both edges along the chain |
+
+The first slot is long because the coarse select takes about five strobe periods after power-up to load tap 0. After the jump from tap 0 to tap 15 the output takes about three periods to settle. The run at another temperature holds the settle and fine 0 slots alone.
+
+The delay table is composed as `D(8c + f) = D(0) + a_c - a_0 + F(f)`. `a_c` is the arrival of an edge at tap *c* with tap 15 selected, so that no tap before it carries the select's load, and `F(f)` is the fine step measured on tap 0. Index 120 itself is measured directly. The composition assumes that every tap reaches the output through the same select path, and that the fine step does not depend on the tap, because the fine stage follows the tap select. The supply and temperature sensitivities are composed the same way from the rising edges on tap 0, and are given as the delay gained per mV of supply drop and per °C of temperature rise.
 
 The sampler's resolution is the overdrive that resolves in 100 ps (a UI less the flop's setup), from the fitted resolve time `t = a - tau ln(overdrive)`. Its sampling instant is taken from the pad crossing of the bisected step, referred to the clock's mid-swing crossing.
 
@@ -104,7 +116,7 @@ The figures below come from `signoff sim signoff/kradex.toml model --corner C` a
 | model height and width error (%) | 4.9, 4.2 | 3.4, 12.6 | 0.4, 1.6 |
 | lane's sampling instant before the transistor eye centre (ps) | 2.3 | 2.2 | 3.3 |
 
-With every wire load doubled at ss the strobe path's falling edge is about 66 ps faster than its rising edge and its falling fine steps dip by up to 2 ps, so the model reports its delay table and gives no margin there.
+With every wire load doubled at ss the strobe path's falling edge is 11.2 ps faster than its rising edge at the trained index (30) on a toggling strobe, and the model gives 0.374 UI of margin there (`signoff sim signoff/kradex.toml model --corner ss`). The table read on lone pulses from a settled pad put the falling edge 55 ps ahead and left no margin.
 
 ## Limits
 
@@ -112,6 +124,6 @@ The driver input edges sit exactly on the UI grid, so the serialiser's own data-
 
 The neighbours' responses are taken with the victim's driver holding low. On a pattern, the crosstalk that the victim's driver reflects depends on its state, and the model's crosstalk is about three quarters of that of a behavioural run of the same pattern at ss.
 
-The strobe path's delays are measured on isolated pulses from a settled pad, while the far-end crossing of the strobe is taken on a toggling strobe. At ss the composed insertion delay is about 5 ps longer than the one in the transistor lane.
+The strobe path's delays are read a few strobe periods after each code change, once the line has settled. The output's own settling after a code step is not in the table, and after the jump from tap 0 to tap 15 it moves the rising delay by up to 2.5 ps over three periods at ss with doubled wire loads. The composed insertion delay has not been compared with the transistor lane since the table moved to a toggling strobe (on lone pulses it was about 5 ps longer than the lane's at ss).
 
 Only drive code 2 has tables.
