@@ -92,7 +92,13 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Strobe runts on a coarse code change.** The coarse select was decoded from the Gray field straight into the tap pass gates, so a code that changed while the old or the new tap was high cut or stretched a strobe pulse (design review R3 and S4). The coarse bits are now taken into a register clocked by the selected tap itself, and each tap has a select latch that drops the tap only while it is low and takes it only while it and its neighbour are low. The `dly_switch` deck steps the index by one across every coarse boundary, both ways, at 4 GHz, and counts no runt and no divider slip at tt, ss and ff.
 
-**Falling edge faster than rising at ss with doubled wire loads.** After the retimed select went in, the model found the falling fine steps at ss with wscale = 2 going 6.3, 0.02 and −1.95 ps, and the falling insertion delay 54 to 66 ps shorter than the rising one (44 to 58 ps on the earlier line). The fine units that connect while the fine node is high share their charge with it. The model's both-edge table carries the gap, and the timing margin at 1e-12 is 0 there, a stretch row. The split fine stage made the falling fine steps monotonic (3.4 to 5.5 ps), so the model trains there with no assertion, but the margin is still 0 UI with a rise-to-fall mismatch of 65 ps. The cause is now in the model's strobe deck. It drives one lone 125 ps pulse into each slot after rest, and that pulse is only 103 ps wide at the far end at ss with wscale = 2, where the lane's strobe toggles every UI and the dly sweep on a toggling train sees 3 to 13 ps. The deck is to drive a continuous 4 GHz train through every slot and read each slot's last pulse. It also moves the model's mismatch at ss (wscale = 1) to −19.2 ps on the new line, where it was −9.3 ps.
+**Falling edge faster than rising at ss with doubled wire loads.** After the retimed select went in, the model found the falling fine steps at ss with wscale = 2 going 6.3, 0.02 and −1.95 ps, and the falling insertion delay 54 to 66 ps shorter than the rising one (44 to 58 ps on the earlier line). The fine units that connect while the fine node is high share their charge with it. The model's both-edge table carries the gap, and the timing margin at 1e-12 is 0 there, a stretch row. The split fine stage made the falling fine steps monotonic (3.4 to 5.5 ps), so the model trains there with no assertion, but the margin is still 0 UI with a rise-to-fall mismatch of 65 ps. The cause is now in the model's strobe deck. It drives one lone 125 ps pulse into each slot after rest, and that pulse is only 103 ps wide at the far end at ss with wscale = 2, where the lane's strobe toggles every UI and the dly sweep on a toggling train sees 3 to 13 ps. It also moved the model's mismatch at ss (wscale = 1) to −19.2 ps on the new line, where it was −9.3 ps. The deck now drives a continuous 4 GHz train through every slot and reads each slot's last edges, which brings the mismatch at the trained index to −11.2 ps at ss with wscale = 2 and −6.2 ps at ss, and the margin there from 0 to 0.374 UI.
+
+**Lost edges at power-up on a toggling strobe.** The first four strobe edges after the supply ramp came through late or not at all, and tap 0's arrival jumped by 10 ps at the fifth edge, once the coarse select had loaded tap 0. The first slot of the train is 2250 ps long and serves as warm-up and as the chain's reference.
+
+**Output unsettled after the coarse jump.** With a 1250 ps taps slot at ss with wscale = 2, the last two rising edges at index 120 differed by 2.51 ps, and the falling edges took one period more. The output spacing stays uneven for about three periods after the jump from tap 0 to tap 15, so the taps slot is 2000 ps long and is read on its fourth and fifth edges (0.02 ps apart). A slot whose last two edges differ by more than 0.5 ps fails the run.
+
+**Toggling strobe deck over its CPU target.** The toggling train costs about 1.5 times as much per simulated picosecond as lone pulses at tt and ff, because truncation error and not the 2 ps limit sets the step, and the run is about 30% longer. The strobe decks take 29% to 77% more CPU time than before (150 against 116 s at tt, 190 against 107 s at ff). A 4 ps step limit moved delays by up to 2.3 ps at index 120 and saved nothing at ff, so the deck keeps 2 ps.
 
 **Eye closed at ss with doubled wire loads.** With every wire load doubled the lane's far-end eye at ss is 245.8 mV and 0.581 UI with no errors in 128 bits, against 322.6 mV and 0.731 UI at wscale 1 and the specification's 300 mV and 0.6 UI. The doubled loads on the transmit side (the 10 fF pad route, the select and clock nets) slow the final mux, predriver and pad edges, which adds ISI and data-dependent jitter. The transmit path has not been resized for it yet, and the two stretch rows stay open.
 
