@@ -21,18 +21,25 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
 
 # Floorplan
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.50
 
 # Keep one site free beside every cell. With abutted cells the router's pin access took
 # about eleven CPU minutes on this block, with the padding about one.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Routing layers
+# Signals are routed on M2 to M5 only. M6 and M7 carried almost no wire, and without their
+# tracks the detailed router's first pass takes about 15% less CPU time.
+export MAX_ROUTING_LAYER = M5
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
 # Run time
-export NUM_CORES = 6
+# Four threads, because the router's first pass took 31 CPU minutes on four and 33 on six.
+export NUM_CORES = 4
 export GPL_TIMING_DRIVEN = 0
 export SKIP_LAST_GASP = 1
 export SKIP_REPORT_METRICS = 1

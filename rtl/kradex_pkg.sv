@@ -65,14 +65,6 @@ package kradex_pkg;
     return tail;
   endfunction
 
-  function automatic logic [7:0] popcount16(input logic [15:0] bits);
-    logic [7:0] count;
-    count = '0;
-    for (int i = 0; i < 16; i++)
-      count = count + {7'd0, bits[i]};
-    return count;
-  endfunction
-
   function automatic logic [3:0] popcount8(input logic [7:0] bits);
     logic [3:0] count;
     count = '0;

@@ -101,6 +101,8 @@ module prbs_chk
   logic          in_window;
   logic [127:0]  flagged;
   logic          flagged_valid;
+  logic [3:0]    half_lane_counts [2 * LANES];
+  logic          split_valid;
   logic [7:0]    lane_counts [LANES];
   logic          counted_valid;
   logic [7:0]    half_sums [2];
@@ -108,7 +110,7 @@ module prbs_chk
   logic          halved_valid;
   logic [7:0]    word_total;
   logic          summed_valid;
-  logic [1:0]    drain;
+  logic [2:0]    drain;
   logic [15:0]   error_sum;
   logic          error_overflow;
   logic [16:0]   error_next;
@@ -121,22 +123,29 @@ module prbs_chk
   assign in_window = window_state == W_COUNT && word_valid
                      && (!window_lockstep || lock_state == L_LOCKED);
 
-  // Register the flagged bits, each lane's count, the sums of four lanes and the word's total,
-  // then accumulate. The eight-way sum takes two stages because in one it missed the clk_rx
-  // period at the slow corner.
+  // Register the flagged bits, the count of each half lane, each lane's count, the sums of
+  // four lanes and the word's total, then accumulate. The lane count and the eight-way sum take
+  // two stages each, because in one they missed the clk_rx period at the slow corner.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       flagged       <= '0;
       flagged_valid <= 1'b0;
+      split_valid   <= 1'b0;
       counted_valid <= 1'b0;
+      for (int half = 0; half < 2 * LANES; half++)
+        half_lane_counts[half] <= '0;
       for (int lane = 0; lane < LANES; lane++)
         lane_counts[lane] <= '0;
     end else begin
       flagged       <= window_lockstep ? lock_errors : self_errors;
       flagged_valid <= in_window;
-      counted_valid <= flagged_valid;
+      split_valid   <= flagged_valid;
+      counted_valid <= split_valid;
+      for (int half = 0; half < 2 * LANES; half++)
+        half_lane_counts[half] <= popcount8(flagged[8*half +: 8]);
       for (int lane = 0; lane < LANES; lane++)
-        lane_counts[lane] <= popcount16(flagged[16*lane +: 16]);
+        lane_counts[lane] <= {4'd0, half_lane_counts[2*lane]}
+                             + {4'd0, half_lane_counts[2*lane + 1]};
     end
 
   always_comb
@@ -211,25 +220,25 @@ module prbs_chk
               window_state <= W_IDLE;
             end
           end
-        // The last word's count reaches error_sum on the third edge after this one.
+        // The last word's count reaches error_sum on the fourth edge after this one.
         // The zero test is registered beside the count, because the decrement and the
         // test in series missed the clk_rx period at the slow corner.
         W_COUNT:
           if (window_empty) begin
             window_state <= W_DRAIN;
-            drain        <= 2'd3;
+            drain        <= 3'd4;
           end else if (in_window) begin
             words_left   <= words_left - 16'd1;
             window_empty <= words_left == 16'd1;
           end
         W_DRAIN:
-          if (drain == 2'd0) begin
+          if (drain == 3'd0) begin
             errors       <= error_overflow ? 16'hFFFF : error_sum;
             bits         <= bit_sum;
             done         <= 1'b1;
             window_state <= W_IDLE;
           end else
-            drain <= drain - 2'd1;
+            drain <= drain - 3'd1;
         default:
           ;
       endcase

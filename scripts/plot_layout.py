@@ -55,7 +55,8 @@ def main():
     axes.imshow(image, interpolation="lanczos")
     axes.set_axis_off()
     axes.set_title(f"kradex_ctrl routed on ASAP7, {width:.1f} x {height:.1f} µm", fontsize=10)
-    figure.text(0.5, 0.02, "scripts/flow.py (OpenROAD flow), 6_final.gds", ha="center", fontsize=8)
+    figure.text(0.5, 0.02, "signoff sim signoff/kradex.toml flow, 6_final.gds", ha="center",
+                fontsize=8)
     png = pathlib.Path(args.png)
     png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png, bbox_inches="tight")

@@ -136,3 +136,112 @@ def test_path_report_garbled_fails():
     text = case("flow_late_plain.rpt").replace("data arrival time", "data arrival")
     with pytest.raises(flow.FlowError):
         flow.load_paths(text)
+
+
+# Reuse of a finished routed run
+
+VERSIONS = "OpenROAD 26Q2\nYosys 0.69"
+
+
+@pytest.fixture
+def inputs(tmp_path):
+    root = tmp_path / "project"
+    kit = tmp_path / "kit"
+    for name, text in (("rtl/kradex_pkg.sv", "package kradex_pkg;\nendpackage\n"),
+                       ("rtl/prbs_chk.sv", "module prbs_chk;\nendmodule\n"),
+                       ("flow/config.mk", "export CORE_UTILIZATION = 35\n"),
+                       ("flow/kradex_ctrl.sdc", "create_clock -period 1000 clk_rx\n"),
+                       ("flow/run.sh", "#!/bin/sh\n"),
+                       ("flow/fastroute.tcl", "set_routing_layers -signal M2-M5\n"),
+                       ("flow/report_corner.tcl", "set_propagated_clock [all_clocks]\n")):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(text)
+    for name in ("Makefile", "scripts/global_route.tcl", "platforms/asap7/config.mk"):
+        (kit / name).parent.mkdir(parents=True, exist_ok=True)
+        (kit / name).write_text(f"{name}\n")
+    return root, kit
+
+
+def finished_run(work, digest):
+    for name in flow.ROUTED:
+        (work / name).parent.mkdir(parents=True, exist_ok=True)
+        (work / name).write_text("routed\n")
+    flow.write_stamp(work, digest)
+
+
+def test_same_inputs_reuse(inputs, tmp_path):
+    root, kit = inputs
+    digest = flow.input_digest(root, kit, VERSIONS)
+    assert flow.input_digest(root, kit, VERSIONS) == digest
+    finished_run(tmp_path / "work", digest)
+    assert flow.reusable(tmp_path / "work", digest)
+
+
+def test_timing_script_is_not_an_input(inputs):
+    root, kit = inputs
+    digest = flow.input_digest(root, kit, VERSIONS)
+    (root / "flow/report_corner.tcl").write_text("unset_timing_derate\n")
+    assert flow.input_digest(root, kit, VERSIONS) == digest
+
+
+@pytest.mark.parametrize("name", ["project/rtl/prbs_chk.sv", "project/flow/config.mk",
+                                  "project/flow/kradex_ctrl.sdc", "project/flow/run.sh",
+                                  "project/flow/fastroute.tcl",
+                                  "kit/scripts/global_route.tcl", "kit/platforms/asap7/config.mk"])
+def test_changed_input_reruns(inputs, tmp_path, name):
+    root, kit = inputs
+    digest = flow.input_digest(root, kit, VERSIONS)
+    finished_run(tmp_path / "work", digest)
+    (tmp_path / name).write_text((tmp_path / name).read_text() + "# changed\n")
+    changed = flow.input_digest(root, kit, VERSIONS)
+    assert changed != digest
+    assert not flow.reusable(tmp_path / "work", changed)
+
+
+def test_added_file_or_tool_version_reruns(inputs):
+    root, kit = inputs
+    digest = flow.input_digest(root, kit, VERSIONS)
+    assert flow.input_digest(root, kit, VERSIONS.replace("26Q2", "26Q3")) != digest
+    (root / "rtl/spare.sv").write_text("module spare;\nendmodule\n")
+    assert flow.input_digest(root, kit, VERSIONS) != digest
+    (root / "rtl/spare.sv").unlink()
+    (root / "flow/floorplan.tcl").write_text("initialize_floorplan\n")
+    assert flow.input_digest(root, kit, VERSIONS) != digest
+
+
+def test_bytecode_cache_is_not_an_input(inputs):
+    root, kit = inputs
+    digest = flow.input_digest(root, kit, VERSIONS)
+    (kit / "scripts/__pycache__").mkdir()
+    (kit / "scripts/__pycache__/util.cpython-311.pyc").write_bytes(b"\x00")
+    assert flow.input_digest(root, kit, VERSIONS) == digest
+
+
+def test_missing_input_fails(inputs):
+    root, kit = inputs
+    (root / "flow/kradex_ctrl.sdc").unlink()
+    with pytest.raises(flow.FlowError):
+        flow.input_digest(root, kit, VERSIONS)
+
+
+@pytest.mark.parametrize("name", flow.ROUTED)
+def test_missing_or_empty_result_reruns(inputs, tmp_path, name):
+    root, kit = inputs
+    digest = flow.input_digest(root, kit, VERSIONS)
+    work = tmp_path / "work"
+    finished_run(work, digest)
+    (work / name).write_text("")
+    assert not flow.reusable(work, digest)
+    (work / name).unlink()
+    assert not flow.reusable(work, digest)
+
+
+def test_unstamped_or_garbled_stamp_reruns(inputs, tmp_path):
+    root, kit = inputs
+    digest = flow.input_digest(root, kit, VERSIONS)
+    work = tmp_path / "work"
+    finished_run(work, digest)
+    (work / flow.STAMP).write_text(digest[:40] + "\n")
+    assert not flow.reusable(work, digest)
+    (work / flow.STAMP).unlink()
+    assert not flow.reusable(work, digest)
