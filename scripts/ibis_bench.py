@@ -2,7 +2,6 @@
 """IBIS view against the transistor driver"""
 
 import os
-import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ibis_gen  # noqa: E402
+import lane  # noqa: E402
 import measure  # noqa: E402
 import model_params  # noqa: E402
 import spice  # noqa: E402
@@ -45,11 +45,6 @@ class BenchError(RuntimeError):
 
 def say(text):
     print(f"ibis: {text}", file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # Measures
@@ -220,17 +215,7 @@ def compare_code(run_dir, header, netlist, corner, code, tables, long):
 # Corner
 
 def environment():
-    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"missing environment {', '.join(missing)}")
-    run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-    run_dir.mkdir(parents=True, exist_ok=True)
+    run_dir, header, netlist, _ = lane.environment("ibis")
     corner = ibis_gen.header_values(header)
     corner["name"] = os.environ.get("SIGNOFF_CORNER", "corner")
     corner["process"] = os.environ.get("SIGNOFF_PROCESS", "")
@@ -293,7 +278,7 @@ def main():
     print(f"eye_width_transistor_ui = {eye['eye_transistor']['width_ui']:.4f}")
     print(f"eye_width_ibis_ui = {eye['eye_model']['width_ui']:.4f}")
     print(f"prbs_bits = {PRBS_BITS}")
-    print(f"ibis_cpu_s = {cpu_seconds():.1f}")
+    print(f"ibis_cpu_s = {lane.cpu_seconds():.1f}")
     return 0
 
 
