@@ -132,13 +132,15 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Pin access on abutted cells.** The router's pin access took about 11 CPU minutes with abutted ASAP7 cells. One site of padding beside every cell brings it to about 1 minute.
 
-**Setup at ss after routing.** Three routed runs missed setup at ss, each on another path in the receive domain. The first missed by 1.99 ps on the window's word count, whose 16-bit decrement ran into the zero test and the next-state logic, so the zero test became a register beside the count. The second missed by 1.42 ps on the saturating accumulate, whose compare sat behind the adder with 40 ps of clock skew against the path, so the sum now wraps and a sticky carry saturates it when it is read. The third missed by 67.05 ps from the flagged error bits to a lane's popcount, a path that had slack in the runs before, with 38 ps of skew from the routed clock tree. The repair before routing leaves paths with a few picoseconds, and the routed tree's skew then varies by tens. A fourth run with a setup margin of 80 ps for the repair was stopped unfinished for time. The row stays open with the best figure, −1.42 ps.
+**Setup at ss after routing.** Three routed runs missed setup at ss, each on another path in the receive domain. The first missed by 1.99 ps on the window's word count, whose 16-bit decrement ran into the zero test and the next-state logic, so the zero test became a register beside the count. The second missed by 1.42 ps on the saturating accumulate, whose compare sat behind the adder with 40 ps of clock skew against the path, so the sum now wraps and a sticky carry saturates it when it is read. The third missed by 67.05 ps from the flagged error bits to a lane's popcount, a path that had slack in the runs before, with 38 ps of skew from the routed clock tree. The repair before routing leaves paths with a few picoseconds, and the routed tree's skew then varies by tens. A fourth run with a setup margin of 80 ps for the repair was stopped unfinished for time. The path of the third run is a 16-bit popcount of the flagged bits in one clk_rx cycle, a chain of nine adder cells with weak HAxp5 outputs, about 900 ps at ss. Each lane's count now takes two stages (two 8-bit counts registered, then their sum), and the error drain waits one cycle more. The routed block then has +48.98 ps of setup slack at ss.
 
 **Unloaded drivers read as missing parasitics.** The flow bench first failed on 201 drivers without parasitics. They were the sixteen unused upper bits of the register write bus and unused sum and carry outputs of adder cells, none of which drives a wire. The timing script now counts the loads of every unannotated driver, and only a loaded one fails the bench.
 
-**Detailed routing dominates the flow.** On this block of about 17,000 cells, detailed routing takes 91 CPU minutes of the flow's 104 (30 minutes on six threads). Its first pass leaves about 3,700 violations, which nine more passes clear. With two threads the first pass alone took 36 CPU minutes, so the thread count does not change the cost.
+**Detailed routing dominates the flow.** On this block of about 17,000 cells, detailed routing took 91 CPU minutes of the flow's 104. Its first two passes each re-route the whole block at 28 to 44 CPU minutes each, and the second costs as much as the first even with few violations left. A lower utilisation and placement density (35% and 0.50) changed the first pass by under 10%. Signals on M2 to M5 only, because M6 and M7 carried almost no wire, cut it by about 15%. At the kit's global-routing adjustment of 25% the long horizontal runs went onto M2 among the cells' pins, where most violations were, so M2 and M3 are now adjusted by 0.80 and 0.50, which moves those runs to M4 and M5 and cuts the first pass's violations from about 3,700 to 2,200 and its time by 20%. The flow takes 84 CPU minutes, 74 of them in detailed routing, against 104 and 90 in the two runs before. The rest follows from the design's size: about 18,000 nets, 2,450 of them the tie cells of the flops' resets.
 
-**Layout fault not counted.** The planted utilisation slip stops global placement with GPL-0301 after about 3 CPU minutes, so the flow bench prints no figure, and the sign-off run counts a fault only where a row goes from a value that passes to one that fails. A slip caught by a printed figure, such as the transmit word constrained against the wrong clock edge, needs a second whole flow of about 100 CPU minutes. The fault stays in and is listed as not caught.
+**Routing layers set at floorplan.** `MAX_ROUTING_LAYER` and `FASTROUTE_TCL` take effect at floorplan, because the routing layers are stored in the database, so a run restarted from the clock tree kept M7.
+
+**Layout fault not counted.** The planted utilisation slip stops global placement with GPL-0301 after about 3 CPU minutes, so the flow bench prints no figure, and the sign-off run counts a fault only where a row goes from a value that passes to one that fails. It stays in as a listed miss. The flow bench now reuses a finished route when a digest of the layout's inputs is unchanged, so the dropped net derate, planted in the timing script alone, costs about one CPU minute and is caught by flow_derate.
 
 **Tool pitfalls.** `checker` is a keyword of SystemVerilog 2009 and cannot name an instance. Icarus rejects enum values from a ternary without a cast. Verilator is two-state, so `$isunknown` never fires there, and the reset test runs in Icarus. A loopback of 994 ps in place of 1000 ps slipped a bit every few hundred words.
 
@@ -190,6 +192,6 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Settling set by Vref.** Supplies settle in 99 ps, the strobe reaches its final phase in 0.81 ns at tt (1.87 ns at ss with doubled wire loads and code 127), and every word is right from the third ck1 edge. Vref, with its 3 pF and initial condition, dips 0.85 to 1.95 mV during the supply ramp, so it sets the settling. The reset is released at 2.03 ns, 32 bits settle and the run ends at 23 ns.
 
-**Sign-off run over its CPU budget.** The sign-off run of commit 58ad59a took 258 CPU minutes (37.5 minutes on 8 cores) against about 200. The four lanes take about 111 of it with their model parts, the dly bench about 53, because the retimed coarse select added 28% to the line's devices (498 against 390) and the drift runs added 10 ns to a 64 ns sweep, and the eleven model-bench runs (four model, four lane, three under the planted sampler fault) spend about 47 in their block decks and Verilator builds. Eight runs side by side also raise each run's CPU time by 12 to 24% over a lone run. Attempts: the lane's method, step and settling were trimmed (trap at 2 ps, no KLU, 32 settling bits, 23 ns), which was kept. dly at a 3 ps step limit saved only 6% and moved steps by up to 0.09 ps, and rx_slice at a 2 ps limit saved nothing, so neither was kept. The serialiser at a 2 ps limit ran 40% faster with its delays within 0.08 ps, which was kept. The budget stays open in the pending list. The model part is now run once for the lane and model benches at a corner, which saves 4 to 5 CPU minutes a lane. The logic flow then added about 104 CPU minutes on its own (126 in the sign-off run, beside the lanes), so the sign-off run of commit 1d1ccb4 took 392 CPU minutes and 60.3 minutes on 8 cores.
+**Sign-off run over its CPU budget.** The sign-off run of commit 58ad59a took 258 CPU minutes (37.5 minutes on 8 cores) against about 200. The four lanes take about 111 of it with their model parts, the dly bench about 53, because the retimed coarse select added 28% to the line's devices (498 against 390) and the drift runs added 10 ns to a 64 ns sweep, and the eleven model-bench runs (four model, four lane, three under the planted sampler fault) spend about 47 in their block decks and Verilator builds. Eight runs side by side also raise each run's CPU time by 12 to 24% over a lone run. Attempts: the lane's method, step and settling were trimmed (trap at 2 ps, no KLU, 32 settling bits, 23 ns), which was kept. dly at a 3 ps step limit saved only 6% and moved steps by up to 0.09 ps, and rx_slice at a 2 ps limit saved nothing, so neither was kept. The serialiser at a 2 ps limit ran 40% faster with its delays within 0.08 ps, which was kept. The budget stays open in the pending list. The model part is now run once for the lane and model benches at a corner, which saves 4 to 5 CPU minutes a lane. The logic flow then added about 104 CPU minutes on its own (126 in the sign-off run, beside the lanes), so the sign-off run of commit 1d1ccb4 took 392 CPU minutes and 60.3 minutes on 8 cores. A third round cut the flow to 84 CPU minutes (routing layers, above) and the dly bench's drift runs by about 2 CPU minutes over its four runs, and found no exact cut in the other block benches, which take about 95 CPU minutes together (dly 52, rx_slice 11, dly_switch 9, vref_kick 8, serialiser 8). The IBIS generator and bench add about 6 CPU minutes, and the model's strobe deck on a toggling train about 1 a model part. The four lanes with their model parts (about 110), the block benches (about 95) and the flow (84) alone exceed the budget, so it stays open with its measured figure.
 
 **Instance multiplier on OSDI devices.** `m` on a subcircuit instance scaled the resistors and capacitors inside but not the BSIM-CMG devices, whose current stayed at one copy, and nested subcircuits stopped with a parameter mismatch. So the eight identical vref_kick lines and the six serialiser predriver loads stay as separate instances.

@@ -1,0 +1,316 @@
+# Kradex 8 Gb/s data-byte slice
+
+Kradex is one data byte of an HBM-style parallel interface between two chiplets on a silicon interposer. It carries eight DQ lines and a DBI line at 8 Gb/s per pin, with a differential strobe forwarded beside them. The transmit side serialises each line 8:1 in a multiphase-clocked CMOS mux tree and drives it through an unterminated push-pull driver of six segments. The receive side delays the strobe to the centre of the eye and samples every line on both strobe edges with two StrongARM samplers against a shared Vref ladder. A synthesisable controller, `kradex_ctrl`, sends and checks PRBS patterns with DBI-AC coding and trains the strobe delay and Vref from reset in about 35 µs.
+
+The design is pre-layout. The analog blocks are hand-written SPICE on the ASAP7 predictive models with estimated wire loads, simulated in ngspice 45, and the controller is placed and routed with the OpenROAD flow on the ASAP7 cells. No analog layout exists, so no figure in this document comes from an extracted netlist.
+
+## Features
+
+- 8 Gb/s per pin, UI of 125 ps, eight DQ and one DBI line per byte
+- 8:1 multiphase-clocked tree serialiser with no realigning latch, on 1, 2 and 4 GHz phases
+- drive strength in four codes (three to six segments of 240 Ω at tt), 48 Ω at the default code
+- forwarded differential strobe, delay line of 128 indices (16 inverter taps with eight switched-load fine steps)
+- two StrongARM samplers per line, one on each strobe edge, against a 64-code Vref ladder
+- DBI-AC coding, which limits the lines that rise together to four of nine
+- PRBS7 and PRBS15 generator and checker on a 16-bit word a line at 500 MHz
+- training of strobe delay and Vref from reset, framing, and tracking during traffic
+- IBIS model of the DQ driver at every drive code, at typical, slow and fast
+
+## Block diagram
+
+```
+ TX die                                              interposer 3 mm        RX die
+ word 8b@1G -> 180° retiming rank -> 8 phase flops (1 GHz, 45° apart)
+   -> 4x mux2 (1 GHz) -> 2x mux2 (2 GHz) -> mux2 (4 GHz 90°) -> predriver -> 6-segment driver
+   -> pad ===== RLGC, aggressor-victim-aggressor ===== pad -> 2x StrongARM against Vref
+   -> 19 flops on the byte divider (2 GHz, 1 GHz) -> 8b word on ck1b
+ strobe: constant-input mux2 (4 GHz 90°) -> 2 matched drivers == pair == strobe receiver
+   -> delay line (16 taps, 8 fine loads) -> 2 strobe buffers -> samplers and byte divider
+ VDDQ: 40 pH + 30 mOhm -> die node, 200 pF as eight damped units      Vref: 64-tap ladder, 3 pF
+```
+
+The serialiser follows the multiphase-clocked tree of Wang, "A 10 Gb/s OC-192 transmitter in 0.35 µm SiGe BiCMOS process" (master's thesis, National Chiao-Tung University, 2004), section 3.2. Each 2:1 stage takes two inputs staggered by half their bit and selects in the middle of each input's stable window. The final stage on the 4 GHz phases therefore sets every output edge. The input flops launch the word on opposite 1 GHz edges to stagger the first stage.
+
+The byte divider drives all nine receive slices and the controller's receive clock, so every slice frames its words on the same UI.
+
+## Pins and ports
+
+### Byte pins
+
+| pin | direction | function |
+|---|---|---|
+| DQ0 to DQ7 | out (TX), in (RX) | data, 8 Gb/s |
+| DBI | out (TX), in (RX) | data bus inversion, high when the byte is sent inverted |
+| DQS_t, DQS_c | out (TX), in (RX) | forwarded strobe, 4 GHz, one edge per UI |
+| VDDQ | supply | I/O supply of the drivers and the Vref ladder, through 40 pH and 30 mΩ of bump and interposer |
+| VDD | supply | core supply of the serialiser, receiver and controller |
+| VSS | supply | ground |
+
+### Controller ports
+
+| port | width | direction | clock | function |
+|---|---|---|---|---|
+| clk_core, rst_core_n | 1 | in | | 500 MHz core clock and its active-low reset |
+| reg_write, reg_addr, reg_wdata | 1, 5, 32 | in | clk_core | register write |
+| reg_rdata | 32 | out | clk_core | register read |
+| tx_data | 128 | in | clk_core | user data, 16 bits a DQ, bit 0 first in time |
+| tx_ready | 1 | out | clk_core | tx_data is taken this cycle |
+| status | 16 | out | clk_core | the STATUS register |
+| clk_tx | 1 | in | | 1 GHz transmit word clock |
+| tx_word | 72 | out | clk_tx | to the nine serialisers, lane l in bits 8l+7 to 8l (DQ0 to DQ7, then DBI) |
+| clk_rx | 1 | in | | 1 GHz receive word clock from the byte divider (ck1) |
+| rx_word | 72 | in | clk_rx | from the nine receive slices, launched on ck1b |
+| rx_data, rx_valid | 128, 1 | out | clk_rx | user data received |
+| dly_code | 7 | out | clk_core | strobe delay code, Gray-coded coarse field above a binary fine field |
+| vref_code | 6 | out | clk_core | Vref code |
+| drive_code | 2 | out | clk_core | drive code |
+| div_rst_n | 1 | out | clk_core | byte divider reset, released on the delayed strobe |
+
+Bit 0 of every word is the first in time.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD, VDDQ | 0.665 | 0.70 | 0.735 | V |
+| junction temperature | 0 | | 105 | °C |
+| data rate | | 8 | | Gb/s |
+| core clock | | 500 | | MHz |
+| transmit and receive word clocks | | 1 | | GHz |
+| channel | 3 mm coupled interposer line, 2.0 dB of loss at 4 GHz, 150 fF of pad and ESD at each end | | | |
+
+Results are given at three corners. tt is the typical process at 0.70 V and 25 °C. ss is the slow process at 0.665 V and 105 °C with resistors and capacitors 20% high. ff is the fast process at 0.735 V and 0 °C with resistors and capacitors 20% low. The interposer line keeps its own values at every corner.
+
+## Registers
+
+The core writes and reads the registers on `clk_core` through `reg_write`, `reg_addr`, `reg_wdata` and `reg_rdata`. Unused bits read 0.
+
+| address | name | bits | reset | access | meaning |
+|---|---|---|---|---|---|
+| 0x00 | MODE | [0] prbs15, [1] dbi_enable, [2] user, [3] div_hold, [4] track_auto | 0x02 | RW | pattern, DBI, user traffic, divider held in reset, tracking at TRACK_INTERVAL |
+| 0x01 | CMD | [0] train, [1] track, [2] frame, [3] check, [4] clear | 0 | W, pulses | a command while busy is ignored, except a new DELAY or VREF target |
+| 0x02 | DRIVE | [1:0] | 2 | RW | drive code |
+| 0x03 | DELAY | [6:0] | 64 | RW | strobe delay index; a write walks one step every 8 ns |
+| 0x04 | VREF | [5:0] | 32 | RW | Vref code |
+| 0x05 | STATUS | [0] busy, [1] trained, [2] timeout, [3] closed_eye, [4] vref_one_end, [5] vref_both_ends, [6] retrain_needed, [7] framed, [8] delay run touches an end, [9] tracking | 0 | R | |
+| 0x06 | ERRORS | [15:0] | 0 | R | errors of the last check, 0xFFFF with no frame or lock |
+| 0x07 | TRAIN_CYCLES | [15:0] | 0 | R | core cycles of the last training or tracking run |
+| 0x08 | DELAY_EDGES | [6:0] low, [14:8] high | 0 | R | passing delay run |
+| 0x09 | VREF_EDGES | [5:0] low, [13:8] high | 0 | R | passing Vref run |
+| 0x0A | CHECK_WORDS | [15:0] | 64 | RW | words a check compares |
+| 0x0B | CHECK_BITS | [31:0] | 0 | R | bits compared by the last check |
+| 0x0C | TRACK_INTERVAL | [15:0] | 256 | RW | tracking period in units of 128 ns, 0 stops it |
+| 0x0D | FRAME | [3:0] boundary, [8] framed | 0 | R | word boundary found by framing |
+| 0x0E | TRACK_COUNT | [15:0] | 0 | R | tracking runs since training |
+
+Drive codes 0 to 3 enable three to six driver segments. The Vref code sets Vref to VDDQ × (0.2 + 0.6 × code / 64), so code 32 is half of VDDQ. The delay index runs from 0 to 127 as eight times the coarse tap plus the fine step.
+
+## Training
+
+Write CMD.train after reset with the pattern and DBI mode set in MODE. The sequencer then:
+
+1. sweeps the strobe delay index at Vref code 32 and takes the centre of the passing run,
+2. sweeps the Vref code at that index and takes the centre of its passing run,
+3. frames on a marker word to find the word boundary,
+4. verifies the codes with the lockstep PRBS compare over CHECK_WORDS words.
+
+STATUS.trained is set when all four steps pass. A closed eye ends the sweep by time-out with STATUS.timeout and STATUS.closed_eye set, and the codes return to their reset values. With MODE.track_auto set, tracking re-checks five codes at each edge of the delay window every TRACK_INTERVAL and follows an edge that moves by at most one code between runs. It raises retrain_needed when the start code fails, an edge is lost or the window touches an end of the line.
+
+| figure | source | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| training time (µs) | model | 34.37 | 34.27 | 34.24 | ≤ 40 |
+| trained delay index, Vref code | model | 39, 32 | 55, 30 | 64, 32 | |
+
+The model bench trains the RTL in Verilator on the real-number model, whose parameters come from block decks at the same corner. At ss the passing delay run is 41 to 70 and the Vref run 7 to 52. `doc/plots/training_tt.png` shows the sweeps at tt.
+
+## Electrical characteristics
+
+Every figure names its bench. A figure from `lane`, the block benches, `pdn` or `ibis` comes from transistors (the schematic) in ngspice, and a figure from `model` from the real-number model. Each bench was run on its own with `signoff sim signoff/kradex.toml BENCH --corner C`, and the sign-off run repeats all of them. The lane and model figures are from the lane runs of commit 6c77867, which train on the model first and run both wire-load factors. The driver, channel, supply-network and divider figures are from the sign-off run of commit 007aec3, repeated by later sign-off runs, and the other block figures from their benches on the present circuits.
+
+### Link
+
+The lane bench runs one DQ on transistors from logic word to logic word with the trained delay index and Vref code. It carries the DBI-encoded PRBS7 from the controller, with both neighbours switching and the other lines' VDDQ currents on the die node. It compares 128 bits after 32 bits of settling, so a run proves no low error rate. The timing margin at 1e-12 is an estimate from the model's statistical eye, which assumes 1 ps rms random jitter, 10 mV peak-to-peak of receive supply noise and a drift of 5 °C and 10 mV between re-centrings.
+
+| figure | source | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| PRBS7 errors in 128 bits on the trained codes | lane | 0 | 0 | 0 | 0 |
+| far-end eye height (mV) | lane | 526 | 324 | 659 | ≥ 300 at ss |
+| far-end eye width (UI) | lane | 0.93 | 0.73 | 0.98 | ≥ 0.6 at ss |
+| timing margin at 1e-12 (UI) | model | 0.752 | 0.464 | 0.806 | ≥ 0.3 (goal) |
+| model against lane, eye height (%) | lane | 5.0 | 2.9 | 0.5 | ≤ 20 |
+| model against lane, eye width (%) | lane | 4.1 | 12.3 | 1.5 | ≤ 20 |
+| worst word-average Vref offset over the compared bits (mV) | lane | 0.09 | 0.37 | 0.05 | ≤ 1 |
+
+`doc/plots/eye_tt.png` and `doc/plots/eye_ss.png` show the far-end eyes of these runs with the trained Vref and sampling instants. `doc/plots/bathtub_ss.png` shows the model's bathtubs at 1e-12 at every corner and a Vref scan at ss.
+
+`make budget CORNER=ss` sums the timing budget of a model run by hand. At ss and delay index 55 it comes to 73.3 ps (0.586 UI): ISI 16.8 ps, random jitter at 1e-12 14.1 ps, drift between re-centrings 12.9 ps, crosstalk 8.5 ps, strobe both-edge mismatch 6.2 ps, supply-noise jitter 5.6 ps, and allowances for duty, mux mismatch, skew and supply. That leaves 0.41 UI, against 0.68 UI at tt and 0.73 UI at ff, close to the statistical eye's margins. The strobe delay table comes from a strobe that toggles every UI, as in operation, because a lone pulse put the falling insertion delay up to 55 ps short of the rising one at ss with doubled wire loads.
+
+### Margins with doubled wire loads
+
+Every estimated wire load is doubled with wscale = 2, which stands in for the layout of the analog blocks. The sampler and pdn columns at wscale 2 and the dly columns at tt and ff come from `make wire2`.
+
+| figure | source | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 |
+|---|---|---|---|---|---|---|---|
+| far-end eye height (mV) | lane | 526 | 552 | 324 | 247 | 659 | 665 |
+| far-end eye width (UI) | lane | 0.93 | 0.90 | 0.73 | 0.58 | 0.98 | 0.97 |
+| PRBS7 errors in 128 bits | lane | 0 | 0 | 0 | 0 | 0 | 0 |
+| timing margin at 1e-12 (UI) | model | 0.752 | 0.670 | 0.464 | 0.374 | 0.806 | 0.796 |
+| trained delay index, Vref code | model | 39, 32 | 65, 32 | 55, 30 | 30, 30 | 64, 32 | 45, 32 |
+| sampler resolution, 20 mV overdrive (ps) | sampler | 15.0 | 16.3 | 20.1 | 22.5 | 13.2 | 13.5 |
+| delay range (ps) | dly | 277 | 351 | 384 | 510 | 216 | 259 |
+| largest delay step (ps) | dly | 2.54 | 3.14 | 3.49 | 4.61 | 1.99 | 2.35 |
+| VDDQ bounce, DBI on / off (mV p-p) | pdn | 24.6 / 38.3 | 24.6 / 39.3 | 17.5 / 27.9 | 17.2 / 27.3 | 31.4 / 46.2 | 31.7 / 48.1 |
+| energy (pJ/bit) | lane | 0.172 | 0.189 | 0.143 | 0.161 | 0.192 | 0.210 |
+
+Only ss suffers. The doubled loads on the transmit side slow the serialiser, predriver and pad edges, so the far-end eye closes to 247 mV and 0.58 UI, below 300 mV and 0.6 UI, although the lane still carries its 128 bits without error on the trained codes. The model keeps 0.374 UI of margin there, but its eye is 35% taller and 36% wider than the lane's, because the model's driver takes its input edge from a bench inverter pair and so misses the slower transmit edges. The lane and model columns come from the same lane runs as the link table.
+
+### VDDQ bounce
+
+The pdn bench runs one transistor driver with its pad and channel, both strobe drivers, and the other eight lines as current sources on the die's VDDQ node. It sends the PRBS byte, the byte 0x00, 0x0F, 0xFF, 0xF0 at 4 UI and 5 UI periods and their alternation, and the worst 12 UI sequence that a seeded search finds by superposing the node's response to one edge. With DBI on, every sequence goes through the controller's encoder first.
+
+| figure | source | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| VDDQ peak-to-peak at the die node, DBI on (mV) | pdn | 24.6 | 17.5 | 31.4 | ≤ 50 |
+| VDDQ peak-to-peak at the die node, DBI off (mV) | pdn | 38.3 | 27.9 | 46.2 | ≤ 50 (goal) |
+| peak impedance of the die node (Ω) | pdn_z | 0.61 | 0.60 | 0.76 | < 0.8 |
+
+### Energy
+
+Energy per bit of one DQ at tt is 0.172 pJ/bit (lane bench, limit 0.6 pJ/bit). It includes the line's clock buffers and one ninth of the strobe path.
+
+| part | fJ/bit |
+|---|---|
+| driver of the line | 84 |
+| transmit clock buffers | 16 |
+| predriver | 4.0 |
+| serialiser | 1.6 |
+| receive slice | 7.1 |
+| strobe drivers, one ninth of 425 | 47 |
+| strobe receiver, delay line, buffers and divider, one ninth of 68 | 7.6 |
+| strobe muxes and predrivers, one ninth of 22 | 2.4 |
+| Vref ladder, one ninth of 17 | 1.9 |
+
+The routed controller adds 0.090 to 0.149 pJ per data bit (see Controller).
+
+### Transmitter
+
+| figure | source | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| bits wrong of 88, word arrival swept from 0 to 450 ps | serialiser | 0 | 0 | 0 | 0 |
+| final mux delay (ps) | serialiser | 10.1 | 14.1 | 7.9 | ≤ 20 at ss |
+| 4 GHz duty error (ps) | serialiser | 0.59 | 0.45 | 0.57 | ≤ 2 |
+| impedance at drive code 2 (Ω) | driver | 47.6 | 67.4 | 35.5 | 43 to 53 at tt |
+| pad rise minus fall delay (ps) | driver | −0.75 | 1.12 | −0.40 | within ±2 |
+| dead time, pull-up / pull-down (ps) | driver | 6.2 / 4.4 | 9.1 / 6.1 | 5.0 / 3.6 | 3 to 10 |
+| victim loss of the interposer at 4 GHz (dB) | channel | 1.999 | 1.999 | 1.999 | 2.0 ± 0.1 |
+
+`doc/plots/channel_loss.png` shows the interposer's loss and crosstalk.
+
+### Strobe delay line
+
+| figure | source | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| range (ps) | dly | 277 | 384 | 216 | ≥ 125 at ff |
+| largest / smallest step (ps) | dly | 2.54 / 1.70 | 3.49 / 2.27 | 1.99 / 1.24 | ≤ 5 at ss, > 0 |
+| strobe path at the latest trainable index (ps) | dly | 288 at 87 | 328 at 62 | 262 at 111 | |
+| supply sensitivity there (ps/mV) | dly | 0.44 | 0.57 | 0.32 | |
+| change from 0 to 105 °C there (ps) | dly | 25.5 | 26.1 | 23.9 | |
+| runts and divider slips, index walked across every coarse boundary | dly_switch | 0, 0 | 0, 0 | 0, 0 | 0 |
+| divider start states ending in another phase | rx_div | 0 of 3 | 0 of 3 | 0 of 3 | 0 |
+
+### Sampler and Vref
+
+| figure | source | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| resolve 20 mV overdrive about Vref (ps) | sampler | 15.0 | 20.1 | 13.2 | ≤ 50 at ss |
+| offset sigma, 64 seeds (mV) | sampler_mc | 5.72 | | | ≤ 8 |
+| code 32 against half of VDDQ (mV) | vref | −0.001 | −0.004 | −0.001 | within ±1 |
+| Vref error at the decision instant, worst code and pattern (mV) | vref_kick | −1.14 | +0.52 | −2.43 | within ±3 |
+| spread of that error between patterns (mV) | vref_kick | 0.81 | 0.72 | 1.37 | ≤ 2 |
+| bits wrong of 112, bench clocks | rx_slice | 0 | 0 | 0 | 0 |
+| word change after the controller's ck1 edge (ps) | rx_slice | 522 | 530 | 516 | ≥ 250 |
+
+The mismatch run draws 25 mV over the root of the fin count on each of the sampler's 19 devices. `make sampler-mc-long` repeats it over 512 seeds and gives 5.46 mV of sigma, with a mean of 7.07 mV. That mean is a systematic offset (12.3 mV after a 0 and 2.75 mV after a 1 with no mismatch), which Vref training absorbs.
+
+## IBIS model
+
+`ibis/kradex_dq.ibs` describes the DQ driver at drive codes 0 to 3, one `[Model]` each behind the model selector `DQ_DRIVE`, with typical, minimum and maximum columns from tt, ss and ff. `make ibis` generates it from ngspice sweeps of the predriver and driver segments, and the sign-off run rebuilds it and compares it with the committed file. `ibis/README.md` describes the tables, their fixtures and time origin, and the package values.
+
+| model | drive code | segments on | impedance at VDDQ/2, tt (Ω) | C_comp at tt (fF) |
+|---|---|---|---|---|
+| `kradex_dq_code0` | 0 | 3 | 79.3 | 173.2 |
+| `kradex_dq_code1` | 1 | 4 | 59.5 | 175.7 |
+| `kradex_dq_code2` | 2 | 5 | 47.6 | 178.2 |
+| `kradex_dq_code3` | 3 | 6 | 39.6 | 180.8 |
+
+C_comp includes the 150 fF pad and ESD load. The ibis bench reads the file with the IBIS reader of pyibis-ami, then drives the interposer with each model at the corner's column and with the transistor driver on the same channel, neighbours and data. Every drive code carries a rising and a falling step, and drive code 2 carries 127 bits of PRBS7 with both neighbours switching. The model's own driver is built from IBIS tables of drive code 2 made at the run's corner by the same generator.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| models read by pyibis-ami | 4 | 4 | 4 | ≥ 4 |
+| far-end 20% to 80% edge time, IBIS against transistors, worst of codes and edges (%) | 0.81 | 1.40 | 16.75 | ≤ 20 |
+| far-end eye height at code 2, IBIS against transistors (%) | 0.35 | 0.74 | 0.05 | ≤ 20 |
+| far-end 50% arrival, IBIS less transistors, largest (ps) | -0.21 | -0.36 | -0.14 | |
+| far-end eye height at code 2, transistors (mV) | 516.3 | 333.8 | 640.3 | |
+
+These figures come from `signoff sim signoff/kradex.toml ibis --corner C` on the committed file, at about 1.4 CPU minutes a corner. The worst edge error at ff is the falling edge of drive code 0. That driver is weaker than the line, so the far end of its falling edge pauses on the first reflection at 0.147 V, which is the 80% level to within a millivolt. The transistor trace touches that level 8.5 ps before the IBIS trace does, although the two traces differ by under 1 mV on the plateau. Every other code and edge agrees within 1.4%.
+
+## Controller
+
+The controller (`rtl/`, top `kradex_ctrl`) holds the PRBS7 and PRBS15 generator and checker, the DBI-AC encoder and decoder, the 16:8 and 8:16 gearboxes at 1 GHz, the register file and the training sequencer. Verilator (`-Wall`) and Yosys (`read_slang`, `synth`) read it without a warning (`make lint`).
+
+| bench | figure | result | limit |
+|---|---|---|---|
+| logic | failed checks, every case | 0 | 0 |
+| logic | PRBS bits compared | 278,400 | ≥ 32,767 |
+| logic | closed eye gives its flag | 1 | 1 |
+| reset | outputs unknown after reset, of 266 checked | 0 | 0 |
+
+The logic bench closes the controller around the model with the committed tt and ff parameter includes. Its cases are whole PRBS7 and PRBS15 periods through gearbox and DBI, the registers, training on a typical eye, a closed eye, an eye taller than the ladder and a shifted eye, strobe insertion delay stepped across one UI on the ff table, user words from all 16 start phases of the divider, the DBI lane 2 UI late, a strobe drift of −52 ps over 200 µs during traffic, tracking with the window moved by 40 ps and with the window at code 0, and a tracking run stopped at its cycle limit. That last case shortens the limit of its own run to 600 cycles from the bench, because a tracking run on the model always ends by its own search within about 1,300 cycles. The reset test runs in Icarus, so that an unknown output fails it.
+
+### Placed and routed
+
+`make flow` takes the controller through the stock OpenROAD flow on the ASAP7 cells. Synthesis runs against the slow library, and repair and timing at the slow and fast library corners with a hold margin of 10 ps. The flow bench times the routed block on its own SPEF, one corner at a time, and reads back the derate that the timer applied. `doc/plots/layout.png` shows the routed block.
+
+The constraints in `flow/kradex_ctrl.sdc` are in ps and fF, with a derate of 0.95 on early and 1.05 on late cell and net delays.
+
+| clock or port | constraint |
+|---|---|
+| `clk_tx`, `clk_rx` | 1000 ps |
+| `clk_core` | 2000 ps, rising with `clk_tx`, from which it is divided outside the block |
+| `tx_word` | output delay against the falling edge of `clk_tx`, where the 180° retiming rank takes the word: 50 ps maximum, −50 ps minimum |
+| `rx_word` | input delay from the falling edge of `clk_rx` (ck1b), 32.5 ps maximum and 15.9 ps minimum, the slice flops' clock-to-output at ss and ff (rx_slice bench) |
+| register bus, core data and status | 600 ps and 0 ps against `clk_core`, counted from a core register's clock pin |
+| `rx_data`, `rx_valid` | 300 ps and 0 ps against `clk_rx`, counted from a receive register's clock pin |
+| delay, Vref and drive codes, divider reset | 600 ps and 0 ps against `clk_core` |
+| crossings between `clk_core` and `clk_rx` | `set_max_delay -ignore_clock_latency` of one capture period, no hold check, all through `sync2` or a toggle that passes through it |
+
+The routed block from `signoff sim signoff/kradex.toml flow --corner tt`, run from scratch:
+
+| figure | result | limit |
+|---|---|---|
+| violations after detailed routing | 0 | 0 |
+| worst setup slack, ss, 5% derate (ps) | 48.98 | ≥ 0 |
+| worst hold slack, ss (ps) | 18.33 | ≥ 0 |
+| worst setup slack, ff (ps) | 267.42 | ≥ 0 |
+| worst hold slack, ff (ps) | 4.87 | ≥ 0 |
+| derate read back from the timer (%) | 5.00 | ≥ 5 |
+| core area (µm²), cells | 5,781, 17,331 | |
+| power at 500 MHz with the timer's default activity, ss / ff (mW) | 5.74 / 9.56 | |
+| CPU time of the flow (minutes) | 84, 74 of them in detailed routing | |
+
+The worst setup path at ss runs from a word's error total into the checker's accumulator. Each lane's error count takes two clk_rx stages, two 8-bit counts and then their sum, because a 16-bit count in one stage missed setup at ss by 67 ps. Signals are routed on M2 to M5, with M2 and M3 kept mostly for pin access.
+
+The controller serves one byte of eight DQ at 8 Gb/s, so its power is 0.090 pJ per data bit at ss and 0.149 pJ at ff. With it, the energy per bit at tt lies between about 0.26 and 0.32 pJ/bit. The flow has no typical library corner, so this is a range.
+
+## Not run, and open items
+
+- No layout of the analog blocks exists. The doubled-wire table stands in for it.
+- The lane runs compare 128 bits a corner, so a lower error rate is an estimate of the model.
+- The crossed corners (document Crossed corners) were run once on the block benches, before the delay line's fine loads were split, and are not part of CI.
+- At ss with every wire load doubled, the far-end eye (247 mV, 0.58 UI) misses the 300 mV and 0.6 UI of its stretch rows, the model's eye there is 35% taller and 36% wider than the lane's, and the driver's pull-up dead time is 10.06 ps against the project's 3 to 10 ps.
+- The planted utilisation slip stops the flow in placement before it prints a figure, so the sign-off run does not count it as caught.
+- The whole sign-off run takes more CPU time than the 200 CPU minutes that a 2-core machine allows within two hours.
+- A read path driven by a DRAM-side driver model, and per-bit deskew, are not built.
+
+`signoff/pending` lists every open item with its reason.
