@@ -278,7 +278,7 @@ def main():
     print(f"eye_width_transistor_ui = {eye['eye_transistor']['width_ui']:.4f}")
     print(f"eye_width_ibis_ui = {eye['eye_model']['width_ui']:.4f}")
     print(f"prbs_bits = {PRBS_BITS}")
-    print(f"ibis_cpu_s = {lane.cpu_seconds():.1f}")
+    print(f"ibis_cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

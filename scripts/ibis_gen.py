@@ -6,7 +6,6 @@ import concurrent.futures
 import logging
 import os
 import re
-import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -95,11 +94,7 @@ def cells_netlist(path):
 
 
 def header_values(header):
-    values = {}
-    for line in Path(header).read_text().splitlines():
-        match = re.match(r"\s*\.(param|temp)\s+(?:(\w+)\s*=\s*)?([-+0-9.eE]+)\s*$", line, re.IGNORECASE)
-        if match:
-            values[(match.group(2) or "temp").lower()] = float(match.group(3))
+    values = spice.header_values(header)
     for name in ("vdd", "vddq", "temp"):
         if name not in values:
             raise IbisError(f"{header} sets no {name}")
@@ -556,11 +551,6 @@ def characterise(work, corners, codes, jobs=2):
     return data
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the IBIS file of the DQ driver")
     parser.add_argument("--out", default="build/ibis/kradex_dq.ibs")
@@ -586,7 +576,7 @@ def main(argv=None):
         say(f"pyibis-ami reads all {len(models)} models, every column reads back")
     except (IbisError, spice.SpiceError, OSError) as failure:
         raise SystemExit(f"ibis_gen: {failure}")
-    say(f"ngspice used {cpu_seconds():.1f} CPU seconds")
+    say(f"ngspice used {spice.cpu_seconds():.1f} CPU seconds")
     return 0
 
 

@@ -9,7 +9,6 @@ import json
 import os
 import pickle
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -70,26 +69,12 @@ def environment(bench="lane"):
         if not path.is_file():
             raise SystemExit(f"{bench}: {path} is missing")
     run_dir.mkdir(parents=True, exist_ok=True)
-    params = header_params(header)
+    params = {name: value for name, value in spice.header_values(header).items() if name != "temp"}
     for name in ("vdd", "vddq", "rscale", "cscale", "wscale"):
         if name not in params:
             raise SystemExit(f"{bench}: the header sets no {name}")
     params["name"] = os.environ.get("SIGNOFF_CORNER", "corner")
     return run_dir, header, netlist, params
-
-
-def header_params(header):
-    params = {}
-    for line in header.read_text().splitlines():
-        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line, re.IGNORECASE)
-        if match:
-            params[match.group(1).lower()] = float(match.group(2))
-    return params
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # Model part
@@ -170,13 +155,13 @@ def raw_compare(sent, received):
 
 
 def run_model(run_dir, header, netlist, corner):
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     params, extra, clean_width = write_params(run_dir, header, netlist, corner)
-    decks_cpu = cpu_seconds() - start
+    decks_cpu = spice.cpu_seconds() - start
     binary = build_bench(run_dir)
-    build_cpu = cpu_seconds() - start - decks_cpu
+    build_cpu = spice.cpu_seconds() - start - decks_cpu
     bench = run_bench(run_dir, binary)
-    bench_cpu = cpu_seconds() - start - decks_cpu - build_cpu
+    bench_cpu = spice.cpu_seconds() - start - decks_cpu - build_cpu
 
     # Transmitted and received raw lanes over the check
     sent = read_bits(run_dir / "model_bits.txt")
@@ -458,7 +443,7 @@ def vref_offsets(t, vref, start, bits, dc):
 
 
 def run_lane(run_dir, header, netlist, corner, params, model):
-    start_cpu = cpu_seconds()
+    start_cpu = spice.cpu_seconds()
     wave_t, wave_i = driver_current(run_dir)
     segment_start, lanes = lane_segment(run_dir)
     say(f"lane pattern: {N_WORDS} words from UI {segment_start} of the check")
@@ -470,7 +455,7 @@ def run_lane(run_dir, header, netlist, corner, params, model):
     say(f"running the lane at delay index {delay_index} and Vref code {vref_code}")
     deck = spice.compose(ROOT / "benches/lane.sp", run_dir, header, netlist)
     spice.run(deck, spice.FAILURES, marker="lane_done = 1")
-    lane_cpu = cpu_seconds() - start_cpu
+    lane_cpu = spice.cpu_seconds() - start_cpu
 
     vdd = corner["vdd"]
     t, waves = measure.read_wrdata(run_dir / "lane_waves.txt", WAVES)

@@ -130,14 +130,19 @@ def read_driver(folder, header, netlist, code=2):
         raise DeckError(str(failure)) from None
 
 
+def subckt_body(netlist, name):
+    """Text of one subcircuit of the netlist, from its ports to .ends"""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise DeckError(f"the netlist holds no {name}")
+    return match.group(1)
+
+
 def pad_capacitance(netlist, params):
     """Capacitance of the pad_esd cell, which must hold capacitors alone"""
-    text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+pad_esd\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise DeckError("the netlist holds no pad_esd")
     total = 0.0
-    for line in match.group(1).splitlines()[1:]:
+    for line in subckt_body(netlist, "pad_esd").splitlines()[1:]:
         fields = line.split("$")[0].split()
         if not fields or fields[0].startswith("*"):
             continue
@@ -271,12 +276,8 @@ def spice_value(text, params):
 
 def supply_network(netlist, params):
     """Bump inductance and resistance, decoupling and its damping resistance of pdn_vddq"""
-    text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+pdn_vddq\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise DeckError("the netlist holds no pdn_vddq")
     inductance, series, capacitance, conductance = 0.0, 0.0, 0.0, 0.0
-    for line in match.group(1).splitlines():
+    for line in subckt_body(netlist, "pdn_vddq").splitlines():
         fields = line.split("$")[0].split()
         if len(fields) < 4 or fields[0][0].lower() not in "lrc":
             continue

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # VDDQ bounce bench
 import json
-import resource
 import shutil
 import subprocess
 import sys
@@ -58,11 +57,6 @@ class BenchError(RuntimeError):
 
 def say(text):
     print(f"pdn: {text}", file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # Byte patterns
@@ -435,12 +429,12 @@ def run(run_dir, header, netlist, corner):
 
     # Take a rising edge's supply current from the driver bench
     say("driver bench for the supply current of a rising edge")
-    start_cpu = cpu_seconds()
+    start_cpu = spice.cpu_seconds()
     values = model_params.run_deck("benches/driver.sp", run_dir / "decks" / "supply", header, netlist, None)
     if "rise_charge_pc" not in values:
         raise BenchError("the driver bench printed no rise_charge_pc")
     wave_t, wave_i = lane.driver_current(run_dir)
-    driver_cpu = cpu_seconds() - start_cpu
+    driver_cpu = spice.cpu_seconds() - start_cpu
 
     # Find the die node's response to one edge
     say("die node response to one line edge")
@@ -461,9 +455,9 @@ def run(run_dir, header, netlist, corner):
     write_stimulus(run_dir, corner, stream, tstop, wave_t, wave_i)
     deck = spice.compose(ROOT / "benches/pdn.sp", run_dir, header, netlist, "pdn")
     say("transient of the victim, the strobe and the byte currents")
-    start_cpu = cpu_seconds()
+    start_cpu = spice.cpu_seconds()
     spice.run(deck, spice.FAILURES, marker="pdn_done = 1")
-    tran_cpu = cpu_seconds() - start_cpu
+    tran_cpu = spice.cpu_seconds() - start_cpu
     t, waves = measure.read_wrdata(run_dir / "pdn_waves.txt", WAVES)
     die = waves["vddq_die"]
 
@@ -502,7 +496,7 @@ def run(run_dir, header, netlist, corner):
                       | {"offset_ui": offset, "sent": [f"{row:03x}" for row in
                                                        (segment["sent"].astype(int) << np.arange(LANES)).sum(axis=1)]}
                       for segment, offset in zip(found, placed)],
-        "cpu_s": {"driver": driver_cpu, "transient": tran_cpu, "total": cpu_seconds()},
+        "cpu_s": {"driver": driver_cpu, "transient": tran_cpu, "total": spice.cpu_seconds()},
     }
     (run_dir / "pdn_result.json").write_text(json.dumps(result, indent=1, default=float) + "\n")
     say(f"worst with DBI on: {on_name}, with DBI off: {off_name}")
@@ -525,7 +519,7 @@ def run(run_dir, header, netlist, corner):
     print(f"stream_ui = {stream.shape[0]}")
     print(f"driver_cpu_s = {driver_cpu:.1f}")
     print(f"transient_cpu_s = {tran_cpu:.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 def main():

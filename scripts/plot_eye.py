@@ -15,6 +15,7 @@ from PIL import Image
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
 import svh  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,7 +47,7 @@ def run_name(run_dir):
 def sampling_offsets(run_dir, t, clock, summary):
     """Pad sampling instants over the compared bits, clk edge plus the sampler's own delay, in s
     from the eye centre; rising edges clock S0 and falling edges S1"""
-    vdd = lane.header_params(run_dir / "header.spice")["vdd"]
+    vdd = spice.header_values(run_dir / "header.spice")["vdd"]
     delay = 1e-12 * svh.read(run_dir / "kradex_params.svh")["SAMPLER_DELAY_PS"]
     ui = summary["ui_s"]
     start = summary["start_s"]

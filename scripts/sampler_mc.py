@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -174,19 +173,10 @@ def sample_sigma(values):
 # Run
 
 def header_params(header):
-    params = {}
-    for line in Path(header).read_text().splitlines():
-        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line, re.IGNORECASE)
-        if match:
-            params[match.group(1).lower()] = float(match.group(2))
+    params = spice.header_values(header)
     if "vdd" not in params:
         raise MismatchError(f"{header} sets no vdd")
     return params
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def arguments():
@@ -245,7 +235,7 @@ def main():
     print(f"max_abs_mv = {np.abs(centre).max():.3f}")
     print(f"hysteresis_mv = {half.mean():.3f}")
     print(f"steps_per_search = {rows.shape[0] / (2 * centre.size):.2f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     if options.max_sigma is not None and sigma > options.max_sigma:
         raise SystemExit(f"sampler_mc: offset sigma {sigma:.3f} mV is above {options.max_sigma} mV")
     return 0

@@ -1,6 +1,7 @@
 # ngspice runs for the command benches
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -58,3 +59,19 @@ def run(deck, failures, marker=None):
     if marker is not None and marker not in text:
         raise SpiceError(f"{deck.name} did not finish, see {log}")
     return text
+
+
+def header_values(header):
+    """Values of the .param and .temp lines of a corner's header"""
+    values = {}
+    for line in Path(header).read_text().splitlines():
+        match = re.match(r"\s*\.(param|temp)\s+(?:(\w+)\s*=\s*)?([-+0-9.eE]+)\s*$", line, re.IGNORECASE)
+        if match:
+            values[(match.group(2) or "temp").lower()] = float(match.group(3))
+    return values
+
+
+def cpu_seconds():
+    """CPU time of the finished child processes, the simulators"""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
