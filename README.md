@@ -2,6 +2,35 @@
 
 Kradex is one data byte of an 8 Gb/s per pin, HBM-style parallel interface between two chiplets on a silicon interposer. A byte has eight DQ lines, one DBI line and a differential strobe forwarded with the data. Each line is serialised 8:1 by a multiphase-clocked CMOS mux tree and driven through an unterminated push-pull driver over 3 mm of interposer. The receiving die delays the strobe to the centre of the eye and samples each line with two StrongARM samplers, one on each strobe edge, against a shared Vref ladder. The design is on the ASAP7 predictive models at 0.7 V ±5% and 0 to 105 °C, in ngspice 45.
 
+```
+ TX die                                              interposer 3 mm        RX die
+ word 8b@1G -> 180° retiming rank -> 8 phase flops (1 GHz, 45° apart)
+   -> 4x mux2 (1 GHz) -> 2x mux2 (2 GHz) -> mux2 (4 GHz 90°) -> predriver -> 6-segment driver
+   -> pad ===== RLGC, aggressor-victim-aggressor ===== pad -> 2x StrongARM against Vref
+   -> 19 flops on the byte divider (2 GHz, 1 GHz) -> 8b word on ck1b
+ strobe: constant-input mux2 (4 GHz 90°) -> 2 matched drivers == pair == strobe receiver
+   -> delay line (16 taps, 8 fine loads) -> 2 strobe buffers -> samplers and byte divider
+ VDDQ: 40 pH + 30 mOhm -> die node, 200 pF as eight damped units      Vref: 64-tap ladder, 3 pF
+```
+
+## Results
+
+The table gives the worst figure over tt, ss and ff of every binding row of the specification and of the two stretch rows, from the sign-off run of commit 15b44cc (`.ci/run` on a clean clone). "Schematic" is hand-written SPICE with estimated wire loads in ngspice, and "model" the real-number model. The datasheet gives every figure by corner with the run that made it.
+
+| row | bench | source | worst figure | limit |
+|---|---|---|---|---|
+| PRBS7 errors, 128 bits a corner, neighbours switching | lane | schematic | 0 | 0 |
+| far-end eye at ss, height and width | lane | schematic | 324.4 mV, 0.729 UI | ≥ 300 mV, ≥ 0.6 UI |
+| VDDQ bounce with DBI on | pdn | schematic | 31.4 mV (ff) | ≤ 50 mV |
+| strobe delay range at ff, largest step at ss, smallest step | dly | schematic | 216.0 ps, 3.49 ps, 1.24 ps | ≥ 125 ps, ≤ 5 ps, > 0 |
+| sampler resolution at ss, 20 mV overdrive | sampler | schematic | 20.1 ps | ≤ 50 ps |
+| sampler offset sigma, 64 seeds | sampler_mc | schematic | 5.72 mV | ≤ 8 mV |
+| energy per bit at tt | lane | schematic | 0.172 pJ/bit | ≤ 0.6 pJ/bit |
+| IBIS against transistors, edge time and eye height | ibis | schematic | 16.75%, 0.74% | ≤ 20% |
+| training time | model | model | 34.37 µs | ≤ 40 µs |
+| timing margin at 1e-12, 1 ps rms random jitter (stretch) | model | model | 0.464 UI (ss) | ≥ 0.3 UI |
+| VDDQ bounce with DBI off (stretch) | pdn | schematic | 46.2 mV (ff) | ≤ 50 mV |
+
 The datasheet (`doc/datasheet.md`) is the user guide to the byte. It gives the block diagram, pins and ports, registers, operating conditions and training sequence, and every result by corner with the bench that made it. `ibis/README.md` describes the IBIS model of the DQ driver, and `model/README.md` the real-number model that the logic trains on.
 
 The serialiser follows the multiphase-clocked tree of the reference design (Wang, "A 10 Gb/s OC-192 transmitter in 0.35 µm SiGe BiCMOS process", master's thesis, National Chiao-Tung University, 2004, section 3.2). Every 2:1 stage takes two inputs staggered by half their bit and selects in the middle of each input's stable window, so the final stage on the 4 GHz clock sets every output edge and no realigning latch is needed.
