@@ -67,7 +67,9 @@ set noaskquit
 .include sampler_mc_draws.inc
 
 * search settings in mV
-set limit = 40
+* The limit is 80 mV because at ff the threshold after a 0 reaches 28 to 40 mV on some seeds,
+* where the latch's history adds about 14 mV to the offset.
+set limit = 80
 set resolution = 0.2
 set max_steps = 16
 set margin = 0.5

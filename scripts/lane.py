@@ -1,14 +1,7 @@
 #!/usr/bin/env python3
 # Lane and model benches
-import contextlib
-import fcntl
-import hashlib
-import importlib.metadata
-import io
 import json
 import os
-import pickle
-import re
 import shutil
 import subprocess
 import sys
@@ -222,68 +215,6 @@ def run_model(run_dir, header, netlist, corner):
     print(f"model_build_cpu_s = {build_cpu:.1f}")
     print(f"model_bench_cpu_s = {bench_cpu:.1f}")
     return params, result
-
-
-def input_key(header, netlist):
-    """Digest of everything the model part reads: corner, cells, decks, logic, model, tools"""
-    digest = hashlib.sha256()
-    header_text = header.read_text()
-    digest.update(header_text.encode())
-    for match in re.finditer(r"^\s*\.include\s+(\S+)", header_text, re.MULTILINE | re.IGNORECASE):
-        digest.update(Path(match.group(1)).read_bytes())
-    cells = [line for line in netlist.read_text().splitlines() if not line.lstrip().startswith("*")]
-    digest.update("\n".join(cells).encode())
-    for folder in ("benches", "scripts", "rtl", "model", "tb"):
-        for path in sorted((ROOT / folder).rglob("*")):
-            if path.is_file() and "__pycache__" not in path.parts:
-                digest.update(str(path.relative_to(ROOT)).encode())
-                digest.update(path.read_bytes())
-    for tool in (["ngspice", "-v"], ["verilator", "--version"]):
-        result = subprocess.run(tool, capture_output=True, text=True)
-        digest.update((result.stdout + result.stderr).encode())
-    digest.update(importlib.metadata.version("pyibis-ami").encode())
-    return digest.hexdigest()[:24]
-
-
-def shared_model_run(run_dir, header, netlist, corner):
-    # The lane and model benches at a corner train on the same inputs. The first to
-    # take the lock runs the model part and files it under build/model_runs, and the
-    # other waits and copies it, so the block decks and Verilator build run once.
-    store = ROOT / "build" / "model_runs"
-    store.mkdir(parents=True, exist_ok=True)
-    key = input_key(header, netlist)
-    filed = store / key
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (filed / "done").is_file():
-            say(f"model part taken from {filed}, run at this corner on the same inputs")
-            for path in filed.iterdir():
-                if path.is_dir():
-                    shutil.copytree(path, run_dir / path.name, dirs_exist_ok=True)
-                elif path.name not in ("done", "params.pkl", "printed.txt"):
-                    shutil.copy2(path, run_dir / path.name)
-            params = pickle.loads((filed / "params.pkl").read_bytes())
-            printed = (filed / "printed.txt").read_text()
-            print(printed, end="", flush=True)
-            return params, json.loads((run_dir / "model_result.json").read_text())
-
-        # run it here and file it
-        output = io.StringIO()
-        with contextlib.redirect_stdout(output):
-            params, result = run_model(run_dir, header, netlist, corner)
-        print(output.getvalue(), end="", flush=True)
-
-        # file nothing if a source changed under the run
-        if input_key(header, netlist) != key:
-            say("sources changed during the model part, so it is not filed")
-            return params, result
-        shutil.rmtree(filed, ignore_errors=True)
-        shutil.copytree(run_dir, filed, ignore=shutil.ignore_patterns("bench", "cells.spice", "header.spice",
-                                                                         "command.log*", ".spiceinit"))
-        (filed / "params.pkl").write_bytes(pickle.dumps(params))
-        (filed / "printed.txt").write_text(output.getvalue())
-        (filed / "done").write_text(f"{corner['name']}\n")
-        return params, result
 
 
 # Lane part
@@ -538,7 +469,7 @@ def main():
     try:
         run_dir, header, netlist, corner = environment()
         spice.write_spiceinit(run_dir)
-        params, model = shared_model_run(run_dir, header, netlist, corner)
+        params, model = run_model(run_dir, header, netlist, corner)
         if sys.argv[1] == "lane":
             run_lane(run_dir, header, netlist, corner, params, model)
     except (spice.SpiceError, model_params.DeckError, ValueError) as failure:

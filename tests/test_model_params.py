@@ -559,31 +559,3 @@ def test_channel_responses_unsettled_step_fails(tmp_path):
     with pytest.raises(mp.DeckError):
         mp.channel_responses(tmp_path)
 
-
-# Shared model part
-
-def test_input_key_follows_corner_not_bench_title(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param vdd=0.7\n.param wscale=1.0\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text("* The cells of bench lane\n.subckt a x\nR1 x 0 1k\n.ends a\n")
-    key = lane.input_key(header, cells)
-
-    cells.write_text("* The cells of bench model\n.subckt a x\nR1 x 0 1k\n.ends a\n")
-    assert lane.input_key(header, cells) == key
-
-    header.write_text("* tt\n.param vdd=0.7\n.param wscale=2.0\n")
-    assert lane.input_key(header, cells) != key
-
-    header.write_text("* tt\n.param vdd=0.7\n.param wscale=1.0\n")
-    cells.write_text("* The cells of bench model\n.subckt a x\nR1 x 0 2k\n.ends a\n")
-    assert lane.input_key(header, cells) != key
-
-
-def test_input_key_missing_include_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(f".include {tmp_path / 'nokit.pm'}\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt a x\n.ends a\n")
-    with pytest.raises(FileNotFoundError):
-        lane.input_key(header, cells)
