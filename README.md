@@ -24,7 +24,7 @@ The table gives the worst figure over tt, ss and ff of every binding row of the 
 | VDDQ bounce with DBI on | pdn | schematic | 31.4 mV (ff) | ≤ 50 mV |
 | strobe delay range at ff, largest step at ss, smallest step | dly | schematic | 216.0 ps, 3.49 ps, 1.24 ps | ≥ 125 ps, ≤ 5 ps, > 0 |
 | sampler resolution at ss, 20 mV overdrive | sampler | schematic | 20.1 ps | ≤ 50 ps |
-| sampler offset sigma, 64 seeds | sampler_mc | schematic | 5.72 mV | ≤ 8 mV |
+| sampler offset sigma, 64 seeds | sampler_mc | schematic | 5.84 mV (ff) | ≤ 8 mV |
 | energy per bit at tt | lane | schematic | 0.172 pJ/bit | ≤ 0.6 pJ/bit |
 | IBIS against transistors, edge time and eye height | ibis | schematic | 16.75%, 0.74% | ≤ 20% |
 | training time | model | model | 34.37 µs | ≤ 40 µs |
@@ -63,6 +63,8 @@ You need ngspice 45 with the ASAP7 models under `$PDK_ROOT` (default `/opt/pdk`)
 make setup      # Python packages
 make check      # the measurement tests, the IBIS file, then signoff run on signoff/kradex.toml
 ```
+
+No tool takes more threads than the machine has cores, as `nproc` gives them (it follows `taskset`). Every ngspice run takes one thread, the logic flow takes at most four, and the IBIS generator and the logic bench's Verilator build at most two, each capped at `nproc`.
 
 These targets run one part at a time:
 

@@ -223,14 +223,15 @@ The routed controller adds 0.090 to 0.149 pJ per data bit (see Controller).
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | resolve 20 mV overdrive about Vref (ps) | sampler | 15.0 | 20.1 | 13.2 | ≤ 50 at ss |
-| offset sigma, 64 seeds (mV) | sampler_mc | 5.72 | | | ≤ 8 |
+| offset sigma, 64 seeds (mV) | sampler_mc | 5.72 | 5.81 | 5.84 | ≤ 8 |
+| offset mean, 64 seeds (mV) | sampler_mc | 6.88 | 4.17 | 10.73 | |
 | code 32 against half of VDDQ (mV) | vref | −0.001 | −0.004 | −0.001 | within ±1 |
 | Vref error at the decision instant, worst code and pattern (mV) | vref_kick | −1.14 | +0.52 | −2.43 | within ±3 |
 | spread of that error between patterns (mV) | vref_kick | 0.81 | 0.72 | 1.37 | ≤ 2 |
 | bits wrong of 112, bench clocks | rx_slice | 0 | 0 | 0 | 0 |
 | word change after the controller's ck1 edge (ps) | rx_slice | 522 | 530 | 516 | ≥ 250 |
 
-The mismatch run draws 25 mV over the root of the fin count on each of the sampler's 19 devices. `make sampler-mc-long` repeats it over 512 seeds and gives 5.46 mV of sigma, with a mean of 7.07 mV. That mean is a systematic offset (12.3 mV after a 0 and 2.75 mV after a 1 with no mismatch), which Vref training absorbs.
+The mismatch run draws 25 mV over the root of the fin count on each of the sampler's 19 devices. `make sampler-mc-long` repeats it over 512 seeds and gives 5.46 mV of sigma, with a mean of 7.07 mV. That mean is a systematic offset (12.3 mV after a 0 and 2.75 mV after a 1 with no mismatch), which Vref training absorbs. The tt, ss and ff columns of the offset come from `signoff sim signoff/kradex.toml sampler_mc --corner CORNER` on commit 1693fa2.
 
 ## IBIS model
 

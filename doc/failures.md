@@ -48,6 +48,8 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Systematic offset of the sampler.** With no mismatch the thresholds are 12.3 mV after a 0 and 2.75 mV after a 1 at tt, a centre of 7.5 mV, against the 1.25 mV that the model deck found at ss with the pad's ESD. No row gates it and Vref training absorbs it. The likely cause, not yet tested, is the input device's gate charge carried by the 50 Ω input while Vref sits on 3 pF.
 
+**Offset search stopped at ff.** With the offset rows held at every corner, `sampler_mc` at ff stopped on seed 21, whose threshold after a 0 lies between 27.7 and 40 mV, because the search gave up when a probe reached its 40 mV limit. The threshold after a 0 sits 9 to 14 mV above the one after a 1 at ff (the latch's history, design review M3). The limit is now 80 mV, and the bench gives 5.84 mV of offset sigma at ff, 5.81 at ss and 5.72 at tt, the last as before (`signoff sim signoff/kradex.toml sampler_mc` at each corner, 64 seeds).
+
 ## Serialiser
 
 **Final mux over budget at ss.** The first tx_mux2 was lvt with 3-fin stacks and a 4-fin output, and took 21.1 ps at ss into six predriver inputs against 20 ps. The falling output, set through the p-side select stack, was the slow edge. The mux became slvt with 4-fin stacks and a 5-fin output, which gives 14.1 ps at ss (`serialiser` bench).
