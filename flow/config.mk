@@ -38,8 +38,9 @@ export MAX_ROUTING_LAYER = M5
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Run time
-# Four threads, because the router's first pass took 31 CPU minutes on four and 33 on six.
-export NUM_CORES = 4
+# Four threads, or fewer where the machine has fewer cores. The router's first pass took
+# 31 CPU minutes on four and 33 on six.
+export NUM_CORES := $(shell cores=$$(nproc); echo $$((cores < 4 ? cores : 4)))
 export GPL_TIMING_DRIVEN = 0
 export SKIP_LAST_GASP = 1
 export SKIP_REPORT_METRICS = 1
