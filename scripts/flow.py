@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Kradex logic through the OpenROAD flow, with its figures"""
 
-import hashlib
 import os
 import pathlib
 import re
@@ -15,14 +14,6 @@ WORK = ROOT / "build" / "flow"
 FLOW = "asap7/kradex_ctrl/base"
 CORNERS = {"ss": "SLOW_LIB_FILES", "ff": "FAST_LIB_FILES"}
 DERATE_KINDS = ("late_cell", "late_net", "early_cell", "early_net")
-
-# Inputs of the routed layout, and what a finished run leaves for the timing
-REQUIRED = ("flow/config.mk", "flow/kradex_ctrl.sdc", "flow/run.sh")
-TIMING_ONLY = ("report_corner.tcl",)
-KIT_INPUTS = ("Makefile", "scripts", "platforms/asap7")
-ROUTED = (f"results/{FLOW}/6_final.odb", f"results/{FLOW}/6_final.spef",
-          f"results/{FLOW}/6_final.gds", f"logs/{FLOW}/5_2_route.log")
-STAMP = f"results/{FLOW}/inputs.sha256"
 
 
 class FlowError(Exception):
@@ -175,59 +166,6 @@ def flow_libs(corner):
     return match.group(1).split()
 
 
-def tool_versions():
-    versions = []
-    for command in (["openroad", "-version"], ["yosys", "-V"]):
-        result = subprocess.run(command, capture_output=True, text=True)
-        if result.returncode != 0 or not result.stdout.strip():
-            raise FlowError(f"{command[0]} gives no version")
-        versions.append(result.stdout.strip())
-    return "\n".join(versions)
-
-
-def tree_files(path):
-    path = pathlib.Path(path)
-    if path.is_file():
-        return [path]
-    if not path.is_dir():
-        raise FlowError(f"{path} is missing")
-    return sorted(item for item in path.rglob("*")
-                  if item.is_file() and "__pycache__" not in item.parts)
-
-
-def input_digest(root, flow_home, versions):
-    """Digest over the RTL, the flow's files but the timing script, the kit's flow and the tools"""
-    root = pathlib.Path(root)
-    flow_home = pathlib.Path(flow_home)
-    for name in REQUIRED:
-        if not (root / name).is_file():
-            raise FlowError(f"{root / name} is missing")
-    digest = hashlib.sha256(versions.encode())
-    project = tree_files(root / "rtl") + [path for path in tree_files(root / "flow")
-                                          if path.name not in TIMING_ONLY]
-    named = [(f"project/{path.relative_to(root)}", path) for path in project]
-    for name in KIT_INPUTS:
-        named += [(f"kit/{path.relative_to(flow_home)}", path)
-                  for path in tree_files(flow_home / name)]
-    for name, path in named:
-        digest.update(f"\0{name}\0{path.stat().st_size}\0".encode())
-        digest.update(path.read_bytes())
-    return digest.hexdigest()
-
-
-def reusable(work, digest):
-    """Whether work holds a finished run of these inputs and every routed file the timing reads"""
-    work = pathlib.Path(work)
-    stamp = work / STAMP
-    if not stamp.is_file() or stamp.read_text().strip() != digest:
-        return False
-    return all((work / name).is_file() and (work / name).stat().st_size > 0 for name in ROUTED)
-
-
-def write_stamp(work, digest):
-    (pathlib.Path(work) / STAMP).write_text(digest + "\n")
-
-
 def run_flow():
     say(f"running the flow from scratch in {WORK}")
     shutil.rmtree(WORK, ignore_errors=True)
@@ -286,16 +224,9 @@ def main():
         say("FAILED: FLOW_HOME or openroad is missing")
         return 1
     try:
-        say("hashing the inputs of the routed layout")
-        digest = input_digest(ROOT, os.environ["FLOW_HOME"], tool_versions())
-        if reusable(WORK, digest):
-            say(f"reusing the routed block in {WORK}, its inputs are unchanged ({digest[:12]})")
-            cpu = 0.0
-        else:
-            cpu = run_flow()
-            if not (WORK / "results" / FLOW / "6_final.gds").is_file():
-                raise FlowError("the flow wrote no 6_final.gds")
-            write_stamp(WORK, digest)
+        cpu = run_flow()
+        if not (WORK / "results" / FLOW / "6_final.gds").is_file():
+            raise FlowError("the flow wrote no 6_final.gds")
         violations = route_violations(read(WORK / "logs" / FLOW / "5_2_route.log"))
         corners = {corner: report_corner(corner) for corner in CORNERS}
     except FlowError as error:
