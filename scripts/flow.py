@@ -10,10 +10,18 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-WORK = ROOT / "build" / "flow"
 FLOW = "asap7/kradex_ctrl/base"
 CORNERS = {"ss": "SLOW_LIB_FILES", "ff": "FAST_LIB_FILES"}
 DERATE_KINDS = ("late_cell", "late_net", "early_cell", "early_net")
+
+
+def work_folder():
+    """The bench run's own folder under signoff, or build/flow when run by hand"""
+    run = os.environ.get("SIGNOFF_DIR")
+    return pathlib.Path(run) / "flow" if run else ROOT / "build" / "flow"
+
+
+WORK = work_folder()
 
 
 class FlowError(Exception):

@@ -12,7 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "flow" / "results" / "asap7" / "kradex_ctrl" / "base" / "6_final.gds"
+# The layout of the last make flow, which runs the flow bench under signoff sim at tt
+GDS = (ROOT / "build" / "signoff" / "kradex.sim.flow" / "spec" / "flow" / "tt" / "flow" / "results"
+       / "asap7" / "kradex_ctrl" / "base" / "6_final.gds")
 PIXELS = 500
 
 
