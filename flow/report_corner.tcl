@@ -54,16 +54,22 @@ set core [$block getCoreArea]
 set dbu [$block getDbUnitsPerMicron]
 set core_area [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]
 set cells 0
+set tie_cells 0
 set cell_area 0.0
 foreach inst [$block getInsts] {
   set master [$inst getMaster]
   if {[regexp {^(TAPCELL|FILLER|DECAP)} [$master getName]]} continue
   incr cells
+  if {[regexp {^TIE(HI|LO)} [$master getName]]} {
+    incr tie_cells
+  }
   set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
 }
 puts $summary "core_area_um2 [format %.2f $core_area]"
 puts $summary "cell_area_um2 [format %.2f $cell_area]"
 puts $summary "cells $cells"
+puts $summary "flops [llength [all_registers -cells]]"
+puts $summary "tie_cells $tie_cells"
 close $summary
 
 report_checks -path_delay max -group_path_count 3 -fields {input_pins slew cap} -digits 2 \

@@ -14,6 +14,9 @@ FLOW = "asap7/kradex_ctrl/base"
 CORNERS = {"ss": "SLOW_LIB_FILES", "ff": "FAST_LIB_FILES"}
 DERATE_KINDS = ("late_cell", "late_net", "early_cell", "early_net")
 
+# Eight DQ lines at 8 Gb/s
+DATA_RATE_GBPS = 64
+
 
 def work_folder():
     """The bench run's own folder under signoff, or build/flow when run by hand"""
@@ -49,9 +52,27 @@ def route_violations(text):
     return int(counts[-1])
 
 
+def route_cpu_s(text):
+    """CPU time of the detailed routing step, from the time line that the flow adds to its log"""
+    times = re.findall(r"CPU time: user (\S+) sys (\S+) ", text)
+    if not times:
+        raise FlowError("the routing log gives no CPU time")
+    if not all(re.fullmatch(r"\d+\.?\d*", value) for value in times[-1]):
+        raise FlowError(f"unreadable CPU time in the routing log: {' '.join(times[-1])}")
+    return float(times[-1][0]) + float(times[-1][1])
+
+
+def place_utilisation(text):
+    """Utilisation of the core by the padded cells, in percent, as global placement starts"""
+    found = re.findall(r"GPL-0019\]\s+Utilization:\s+(\d+\.?\d*) %", text)
+    if not found:
+        raise FlowError("the placement log gives no readable utilisation")
+    return float(found[-1])
+
+
 def summary(text):
     """Key and value lines of the corner summary"""
-    keys = ("setup_slack_ps", "hold_slack_ps", "core_area_um2", "cells")
+    keys = ("setup_slack_ps", "hold_slack_ps", "core_area_um2", "cells", "flops", "tie_cells")
     found = {}
     for line in text.splitlines():
         fields = line.split()
@@ -106,6 +127,13 @@ def power_mw(text):
             except (IndexError, ValueError) as error:
                 raise FlowError(f"unreadable power line: {line}") from error
     raise FlowError("the power report has no Total line")
+
+
+def energy_pj_per_bit(power):
+    """Energy per data bit in pJ of a power in mW, over the byte's data rate"""
+    if not power > 0:
+        raise FlowError(f"a power of {power} mW gives no energy per bit")
+    return power / DATA_RATE_GBPS
 
 
 ROW = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
@@ -186,10 +214,7 @@ def run_flow():
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     say(f"flow took {cpu:.0f} CPU s")
-    if result.returncode != 0:
-        print(read(log)[-3000:], file=sys.stderr)
-        raise FlowError(f"the flow stopped (exit {result.returncode}), see {log}")
-    return cpu
+    return cpu, result.returncode
 
 
 def report_corner(corner):
@@ -232,11 +257,23 @@ def main():
         say("FAILED: FLOW_HOME or openroad is missing")
         return 1
     try:
-        cpu = run_flow()
+        cpu, code = run_flow()
+
+        # Print the placement figure also where the flow stopped after global placement began
+        place_log = WORK / "logs" / FLOW / "3_3_place_gp.log"
+        if code == 0 or place_log.is_file():
+            print(f"place_utilisation_pct = {place_utilisation(read(place_log)):.2f}", flush=True)
+        if code != 0:
+            print(read(WORK / "flow.log")[-3000:], file=sys.stderr)
+            raise FlowError(f"the flow stopped (exit {code}), see {WORK / 'flow.log'}")
         if not (WORK / "results" / FLOW / "6_final.gds").is_file():
             raise FlowError("the flow wrote no 6_final.gds")
-        violations = route_violations(read(WORK / "logs" / FLOW / "5_2_route.log"))
+
+        route_log = read(WORK / "logs" / FLOW / "5_2_route.log")
+        violations = route_violations(route_log)
+        route_cpu = route_cpu_s(route_log)
         corners = {corner: report_corner(corner) for corner in CORNERS}
+        energy = {corner: energy_pj_per_bit(corners[corner]["power_mw"]) for corner in CORNERS}
     except FlowError as error:
         say(f"FAILED: {error}")
         return 1
@@ -244,6 +281,7 @@ def main():
     slow = corners["ss"]
     fast = corners["ff"]
     print(f"route_violations = {violations}")
+    print(f"route_cpu_s = {route_cpu:.0f}")
     print(f"setup_slack_ss_ps = {slow['setup_slack_ps']:.2f}")
     print(f"hold_slack_ss_ps = {slow['hold_slack_ps']:.2f}")
     print(f"setup_slack_ff_ps = {fast['setup_slack_ps']:.2f}")
@@ -251,8 +289,12 @@ def main():
     print(f"derate_pct = {min(slow['derate_pct'], fast['derate_pct']):.2f}")
     print(f"core_area_um2 = {slow['core_area_um2']:.1f}")
     print(f"cells = {slow['cells']:.0f}")
+    print(f"flops = {slow['flops']:.0f}")
+    print(f"tie_cells = {slow['tie_cells']:.0f}")
     print(f"power_mw = {fast['power_mw']:.3f}")
     print(f"power_ss_mw = {slow['power_mw']:.3f}")
+    print(f"energy_ss_pj_per_bit = {energy['ss']:.4f}")
+    print(f"energy_ff_pj_per_bit = {energy['ff']:.4f}")
     print(f"cpu_s = {cpu:.0f}")
     return 0
 

@@ -32,6 +32,33 @@ def test_route_without_counts_fails():
         flow.route_violations("[INFO DRT-0198] Complete detail routing.\n")
 
 
+def test_route_cpu_known_answer():
+    assert flow.route_cpu_s(case("flow_route.log")) == pytest.approx(4260.96)
+
+
+def test_route_cpu_missing_or_garbled_fails():
+    text = case("flow_route.log")
+    with pytest.raises(flow.FlowError):
+        flow.route_cpu_s(text.replace("CPU time:", "CPU:"))
+    with pytest.raises(flow.FlowError):
+        flow.route_cpu_s(text.replace("user 4248.31", "user 70:48.31"))
+
+
+# Placement
+
+def test_place_utilisation_known_answer():
+    assert flow.place_utilisation(case("flow_place.log")) == pytest.approx(50.381)
+    assert flow.place_utilisation(case("flow_place_overfull.log")) == pytest.approx(100.789)
+
+
+def test_place_utilisation_missing_or_garbled_fails():
+    text = case("flow_place.log")
+    with pytest.raises(flow.FlowError):
+        flow.place_utilisation(text.replace("GPL-0019", "GPL-0020"))
+    with pytest.raises(flow.FlowError):
+        flow.place_utilisation(text.replace("50.381 %", "-nan %"))
+
+
 # Corner summary
 
 def test_summary_known_answer():
@@ -40,6 +67,8 @@ def test_summary_known_answer():
     assert figures["hold_slack_ps"] == pytest.approx(8.25)
     assert figures["core_area_um2"] == pytest.approx(5120.4)
     assert figures["cells"] == 11893
+    assert figures["flops"] == 2518
+    assert figures["tie_cells"] == 2527
 
 
 def test_summary_missing_line_fails():
@@ -47,6 +76,14 @@ def test_summary_missing_line_fails():
                      if not line.startswith("hold_slack_ps"))
     with pytest.raises(flow.FlowError):
         flow.summary(text)
+
+
+def test_summary_without_cell_counts_fails():
+    for key in ("flops", "tie_cells"):
+        text = "\n".join(line for line in case("flow_summary.rpt").splitlines()
+                         if not line.startswith(key))
+        with pytest.raises(flow.FlowError):
+            flow.summary(text)
 
 
 def test_summary_garbled_value_fails():
@@ -65,6 +102,17 @@ def test_power_without_total_fails():
     text = case("flow_power.rpt").replace("Total ", "Totals")
     with pytest.raises(flow.FlowError):
         flow.power_mw(text)
+
+
+def test_energy_per_bit_known_answer():
+    assert flow.energy_pj_per_bit(5.76) == pytest.approx(0.090)
+    assert flow.energy_pj_per_bit(flow.power_mw(case("flow_power.rpt"))) == pytest.approx(7.229 / 64)
+
+
+def test_energy_without_power_fails():
+    for power in (0.0, -1.0, float("nan")):
+        with pytest.raises(flow.FlowError):
+            flow.energy_pj_per_bit(power)
 
 
 def test_annotation_counts_loaded_drivers():
