@@ -24,7 +24,10 @@ export HOLD_SLACK_MARGIN = 10
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.50
+
+# The padded cells take 50.4% of the free core. At a density of 0.50 the global placer
+# raised it to 0.51 on its own (GPL-0302), so the density is set just above that need.
+export PLACE_DENSITY = 0.52
 
 # Keep one site free beside every cell. With abutted cells the router's pin access took
 # about eleven CPU minutes on this block, with the padding about one.
