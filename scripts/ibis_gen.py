@@ -538,6 +538,7 @@ def characterise(work, corners, codes, jobs=2):
     work = Path(work)
     netlist = cells_netlist(work / "cells.spice")
     tasks = {}
+    jobs = max(1, min(jobs, len(os.sched_getaffinity(0))))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         for column, corner in corners.items():
             header = corner_header(corner, work / f"header_{corner['name']}.spice")

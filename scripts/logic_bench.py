@@ -43,7 +43,8 @@ def build(corner, work, runtime_from=None):
                 if source.is_file():
                     shutil.copy2(source, folder / "obj" / source.name)
 
-    command = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "-j", "2",
+    jobs = min(2, len(os.sched_getaffinity(0)))
+    command = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "-j", str(jobs),
                f"-I{folder}", f"-I{ROOT / 'tb'}", "--top-module", "logic_tb", "--Mdir", str(folder / "obj"), "-o", "logic_tb"]
     if corner == "ff":
         command.append("-DFAST_CORNER")
