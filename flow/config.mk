@@ -41,8 +41,9 @@ export MAX_ROUTING_LAYER = M5
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Run time
-# Four threads, or fewer where the machine has fewer cores. The router's first pass took
-# 31 CPU minutes on four and 33 on six.
+# Four threads, or fewer where nproc gives fewer. The router's first pass took 31 CPU
+# minutes on four and 33 on six. Note that nproc honours OMP_NUM_THREADS, which signoff
+# sets to 1 for a bench, so the flow bench runs on one thread under signoff.
 export NUM_CORES := $(shell cores=$$(nproc); echo $$((cores < 4 ? cores : 4)))
 export GPL_TIMING_DRIVEN = 0
 export SKIP_LAST_GASP = 1
