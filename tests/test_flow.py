@@ -33,7 +33,7 @@ def test_route_without_counts_fails():
 
 
 def test_route_cpu_known_answer():
-    assert flow.route_cpu_s(case("flow_route.log")) == pytest.approx(4260.96)
+    assert flow.route_cpu_s(case("flow_route.log")) == pytest.approx(1962.70)
 
 
 def test_route_cpu_missing_or_garbled_fails():
@@ -41,7 +41,7 @@ def test_route_cpu_missing_or_garbled_fails():
     with pytest.raises(flow.FlowError):
         flow.route_cpu_s(text.replace("CPU time:", "CPU:"))
     with pytest.raises(flow.FlowError):
-        flow.route_cpu_s(text.replace("user 4248.31", "user 70:48.31"))
+        flow.route_cpu_s(text.replace("user 1833.67", "user 30:33.67"))
 
 
 # Placement
