@@ -24,7 +24,10 @@ export HOLD_SLACK_MARGIN = 10
 export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.50
+
+# The padded cells take 50.4% of the free core. At a density of 0.50 the global placer
+# raised it to 0.51 on its own (GPL-0302), so the density is set just above that need.
+export PLACE_DENSITY = 0.52
 
 # Keep one site free beside every cell. With abutted cells the router's pin access took
 # about eleven CPU minutes on this block, with the padding about one.
@@ -38,8 +41,10 @@ export MAX_ROUTING_LAYER = M5
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Run time
-# Four threads, because the router's first pass took 31 CPU minutes on four and 33 on six.
-export NUM_CORES = 4
+# Four threads, or fewer where nproc gives fewer. The router's first pass took 31 CPU
+# minutes on four and 33 on six. Note that nproc honours OMP_NUM_THREADS, which signoff
+# sets to 1 for a bench, so the flow bench runs on one thread under signoff.
+export NUM_CORES := $(shell cores=$$(nproc); echo $$((cores < 4 ? cores : 4)))
 export GPL_TIMING_DRIVEN = 0
 export SKIP_LAST_GASP = 1
 export SKIP_REPORT_METRICS = 1

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Kradex logic through the OpenROAD flow, with its figures"""
 
-import hashlib
 import os
 import pathlib
 import re
@@ -11,18 +10,21 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-WORK = ROOT / "build" / "flow"
 FLOW = "asap7/kradex_ctrl/base"
 CORNERS = {"ss": "SLOW_LIB_FILES", "ff": "FAST_LIB_FILES"}
 DERATE_KINDS = ("late_cell", "late_net", "early_cell", "early_net")
 
-# Inputs of the routed layout, and what a finished run leaves for the timing
-REQUIRED = ("flow/config.mk", "flow/kradex_ctrl.sdc", "flow/run.sh")
-TIMING_ONLY = ("report_corner.tcl",)
-KIT_INPUTS = ("Makefile", "scripts", "platforms/asap7")
-ROUTED = (f"results/{FLOW}/6_final.odb", f"results/{FLOW}/6_final.spef",
-          f"results/{FLOW}/6_final.gds", f"logs/{FLOW}/5_2_route.log")
-STAMP = f"results/{FLOW}/inputs.sha256"
+# Eight DQ lines at 8 Gb/s
+DATA_RATE_GBPS = 64
+
+
+def work_folder():
+    """The bench run's own folder under signoff, or build/flow when run by hand"""
+    run = os.environ.get("SIGNOFF_DIR")
+    return pathlib.Path(run) / "flow" if run else ROOT / "build" / "flow"
+
+
+WORK = work_folder()
 
 
 class FlowError(Exception):
@@ -50,9 +52,27 @@ def route_violations(text):
     return int(counts[-1])
 
 
+def route_cpu_s(text):
+    """CPU time of the detailed routing step, from the time line that the flow adds to its log"""
+    times = re.findall(r"CPU time: user (\S+) sys (\S+) ", text)
+    if not times:
+        raise FlowError("the routing log gives no CPU time")
+    if not all(re.fullmatch(r"\d+\.?\d*", value) for value in times[-1]):
+        raise FlowError(f"unreadable CPU time in the routing log: {' '.join(times[-1])}")
+    return float(times[-1][0]) + float(times[-1][1])
+
+
+def place_utilisation(text):
+    """Utilisation of the core by the padded cells, in percent, as global placement starts"""
+    found = re.findall(r"GPL-0019\]\s+Utilization:\s+(\d+\.?\d*) %", text)
+    if not found:
+        raise FlowError("the placement log gives no readable utilisation")
+    return float(found[-1])
+
+
 def summary(text):
     """Key and value lines of the corner summary"""
-    keys = ("setup_slack_ps", "hold_slack_ps", "core_area_um2", "cells")
+    keys = ("setup_slack_ps", "hold_slack_ps", "core_area_um2", "cells", "flops", "tie_cells")
     found = {}
     for line in text.splitlines():
         fields = line.split()
@@ -107,6 +127,13 @@ def power_mw(text):
             except (IndexError, ValueError) as error:
                 raise FlowError(f"unreadable power line: {line}") from error
     raise FlowError("the power report has no Total line")
+
+
+def energy_pj_per_bit(power):
+    """Energy per data bit in pJ of a power in mW, over the byte's data rate"""
+    if not power > 0:
+        raise FlowError(f"a power of {power} mW gives no energy per bit")
+    return power / DATA_RATE_GBPS
 
 
 ROW = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
@@ -175,59 +202,6 @@ def flow_libs(corner):
     return match.group(1).split()
 
 
-def tool_versions():
-    versions = []
-    for command in (["openroad", "-version"], ["yosys", "-V"]):
-        result = subprocess.run(command, capture_output=True, text=True)
-        if result.returncode != 0 or not result.stdout.strip():
-            raise FlowError(f"{command[0]} gives no version")
-        versions.append(result.stdout.strip())
-    return "\n".join(versions)
-
-
-def tree_files(path):
-    path = pathlib.Path(path)
-    if path.is_file():
-        return [path]
-    if not path.is_dir():
-        raise FlowError(f"{path} is missing")
-    return sorted(item for item in path.rglob("*")
-                  if item.is_file() and "__pycache__" not in item.parts)
-
-
-def input_digest(root, flow_home, versions):
-    """Digest over the RTL, the flow's files but the timing script, the kit's flow and the tools"""
-    root = pathlib.Path(root)
-    flow_home = pathlib.Path(flow_home)
-    for name in REQUIRED:
-        if not (root / name).is_file():
-            raise FlowError(f"{root / name} is missing")
-    digest = hashlib.sha256(versions.encode())
-    project = tree_files(root / "rtl") + [path for path in tree_files(root / "flow")
-                                          if path.name not in TIMING_ONLY]
-    named = [(f"project/{path.relative_to(root)}", path) for path in project]
-    for name in KIT_INPUTS:
-        named += [(f"kit/{path.relative_to(flow_home)}", path)
-                  for path in tree_files(flow_home / name)]
-    for name, path in named:
-        digest.update(f"\0{name}\0{path.stat().st_size}\0".encode())
-        digest.update(path.read_bytes())
-    return digest.hexdigest()
-
-
-def reusable(work, digest):
-    """Whether work holds a finished run of these inputs and every routed file the timing reads"""
-    work = pathlib.Path(work)
-    stamp = work / STAMP
-    if not stamp.is_file() or stamp.read_text().strip() != digest:
-        return False
-    return all((work / name).is_file() and (work / name).stat().st_size > 0 for name in ROUTED)
-
-
-def write_stamp(work, digest):
-    (pathlib.Path(work) / STAMP).write_text(digest + "\n")
-
-
 def run_flow():
     say(f"running the flow from scratch in {WORK}")
     shutil.rmtree(WORK, ignore_errors=True)
@@ -240,10 +214,7 @@ def run_flow():
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     say(f"flow took {cpu:.0f} CPU s")
-    if result.returncode != 0:
-        print(read(log)[-3000:], file=sys.stderr)
-        raise FlowError(f"the flow stopped (exit {result.returncode}), see {log}")
-    return cpu
+    return cpu, result.returncode
 
 
 def report_corner(corner):
@@ -286,18 +257,23 @@ def main():
         say("FAILED: FLOW_HOME or openroad is missing")
         return 1
     try:
-        say("hashing the inputs of the routed layout")
-        digest = input_digest(ROOT, os.environ["FLOW_HOME"], tool_versions())
-        if reusable(WORK, digest):
-            say(f"reusing the routed block in {WORK}, its inputs are unchanged ({digest[:12]})")
-            cpu = 0.0
-        else:
-            cpu = run_flow()
-            if not (WORK / "results" / FLOW / "6_final.gds").is_file():
-                raise FlowError("the flow wrote no 6_final.gds")
-            write_stamp(WORK, digest)
-        violations = route_violations(read(WORK / "logs" / FLOW / "5_2_route.log"))
+        cpu, code = run_flow()
+
+        # Print the placement figure also where the flow stopped after global placement began
+        place_log = WORK / "logs" / FLOW / "3_3_place_gp.log"
+        if code == 0 or place_log.is_file():
+            print(f"place_utilisation_pct = {place_utilisation(read(place_log)):.2f}", flush=True)
+        if code != 0:
+            print(read(WORK / "flow.log")[-3000:], file=sys.stderr)
+            raise FlowError(f"the flow stopped (exit {code}), see {WORK / 'flow.log'}")
+        if not (WORK / "results" / FLOW / "6_final.gds").is_file():
+            raise FlowError("the flow wrote no 6_final.gds")
+
+        route_log = read(WORK / "logs" / FLOW / "5_2_route.log")
+        violations = route_violations(route_log)
+        route_cpu = route_cpu_s(route_log)
         corners = {corner: report_corner(corner) for corner in CORNERS}
+        energy = {corner: energy_pj_per_bit(corners[corner]["power_mw"]) for corner in CORNERS}
     except FlowError as error:
         say(f"FAILED: {error}")
         return 1
@@ -305,6 +281,7 @@ def main():
     slow = corners["ss"]
     fast = corners["ff"]
     print(f"route_violations = {violations}")
+    print(f"route_cpu_s = {route_cpu:.0f}")
     print(f"setup_slack_ss_ps = {slow['setup_slack_ps']:.2f}")
     print(f"hold_slack_ss_ps = {slow['hold_slack_ps']:.2f}")
     print(f"setup_slack_ff_ps = {fast['setup_slack_ps']:.2f}")
@@ -312,8 +289,12 @@ def main():
     print(f"derate_pct = {min(slow['derate_pct'], fast['derate_pct']):.2f}")
     print(f"core_area_um2 = {slow['core_area_um2']:.1f}")
     print(f"cells = {slow['cells']:.0f}")
+    print(f"flops = {slow['flops']:.0f}")
+    print(f"tie_cells = {slow['tie_cells']:.0f}")
     print(f"power_mw = {fast['power_mw']:.3f}")
     print(f"power_ss_mw = {slow['power_mw']:.3f}")
+    print(f"energy_ss_pj_per_bit = {energy['ss']:.4f}")
+    print(f"energy_ff_pj_per_bit = {energy['ff']:.4f}")
     print(f"cpu_s = {cpu:.0f}")
     return 0
 

@@ -32,6 +32,33 @@ def test_route_without_counts_fails():
         flow.route_violations("[INFO DRT-0198] Complete detail routing.\n")
 
 
+def test_route_cpu_known_answer():
+    assert flow.route_cpu_s(case("flow_route.log")) == pytest.approx(1962.70)
+
+
+def test_route_cpu_missing_or_garbled_fails():
+    text = case("flow_route.log")
+    with pytest.raises(flow.FlowError):
+        flow.route_cpu_s(text.replace("CPU time:", "CPU:"))
+    with pytest.raises(flow.FlowError):
+        flow.route_cpu_s(text.replace("user 1833.67", "user 30:33.67"))
+
+
+# Placement
+
+def test_place_utilisation_known_answer():
+    assert flow.place_utilisation(case("flow_place.log")) == pytest.approx(50.381)
+    assert flow.place_utilisation(case("flow_place_overfull.log")) == pytest.approx(100.789)
+
+
+def test_place_utilisation_missing_or_garbled_fails():
+    text = case("flow_place.log")
+    with pytest.raises(flow.FlowError):
+        flow.place_utilisation(text.replace("GPL-0019", "GPL-0020"))
+    with pytest.raises(flow.FlowError):
+        flow.place_utilisation(text.replace("50.381 %", "-nan %"))
+
+
 # Corner summary
 
 def test_summary_known_answer():
@@ -40,6 +67,8 @@ def test_summary_known_answer():
     assert figures["hold_slack_ps"] == pytest.approx(8.25)
     assert figures["core_area_um2"] == pytest.approx(5120.4)
     assert figures["cells"] == 11893
+    assert figures["flops"] == 2518
+    assert figures["tie_cells"] == 2527
 
 
 def test_summary_missing_line_fails():
@@ -47,6 +76,14 @@ def test_summary_missing_line_fails():
                      if not line.startswith("hold_slack_ps"))
     with pytest.raises(flow.FlowError):
         flow.summary(text)
+
+
+def test_summary_without_cell_counts_fails():
+    for key in ("flops", "tie_cells"):
+        text = "\n".join(line for line in case("flow_summary.rpt").splitlines()
+                         if not line.startswith(key))
+        with pytest.raises(flow.FlowError):
+            flow.summary(text)
 
 
 def test_summary_garbled_value_fails():
@@ -65,6 +102,17 @@ def test_power_without_total_fails():
     text = case("flow_power.rpt").replace("Total ", "Totals")
     with pytest.raises(flow.FlowError):
         flow.power_mw(text)
+
+
+def test_energy_per_bit_known_answer():
+    assert flow.energy_pj_per_bit(5.76) == pytest.approx(0.090)
+    assert flow.energy_pj_per_bit(flow.power_mw(case("flow_power.rpt"))) == pytest.approx(7.229 / 64)
+
+
+def test_energy_without_power_fails():
+    for power in (0.0, -1.0, float("nan")):
+        with pytest.raises(flow.FlowError):
+            flow.energy_pj_per_bit(power)
 
 
 def test_annotation_counts_loaded_drivers():
@@ -136,112 +184,3 @@ def test_path_report_garbled_fails():
     text = case("flow_late_plain.rpt").replace("data arrival time", "data arrival")
     with pytest.raises(flow.FlowError):
         flow.load_paths(text)
-
-
-# Reuse of a finished routed run
-
-VERSIONS = "OpenROAD 26Q2\nYosys 0.69"
-
-
-@pytest.fixture
-def inputs(tmp_path):
-    root = tmp_path / "project"
-    kit = tmp_path / "kit"
-    for name, text in (("rtl/kradex_pkg.sv", "package kradex_pkg;\nendpackage\n"),
-                       ("rtl/prbs_chk.sv", "module prbs_chk;\nendmodule\n"),
-                       ("flow/config.mk", "export CORE_UTILIZATION = 35\n"),
-                       ("flow/kradex_ctrl.sdc", "create_clock -period 1000 clk_rx\n"),
-                       ("flow/run.sh", "#!/bin/sh\n"),
-                       ("flow/fastroute.tcl", "set_routing_layers -signal M2-M5\n"),
-                       ("flow/report_corner.tcl", "set_propagated_clock [all_clocks]\n")):
-        (root / name).parent.mkdir(parents=True, exist_ok=True)
-        (root / name).write_text(text)
-    for name in ("Makefile", "scripts/global_route.tcl", "platforms/asap7/config.mk"):
-        (kit / name).parent.mkdir(parents=True, exist_ok=True)
-        (kit / name).write_text(f"{name}\n")
-    return root, kit
-
-
-def finished_run(work, digest):
-    for name in flow.ROUTED:
-        (work / name).parent.mkdir(parents=True, exist_ok=True)
-        (work / name).write_text("routed\n")
-    flow.write_stamp(work, digest)
-
-
-def test_same_inputs_reuse(inputs, tmp_path):
-    root, kit = inputs
-    digest = flow.input_digest(root, kit, VERSIONS)
-    assert flow.input_digest(root, kit, VERSIONS) == digest
-    finished_run(tmp_path / "work", digest)
-    assert flow.reusable(tmp_path / "work", digest)
-
-
-def test_timing_script_is_not_an_input(inputs):
-    root, kit = inputs
-    digest = flow.input_digest(root, kit, VERSIONS)
-    (root / "flow/report_corner.tcl").write_text("unset_timing_derate\n")
-    assert flow.input_digest(root, kit, VERSIONS) == digest
-
-
-@pytest.mark.parametrize("name", ["project/rtl/prbs_chk.sv", "project/flow/config.mk",
-                                  "project/flow/kradex_ctrl.sdc", "project/flow/run.sh",
-                                  "project/flow/fastroute.tcl",
-                                  "kit/scripts/global_route.tcl", "kit/platforms/asap7/config.mk"])
-def test_changed_input_reruns(inputs, tmp_path, name):
-    root, kit = inputs
-    digest = flow.input_digest(root, kit, VERSIONS)
-    finished_run(tmp_path / "work", digest)
-    (tmp_path / name).write_text((tmp_path / name).read_text() + "# changed\n")
-    changed = flow.input_digest(root, kit, VERSIONS)
-    assert changed != digest
-    assert not flow.reusable(tmp_path / "work", changed)
-
-
-def test_added_file_or_tool_version_reruns(inputs):
-    root, kit = inputs
-    digest = flow.input_digest(root, kit, VERSIONS)
-    assert flow.input_digest(root, kit, VERSIONS.replace("26Q2", "26Q3")) != digest
-    (root / "rtl/spare.sv").write_text("module spare;\nendmodule\n")
-    assert flow.input_digest(root, kit, VERSIONS) != digest
-    (root / "rtl/spare.sv").unlink()
-    (root / "flow/floorplan.tcl").write_text("initialize_floorplan\n")
-    assert flow.input_digest(root, kit, VERSIONS) != digest
-
-
-def test_bytecode_cache_is_not_an_input(inputs):
-    root, kit = inputs
-    digest = flow.input_digest(root, kit, VERSIONS)
-    (kit / "scripts/__pycache__").mkdir()
-    (kit / "scripts/__pycache__/util.cpython-311.pyc").write_bytes(b"\x00")
-    assert flow.input_digest(root, kit, VERSIONS) == digest
-
-
-def test_missing_input_fails(inputs):
-    root, kit = inputs
-    (root / "flow/kradex_ctrl.sdc").unlink()
-    with pytest.raises(flow.FlowError):
-        flow.input_digest(root, kit, VERSIONS)
-
-
-@pytest.mark.parametrize("name", flow.ROUTED)
-def test_missing_or_empty_result_reruns(inputs, tmp_path, name):
-    root, kit = inputs
-    digest = flow.input_digest(root, kit, VERSIONS)
-    work = tmp_path / "work"
-    finished_run(work, digest)
-    (work / name).write_text("")
-    assert not flow.reusable(work, digest)
-    (work / name).unlink()
-    assert not flow.reusable(work, digest)
-
-
-def test_unstamped_or_garbled_stamp_reruns(inputs, tmp_path):
-    root, kit = inputs
-    digest = flow.input_digest(root, kit, VERSIONS)
-    work = tmp_path / "work"
-    finished_run(work, digest)
-    (work / flow.STAMP).write_text(digest[:40] + "\n")
-    assert not flow.reusable(work, digest)
-    (work / flow.STAMP).unlink()
-    assert not flow.reusable(work, digest)
