@@ -60,7 +60,7 @@ module train_seq
     S_SETTLE,
     S_RX,
     S_DELAY_RESULT,
-    S_DELAY_SCAN,
+    S_DELAY_CHOOSE,
     S_VREF_RESULT,
     S_VREF_CHOOSE,
     S_FRAME_RESULT,
@@ -98,15 +98,19 @@ module train_seq
   logic framed;
   logic delay_end_run;
 
-  // Delay sweep record
-  logic [127:0] delay_pass;
-  logic         in_run;
-  logic [6:0]   run_start;
-  logic [7:0]   widest_inner;
-  logic [7:0]   widest_any;
-  logic         any_pass;
-  logic         any_fail;
-  logic [7:0]   scan_index;
+  // Delay sweep record. Of the runs clear of both ends, the first of the widest width and the
+  // first one and two codes narrower are kept. A run from code 0 keeps its high code, and one
+  // that reaches code 127 leaves its start in run_start with top_pass set.
+  logic       in_run;
+  logic [6:0] run_start;
+  logic       any_pass;
+  logic       any_fail;
+  logic       top_pass;
+  logic [6:0] inner_widest;
+  logic [6:0] inner_start [3];
+  logic [2:1] inner_found;
+  logic       bottom_found;
+  logic [6:0] bottom_high;
 
   // Vref sweep record
   logic       vref_in_run;
@@ -135,31 +139,47 @@ module train_seq
   assign status = {6'd0, tracking, delay_end_run, framed, retrain_needed, vref_both_ends,
                    vref_one_end, closed_eye, timeout, trained, busy};
 
-  // Run ends in the delay sweep or the scan of its record
-  logic       scan_bit;
-  logic [6:0] run_code;
-  logic       run_pass;
+  // Run ends in the delay sweep
   logic       run_ends;
   logic [6:0] run_low;
   logic [6:0] run_high;
   logic [7:0] run_width;
   logic       run_inner;
   logic [7:0] widest;
-  logic       use_inner;
 
-  assign scan_bit  = delay_pass[scan_index[6:0]];
-  assign run_code  = state == S_DELAY_SCAN ? scan_index[6:0] : delay_index;
-  assign run_pass  = state == S_DELAY_SCAN ? scan_bit : pass;
-  assign run_ends  = (in_run && !run_pass) || (run_pass && run_code == 7'd127);
-  assign run_low   = in_run ? run_start : run_code;
-  assign run_high  = run_pass ? run_code : run_code - 7'd1;
+  assign run_ends  = (in_run && !pass) || (pass && delay_index == 7'd127);
+  assign run_low   = in_run ? run_start : delay_index;
+  assign run_high  = pass ? delay_index : delay_index - 7'd1;
   assign run_width = {1'b0, run_high} - {1'b0, run_low} + 8'd1;
   assign run_inner = run_low != 7'd0 && run_high != 7'd127;
-  assign use_inner = widest_inner != '0;
-  assign widest    = use_inner ? widest_inner : widest_any;
+  assign widest    = {1'b0, inner_widest};
 
-  logic run_chosen;
-  assign run_chosen = run_ends && (run_inner || !use_inner) && run_width + 8'd2 >= widest;
+  // Choose the lowest inner run within two codes of the widest. With no inner run, the run
+  // from code 0 wins unless the one reaching code 127 is more than two codes wider.
+  logic [6:0] chosen_low;
+  logic [6:0] chosen_width;
+  logic [6:0] chosen_high;
+
+  always_comb begin
+    chosen_low   = inner_start[0];
+    chosen_width = inner_widest;
+    for (int k = 1; k < 3; k++)
+      if (inner_found[k] && inner_start[k] < chosen_low) begin
+        chosen_low   = inner_start[k];
+        chosen_width = inner_widest - 7'(k);
+      end
+    if (inner_widest == '0) begin
+      if (bottom_found && (!top_pass || {2'd0, bottom_high} + {2'd0, run_start} + 9'd3 >= 9'd128)) begin
+        chosen_low   = '0;
+        chosen_width = bottom_high + 7'd1;
+      end else begin
+        chosen_low   = run_start;
+        chosen_width = 7'd0 - run_start;
+      end
+    end
+  end
+
+  assign chosen_high = chosen_low + chosen_width - 7'd1;
 
   // Vref run ends
   logic       vref_ends;
@@ -189,10 +209,12 @@ module train_seq
     vref_target    <= VREF_RESET;
     walk_timer     <= '0;
     in_run         <= 1'b0;
-    widest_inner   <= '0;
-    widest_any     <= '0;
     any_pass       <= 1'b0;
     any_fail       <= 1'b0;
+    top_pass       <= 1'b0;
+    inner_widest   <= '0;
+    inner_found    <= '0;
+    bottom_found   <= 1'b0;
     wait_count     <= 6'(DELAY_SETTLE - 1);
     pending_kind   <= RX_CHECK_SELF;
     pending_words  <= 16'(SWEEP_WORDS);
@@ -230,14 +252,17 @@ module train_seq
       retrain_needed <= 1'b0;
       framed         <= 1'b0;
       delay_end_run  <= 1'b0;
-      delay_pass     <= '0;
       in_run         <= 1'b0;
       run_start      <= '0;
-      widest_inner   <= '0;
-      widest_any     <= '0;
       any_pass       <= 1'b0;
       any_fail       <= 1'b0;
-      scan_index     <= '0;
+      top_pass       <= 1'b0;
+      inner_widest   <= '0;
+      for (int k = 0; k < 3; k++)
+        inner_start[k] <= '0;
+      inner_found    <= '0;
+      bottom_found   <= 1'b0;
+      bottom_high    <= '0;
       vref_in_run    <= 1'b0;
       vref_run_start <= '0;
       vref_widest    <= '0;
@@ -383,9 +408,8 @@ module train_seq
             end
           end
 
-        // Record each delay code and keep the widest runs
+        // Record each delay code and keep the runs that the choice can take
         S_DELAY_RESULT: begin
-          delay_pass[delay_index] <= pass;
           any_pass <= any_pass | pass;
           any_fail <= any_fail | !pass;
           if (pass && !in_run) begin
@@ -394,15 +418,36 @@ module train_seq
           end
           if (run_ends) begin
             in_run <= 1'b0;
-            if (run_inner && run_width > widest_inner)
-              widest_inner <= run_width;
-            if (run_width > widest_any)
-              widest_any <= run_width;
+
+            // Keep the first inner run of each width down to two codes below the widest, and
+            // move the records down when a wider run arrives
+            if (run_inner) begin
+              if (run_width > widest) begin
+                inner_widest   <= run_width[6:0];
+                inner_start[0] <= run_low;
+                inner_start[1] <= inner_start[0];
+                inner_start[2] <= run_width == widest + 8'd1 ? inner_start[1] : inner_start[0];
+                inner_found[1] <= run_width == widest + 8'd1 && widest != '0;
+                inner_found[2] <= run_width == widest + 8'd1 ? inner_found[1]
+                                                             : run_width == widest + 8'd2 && widest != '0;
+              end else if (run_width + 8'd1 == widest && !inner_found[1]) begin
+                inner_start[1] <= run_low;
+                inner_found[1] <= 1'b1;
+              end else if (run_width + 8'd2 == widest && !inner_found[2]) begin
+                inner_start[2] <= run_low;
+                inner_found[2] <= 1'b1;
+              end
+            end
+
+            // Keep the run from code 0
+            if (run_low == '0) begin
+              bottom_found <= 1'b1;
+              bottom_high  <= run_high;
+            end
           end
           if (delay_index == 7'd127) begin
-            in_run     <= 1'b0;
-            scan_index <= '0;
-            state      <= S_DELAY_SCAN;
+            top_pass <= pass;
+            state    <= S_DELAY_CHOOSE;
           end else begin
             delay_index <= delay_index + 7'd1;
             delay_target <= delay_index + 7'd1;
@@ -411,18 +456,18 @@ module train_seq
           end
         end
 
-        // Take the lowest run within two codes of the widest
-        S_DELAY_SCAN:
+        // Take the chosen run and centre the delay in it
+        S_DELAY_CHOOSE:
           if (!any_pass) begin
             closed_eye <= 1'b1;
             state      <= S_FAIL;
           end else if (!any_fail)
             state <= S_FAIL;
-          else if (run_chosen) begin
-            delay_low     <= run_low;
-            delay_high    <= run_high;
-            delay_end_run <= !run_inner;
-            delay_target  <= 7'(({1'b0, run_low} + {1'b0, run_high}) >> 1);
+          else begin
+            delay_low     <= chosen_low;
+            delay_high    <= chosen_high;
+            delay_end_run <= inner_widest == '0;
+            delay_target  <= 7'(({1'b0, chosen_low} + {1'b0, chosen_high}) >> 1);
             vref_target   <= '0;
             walk_timer    <= '0;
             vref_in_run   <= 1'b0;
@@ -433,16 +478,6 @@ module train_seq
             after_rx      <= S_VREF_RESULT;
             after_walk    <= S_SETTLE;
             state         <= S_WALK;
-          end else if (scan_index == 8'd127)
-            state <= S_FAIL;
-          else begin
-            if (run_pass && !in_run) begin
-              in_run    <= 1'b1;
-              run_start <= run_code;
-            end
-            if (run_ends)
-              in_run <= 1'b0;
-            scan_index <= scan_index + 8'd1;
           end
 
         // Record each Vref code and keep the widest run
