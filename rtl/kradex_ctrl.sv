@@ -27,13 +27,12 @@ module kradex_ctrl
   output logic         div_rst_n
 );
 
-  // Resets, asserted at once and released on each clock
+  // Resets, asserted at once and released on each clock. The transmit side holds no state that
+  // needs one.
   logic rst_n;
-  logic rst_tx_n;
   logic rst_rx_n;
 
   reset_sync core_reset (.clk(clk_core), .rst_in_n(rst_core_n), .rst_out_n(rst_n));
-  reset_sync tx_reset   (.clk(clk_tx),   .rst_in_n(rst_core_n), .rst_out_n(rst_tx_n));
   reset_sync rx_reset   (.clk(clk_rx),   .rst_in_n(rst_core_n), .rst_out_n(rst_rx_n));
 
   // Registers
@@ -206,20 +205,10 @@ module kradex_ctrl
     .dbi_word (dbi_word)
   );
 
-  // The tag follows the encoder's one-cycle latency
-  logic encoded_tag;
-
-  always_ff @(posedge clk_core or negedge rst_n)
-    if (!rst_n)
-      encoded_tag <= 1'b0;
-    else
-      encoded_tag <= core_tag;
-
   gear_tx transmit_gear (
     .clk_tx    (clk_tx),
-    .rst_n     (rst_tx_n),
     .core_word ({dbi_word, dq_word}),
-    .core_tag  (encoded_tag),
+    .core_tag  (core_tag),
     .tx_word   (tx_word)
   );
 
