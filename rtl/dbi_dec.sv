@@ -2,17 +2,19 @@
 module dbi_dec
   import kradex_pkg::*;
 (
-  input  logic         enable,
-  input  logic [143:0] word,
-  output logic [127:0] data
+  input  logic        enable,
+  input  logic [71:0] word,
+  output logic [63:0] data
 );
 
-  logic [15:0] invert;
+  localparam int UI = 8;
 
-  assign invert = enable ? word[WORD_UI*LANES +: WORD_UI] : '0;
+  logic [UI-1:0] invert;
+
+  assign invert = enable ? word[UI*LANES +: UI] : '0;
 
   always_comb
     for (int lane = 0; lane < LANES; lane++)
-      data[WORD_UI*lane +: WORD_UI] = word[WORD_UI*lane +: WORD_UI] ^ invert;
+      data[UI*lane +: UI] = word[UI*lane +: UI] ^ invert;
 
 endmodule

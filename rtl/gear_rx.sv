@@ -1,4 +1,4 @@
-// Receive gearbox, 8:16, and word framing
+// Receive gearbox, 8:16, with DBI decode and word framing
 module gear_rx
   import kradex_pkg::*;
 #(
@@ -9,7 +9,8 @@ module gear_rx
   input  logic         clk,
   input  logic         rst_n,
   input  logic [71:0]  rx_word,
-  output logic [143:0] word,
+  input  logic         dbi_enable,
+  output logic [127:0] word,
   output logic         word_valid,
   // framing on the decoded words
   input  logic         frame_start,
@@ -21,38 +22,43 @@ module gear_rx
   output logic [3:0]   offset
 );
 
-  localparam int LINES = 9;
+  logic [63:0] arrived;
+  logic [63:0] newest;
+  logic [63:0] middle;
+  logic [63:0] oldest;
+  logic        phase;
+  logic        slip;
 
-  logic [71:0]  newest;
-  logic [71:0]  middle;
-  logic [71:0]  oldest;
-  logic         phase;
-  logic [143:0] window;
-  logic         slip;
+  // Undo the DBI inversion at the port, where every line of a word carries the same UI
+  dbi_dec decoder (
+    .enable (dbi_enable),
+    .word   (rx_word),
+    .data   (arrived)
+  );
 
-  // Pick 16 UI starting offset[2:0] into the last three words, oldest bit first
+  // Keep the last three words. The port word is registered first, because it arrives half a
+  // cycle late, and through the window it missed setup at ss in a timing estimate of the
+  // synthesised netlist. The history has no reset: it loads on every edge, so it flushes in reset.
+  always_ff @(posedge clk) begin
+    newest <= arrived;
+    middle <= newest;
+    oldest <= middle;
+  end
+
+  // Pick 16 UI starting offset[2:0] into the last three words, oldest bit first. The word is
+  // valid on every other edge, the one that offset[3] picks.
   always_comb
-    for (int line = 0; line < LINES; line++)
-      window[16*line +: 16] = 16'({newest[8*line +: 8], middle[8*line +: 8], oldest[8*line +: 8]} >> offset[2:0]);
+    for (int lane = 0; lane < LANES; lane++)
+      word[16*lane +: 16] = 16'({newest[8*lane +: 8], middle[8*lane +: 8], oldest[8*lane +: 8]} >> offset[2:0]);
 
-  // Emit a word on every other edge, the one that offset[3] picks
+  assign word_valid = phase == offset[3];
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      newest     <= '0;
-      middle     <= '0;
-      oldest     <= '0;
-      phase      <= 1'b0;
-      word       <= '0;
-      word_valid <= 1'b0;
-      offset     <= '0;
+      phase  <= 1'b0;
+      offset <= '0;
     end else begin
-      newest     <= rx_word;
-      middle     <= newest;
-      oldest     <= middle;
-      phase      <= ~phase;
-      word_valid <= phase == offset[3];
-      if (phase == offset[3])
-        word <= window;
+      phase <= ~phase;
       if (slip)
         offset <= offset + 4'd1;
     end

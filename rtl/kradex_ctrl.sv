@@ -224,9 +224,8 @@ module kradex_ctrl
   );
 
   // Receive gear, decode and framing
-  logic [143:0] geared;
+  logic [127:0] geared;
   logic         geared_valid;
-  logic [127:0] decoded;
   logic [127:0] decoded_q;
   logic         decoded_valid;
   logic         frame_start;
@@ -239,6 +238,7 @@ module kradex_ctrl
     .clk           (clk_rx),
     .rst_n         (rst_rx_n),
     .rx_word       (rx_word),
+    .dbi_enable    (rx_dbi_enable),
     .word          (geared),
     .word_valid    (geared_valid),
     .frame_start   (frame_start),
@@ -250,21 +250,17 @@ module kradex_ctrl
     .offset        (offset)
   );
 
-  dbi_dec decoder (
-    .enable (rx_dbi_enable),
-    .word   (geared),
-    .data   (decoded)
-  );
+  // Register each decoded word. The word has no reset: the gearbox holds its phase in reset with
+  // geared_valid set, so the register loads on every edge and flushes.
+  always_ff @(posedge clk_rx)
+    if (geared_valid)
+      decoded_q <= geared;
 
   always_ff @(posedge clk_rx or negedge rst_rx_n)
-    if (!rst_rx_n) begin
-      decoded_q     <= '0;
+    if (!rst_rx_n)
       decoded_valid <= 1'b0;
-    end else begin
+    else
       decoded_valid <= geared_valid;
-      if (geared_valid)
-        decoded_q <= decoded;
-    end
 
   assign rx_data  = decoded_q;
   assign rx_valid = decoded_valid;
