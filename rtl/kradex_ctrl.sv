@@ -293,7 +293,7 @@ module kradex_ctrl
   logic req_synced;
   logic req_seen;
   logic done_toggle;
-  logic result_frame_ok;
+  logic done_tag;
 
   sync2 request_sync (.clk(clk_rx), .rst_n(rst_rx_n), .d(rx_req), .q(req_synced));
 
@@ -303,51 +303,30 @@ module kradex_ctrl
   assign frame_start    = req_synced != req_seen && (rx_kind == RX_FRAME_HUNT || rx_kind == RX_FRAME_CONFIRM);
   assign frame_slip     = rx_kind == RX_FRAME_HUNT;
 
-  // Results stay frozen from the done toggle to the next request, tagged with the request served
-  logic [15:0] result_errors;
-  logic [31:0] result_bits;
-  logic        served;
-
+  // Toggle done with each result, tagged with the last request seen. The checker's counts and
+  // the frame result hold from there to the next request, and the tag to the next result.
   always_ff @(posedge clk_rx or negedge rst_rx_n)
     if (!rst_rx_n) begin
-      req_seen        <= 1'b0;
-      done_toggle     <= 1'b0;
-      result_errors   <= '0;
-      result_bits     <= '0;
-      result_frame_ok <= 1'b0;
-      served          <= 1'b0;
+      req_seen    <= 1'b0;
+      done_toggle <= 1'b0;
+      done_tag    <= 1'b0;
     end else begin
       req_seen <= req_synced;
-      if (req_synced != req_seen)
-        served <= req_synced;
-      if (check_done) begin
-        result_errors <= check_errors;
-        result_bits   <= check_bits;
-      end
-      if (frame_done)
-        result_frame_ok <= frame_ok;
-      if (check_done || frame_done)
+      if (check_done || frame_done) begin
         done_toggle <= ~done_toggle;
+        done_tag    <= req_seen;
+      end
     end
 
-  // Results to the core, read one cycle after the synchronised done flag. A result of an earlier
-  // request, one that timed out, is dropped.
-  logic        done_synced;
-  logic        done_seen;
-  logic        done_edge;
-  logic [15:0] errors_synced;
-  logic [31:0] bits_synced;
-  logic        frame_ok_synced;
-  logic [3:0]  offset_synced;
-  logic        served_synced;
+  // Take the results into the core one cycle after the synchronised done flag. Only the toggle
+  // is synchronised: the results and the tag settle on clk_rx before it toggles, and the core
+  // sends its next request only after taking them. A result of an earlier request, one that
+  // timed out, is dropped.
+  logic done_synced;
+  logic done_seen;
+  logic done_edge;
 
   sync2 done_sync (.clk(clk_core), .rst_n(rst_n), .d(done_toggle), .q(done_synced));
-  sync2 #(.WIDTH(54)) result_sync (
-    .clk   (clk_core),
-    .rst_n (rst_n),
-    .d     ({result_errors, result_bits, result_frame_ok, offset, served}),
-    .q     ({errors_synced, bits_synced, frame_ok_synced, offset_synced, served_synced})
-  );
 
   always_ff @(posedge clk_core or negedge rst_n)
     if (!rst_n) begin
@@ -359,14 +338,14 @@ module kradex_ctrl
       rx_frame_ok  <= 1'b0;
       frame_offset <= '0;
     end else begin
-      done_seen    <= done_synced;
-      done_edge    <= done_synced != done_seen;
-      rx_done      <= done_edge && served_synced == rx_req;
-      frame_offset <= offset_synced;
+      done_seen <= done_synced;
+      done_edge <= done_synced != done_seen;
+      rx_done   <= done_edge && done_tag == rx_req;
       if (done_edge) begin
-        rx_errors   <= errors_synced;
-        rx_bits     <= bits_synced;
-        rx_frame_ok <= frame_ok_synced;
+        rx_errors    <= check_errors;
+        rx_bits      <= check_bits;
+        rx_frame_ok  <= frame_ok;
+        frame_offset <= offset;
       end
     end
 

@@ -18,42 +18,26 @@ module prbs_chk
   output logic [31:0]  bits
 );
 
-  // Check each bit against the two earlier bits that predict it. A run of zeros as long as
-  // the register is flagged too, because the recurrence passes a lane stuck at zero.
-  logic [14:0]  tail [LANES];
-  logic [127:0] self_errors;
+  localparam int HALF = LANES / 2;
 
-  always_comb
-    for (int lane = 0; lane < LANES; lane++) begin
-      logic [30:0] stream;
-      logic [15:0] predicted;
-      logic [15:0] zero_run;
-      stream    = {word[16*lane +: 16], tail[lane]};
-      predicted = long_poly ? stream[15:0] ^ stream[16:1] : stream[23:8] ^ stream[24:9];
-      for (int i = 0; i < 16; i++)
-        zero_run[i] = long_poly ? stream[i + 1 +: 15] == '0 : stream[i + 9 +: 7] == '0;
-      self_errors[16*lane +: 16] = (word[16*lane +: 16] ^ predicted) | zero_run;
-    end
+  // Check half the lanes on each edge. A word holds for two edges, so lanes 0 to 3 are checked
+  // while word_valid is set and lanes 4 to 7 on the edge after it. This needs a word on every
+  // other edge, which the gearbox gives while its offset holds, that is outside framing.
+  logic second;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      for (int lane = 0; lane < LANES; lane++)
-        tail[lane] <= '0;
-    end else if (word_valid) begin
-      for (int lane = 0; lane < LANES; lane++)
-        tail[lane] <= word[16*lane + 1 +: 15];
-    end
+    if (!rst_n)
+      second <= 1'b0;
+    else
+      second <= word_valid;
 
-  // Lockstep check against reference generators started at the first word after the markers
+  // Lockstep reference, started at the first word after the markers
   typedef enum logic [1:0] {L_FREE, L_MARKER, L_DATA, L_LOCKED} lock_state_t;
 
-  lock_state_t  lock_state;
-  logic [127:0] reference;
-  logic [127:0] lock_errors;
-  logic         marker_seen;
-  logic         first_word;
-  logic         ref_load;
-  logic         ref_advance;
+  lock_state_t lock_state;
+  logic        marker_seen;
+  logic        first_word;
+  logic        first_second;
 
   always_comb begin
     marker_seen = 1'b1;
@@ -62,146 +46,174 @@ module prbs_chk
         marker_seen = 1'b0;
   end
 
-  assign first_word  = lock_state == L_DATA && word_valid && !marker_seen;
-  assign ref_load    = lock_state != L_LOCKED && !first_word;
-  assign ref_advance = word_valid && (lock_state == L_LOCKED || first_word);
-  assign lock_errors = word ^ reference;
-
-  for (genvar lane = 0; lane < LANES; lane++) begin : g_reference
-    prbs_gen #(.SKIP(LANE_SKIP * lane)) reference_gen (
-      .clk       (clk),
-      .rst_n     (rst_n),
-      .long_poly (long_poly),
-      .load      (ref_load),
-      .advance   (ref_advance),
-      .word      (reference[16*lane +: 16])
-    );
-  end
+  assign first_word = lock_state == L_DATA && word_valid && !marker_seen;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      lock_state <= L_FREE;
-    else if (arm)
-      lock_state <= L_MARKER;
-    else if (word_valid)
-      case (lock_state)
-        L_MARKER: if (marker_seen)  lock_state <= L_DATA;
-        L_DATA:   if (!marker_seen) lock_state <= L_LOCKED;
-        default:  ;
-      endcase
+    if (!rst_n) begin
+      lock_state   <= L_FREE;
+      first_second <= 1'b0;
+    end else begin
+      first_second <= first_word;
+      if (arm)
+        lock_state <= L_MARKER;
+      else if (word_valid)
+        case (lock_state)
+          L_MARKER: if (marker_seen)  lock_state <= L_DATA;
+          L_DATA:   if (!marker_seen) lock_state <= L_LOCKED;
+          default:  ;
+        endcase
+    end
+
+  // Reference tails after the first data word, lane d started 17 d bits into the sequence
+  function automatic logic [15*LANES-1:0] first_tails(input logic long);
+    for (int lane = 0; lane < LANES; lane++)
+      first_tails[15*lane +: 15] = prbs_seed(long, LANE_SKIP * lane + WORD_UI);
+  endfunction
+
+  localparam logic [15*LANES-1:0] FIRST_SHORT = first_tails(1'b0);
+  localparam logic [15*LANES-1:0] FIRST_LONG  = first_tails(1'b1);
+
+  // Received tail and reference tail of each lane, fifteen bits with the oldest in bit 0. Neither
+  // has a reset. The first word after reset loads the received tails, and the reference tails are
+  // loaded at the first word after the markers, before any count can use them.
+  logic [14:0]  tail [LANES];
+  logic [14:0]  reference [LANES];
+  logic [63:0]  self_errors;
+  logic [63:0]  lock_errors;
+  logic [14:0]  reference_next [HALF];
+  logic [14:0]  first_tail [HALF];
+  logic         checking;
+  logic         upper;
+
+  assign checking = word_valid || second;
+  assign upper    = !word_valid;
+
+  // Check each bit against the two earlier bits that predict it. A run of zeros as long as the
+  // register is flagged too, because the recurrence passes a lane stuck at zero.
+  always_comb
+    for (int slot = 0; slot < HALF; slot++) begin
+      logic [15:0] data;
+      logic [14:0] received;
+      logic [30:0] stream;
+      logic [15:0] predicted;
+      logic [15:0] zero_run;
+      logic [15:0] expected;
+      data      = upper ? word[16*(slot + HALF) +: 16] : word[16*slot +: 16];
+      received  = upper ? tail[slot + HALF] : tail[slot];
+      stream    = {data, received};
+      predicted = long_poly ? stream[15:0] ^ stream[16:1] : stream[23:8] ^ stream[24:9];
+      for (int i = 0; i < 16; i++)
+        zero_run[i] = long_poly ? stream[i + 1 +: 15] == '0 : stream[i + 9 +: 7] == '0;
+      self_errors[16*slot +: 16] = (data ^ predicted) | zero_run;
+
+      {reference_next[slot], expected} = prbs_word(upper ? reference[slot + HALF] : reference[slot], long_poly);
+      lock_errors[16*slot +: 16] = data ^ expected;
+      first_tail[slot] = long_poly ? FIRST_LONG[15*(upper ? slot + HALF : slot) +: 15]
+                                   : FIRST_SHORT[15*(upper ? slot + HALF : slot) +: 15];
+    end
+
+  // Step the tails of the lanes just checked. The reference takes its first tail on the word
+  // after the markers, for the upper lanes one edge later, then runs free while locked.
+  always_ff @(posedge clk)
+    if (checking)
+      for (int slot = 0; slot < HALF; slot++) begin
+        logic [14:0] latest;
+        logic [14:0] next_reference;
+        latest = upper ? word[16*(slot + HALF) + 1 +: 15] : word[16*slot + 1 +: 15];
+        if (upper ? first_second : first_word)
+          next_reference = first_tail[slot];
+        else
+          next_reference = reference_next[slot];
+        if (upper) begin
+          tail[slot + HALF] <= latest;
+          if (lock_state == L_LOCKED)
+            reference[slot + HALF] <= next_reference;
+        end else begin
+          tail[slot] <= latest;
+          if (lock_state == L_LOCKED || first_word)
+            reference[slot] <= next_reference;
+        end
+      end
 
   // Count errors of the chosen kind over a window of words, then freeze them
   typedef enum logic [1:0] {W_IDLE, W_LOCK, W_COUNT, W_DRAIN} window_state_t;
 
   window_state_t window_state;
   logic          window_lockstep;
-  logic [15:0]   words_left;
-  logic          window_empty;
+  logic [15:0]   words_counted;
+  logic          unlocked;
   logic [6:0]    lock_wait;
   logic          in_window;
-  logic [127:0]  flagged;
-  logic          flagged_valid;
-  logic [3:0]    half_lane_counts [2 * LANES];
-  logic          split_valid;
-  logic [7:0]    lane_counts [LANES];
-  logic          counted_valid;
-  logic [7:0]    half_sums [2];
-  logic [7:0]    half_counts [2];
-  logic          halved_valid;
-  logic [7:0]    word_total;
-  logic          summed_valid;
+  logic          count_second;
+  logic [63:0]   flagged;
+  logic [3:0]    byte_counts [HALF * 2];
+  logic [4:0]    lane_counts [HALF];
+  logic [6:0]    half_sum;
+  logic [6:0]    half_count;
   logic [2:0]    drain;
   logic [15:0]   error_sum;
   logic          error_overflow;
   logic [16:0]   error_next;
-  logic [31:0]   bit_sum;
 
-  // The sum saturates when it is read, through a sticky carry, because a compare
-  // behind the adder missed the clk_rx period at the slow corner after routing.
-  assign error_next = {1'b0, error_sum} + {9'd0, word_total};
-
-  assign in_window = window_state == W_COUNT && word_valid
+  assign in_window = window_state == W_COUNT && word_valid && words_counted != length
                      && (!window_lockstep || lock_state == L_LOCKED);
 
-  // Register the flagged bits, the count of each half lane, each lane's count, the sums of
-  // four lanes and the word's total, then accumulate. The lane count and the eight-way sum take
-  // two stages each, because in one they missed the clk_rx period at the slow corner.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      flagged       <= '0;
-      flagged_valid <= 1'b0;
-      split_valid   <= 1'b0;
-      counted_valid <= 1'b0;
-      for (int half = 0; half < 2 * LANES; half++)
-        half_lane_counts[half] <= '0;
-      for (int lane = 0; lane < LANES; lane++)
-        lane_counts[lane] <= '0;
-    end else begin
-      flagged       <= window_lockstep ? lock_errors : self_errors;
-      flagged_valid <= in_window;
-      split_valid   <= flagged_valid;
-      counted_valid <= split_valid;
-      for (int half = 0; half < 2 * LANES; half++)
-        half_lane_counts[half] <= popcount8(flagged[8*half +: 8]);
-      for (int lane = 0; lane < LANES; lane++)
-        lane_counts[lane] <= {4'd0, half_lane_counts[2*lane]}
-                             + {4'd0, half_lane_counts[2*lane + 1]};
-    end
+  // The sum saturates when it is read, through a sticky carry, because a compare behind the
+  // adder missed the clk_rx period at the slow corner after routing.
+  assign error_next = {1'b0, error_sum} + {10'd0, half_count};
+  assign errors     = unlocked || error_overflow ? 16'hFFFF : error_sum;
+  assign bits       = {9'd0, words_counted, 7'd0};
 
-  always_comb
-    for (int half = 0; half < 2; half++) begin
-      half_sums[half] = '0;
-      for (int lane = half * LANES / 2; lane < (half + 1) * LANES / 2; lane++)
-        half_sums[half] = half_sums[half] + lane_counts[lane];
-    end
+  always_comb begin
+    half_sum = '0;
+    for (int slot = 0; slot < HALF; slot++)
+      half_sum = half_sum + {2'd0, lane_counts[slot]};
+  end
+
+  // Register the flagged bits of each half word, the count of each byte, each lane's count and
+  // the sum of the four lanes, then accumulate. Bits outside a window are flagged as zero, so
+  // the stages need neither a valid bit nor a reset, and they flush in reset. The lane count and
+  // the four-lane sum take a stage each, because a stage holding more missed the clk_rx period at
+  // the slow corner.
+  always_ff @(posedge clk) begin
+    if (in_window || count_second)
+      flagged <= window_lockstep ? lock_errors : self_errors;
+    else
+      flagged <= '0;
+    for (int part = 0; part < 2 * HALF; part++)
+      byte_counts[part] <= popcount8(flagged[8*part +: 8]);
+    for (int slot = 0; slot < HALF; slot++)
+      lane_counts[slot] <= {1'b0, byte_counts[2*slot]} + {1'b0, byte_counts[2*slot + 1]};
+    half_count <= half_sum;
+  end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      half_counts[0] <= '0;
-      half_counts[1] <= '0;
-      halved_valid   <= 1'b0;
-      word_total     <= '0;
-      summed_valid   <= 1'b0;
-    end else begin
-      half_counts[0] <= half_sums[0];
-      half_counts[1] <= half_sums[1];
-      halved_valid   <= counted_valid;
-      word_total     <= half_counts[0] + half_counts[1];
-      summed_valid   <= halved_valid;
-    end
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+      count_second    <= 1'b0;
       window_state    <= W_IDLE;
       window_lockstep <= 1'b0;
-      words_left      <= '0;
-      window_empty    <= 1'b1;
+      words_counted   <= '0;
+      unlocked        <= 1'b0;
       lock_wait       <= '0;
       drain           <= '0;
       error_sum       <= '0;
       error_overflow  <= 1'b0;
-      bit_sum         <= '0;
-      errors          <= '0;
-      bits            <= '0;
       done            <= 1'b0;
     end else begin
-      done <= 1'b0;
+      done         <= 1'b0;
+      count_second <= in_window;
 
-      if (summed_valid) begin
-        error_sum      <= error_next[15:0];
-        error_overflow <= error_overflow | error_next[16];
-        bit_sum        <= bit_sum + 32'd128;
-      end
+      error_sum      <= error_next[15:0];
+      error_overflow <= error_overflow | error_next[16];
 
       // A new window replaces one still open
       if (start) begin
         window_lockstep <= lockstep;
-        words_left      <= length;
-        window_empty    <= length == '0;
+        words_counted   <= '0;
+        unlocked        <= 1'b0;
         lock_wait       <= '0;
         error_sum       <= '0;
         error_overflow  <= 1'b0;
-        bit_sum         <= '0;
         if (lockstep)
           window_state <= W_LOCK;
         else
@@ -214,27 +226,20 @@ module prbs_chk
             lock_wait <= lock_wait + 7'd1;
             // Report a window that never locked as all errors and no bits
             if (lock_wait == 7'(LOCK_WORDS - 1)) begin
-              errors       <= 16'hFFFF;
-              bits         <= '0;
+              unlocked     <= 1'b1;
               done         <= 1'b1;
               window_state <= W_IDLE;
             end
           end
-        // The last word's count reaches error_sum on the fourth edge after this one.
-        // The zero test is registered beside the count, because the decrement and the
-        // test in series missed the clk_rx period at the slow corner.
+        // The last word's count reaches error_sum on the fifth edge after this one
         W_COUNT:
-          if (window_empty) begin
+          if (words_counted == length) begin
             window_state <= W_DRAIN;
             drain        <= 3'd4;
-          end else if (in_window) begin
-            words_left   <= words_left - 16'd1;
-            window_empty <= words_left == 16'd1;
-          end
+          end else if (in_window)
+            words_counted <= words_counted + 16'd1;
         W_DRAIN:
           if (drain == 3'd0) begin
-            errors       <= error_overflow ? 16'hFFFF : error_sum;
-            bits         <= bit_sum;
             done         <= 1'b1;
             window_state <= W_IDLE;
           end else
