@@ -59,13 +59,15 @@ module dbi_enc
     if (!rst_n) begin
       last_byte   <= '0;
       last_invert <= 1'b0;
-      dq_word     <= '0;
-      dbi_word    <= '0;
     end else begin
       last_byte   <= bytes[WORD_UI-1];
       last_invert <= invert[WORD_UI-1];
-      dq_word     <= dq_next;
-      dbi_word    <= invert;
     end
+
+  // The words have no reset. They load on every edge, so they flush while data is held in reset.
+  always_ff @(posedge clk) begin
+    dq_word  <= dq_next;
+    dbi_word <= invert;
+  end
 
 endmodule

@@ -169,32 +169,33 @@ module kradex_ctrl
   logic [15:0]  dbi_word;
   logic         core_tag;
 
+  // The generators load their seeds while the source is not PRBS, which it is not in reset
   for (genvar lane = 0; lane < LANES; lane++) begin : g_transmit
     prbs_gen #(.SKIP(LANE_SKIP * lane)) pattern_gen (
       .clk       (clk_core),
-      .rst_n     (rst_n),
       .long_poly (long_poly),
       .load      (tx_source != SRC_PRBS),
-      .advance   (1'b1),
       .word      (prbs_data[16*lane +: 16])
     );
   end
 
   assign tx_ready = tx_source == SRC_USER;
 
+  // Pick the pattern, which the encoder registers
+  always_comb
+    case (tx_source)
+      SRC_PRBS:   pattern = prbs_data;
+      SRC_MARKER: pattern = {LANES{MARKER}};
+      SRC_USER:   pattern = tx_data;
+      default:    pattern = '0;
+    endcase
+
+  // Tag the core cycles for the transmit gearbox
   always_ff @(posedge clk_core or negedge rst_n)
-    if (!rst_n) begin
-      pattern  <= '0;
+    if (!rst_n)
       core_tag <= 1'b0;
-    end else begin
+    else
       core_tag <= ~core_tag;
-      case (tx_source)
-        SRC_PRBS:   pattern <= prbs_data;
-        SRC_MARKER: pattern <= {LANES{MARKER}};
-        SRC_USER:   pattern <= tx_data;
-        default:    pattern <= '0;
-      endcase
-    end
 
   dbi_enc encoder (
     .clk      (clk_core),

@@ -5,10 +5,8 @@ module prbs_gen
   parameter int SKIP = 0
 ) (
   input  logic        clk,
-  input  logic        rst_n,
   input  logic        long_poly,
   input  logic        load,
-  input  logic        advance,
   output logic [15:0] word
 );
 
@@ -20,13 +18,12 @@ module prbs_gen
 
   assign {tail_next, word} = prbs_word(tail, long_poly);
 
-  // Hold the seed while loading, so the first word after it is the seed's
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      tail <= SEED_SHORT;
-    else if (load)
+  // Hold the seed while loading, so the first word after it is the seed's. The tail has no
+  // reset, so load must be held while the owner is in reset.
+  always_ff @(posedge clk)
+    if (load)
       tail <= long_poly ? SEED_LONG : SEED_SHORT;
-    else if (advance)
+    else
       tail <= tail_next;
 
 endmodule
