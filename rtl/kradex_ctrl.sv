@@ -181,13 +181,15 @@ module kradex_ctrl
 
   assign tx_ready = tx_source == SRC_USER;
 
-  // Pick the pattern, which the encoder registers
-  always_comb
+  // Register the pattern, because tx_data arrives late in the core cycle and the encoder's
+  // recurrence behind it missed the period at ss. The register has no reset: it loads on every
+  // edge, and the source is idle in reset.
+  always_ff @(posedge clk_core)
     case (tx_source)
-      SRC_PRBS:   pattern = prbs_data;
-      SRC_MARKER: pattern = {LANES{MARKER}};
-      SRC_USER:   pattern = tx_data;
-      default:    pattern = '0;
+      SRC_PRBS:   pattern <= prbs_data;
+      SRC_MARKER: pattern <= {LANES{MARKER}};
+      SRC_USER:   pattern <= tx_data;
+      default:    pattern <= '0;
     endcase
 
   // Tag the core cycles for the transmit gearbox

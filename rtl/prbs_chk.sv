@@ -141,6 +141,7 @@ module prbs_chk
   window_state_t window_state;
   logic          window_lockstep;
   logic [15:0]   words_counted;
+  logic          window_full;
   logic          unlocked;
   logic [6:0]    lock_wait;
   logic          in_window;
@@ -148,14 +149,26 @@ module prbs_chk
   logic [63:0]   flagged;
   logic [3:0]    byte_counts [HALF * 2];
   logic [4:0]    lane_counts [HALF];
-  logic [6:0]    half_sum;
+  logic [5:0]    pair_counts [2];
   logic [6:0]    half_count;
   logic [2:0]    drain;
   logic [15:0]   error_sum;
   logic          error_overflow;
   logic [16:0]   error_next;
 
-  assign in_window = window_state == W_COUNT && word_valid && words_counted != length
+  // Take one from the window length in plain logic, because the mapped subtractor rippled
+  // through sixteen half adders and missed the clk_core to clk_rx bound at ss after clock tree
+  // synthesis
+  function automatic logic [15:0] one_less(input logic [15:0] value);
+    logic lower_zero;
+    lower_zero = 1'b1;
+    for (int i = 0; i < 16; i++) begin
+      one_less[i] = value[i] ^ lower_zero;
+      lower_zero  = lower_zero & !value[i];
+    end
+  endfunction
+
+  assign in_window = window_state == W_COUNT && word_valid && !window_full
                      && (!window_lockstep || lock_state == L_LOCKED);
 
   // The sum saturates when it is read, through a sticky carry, because a compare behind the
@@ -164,17 +177,11 @@ module prbs_chk
   assign errors     = unlocked || error_overflow ? 16'hFFFF : error_sum;
   assign bits       = {9'd0, words_counted, 7'd0};
 
-  always_comb begin
-    half_sum = '0;
-    for (int slot = 0; slot < HALF; slot++)
-      half_sum = half_sum + {2'd0, lane_counts[slot]};
-  end
-
-  // Register the flagged bits of each half word, the count of each byte, each lane's count and
-  // the sum of the four lanes, then accumulate. Bits outside a window are flagged as zero, so
-  // the stages need neither a valid bit nor a reset, and they flush in reset. The lane count and
-  // the four-lane sum take a stage each, because a stage holding more missed the clk_rx period at
-  // the slow corner.
+  // Register the flagged bits of each half word, the count of each byte, and the sums of two
+  // bytes, two lanes and four lanes, then accumulate. Bits outside a window are flagged as zero,
+  // so the stages need neither a valid bit nor a reset, and they flush in reset. Each sum takes a
+  // stage, because the sum of four lanes in one stage missed the clk_rx period at ss after clock
+  // tree synthesis.
   always_ff @(posedge clk) begin
     if (in_window || count_second)
       flagged <= window_lockstep ? lock_errors : self_errors;
@@ -184,7 +191,9 @@ module prbs_chk
       byte_counts[part] <= popcount8(flagged[8*part +: 8]);
     for (int slot = 0; slot < HALF; slot++)
       lane_counts[slot] <= {1'b0, byte_counts[2*slot]} + {1'b0, byte_counts[2*slot + 1]};
-    half_count <= half_sum;
+    for (int pair = 0; pair < 2; pair++)
+      pair_counts[pair] <= {1'b0, lane_counts[2*pair]} + {1'b0, lane_counts[2*pair + 1]};
+    half_count <= {1'b0, pair_counts[0]} + {1'b0, pair_counts[1]};
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -193,6 +202,7 @@ module prbs_chk
       window_state    <= W_IDLE;
       window_lockstep <= 1'b0;
       words_counted   <= '0;
+      window_full     <= 1'b0;
       unlocked        <= 1'b0;
       lock_wait       <= '0;
       drain           <= '0;
@@ -210,6 +220,7 @@ module prbs_chk
       if (start) begin
         window_lockstep <= lockstep;
         words_counted   <= '0;
+        window_full     <= length == '0;
         unlocked        <= 1'b0;
         lock_wait       <= '0;
         error_sum       <= '0;
@@ -231,13 +242,17 @@ module prbs_chk
               window_state <= W_IDLE;
             end
           end
-        // The last word's count reaches error_sum on the fifth edge after this one
+        // The last word's count reaches error_sum on the sixth edge after this one, the edge
+        // that raises done. The full test is registered beside the count, because the increment
+        // and the test in series could miss the clk_rx period at ss.
         W_COUNT:
-          if (words_counted == length) begin
+          if (window_full) begin
             window_state <= W_DRAIN;
             drain        <= 3'd4;
-          end else if (in_window)
+          end else if (in_window) begin
             words_counted <= words_counted + 16'd1;
+            window_full   <= words_counted == one_less(length);
+          end
         W_DRAIN:
           if (drain == 3'd0) begin
             done         <= 1'b1;
