@@ -54,7 +54,9 @@ module prbs_chk
       first_second <= 1'b0;
     end else begin
       first_second <= first_word;
-      if (arm)
+      if (start && !lockstep)
+        lock_state <= L_FREE;
+      else if (arm)
         lock_state <= L_MARKER;
       else if (word_valid)
         case (lock_state)
@@ -73,11 +75,10 @@ module prbs_chk
   localparam logic [15*LANES-1:0] FIRST_SHORT = first_tails(1'b0);
   localparam logic [15*LANES-1:0] FIRST_LONG  = first_tails(1'b1);
 
-  // Received tail and reference tail of each lane, fifteen bits with the oldest in bit 0. Neither
-  // has a reset. The first word after reset loads the received tails, and the reference tails are
-  // loaded at the first word after the markers, before any count can use them.
+  // Tail of each lane, fifteen bits with the oldest in bit 0. It holds the received bits, and
+  // the reference bits from the first word after the markers while locked. The tails have no
+  // reset: the first word after reset loads them, and no count can use them before that.
   logic [14:0]  tail [LANES];
-  logic [14:0]  reference [LANES];
   logic [63:0]  self_errors;
   logic [63:0]  lock_errors;
   logic [14:0]  reference_next [HALF];
@@ -93,20 +94,20 @@ module prbs_chk
   always_comb
     for (int slot = 0; slot < HALF; slot++) begin
       logic [15:0] data;
-      logic [14:0] received;
+      logic [14:0] previous;
       logic [30:0] stream;
       logic [15:0] predicted;
       logic [15:0] zero_run;
       logic [15:0] expected;
       data      = upper ? word[16*(slot + HALF) +: 16] : word[16*slot +: 16];
-      received  = upper ? tail[slot + HALF] : tail[slot];
-      stream    = {data, received};
+      previous  = upper ? tail[slot + HALF] : tail[slot];
+      stream    = {data, previous};
       predicted = long_poly ? stream[15:0] ^ stream[16:1] : stream[23:8] ^ stream[24:9];
       for (int i = 0; i < 16; i++)
         zero_run[i] = long_poly ? stream[i + 1 +: 15] == '0 : stream[i + 9 +: 7] == '0;
       self_errors[16*slot +: 16] = (data ^ predicted) | zero_run;
 
-      {reference_next[slot], expected} = prbs_word(upper ? reference[slot + HALF] : reference[slot], long_poly);
+      {reference_next[slot], expected} = prbs_word(previous, long_poly);
       lock_errors[16*slot +: 16] = data ^ expected;
       first_tail[slot] = long_poly ? FIRST_LONG[15*(upper ? slot + HALF : slot) +: 15]
                                    : FIRST_SHORT[15*(upper ? slot + HALF : slot) +: 15];
@@ -117,32 +118,28 @@ module prbs_chk
   always_ff @(posedge clk)
     if (checking)
       for (int slot = 0; slot < HALF; slot++) begin
-        logic [14:0] latest;
-        logic [14:0] next_reference;
-        latest = upper ? word[16*(slot + HALF) + 1 +: 15] : word[16*slot + 1 +: 15];
+        logic [14:0] next_tail;
         if (upper ? first_second : first_word)
-          next_reference = first_tail[slot];
+          next_tail = first_tail[slot];
+        else if (lock_state == L_LOCKED)
+          next_tail = reference_next[slot];
         else
-          next_reference = reference_next[slot];
-        if (upper) begin
-          tail[slot + HALF] <= latest;
-          if (lock_state == L_LOCKED)
-            reference[slot + HALF] <= next_reference;
-        end else begin
-          tail[slot] <= latest;
-          if (lock_state == L_LOCKED || first_word)
-            reference[slot] <= next_reference;
-        end
+          next_tail = upper ? word[16*(slot + HALF) + 1 +: 15] : word[16*slot + 1 +: 15];
+        if (upper)
+          tail[slot + HALF] <= next_tail;
+        else
+          tail[slot] <= next_tail;
       end
 
   // Count errors of the chosen kind over a window of words, then freeze them
-  typedef enum logic [1:0] {W_IDLE, W_LOCK, W_COUNT, W_DRAIN} window_state_t;
+  typedef enum logic [2:0] {W_IDLE, W_SKIP, W_LOCK, W_COUNT, W_DRAIN} window_state_t;
 
   window_state_t window_state;
   logic          window_lockstep;
   logic [15:0]   words_counted;
   logic          window_full;
   logic          unlocked;
+  logic          skipped;
   logic [6:0]    lock_wait;
   logic          in_window;
   logic          count_second;
@@ -204,6 +201,7 @@ module prbs_chk
       words_counted   <= '0;
       window_full     <= 1'b0;
       unlocked        <= 1'b0;
+      skipped         <= 1'b0;
       lock_wait       <= '0;
       drain           <= '0;
       error_sum       <= '0;
@@ -222,14 +220,25 @@ module prbs_chk
         words_counted   <= '0;
         window_full     <= length == '0;
         unlocked        <= 1'b0;
+        skipped         <= 1'b0;
         lock_wait       <= '0;
         error_sum       <= '0;
         error_overflow  <= 1'b0;
         if (lockstep)
           window_state <= W_LOCK;
+        else if (lock_state == L_LOCKED)
+          window_state <= W_SKIP;
         else
           window_state <= W_COUNT;
       end else case (window_state)
+        // A self-synchronised window that drops a lock waits for one whole word, whose bits
+        // replace the reference in the tails
+        W_SKIP: begin
+          if (word_valid)
+            skipped <= 1'b1;
+          if (second && skipped)
+            window_state <= W_COUNT;
+        end
         W_LOCK:
           if (lock_state == L_LOCKED)
             window_state <= W_COUNT;
