@@ -136,6 +136,7 @@ module prbs_chk
 
   window_state_t window_state;
   logic          window_lockstep;
+  logic [15:0]   words_left;
   logic [15:0]   words_counted;
   logic          window_full;
   logic          unlocked;
@@ -152,18 +153,6 @@ module prbs_chk
   logic [15:0]   error_sum;
   logic          error_overflow;
   logic [16:0]   error_next;
-
-  // Take one from the window length in plain logic, because the mapped subtractor rippled
-  // through sixteen half adders and missed the clk_core to clk_rx bound at ss after clock tree
-  // synthesis
-  function automatic logic [15:0] one_less(input logic [15:0] value);
-    logic lower_zero;
-    lower_zero = 1'b1;
-    for (int i = 0; i < 16; i++) begin
-      one_less[i] = value[i] ^ lower_zero;
-      lower_zero  = lower_zero & !value[i];
-    end
-  endfunction
 
   assign in_window = window_state == W_COUNT && word_valid && !window_full
                      && (!window_lockstep || lock_state == L_LOCKED);
@@ -198,6 +187,7 @@ module prbs_chk
       count_second    <= 1'b0;
       window_state    <= W_IDLE;
       window_lockstep <= 1'b0;
+      words_left      <= '0;
       words_counted   <= '0;
       window_full     <= 1'b0;
       unlocked        <= 1'b0;
@@ -217,6 +207,7 @@ module prbs_chk
       // A new window replaces one still open
       if (start) begin
         window_lockstep <= lockstep;
+        words_left      <= length;
         words_counted   <= '0;
         window_full     <= length == '0;
         unlocked        <= 1'b0;
@@ -252,15 +243,17 @@ module prbs_chk
             end
           end
         // The last word's count reaches error_sum on the sixth edge after this one, the edge
-        // that raises done. The full test is registered beside the count, because the increment
-        // and the test in series could miss the clk_rx period at ss.
+        // that raises done. The window ends on its own down count, registered beside it, because
+        // a compare against the length missed the clk_core to clk_rx bound at ss after clock tree
+        // synthesis.
         W_COUNT:
           if (window_full) begin
             window_state <= W_DRAIN;
             drain        <= 3'd4;
           end else if (in_window) begin
+            words_left    <= words_left - 16'd1;
             words_counted <= words_counted + 16'd1;
-            window_full   <= words_counted == one_less(length);
+            window_full   <= words_left == 16'd1;
           end
         W_DRAIN:
           if (drain == 3'd0) begin
