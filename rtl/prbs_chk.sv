@@ -160,8 +160,11 @@ module prbs_chk
   // The sum saturates when it is read, through a sticky carry, because a compare behind the
   // adder missed the clk_rx period at the slow corner after routing.
   assign error_next = {1'b0, error_sum} + {10'd0, half_count};
-  assign errors     = unlocked || error_overflow ? 16'hFFFF : error_sum;
-  assign bits       = {9'd0, words_counted, 7'd0};
+
+  // Read the counts from the running sum and the word count, which hold from done to the next
+  // start
+  assign errors = unlocked || error_overflow ? 16'hFFFF : error_sum;
+  assign bits   = {9'd0, words_counted, 7'd0};
 
   // Register the flagged bits of each half word, the count of each byte, and the sums of two
   // bytes, two lanes and four lanes, then accumulate. Bits outside a window are flagged as zero,
