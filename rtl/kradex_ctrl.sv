@@ -27,13 +27,12 @@ module kradex_ctrl
   output logic         div_rst_n
 );
 
-  // Resets, asserted at once and released on each clock
+  // Resets, asserted at once and released on each clock. The transmit side holds no state that
+  // needs one.
   logic rst_n;
-  logic rst_tx_n;
   logic rst_rx_n;
 
   reset_sync core_reset (.clk(clk_core), .rst_in_n(rst_core_n), .rst_out_n(rst_n));
-  reset_sync tx_reset   (.clk(clk_tx),   .rst_in_n(rst_core_n), .rst_out_n(rst_tx_n));
   reset_sync rx_reset   (.clk(clk_rx),   .rst_in_n(rst_core_n), .rst_out_n(rst_rx_n));
 
   // Registers
@@ -170,32 +169,35 @@ module kradex_ctrl
   logic [15:0]  dbi_word;
   logic         core_tag;
 
+  // The generators load their seeds while the source is not PRBS, which it is not in reset
   for (genvar lane = 0; lane < LANES; lane++) begin : g_transmit
     prbs_gen #(.SKIP(LANE_SKIP * lane)) pattern_gen (
       .clk       (clk_core),
-      .rst_n     (rst_n),
       .long_poly (long_poly),
       .load      (tx_source != SRC_PRBS),
-      .advance   (1'b1),
       .word      (prbs_data[16*lane +: 16])
     );
   end
 
   assign tx_ready = tx_source == SRC_USER;
 
+  // Register the pattern, because tx_data arrives late in the core cycle and the encoder's
+  // recurrence behind it missed the period at ss. The register has no reset: it loads on every
+  // edge, and the source is idle in reset.
+  always_ff @(posedge clk_core)
+    case (tx_source)
+      SRC_PRBS:   pattern <= prbs_data;
+      SRC_MARKER: pattern <= {LANES{MARKER}};
+      SRC_USER:   pattern <= tx_data;
+      default:    pattern <= '0;
+    endcase
+
+  // Tag the core cycles for the transmit gearbox
   always_ff @(posedge clk_core or negedge rst_n)
-    if (!rst_n) begin
-      pattern  <= '0;
+    if (!rst_n)
       core_tag <= 1'b0;
-    end else begin
+    else
       core_tag <= ~core_tag;
-      case (tx_source)
-        SRC_PRBS:   pattern <= prbs_data;
-        SRC_MARKER: pattern <= {LANES{MARKER}};
-        SRC_USER:   pattern <= tx_data;
-        default:    pattern <= '0;
-      endcase
-    end
 
   dbi_enc encoder (
     .clk      (clk_core),
@@ -206,20 +208,10 @@ module kradex_ctrl
     .dbi_word (dbi_word)
   );
 
-  // The tag follows the encoder's one-cycle latency
-  logic encoded_tag;
-
-  always_ff @(posedge clk_core or negedge rst_n)
-    if (!rst_n)
-      encoded_tag <= 1'b0;
-    else
-      encoded_tag <= core_tag;
-
   gear_tx transmit_gear (
     .clk_tx    (clk_tx),
-    .rst_n     (rst_tx_n),
     .core_word ({dbi_word, dq_word}),
-    .core_tag  (encoded_tag),
+    .core_tag  (core_tag),
     .tx_word   (tx_word)
   );
 
@@ -235,9 +227,8 @@ module kradex_ctrl
   );
 
   // Receive gear, decode and framing
-  logic [143:0] geared;
+  logic [127:0] geared;
   logic         geared_valid;
-  logic [127:0] decoded;
   logic [127:0] decoded_q;
   logic         decoded_valid;
   logic         frame_start;
@@ -250,6 +241,7 @@ module kradex_ctrl
     .clk           (clk_rx),
     .rst_n         (rst_rx_n),
     .rx_word       (rx_word),
+    .dbi_enable    (rx_dbi_enable),
     .word          (geared),
     .word_valid    (geared_valid),
     .frame_start   (frame_start),
@@ -261,21 +253,17 @@ module kradex_ctrl
     .offset        (offset)
   );
 
-  dbi_dec decoder (
-    .enable (rx_dbi_enable),
-    .word   (geared),
-    .data   (decoded)
-  );
+  // Register each decoded word. The word has no reset: the gearbox holds its phase in reset with
+  // geared_valid set, so the register loads on every edge and flushes.
+  always_ff @(posedge clk_rx)
+    if (geared_valid)
+      decoded_q <= geared;
 
   always_ff @(posedge clk_rx or negedge rst_rx_n)
-    if (!rst_rx_n) begin
-      decoded_q     <= '0;
+    if (!rst_rx_n)
       decoded_valid <= 1'b0;
-    end else begin
+    else
       decoded_valid <= geared_valid;
-      if (geared_valid)
-        decoded_q <= decoded;
-    end
 
   assign rx_data  = decoded_q;
   assign rx_valid = decoded_valid;
@@ -308,7 +296,7 @@ module kradex_ctrl
   logic req_synced;
   logic req_seen;
   logic done_toggle;
-  logic result_frame_ok;
+  logic done_tag;
 
   sync2 request_sync (.clk(clk_rx), .rst_n(rst_rx_n), .d(rx_req), .q(req_synced));
 
@@ -318,51 +306,30 @@ module kradex_ctrl
   assign frame_start    = req_synced != req_seen && (rx_kind == RX_FRAME_HUNT || rx_kind == RX_FRAME_CONFIRM);
   assign frame_slip     = rx_kind == RX_FRAME_HUNT;
 
-  // Results stay frozen from the done toggle to the next request, tagged with the request served
-  logic [15:0] result_errors;
-  logic [31:0] result_bits;
-  logic        served;
-
+  // Toggle done with each result, tagged with the last request seen. The checker's counts and
+  // the frame result hold from there to the next request, and the tag to the next result.
   always_ff @(posedge clk_rx or negedge rst_rx_n)
     if (!rst_rx_n) begin
-      req_seen        <= 1'b0;
-      done_toggle     <= 1'b0;
-      result_errors   <= '0;
-      result_bits     <= '0;
-      result_frame_ok <= 1'b0;
-      served          <= 1'b0;
+      req_seen    <= 1'b0;
+      done_toggle <= 1'b0;
+      done_tag    <= 1'b0;
     end else begin
       req_seen <= req_synced;
-      if (req_synced != req_seen)
-        served <= req_synced;
-      if (check_done) begin
-        result_errors <= check_errors;
-        result_bits   <= check_bits;
-      end
-      if (frame_done)
-        result_frame_ok <= frame_ok;
-      if (check_done || frame_done)
+      if (check_done || frame_done) begin
         done_toggle <= ~done_toggle;
+        done_tag    <= req_seen;
+      end
     end
 
-  // Results to the core, read one cycle after the synchronised done flag. A result of an earlier
-  // request, one that timed out, is dropped.
-  logic        done_synced;
-  logic        done_seen;
-  logic        done_edge;
-  logic [15:0] errors_synced;
-  logic [31:0] bits_synced;
-  logic        frame_ok_synced;
-  logic [3:0]  offset_synced;
-  logic        served_synced;
+  // Take the results into the core one cycle after the synchronised done flag. Only the toggle
+  // is synchronised: the results and the tag settle on clk_rx before it toggles, and the core
+  // sends its next request only after taking them. A result of an earlier request, one that
+  // timed out, is dropped.
+  logic done_synced;
+  logic done_seen;
+  logic done_edge;
 
   sync2 done_sync (.clk(clk_core), .rst_n(rst_n), .d(done_toggle), .q(done_synced));
-  sync2 #(.WIDTH(54)) result_sync (
-    .clk   (clk_core),
-    .rst_n (rst_n),
-    .d     ({result_errors, result_bits, result_frame_ok, offset, served}),
-    .q     ({errors_synced, bits_synced, frame_ok_synced, offset_synced, served_synced})
-  );
 
   always_ff @(posedge clk_core or negedge rst_n)
     if (!rst_n) begin
@@ -374,14 +341,14 @@ module kradex_ctrl
       rx_frame_ok  <= 1'b0;
       frame_offset <= '0;
     end else begin
-      done_seen    <= done_synced;
-      done_edge    <= done_synced != done_seen;
-      rx_done      <= done_edge && served_synced == rx_req;
-      frame_offset <= offset_synced;
+      done_seen <= done_synced;
+      done_edge <= done_synced != done_seen;
+      rx_done   <= done_edge && done_tag == rx_req;
       if (done_edge) begin
-        rx_errors   <= errors_synced;
-        rx_bits     <= bits_synced;
-        rx_frame_ok <= frame_ok_synced;
+        rx_errors    <= check_errors;
+        rx_bits      <= check_bits;
+        rx_frame_ok  <= frame_ok;
+        frame_offset <= offset;
       end
     end
 
