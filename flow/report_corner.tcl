@@ -80,6 +80,12 @@ report_checks -path_delay min -group_path_count 3 -fields {input_pins slew cap} 
 # Power with the SDC's clocks and default activity
 report_power -digits 6 > $out/power_$corner.rpt
 
+# Power with every net toggling once in ten clock periods
+# The default activity propagates through the registers, and where it settles depends on the
+# netlist's loops, so this fixed activity is the one to compare between two netlists.
+set_power_activity -global -activity 0.1 -duty 0.5
+report_power -digits 6 > $out/power_fixed_$corner.rpt
+
 # Write paths with and without the derate, so that the applied derate can be read back
 set paths {-group_path_count 20 -fields {input_pins} -digits 4}
 report_checks -path_delay max {*}$paths > $out/late_derated_$corner.rpt

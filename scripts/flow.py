@@ -242,6 +242,7 @@ def report_corner(corner):
     if missing:
         raise FlowError(f"{missing} nets have no parasitics at {corner}")
     figures["power_mw"] = power_mw(read(reports / f"power_{corner}.rpt"))
+    figures["power_fixed_mw"] = power_mw(read(reports / f"power_fixed_{corner}.rpt"))
     late = derate_ratios(read(reports / f"late_derated_{corner}.rpt"),
                          read(reports / f"late_plain_{corner}.rpt"))
     early = derate_ratios(read(reports / f"early_derated_{corner}.rpt"),
@@ -274,6 +275,7 @@ def main():
         route_cpu = route_cpu_s(route_log)
         corners = {corner: report_corner(corner) for corner in CORNERS}
         energy = {corner: energy_pj_per_bit(corners[corner]["power_mw"]) for corner in CORNERS}
+        energy_fixed = {corner: energy_pj_per_bit(corners[corner]["power_fixed_mw"]) for corner in CORNERS}
     except FlowError as error:
         say(f"FAILED: {error}")
         return 1
@@ -295,6 +297,8 @@ def main():
     print(f"power_ss_mw = {slow['power_mw']:.3f}")
     print(f"energy_ss_pj_per_bit = {energy['ss']:.4f}")
     print(f"energy_ff_pj_per_bit = {energy['ff']:.4f}")
+    print(f"energy_fixed_ss_pj_per_bit = {energy_fixed['ss']:.4f}")
+    print(f"energy_fixed_ff_pj_per_bit = {energy_fixed['ff']:.4f}")
     print(f"cpu_s = {cpu:.0f}")
     return 0
 
