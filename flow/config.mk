@@ -14,6 +14,11 @@ export SDC_FILE = $(FLOW_DIR)/kradex_ctrl.sdc
 # Synthesise against the slow library, because the platform's default corner is the fast one
 export CORNER = WC
 
+# Cells left out
+# The kit's list, and the 4x flop with a true output, which plain flops otherwise map to.
+# The platform sets the list with a plain assignment after this file, hence the override.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7_75t_R
+
 # Repair and time at both corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
