@@ -193,23 +193,28 @@ def derate_pct(late, early):
     return 100 * min(values)
 
 
-def flow_libs(corner):
-    result = subprocess.run([str(ROOT / "flow" / "run.sh"), f"print-{CORNERS[corner]}"],
+def flow_setting(name):
+    """A variable of the flow as its Makefile sets it"""
+    result = subprocess.run([str(ROOT / "flow" / "run.sh"), f"print-{name}"],
                             capture_output=True, text=True)
-    match = re.search(rf"^{CORNERS[corner]}: (.+)$", result.stdout, re.M)
+    match = re.search(rf"^{name}: (.+)$", result.stdout, re.M)
     if result.returncode != 0 or not match:
-        raise FlowError(f"the flow does not name its {corner} libraries")
-    return match.group(1).split()
+        raise FlowError(f"the flow does not set {name}")
+    return match.group(1).strip()
 
 
-def run_flow():
+def flow_libs(corner):
+    return flow_setting(CORNERS[corner]).split()
+
+
+def run_flow(*targets):
     say(f"running the flow from scratch in {WORK}")
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
     log = WORK / "flow.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        result = subprocess.run([str(ROOT / "flow" / "run.sh")], stdout=handle,
+        result = subprocess.run([str(ROOT / "flow" / "run.sh"), *targets], stdout=handle,
                                 stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
@@ -253,9 +258,49 @@ def report_corner(corner):
     return figures
 
 
+def fit():
+    """Run the flow to its placed ports, then read the padded cells' utilisation from the placer"""
+    _, code = run_flow("3_2_place_iop")
+    if code != 0:
+        print(read(WORK / "flow.log")[-3000:], file=sys.stderr)
+        raise FlowError(f"the flow stopped before global placement (exit {code}), see {WORK / 'flow.log'}")
+    density = float(flow_setting("PLACE_DENSITY"))
+    if not 0 < density <= 1:
+        raise FlowError(f"the placement density {density} is not a fraction")
+    env = dict(os.environ, FLOW_RESULTS=str(WORK / "results" / FLOW), FLOW_LIBS=" ".join(flow_libs("ss")),
+               FLOW_DONT_USE=flow_setting("DONT_USE_CELLS"), FLOW_DENSITY=str(density),
+               FLOW_PAD=flow_setting("CELL_PAD_IN_SITES_GLOBAL_PLACEMENT"))
+    say("sizing the padded cells against the core")
+    log = WORK / "fit.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+                                 str(ROOT / "flow" / "report_fit.tcl")],
+                                env=env, stdout=handle, stderr=subprocess.STDOUT)
+    text = read(log)
+    if result.returncode != 0 or "fit: done" not in text:
+        print(text[-3000:], file=sys.stderr)
+        raise FlowError(f"the fit run failed, see {log}")
+    utilisation = place_utilisation(text)
+    print(f"place_utilisation_pct = {utilisation:.2f}")
+    print(f"place_density_pct = {100 * density:.2f}")
+    print(f"place_margin_pct = {100 * density - utilisation:.2f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+
+
 def main():
     if not os.environ.get("FLOW_HOME") or shutil.which("openroad") is None:
         say("FAILED: FLOW_HOME or openroad is missing")
+        return 1
+    if sys.argv[1:] == ["fit"]:
+        try:
+            fit()
+        except FlowError as error:
+            say(f"FAILED: {error}")
+            return 1
+        return 0
+    if sys.argv[1:]:
+        say("usage: flow.py [fit]")
         return 1
     try:
         cpu, code = run_flow()
