@@ -155,3 +155,98 @@ The first transistor lane was read as built and its tt run repeated, and the cha
      - low
      - The budget states the measured step.
      - ``delay_step_wire2`` prints 4.61 ps at ss with doubled wire loads, as L4.
+
+Review of the built byte
+------------------------
+
+The byte with every binding row met at tt, ss and ff was read and rerun: the leaf cells and benches, the logic and training with new testbenches around the RTL, the IBIS file, the datasheet and the constraints, and the ss lane with its waveforms. Findings that are still open each have a row in ``signoff/pending`` under the key given in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The eye measure folds every bit over a fixed 0 to 249 ps and returns the last sample where the passing span reaches the end. At ss with doubled wire loads the right edge lands at 249.0 ps, so 246.8 mV and 0.581 UI are reported where a 3-UI fold gives about 294 mV and 0.703 UI.
+     - high
+     - Fold about the eye's own centre over at least 3 UI, and fail when a passing span touches the end of the fold.
+     - Open (``eye_fold``). A known-answer test of ``measure.eye`` with an eye that crosses the old window's end, and the lane rerun at every corner and both wire factors.
+   * - M2
+     - The strobe at the samplers swings 4 to 635 mV with 57/44 ps edges at ss (36 to 536 mV, 67/58 ps with doubled wire loads), while the sampler bench clocks one sampler with 20 ps edges. Driven by the lane's own strobe, a sampler takes 37 to 38 ps to resolve 20 mV at ss and 48.6 to 50.0 ps with doubled wire loads.
+     - high
+     - Size the strobe buffer for the clock net of all nine slices, rail to rail with 20–80% edges of 25 ps or less at ss with doubled wire loads, and clock the sampler benches through ``rx_clkbuf`` loaded as in the lane.
+     - Open (``strobe_edge``). Lane figures for the strobe's edge and swing at the samplers, with rows.
+   * - M3
+     - The set-reset latch loads the StrongARM's outputs directly, so the threshold is 12.3 mV after a 0 and 2.75 mV after a 1.
+     - high
+     - Matched buffers between the StrongARM and the latch, or a latch whose load does not depend on its state.
+     - Open (``sampler_hysteresis``). ``sampler_mc`` printing the threshold after each history, with rows on the hysteresis and on the offset sigma of the worse history.
+   * - M4
+     - With 25 mV over the root of the fins on each of the delay line's 500 devices, 16 seeds at ss give a largest step of 5.8 to 10.1 ps and a step of 0 ps or less on 15 of them, every failure at a coarse boundary.
+     - high
+     - A boundary-step sigma near 0.6 ps: wider tap inverters and pass gates with their loads scaled, or a fine stage that interpolates between adjacent taps.
+     - Open (``delay_mismatch``). A seeded mismatch run of the delay line at ss and ff with rows on the pooled boundary step, the worst step and the count of non-monotonic steps.
+   * - M5
+     - Every supply returns to an ideal node 0 shared by both dies, the other lines' currents fire on rising edges only, and the pad's ESD load is a capacitor to ground.
+     - high
+     - A VSSQ path on each die like VDDQ's, falling-edge currents into it, the ESD load split between the rails, and the bounce reported as VDDQ − VSSQ at the driver and as receive ground against Vref.
+     - Open (``ground_network``). The ``pdn`` and ``lane`` benches with rows on both figures.
+   * - M6
+     - VDD and VDDQ are equal at every corner and crossing. At the split supplies the driver's pad skew is −6.8 and +26.1 ps at ss against ±2 ps, and the pull-up dead time 10.002 ps with VDD low.
+     - high
+     - Hold the driver's skew and dead time at both splits (for example the final predriver stages on VDDQ), read the skew at the far end too, and print the off-state leakage.
+     - Open (``split_supplies``). Driver, Vref, pdn and lane runs at both split crossings at ss and ff, with the driver's split runs as rows.
+   * - M7
+     - The driver's dead time is read at mid-rail gate crossings, which overstates the true non-overlap, and no shoot-through is reported.
+     - medium
+     - Print the shoot-through charge per edge beside the dead time, with a row.
+     - Open (``shoot_through``). The ``driver`` bench.
+   * - M8
+     - With the receive clock stopped during tracking, the sequencer walks back and starts a full retrain, and the check then returns 0xFFFF errors on 0 bits.
+     - high
+     - A time-out during tracking keeps the codes it started from and sets the time-out flag only.
+     - Open (``training_hold``). A ``logic`` bench case.
+   * - M9
+     - After a closed-eye time-out the delay index stays at 127.
+     - medium
+     - Return the codes to 64 and 32.
+     - Open (``training_hold``). The closed-eye case's final codes in the ``logic`` bench.
+   * - M10
+     - Trained on a window that ends at code 0, every tracking run sets retrain-needed, so with automatic tracking the link retrains at every interval.
+     - high
+     - Count an end code of the delay range as a found edge.
+     - Open (``training_hold``). A ``logic`` bench case.
+   * - M11
+     - Tracking follows about one code of drift. At tt a skew of 4.38 ps forces a 34.1 µs retrain, and in 4 ps drift steps 6 of 8 tracking runs became retrains, against 37 ps of drift over supply and temperature.
+     - high
+     - Track the largest drift that can occur between two tracking runs, sized from the ``dly`` bench's figures.
+     - Open (``training_drift``). A ``logic`` case and a ``model`` run per corner that drift the strobe delay at the measured worst rate, with rows on retrains and errors.
+   * - M12
+     - Training reports trained on a delay run of about 6 ps and a Vref run of two codes.
+     - medium
+     - A narrow-eye flag below a register-set minimum, with a default from the timing budget.
+     - Open (``training_hold``). A ``logic`` bench case.
+   * - M13
+     - C_comp reads min 207.2, typ 173.2, max 138.8 fF, every model is Output, and there are no receiving-pin, composite current or ISSO data.
+     - medium
+     - C_comp by value, an I/O model with the pad and sampler load and Vinl/Vinh about Vref, and composite current and ISSO tables from the same sweeps.
+     - Open (``ibis_io``). The ``ibis`` bench reading every keyword back through pyibis-ami.
+   * - M14
+     - clk_core and clk_tx are ideal port clocks assumed to rise together, with no uncertainty, while ``gear_tx`` samples on every clk_tx edge. The ff hold slack is 4.87 ps, under the flow's own 10 ps margin, and the library corners are unlabelled.
+     - medium
+     - Clock uncertainty for jitter and a source-latency range for the skew between the two clocks, stated in the datasheet, with the library conditions labelled.
+     - Open (``logic_clocks``). The ``flow`` bench's slack rows.
+   * - M15
+     - The datasheet lacks DQ-to-strobe skew and jitter, the receive input mask, latencies, pin capacitance, the allowed clock skew, power states and the driver impedance at every code and corner.
+     - medium
+     - Each figure from a named run.
+     - Open (``datasheet_timing``).
+   * - M16
+     - The lane and model benches share a digest-keyed model part under ``build/model_runs``, and the flow bench reuses a finished route when a digest of its inputs matches.
+     - medium
+     - Remove both stores. Every bench at every corner runs its own model part, and a fault that changes the flow reruns it. Pay for it where the run costs most, with a leaner controller and threads capped at the machine's cores.
+     - Fixed. ``lane.py`` runs the model part in every lane and model run, and the flow bench always runs from scratch in its own run folder, so the derate fault reruns the whole flow. The controller went from 2,518 flops and 2,527 tie cells to 1,574 and 551, and its flow from 2,243 to 1,375 CPU s (``signoff sim signoff/kradex.toml flow``, one thread). Every thread count is capped at ``nproc``. CI_PLACEHOLDER

@@ -41,11 +41,11 @@ The control logic (`kradex_ctrl`) sits beside the analog byte on each die. It se
 
 Every binding row of the specification is met on the schematic at tt, ss and ff: zero PRBS7 errors on transistors, the far-end eye at ss (324 mV, 0.73 UI), VDDQ bounce with DBI on (31.4 mV at worst), the strobe delay range and step, the sampler's resolution and offset, energy at tt (0.172 pJ/bit), IBIS agreement within 20% (worst 16.75%, at ff) and training in 34.4 µs on the model. The stretch rows for the timing margin (0.464 UI at ss) and the bounce with DBI off (46.2 mV at ff) are met too. The routed logic meets setup and hold at both library corners.
 
-The sign-off run still ends `SIGNOFF OPEN`, because `signoff/pending` lists open items: the eye and the model's eye at ss with every wire load doubled, the driver's dead time there, the planted utilisation slip that the flow stops on before printing a figure, a `tool:` row for the crossed corners, and the sign-off run's CPU time. The datasheet names the run behind every figure.
+The sign-off run still ends `SIGNOFF OPEN`, because `signoff/pending` lists open items: the eye and the model's eye at ss with every wire load doubled, the driver's dead time there, a `tool:` row for the crossed corners, and the open findings of the review of the built byte (`doc/design_review.rst`). The datasheet names the run behind every figure.
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults` that the sign-off run applies to a copy of the project, and the row beside it must fail there. None aims at a lane row, because a fault reruns its row at every corner. The flow bench reuses a finished route when a digest of the layout's inputs (the logic, the flow configuration and constraints, the scripts, the kit's flow and the tool versions) is unchanged, so the derate fault in the timing script costs about one CPU minute.
+Each planted fault is a patch in `tests/faults` that the sign-off run applies to a copy of the project, and the row beside it must fail there. None aims at a lane row, because a fault reruns its row at every corner. No bench reuses an earlier run, so the derate fault in the timing script costs a whole flow run.
 
 | patch | slip | row that catches it |
 |---|---|---|
@@ -53,7 +53,7 @@ Each planted fault is a patch in `tests/faults` that the sign-off run applies to
 | `dead_time_skew.patch` | the predriver device that turns the pull-down on halved | driver_skew (driver) |
 | `dbi_threshold.patch` | the DBI encoder inverting at four toggles instead of five | logic_bench (logic) |
 | `net_derate_dropped.patch` | the timing script setting the net-delay derate back to 1.0, so only cell delays are derated | flow_derate (flow) |
-| `core_utilisation.patch` | the core utilisation raised to 70% with the cell padding kept | flow_route (flow), not counted: the flow stops in placement before it prints a figure, so the fault is listed as not caught |
+| `core_utilisation.patch` | the core utilisation raised to 70% with the cell padding kept | flow_place (fit): the padded cells take 100.7% of the core against a placement density of 52% |
 
 ## Running it
 

@@ -50,7 +50,7 @@ The byte divider drives all nine receive slices and the controller's receive clo
 
 | port | width | direction | clock | function |
 |---|---|---|---|---|
-| clk_core, rst_core_n | 1 | in | | 500 MHz core clock and its active-low reset |
+| clk_core, rst_core_n | 1 | in | | 500 MHz core clock and its active-low reset, held for at least 10 clk_core cycles with all three clocks running |
 | reg_write, reg_addr, reg_wdata | 1, 5, 32 | in | clk_core | register write |
 | reg_rdata | 32 | out | clk_core | register read |
 | tx_data | 128 | in | clk_core | user data, 16 bits a DQ, bit 0 first in time |
@@ -100,7 +100,7 @@ The core writes and reads the registers on `clk_core` through `reg_write`, `reg_
 | 0x0A | CHECK_WORDS | [15:0] | 64 | RW | words a check compares |
 | 0x0B | CHECK_BITS | [31:0] | 0 | R | bits compared by the last check |
 | 0x0C | TRACK_INTERVAL | [15:0] | 256 | RW | tracking period in units of 128 ns, 0 stops it |
-| 0x0D | FRAME | [3:0] boundary, [8] framed | 0 | R | word boundary found by framing |
+| 0x0D | FRAME | [3:0] boundary, [8] framed | 0 | R | word boundary found by framing, taken when a framing or check result returns |
 | 0x0E | TRACK_COUNT | [15:0] | 0 | R | tracking runs since training |
 
 Drive codes 0 to 3 enable three to six driver segments. The Vref code sets Vref to VDDQ × (0.2 + 0.6 × code / 64), so code 32 is half of VDDQ. The delay index runs from 0 to 127 as eight times the coarse tap plus the fine step.
@@ -265,9 +265,10 @@ The controller (`rtl/`, top `kradex_ctrl`) holds the PRBS7 and PRBS15 generator 
 | logic | failed checks, every case | 0 | 0 |
 | logic | PRBS bits compared | 278,400 | ≥ 32,767 |
 | logic | closed eye gives its flag | 1 | 1 |
+| logic | listed misses (not counted as failures) | 1 | |
 | reset | outputs unknown after reset, of 266 checked | 0 | 0 |
 
-The logic bench closes the controller around the model with the committed tt and ff parameter includes. Its cases are whole PRBS7 and PRBS15 periods through gearbox and DBI, the registers, training on a typical eye, a closed eye, an eye taller than the ladder and a shifted eye, strobe insertion delay stepped across one UI on the ff table, user words from all 16 start phases of the divider, the DBI lane 2 UI late, a strobe drift of −52 ps over 200 µs during traffic, tracking with the window moved by 40 ps and with the window at code 0, and a tracking run stopped at its cycle limit. That last case shortens the limit of its own run to 600 cycles from the bench, because a tracking run on the model always ends by its own search within about 1,300 cycles. The reset test runs in Icarus, so that an unknown output fails it.
+The logic bench closes the controller around the model with the committed tt and ff parameter includes. Its cases are whole PRBS7 and PRBS15 periods through gearbox and DBI, the registers, training on a typical eye, a closed eye, an eye taller than the ladder and a shifted eye, strobe insertion delay stepped across one UI on the ff table, user words from all 16 start phases of the divider, the DBI lane 2 UI late, a strobe drift of −52 ps over 200 µs during traffic, tracking with the window moved by 40 ps and with the window at code 0, and a tracking run stopped at its cycle limit. That last case shortens the limit of its own run to 600 cycles from the bench, because a tracking run on the model always ends by its own search within about 1,300 cycles. The one listed miss is in the ff skew sweep at 62.5 ps, where the passing run starts at code 0, so its true low edge is hidden: training centres the visible run 0 to 62 at index 31, three fine steps from the model's centre of 28, and keeps more than 0.3 UI to both edges of the run, which the case holds it to. The reset test runs in Icarus, so that an unknown output fails it.
 
 ### Placed and routed
 
@@ -286,23 +287,29 @@ The constraints in `flow/kradex_ctrl.sdc` are in ps and fF, with a derate of 0.9
 | delay, Vref and drive codes, divider reset | 600 ps and 0 ps against `clk_core` |
 | crossings between `clk_core` and `clk_rx` | `set_max_delay -ignore_clock_latency` of one capture period, no hold check, all through `sync2` or a toggle that passes through it |
 
-The routed block from `signoff sim signoff/kradex.toml flow --corner tt`, run from scratch:
+The datapath registers (pattern, encoded word, transmit halves, receive history, decoded word, checker tails and count stages) have no reset, so they map to the plain flop with no tie cell. Each is loaded from a known value on every clock edge while the reset is held, which is why `rst_core_n` must stay low for at least 10 clk_core cycles with all three clocks running, as the reset test holds it. Only control state is reset. The delay-run choice of training keeps the first inner run of the widest width and of one and two codes less, with the runs from code 0 and to code 127, in place of a 128-bit pass map, and a test against the training rule on 200 pass maps runs in Icarus (`tests/test_rtl_delay_choice.py`).
 
-| figure | result | limit |
-|---|---|---|
-| violations after detailed routing | 0 | 0 |
-| worst setup slack, ss, 5% derate (ps) | 48.98 | ≥ 0 |
-| worst hold slack, ss (ps) | 18.33 | ≥ 0 |
-| worst setup slack, ff (ps) | 267.42 | ≥ 0 |
-| worst hold slack, ff (ps) | 4.87 | ≥ 0 |
-| derate read back from the timer (%) | 5.00 | ≥ 5 |
-| core area (µm²), cells | 5,781, 17,331 | |
-| power at 500 MHz with the timer's default activity, ss / ff (mW) | 5.74 / 9.56 | |
-| CPU time of the flow (minutes) | 84, 74 of them in detailed routing | |
+The routed block from `signoff sim signoff/kradex.toml flow --corner tt`, run from scratch on one thread, before (commit 72f5acf) and after the datapath registers lost their resets and the pass map its 128 bits (commit ac77498):
 
-The worst setup path at ss runs from a word's error total into the checker's accumulator. Each lane's error count takes two clk_rx stages, two 8-bit counts and then their sum, because a 16-bit count in one stage missed setup at ss by 67 ps. Signals are routed on M2 to M5, with M2 and M3 kept mostly for pin access.
+| figure | before | after | limit |
+|---|---|---|---|
+| violations after detailed routing | 0 | 0 | 0 |
+| worst setup slack, ss, 5% derate (ps) | 49.96 | 47.99 | ≥ 0 |
+| worst hold slack, ss (ps) | 16.04 | 18.25 | ≥ 0 |
+| worst setup slack, ff (ps) | 262.70 | 248.01 | ≥ 0 |
+| worst hold slack, ff (ps) | 5.84 | 6.70 | ≥ 0 |
+| derate read back from the timer (%) | 5.00 | 5.00 | ≥ 5 |
+| cells, of them flops and tie cells | 17,277, 2,518, 2,527 | 11,438, 1,574, 551 | |
+| core area, cell area (µm²) | 5,781, 2,291 | 3,743, 1,457 | |
+| energy per data bit, every net at 0.1 activity, ss / ff (pJ/bit) | 0.0693 / 0.1147 | 0.0460 / 0.0763 | |
+| energy per data bit, the timer's default activity, ss / ff (pJ/bit) | 0.0892 / 0.1486 | 0.0796 / 0.1330 | |
+| CPU time of the flow, of it detailed routing (s) | 2,243, 1,963 | 1,375, 1,140 | |
 
-The controller serves one byte of eight DQ at 8 Gb/s, so its power is 0.090 pJ per data bit at ss and 0.149 pJ at ff. With it, the energy per bit at tt lies between about 0.26 and 0.32 pJ/bit. The flow has no typical library corner, so this is a range.
+The fit bench (`signoff sim signoff/kradex.toml fit`) runs the flow to its placed ports and lets the global placer size the padded cells against the core: they take 50.35% of it against a placement density of 52% (row `flow_place`, margin 1.65%).
+
+The worst setup path at ss runs into the checker's error accumulator. The checker compares lanes 0 to 3 on the edge that brings a word and lanes 4 to 7 on the next, and its counts take two stages of two lanes each. Signals are routed on M2 to M5, with M2 and M3 kept mostly for pin access. The 4x flop with a true output is left out, so that plain flops map to the 1x flop.
+
+The controller serves one byte of eight DQ at 8 Gb/s, so with every net toggling once in ten clock periods it takes 0.046 pJ per data bit at ss and 0.076 pJ at ff, a third less than before. The timer's default activity propagates through the registers and settles where the netlist's loops take it, and in the smaller netlist it reaches the sequencer and the transmit path, so that figure falls by only 11%. The before column's fixed-activity figures come from the same timing script run on the routed block of commit 72f5acf. With the controller, the energy per bit at tt lies between about 0.22 and 0.31 pJ/bit. The flow has no typical library corner, so this is a range.
 
 ## Not run, and open items
 
@@ -310,7 +317,6 @@ The controller serves one byte of eight DQ at 8 Gb/s, so its power is 0.090 pJ p
 - The lane runs compare 128 bits a corner, so a lower error rate is an estimate of the model.
 - The crossed corners (document Crossed corners) were run once on the block benches, before the delay line's fine loads were split, and are not part of CI.
 - At ss with every wire load doubled, the far-end eye (247 mV, 0.58 UI) misses the 300 mV and 0.6 UI of its stretch rows, the model's eye there is 35% taller and 36% wider than the lane's, and the driver's pull-up dead time is 10.06 ps against the project's 3 to 10 ps.
-- The planted utilisation slip stops the flow in placement before it prints a figure, so the sign-off run does not count it as caught.
 - The whole sign-off run takes more CPU time than the 200 CPU minutes that a 2-core machine allows within two hours.
 - A read path driven by a DRAM-side driver model, and per-bit deskew, are not built.
 

@@ -142,9 +142,15 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Routing layers set at floorplan.** `MAX_ROUTING_LAYER` and `FASTROUTE_TCL` take effect at floorplan, because the routing layers are stored in the database, so a run restarted from the clock tree kept M7.
 
-**Layout fault not counted.** The planted utilisation slip stops global placement with GPL-0301 after about 3 CPU minutes, so the flow bench prints no figure, and the sign-off run counts a fault only where a row goes from a value that passes to one that fails. It stays in as a listed miss. The flow bench now reuses a finished route when a digest of the layout's inputs is unchanged, so the dropped net derate, planted in the timing script alone, costs about one CPU minute and is caught by flow_derate.
+**Layout fault not counted.** The planted utilisation slip stops global placement with GPL-0301 (100.8% of the core), and the sign-off run counts a fault only where a row goes from a value that passes to one that fails. Printing the placer's utilisation from the flow bench did not help, because a bench that exits non-zero, as the flow bench must when the flow stops, gives no value at all. A route reused from a digest of the layout's inputs had made the dropped net derate cheap, but that store broke the rule that benches share no results and was removed, so that fault now costs a whole flow run. The fit bench now runs the flow to its placed ports and lets the global placer size the padded cells without placing them, and reads the utilisation that the placer prints before it stops. It finishes either way, and the row flow_place holds the placement density less that utilisation at 0 or more: 1.65% on the design, −48.7% with the slip, in about 65 CPU seconds.
 
-**Tool pitfalls.** `checker` is a keyword of SystemVerilog 2009 and cannot name an instance. Icarus rejects enum values from a ternary without a cast. Verilator is two-state, so `$isunknown` never fires there, and the reset test runs in Icarus. A loopback of 994 ps in place of 1000 ps slipped a bit every few hundred words.
+**Leaner logic, first cuts.** Removing the transmit pattern register put the DBI recurrence behind the core data port, which missed setup at ss by 102 ps after the clock tree, so the register was restored without a reset. A four-lane sum stage in the checker missed by 14 ps and was split into stages of two lanes. The checker's window-end test as a 16-bit subtraction rippled through half adders and missed the 1 ns bound from clk_core by 125 to 175 ps, so the window counts down and tests against one, as before. With `done` one clk_rx cycle later, the `drift_tracking` case failed once, because the model's strobe jitter is tied to the edge number and the checks then sampled other edges, so `done` keeps its old cycle. The old and new delay-run choice gave the same run on every pass map of 3 to 16 codes and on 200,000 random 128-code maps in a Python model, and on 100,000 random trainings run side by side in Verilator.
+
+**Default-activity power hardly moved.** With the timer's default activity the leaner controller took 9.5% less power, although a third of its flops and two thirds of its cells were gone. The default activity propagates through the registers and settles in one of two states. In the old netlist the sequencer, the transmit pattern and the checker windows came out idle, and in the new one the estimate escapes through the request and done loop and lights up the whole transmit path. With every net at 0.1 activity the fall is 33.6% at ss and 33.5% at ff, and the flow bench prints both figures. Leaving the 4x true-output flop out, so that plain flops map to the 1x flop, took another 2% off.
+
+**Flow over its 20-minute goal.** The flow of the leaner logic takes 1,375 CPU s on one thread, 1,140 of them in detailed routing, against 2,243 and 1,963 before, so it is 23 minutes against a goal of 20. The rest is the routing of about 11,400 cells in a core at 35% utilisation.
+
+**Tool pitfalls.** `nproc` honours `OMP_NUM_THREADS`, which signoff sets to 1 for a bench, so the flow runs on one thread under signoff and on up to four by hand. `checker` is a keyword of SystemVerilog 2009 and cannot name an instance. Icarus rejects enum values from a ternary without a cast. Verilator is two-state, so `$isunknown` never fires there, and the reset test runs in Icarus. A loopback of 994 ps in place of 1000 ps slipped a bit every few hundred words.
 
 **Tracking time-out started a retrain.** A tracking run that reached its cycle limit walked back to its start code and began a full retrain, which cleared the time-out flag, so the host never saw it. Tracking now stops at its start code with timeout and retrain_needed set, and the host starts the next training. The step limit of a tracking run still walks back and retrains, and no case reaches it.
 
