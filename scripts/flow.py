@@ -12,7 +12,6 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FLOW = "asap7/kradex_ctrl/base"
 CORNERS = {"ss": "SLOW_LIB_FILES", "ff": "FAST_LIB_FILES"}
-DERATE_KINDS = ("late_cell", "late_net", "early_cell", "early_net")
 
 # Eight DQ lines at 8 Gb/s
 DATA_RATE_GBPS = 64

@@ -142,6 +142,8 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Routing layers set at floorplan.** `MAX_ROUTING_LAYER` and `FASTROUTE_TCL` take effect at floorplan, because the routing layers are stored in the database, so a run restarted from the clock tree kept M7.
 
+**Placement density below the padded cells.** The padded cells took 50.38% of the free core against a placement density of 0.50, and the global placer raised the density to 0.51 on its own with only a warning (GPL-0302). The density is now 0.52, and the row flow_place holds the cells under it.
+
 **Layout fault not counted.** The planted utilisation slip stops global placement with GPL-0301 (100.8% of the core), and the sign-off run counts a fault only where a row goes from a value that passes to one that fails. Printing the placer's utilisation from the flow bench did not help, because a bench that exits non-zero, as the flow bench must when the flow stops, gives no value at all. A route reused from a digest of the layout's inputs had made the dropped net derate cheap, but that store broke the rule that benches share no results and was removed, so that fault now costs a whole flow run. The fit bench now runs the flow to its placed ports and lets the global placer size the padded cells without placing them, and reads the utilisation that the placer prints before it stops. It finishes either way, and the row flow_place holds the placement density less that utilisation at 0 or more: 1.65% on the design, −48.7% with the slip, in about 65 CPU seconds.
 
 **Leaner logic, first cuts.** Removing the transmit pattern register put the DBI recurrence behind the core data port, which missed setup at ss by 102 ps after the clock tree, so the register was restored without a reset. A four-lane sum stage in the checker missed by 14 ps and was split into stages of two lanes. The checker's window-end test as a 16-bit subtraction rippled through half adders and missed the 1 ns bound from clk_core by 125 to 175 ps, so the window counts down and tests against one, as before. With `done` one clk_rx cycle later, the `drift_tracking` case failed once, because the model's strobe jitter is tied to the edge number and the checks then sampled other edges, so `done` keeps its old cycle. The old and new delay-run choice gave the same run on every pass map of 3 to 16 codes and on 200,000 random 128-code maps in a Python model, and on 100,000 random trainings run side by side in Verilator.
