@@ -249,4 +249,4 @@ The byte with every binding row met at tt, ss and ff was read and rerun: the lea
      - The lane and model benches share a digest-keyed model part under ``build/model_runs``, and the flow bench reuses a finished route when a digest of its inputs matches.
      - medium
      - Remove both stores. Every bench at every corner runs its own model part, and a fault that changes the flow reruns it. Pay for it where the run costs most, with a leaner controller and threads capped at the machine's cores.
-     - Fixed. ``lane.py`` runs the model part in every lane and model run, and the flow bench always runs from scratch in its own run folder, so the derate fault reruns the whole flow. The controller went from 2,518 flops and 2,527 tie cells to 1,574 and 551, and its flow from 2,243 to 1,375 CPU s (``signoff sim signoff/kradex.toml flow``, one thread). Every thread count is capped at ``nproc``.
+     - Fixed. ``lane.py`` runs the model part in every lane and model run, and the flow bench always runs from scratch in its own run folder, so the derate fault reruns the whole flow. The controller went from 2,518 flops and 2,527 tie cells to 1,574 and 551, and its flow from 2,243 to 1,375 CPU s (``signoff sim signoff/kradex.toml flow``, one thread). Every thread count is capped at ``nproc``. The sign-off run of commit 356457a on two cores ended ``SIGNOFF PASS`` in 103.7 minutes and 188 CPU minutes, over the 100 minutes it is held to (``ci_cpu_budget``).

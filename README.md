@@ -15,20 +15,20 @@ Kradex is one data byte of an 8 Gb/s per pin, HBM-style parallel interface betwe
 
 ## Results
 
-The table gives the worst figure over tt, ss and ff of every binding row of the specification and of the two stretch rows, from the sign-off run of commit 15b44cc (`.ci/run` on a clean clone). "Schematic" is hand-written SPICE with estimated wire loads in ngspice, and "model" the real-number model. The datasheet gives every figure by corner with the run that made it.
+The table gives the worst figure over tt, ss and ff of every binding row of the specification and of the two stretch rows, from the sign-off run of commit 356457a (`.ci/run` on a clean clone, two cores). "Schematic" is hand-written SPICE with estimated wire loads in ngspice, and "model" the real-number model. The datasheet gives every figure by corner with the run that made it.
 
 | row | bench | source | worst figure | limit |
 |---|---|---|---|---|
 | PRBS7 errors, 128 bits a corner, neighbours switching | lane | schematic | 0 | 0 |
-| far-end eye at ss, height and width | lane | schematic | 324.4 mV, 0.729 UI | ≥ 300 mV, ≥ 0.6 UI |
+| far-end eye at ss, height and width | lane | schematic | 322.6 mV, 0.731 UI | ≥ 300 mV, ≥ 0.6 UI |
 | VDDQ bounce with DBI on | pdn | schematic | 31.4 mV (ff) | ≤ 50 mV |
 | strobe delay range at ff, largest step at ss, smallest step | dly | schematic | 216.0 ps, 3.49 ps, 1.24 ps | ≥ 125 ps, ≤ 5 ps, > 0 |
 | sampler resolution at ss, 20 mV overdrive | sampler | schematic | 20.1 ps | ≤ 50 ps |
 | sampler offset sigma, 64 seeds | sampler_mc | schematic | 5.84 mV (ff) | ≤ 8 mV |
 | energy per bit at tt | lane | schematic | 0.172 pJ/bit | ≤ 0.6 pJ/bit |
 | IBIS against transistors, edge time and eye height | ibis | schematic | 16.75%, 0.74% | ≤ 20% |
-| training time | model | model | 34.37 µs | ≤ 40 µs |
-| timing margin at 1e-12, 1 ps rms random jitter (stretch) | model | model | 0.464 UI (ss) | ≥ 0.3 UI |
+| training time | model | model | 34.53 µs (ss) | ≤ 40 µs |
+| timing margin at 1e-12, 1 ps rms random jitter (stretch) | model | model | 0.484 UI (ss) | ≥ 0.3 UI |
 | VDDQ bounce with DBI off (stretch) | pdn | schematic | 46.2 mV (ff) | ≤ 50 mV |
 
 The datasheet (`doc/datasheet.md`) is the user guide to the byte. It gives the block diagram, pins and ports, registers, operating conditions and training sequence, and every result by corner with the bench that made it. `ibis/README.md` describes the IBIS model of the DQ driver, and `model/README.md` the real-number model that the logic trains on.
@@ -39,9 +39,9 @@ The control logic (`kradex_ctrl`) sits beside the analog byte on each die. It se
 
 ## Status
 
-Every binding row of the specification is met on the schematic at tt, ss and ff: zero PRBS7 errors on transistors, the far-end eye at ss (324 mV, 0.73 UI), VDDQ bounce with DBI on (31.4 mV at worst), the strobe delay range and step, the sampler's resolution and offset, energy at tt (0.172 pJ/bit), IBIS agreement within 20% (worst 16.75%, at ff) and training in 34.4 µs on the model. The stretch rows for the timing margin (0.464 UI at ss) and the bounce with DBI off (46.2 mV at ff) are met too. The routed logic meets setup and hold at both library corners.
+Every binding row of the specification is met on the schematic at tt, ss and ff: zero PRBS7 errors on transistors, the far-end eye at ss (323 mV, 0.73 UI), VDDQ bounce with DBI on (31.4 mV at worst), the strobe delay range and step, the sampler's resolution and offset, energy at tt (0.172 pJ/bit), IBIS agreement within 20% (worst 16.75%, at ff) and training in 34.5 µs on the model. The stretch rows for the timing margin (0.484 UI at ss) and the bounce with DBI off (46.2 mV at ff) are met too. The routed logic meets setup and hold at both library corners, and every planted fault is caught.
 
-The sign-off run still ends `SIGNOFF OPEN`, because `signoff/pending` lists open items: the eye and the model's eye at ss with every wire load doubled, the driver's dead time there, a `tool:` row for the crossed corners, and the open findings of the review of the built byte (`doc/design_review.rst`). The datasheet names the run behind every figure.
+The sign-off run of commit 356457a ends `SIGNOFF PASS`: every row, check and planted fault that `signoff` judges passed. `signoff/pending` still lists the project's own open items, which `signoff` does not judge and `.ci/run` prints at its end: the eye and the model's eye at ss with every wire load doubled, the driver's dead time there, a `tool:` row for the crossed corners, the sign-off run's time on two cores, and the open findings of the review of the built byte (`doc/design_review.rst`). The datasheet names the run behind every figure.
 
 ## Planted faults
 
@@ -57,14 +57,14 @@ Each planted fault is a patch in `tests/faults` that the sign-off run applies to
 
 ## Running it
 
-You need ngspice 45 with the ASAP7 models under `$PDK_ROOT` (default `/opt/pdk`), Verilator 5, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD-flow-scripts with its ASAP7 platform under `$FLOW_HOME` (default `/opt/orfs/flow`), KLayout's Python module for the layout plot, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is installed on the project's machines and not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. While `signoff/pending` lists an open item the whole run ends `SIGNOFF OPEN` at best.
+You need ngspice 45 with the ASAP7 models under `$PDK_ROOT` (default `/opt/pdk`), Verilator 5, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD-flow-scripts with its ASAP7 platform under `$FLOW_HOME` (default `/opt/orfs/flow`), KLayout's Python module for the layout plot, Python 3 with the packages in `requirements.txt`, and the sign-off command `signoff`, which is installed on the project's machines and not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. A row of `signoff/pending` under a `kradex:` key turns a failure of that item into `SIGNOFF OPEN`, and the other rows are the project's own open items, which `signoff` does not judge.
 
 ```
 make setup      # Python packages
 make check      # the measurement tests, the IBIS file, then signoff run on signoff/kradex.toml
 ```
 
-No tool takes more threads than the machine has cores, as `nproc` gives them (it follows `taskset`). Every ngspice run takes one thread, the logic flow takes at most four, and the IBIS generator and the logic bench's Verilator build at most two, each capped at `nproc`.
+No tool takes more threads than the machine has cores, as `nproc` gives them (it follows `taskset`). Every ngspice run takes one thread, the logic flow takes at most four, and the IBIS generator and the logic bench's Verilator build at most two, each capped at `nproc`. `nproc` honours `OMP_NUM_THREADS`, which `signoff` sets to 1 for a bench, so under `signoff` the flow runs on one thread.
 
 These targets run one part at a time:
 
@@ -84,7 +84,26 @@ These targets run one part at a time:
 | `make model-cases` | the tt and ff parameter includes that the logic bench reads |
 | `make plots` | the plots in `doc/plots` from the last runs under `build/` |
 
-A run of the lane takes about 25 CPU minutes for each wire-load factor, the model part about 4, the logic bench about 3, the IBIS file about 1.5 and the logic flow about 84, 74 of them in detailed routing. `--corner` also applies to the doubled-wire rows, so at any corner `signoff sim` runs the lane, the model, dly and the sampler a second time with wscale = 2. The whole sign-off run is over the budget of about 200 CPU minutes that a 2-core machine needs to finish CI within two hours, which stays open in `signoff/pending` with its figure.
+The sign-off run of commit 356457a, `.ci/run` on a clean clone restricted to two cores (`taskset -c 0,1`) with an empty HOME, took 103.7 minutes and 188 CPU minutes (11,013 s user and 267 s system): the specification's rows 76.9 minutes and the planted faults 25.9. The table gives the CPU time of each bench summed over its runs, read once a second from the processes working in each run folder. It accounts for 10,959 s of the 11,280 s, and processes shorter than a second make up the rest. The lane, model and flow benches print their own figure as well (`lane_cpu_s` with `model_decks_cpu_s`, `cpu_s`).
+
+| bench | runs | CPU (s) |
+|---|---|---|
+| lane, with its model part | tt, ss, ff, ss with doubled wire loads | 3,615 |
+| dly | tt, ss, ff, ss with doubled wire loads | 1,528 |
+| flow | one, on one thread | 1,379 |
+| model | tt, ss, ff, ss with doubled wire loads | 538 |
+| dly_switch | tt, ss, ff | 332 |
+| rx_slice | tt, ss, ff | 300 |
+| vref_kick | tt, ss, ff | 234 |
+| serialiser | tt, ss, ff | 197 |
+| pdn | tt, ss, ff | 173 |
+| sampler_mc | tt, ss, ff | 171 |
+| ibis, with the IBIS file | tt, ss, ff | 194 |
+| rx_div, driver, vref, channel, sampler, logic, reset, fit | all their runs | 274 |
+| planted faults | the flow once more, the model at tt, ss and ff, logic, driver at tt, ss and ff, fit | 1,913 |
+| tests, installs and signoff itself | | 112 |
+
+The derate fault reruns the whole flow on one thread while little else is left to run, so the last 20 minutes use one of the two cores. `--corner` also applies to the doubled-wire rows, so at any corner `signoff sim` runs the lane, the model, dly and the sampler a second time with wscale = 2.
 
 ## Layout of the repository
 

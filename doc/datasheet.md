@@ -118,14 +118,14 @@ STATUS.trained is set when all four steps pass. A closed eye ends the sweep by t
 
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| training time (µs) | model | 34.37 | 34.27 | 34.24 | ≤ 40 |
-| trained delay index, Vref code | model | 39, 32 | 55, 30 | 64, 32 | |
+| training time (µs) | model | 34.31 | 34.53 | 34.11 | ≤ 40 |
+| trained delay index, Vref code | model | 39, 32 | 14, 29 | 64, 32 | |
 
-The model bench trains the RTL in Verilator on the real-number model, whose parameters come from block decks at the same corner. At ss the passing delay run is 41 to 70 and the Vref run 7 to 52. `doc/plots/training_tt.png` shows the sweeps at tt.
+The model bench trains the RTL in Verilator on the real-number model, whose parameters come from block decks at the same corner. At ss the passing delay run is 1 to 28 and the Vref run 7 to 51. These figures are from the sign-off run of commit 356457a (`.ci/run` on a clean clone, two cores). `doc/plots/training_tt.png` shows the sweeps at tt.
 
 ## Electrical characteristics
 
-Every figure names its bench. A figure from `lane`, the block benches, `pdn` or `ibis` comes from transistors (the schematic) in ngspice, and a figure from `model` from the real-number model. Each bench was run on its own with `signoff sim signoff/kradex.toml BENCH --corner C`, and the sign-off run repeats all of them. The lane and model figures are from the lane runs of commit 6c77867, which train on the model first and run both wire-load factors. The driver, channel, supply-network and divider figures are from the sign-off run of commit 007aec3, repeated by later sign-off runs, and the other block figures from their benches on the present circuits.
+Every figure names its bench. A figure from `lane`, the block benches, `pdn` or `ibis` comes from transistors (the schematic) in ngspice, and a figure from `model` from the real-number model. Each bench was run on its own with `signoff sim signoff/kradex.toml BENCH --corner C`, and the sign-off run repeats all of them. The lane and model figures are from the sign-off run of commit 356457a (`.ci/run` on a clean clone, two cores), whose lane runs train on the model first. The driver, channel, supply-network and divider figures are from the sign-off run of commit 007aec3, repeated by later sign-off runs, and the other block figures from their benches on the present circuits.
 
 ### Link
 
@@ -134,16 +134,16 @@ The lane bench runs one DQ on transistors from logic word to logic word with the
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors in 128 bits on the trained codes | lane | 0 | 0 | 0 | 0 |
-| far-end eye height (mV) | lane | 526 | 324 | 659 | ≥ 300 at ss |
+| far-end eye height (mV) | lane | 526 | 323 | 659 | ≥ 300 at ss |
 | far-end eye width (UI) | lane | 0.93 | 0.73 | 0.98 | ≥ 0.6 at ss |
-| timing margin at 1e-12 (UI) | model | 0.752 | 0.464 | 0.806 | ≥ 0.3 (goal) |
-| model against lane, eye height (%) | lane | 5.0 | 2.9 | 0.5 | ≤ 20 |
-| model against lane, eye width (%) | lane | 4.1 | 12.3 | 1.5 | ≤ 20 |
-| worst word-average Vref offset over the compared bits (mV) | lane | 0.09 | 0.37 | 0.05 | ≤ 1 |
+| timing margin at 1e-12 (UI) | model | 0.752 | 0.484 | 0.806 | ≥ 0.3 (goal) |
+| model against lane, eye height (%) | lane | 5.0 | 3.5 | 0.5 | ≤ 20 |
+| model against lane, eye width (%) | lane | 4.1 | 12.0 | 1.5 | ≤ 20 |
+| worst word-average Vref offset over the compared bits (mV) | lane | 0.09 | 0.35 | 0.05 | ≤ 1 |
 
 `doc/plots/eye_tt.png` and `doc/plots/eye_ss.png` show the far-end eyes of these runs with the trained Vref and sampling instants. `doc/plots/bathtub_ss.png` shows the model's bathtubs at 1e-12 at every corner and a Vref scan at ss.
 
-`make budget CORNER=ss` sums the timing budget of a model run by hand. At ss and delay index 55 it comes to 73.3 ps (0.586 UI): ISI 16.8 ps, random jitter at 1e-12 14.1 ps, drift between re-centrings 12.9 ps, crosstalk 8.5 ps, strobe both-edge mismatch 6.2 ps, supply-noise jitter 5.6 ps, and allowances for duty, mux mismatch, skew and supply. That leaves 0.41 UI, against 0.68 UI at tt and 0.73 UI at ff, close to the statistical eye's margins. The strobe delay table comes from a strobe that toggles every UI, as in operation, because a lone pulse put the falling insertion delay up to 55 ps short of the rising one at ss with doubled wire loads.
+`make budget CORNER=ss` sums the timing budget of a model run by hand. On the lane runs of commit 6c77867, at ss and delay index 55, it came to 73.3 ps (0.586 UI): ISI 16.8 ps, random jitter at 1e-12 14.1 ps, drift between re-centrings 12.9 ps, crosstalk 8.5 ps, strobe both-edge mismatch 6.2 ps, supply-noise jitter 5.6 ps, and allowances for duty, mux mismatch, skew and supply. That left 0.41 UI, against 0.68 UI at tt and 0.73 UI at ff, close to the statistical eye's margins. The sign-off run of commit 356457a trains at ss on index 14, and its budget was not summed. The strobe delay table comes from a strobe that toggles every UI, as in operation, because a lone pulse put the falling insertion delay up to 55 ps short of the rising one at ss with doubled wire loads.
 
 ### Margins with doubled wire loads
 
@@ -154,15 +154,15 @@ Every estimated wire load is doubled with wscale = 2, which stands in for the la
 | far-end eye height (mV) | lane | 526 | 552 | 324 | 247 | 659 | 665 |
 | far-end eye width (UI) | lane | 0.93 | 0.90 | 0.73 | 0.58 | 0.98 | 0.97 |
 | PRBS7 errors in 128 bits | lane | 0 | 0 | 0 | 0 | 0 | 0 |
-| timing margin at 1e-12 (UI) | model | 0.752 | 0.670 | 0.464 | 0.374 | 0.806 | 0.796 |
-| trained delay index, Vref code | model | 39, 32 | 65, 32 | 55, 30 | 30, 30 | 64, 32 | 45, 32 |
+| timing margin at 1e-12 (UI) | model | 0.752 | 0.670 | 0.484 | 0.390 | 0.806 | 0.796 |
+| trained delay index, Vref code | model | 39, 32 | 65, 32 | 14, 29 | 30, 31 | 64, 32 | 45, 32 |
 | sampler resolution, 20 mV overdrive (ps) | sampler | 15.0 | 16.3 | 20.1 | 22.5 | 13.2 | 13.5 |
 | delay range (ps) | dly | 277 | 351 | 384 | 510 | 216 | 259 |
 | largest delay step (ps) | dly | 2.54 | 3.14 | 3.49 | 4.61 | 1.99 | 2.35 |
 | VDDQ bounce, DBI on / off (mV p-p) | pdn | 24.6 / 38.3 | 24.6 / 39.3 | 17.5 / 27.9 | 17.2 / 27.3 | 31.4 / 46.2 | 31.7 / 48.1 |
 | energy (pJ/bit) | lane | 0.172 | 0.189 | 0.143 | 0.161 | 0.192 | 0.210 |
 
-Only ss suffers. The doubled loads on the transmit side slow the serialiser, predriver and pad edges, so the far-end eye closes to 247 mV and 0.58 UI, below 300 mV and 0.6 UI, although the lane still carries its 128 bits without error on the trained codes. The model keeps 0.374 UI of margin there, but its eye is 35% taller and 36% wider than the lane's, because the model's driver takes its input edge from a bench inverter pair and so misses the slower transmit edges. The lane and model columns come from the same lane runs as the link table.
+Only ss suffers. The doubled loads on the transmit side slow the serialiser, predriver and pad edges, so the far-end eye closes to 247 mV and 0.58 UI, below 300 mV and 0.6 UI, although the lane still carries its 128 bits without error on the trained codes. The model keeps 0.390 UI of margin there, but its eye is 35% taller and 36% wider than the lane's, because the model's driver takes its input edge from a bench inverter pair and so misses the slower transmit edges. The lane and model columns come from the same lane runs as the link table.
 
 ### VDDQ bounce
 
@@ -317,7 +317,8 @@ The controller serves one byte of eight DQ at 8 Gb/s, so with every net toggling
 - The lane runs compare 128 bits a corner, so a lower error rate is an estimate of the model.
 - The crossed corners (document Crossed corners) were run once on the block benches, before the delay line's fine loads were split, and are not part of CI.
 - At ss with every wire load doubled, the far-end eye (247 mV, 0.58 UI) misses the 300 mV and 0.6 UI of its stretch rows, the model's eye there is 35% taller and 36% wider than the lane's, and the driver's pull-up dead time is 10.06 ps against the project's 3 to 10 ps.
-- The whole sign-off run takes more CPU time than the 200 CPU minutes that a 2-core machine allows within two hours.
+- The whole sign-off run of commit 356457a took 103.7 minutes on two cores, over the 100 minutes it is held to.
+- The findings of the review of the built byte that are still open are listed in the design review and in `signoff/pending`.
 - A read path driven by a DRAM-side driver model, and per-bit deskew, are not built.
 
 `signoff/pending` lists every open item with its reason.

@@ -202,6 +202,6 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Settling set by Vref.** Supplies settle in 99 ps, the strobe reaches its final phase in 0.81 ns at tt (1.87 ns at ss with doubled wire loads and code 127), and every word is right from the third ck1 edge. Vref, with its 3 pF and initial condition, dips 0.85 to 1.95 mV during the supply ramp, so it sets the settling. The reset is released at 2.03 ns, 32 bits settle and the run ends at 23 ns.
 
-**Sign-off run over its CPU budget.** The sign-off run of commit 58ad59a took 258 CPU minutes (37.5 minutes on 8 cores) against about 200. The four lanes take about 111 of it with their model parts, the dly bench about 53, because the retimed coarse select added 28% to the line's devices (498 against 390) and the drift runs added 10 ns to a 64 ns sweep, and the eleven model-bench runs (four model, four lane, three under the planted sampler fault) spend about 47 in their block decks and Verilator builds. Eight runs side by side also raise each run's CPU time by 12 to 24% over a lone run. Attempts: the lane's method, step and settling were trimmed (trap at 2 ps, no KLU, 32 settling bits, 23 ns), which was kept. dly at a 3 ps step limit saved only 6% and moved steps by up to 0.09 ps, and rx_slice at a 2 ps limit saved nothing, so neither was kept. The serialiser at a 2 ps limit ran 40% faster with its delays within 0.08 ps, which was kept. The budget stays open in the pending list. The model part is now run once for the lane and model benches at a corner, which saves 4 to 5 CPU minutes a lane. The logic flow then added about 104 CPU minutes on its own (126 in the sign-off run, beside the lanes), so the sign-off run of commit 1d1ccb4 took 392 CPU minutes and 60.3 minutes on 8 cores. A third round cut the flow to 84 CPU minutes (routing layers, above) and the dly bench's drift runs by about 2 CPU minutes over its four runs, and found no exact cut in the other block benches, which take about 95 CPU minutes together (dly 52, rx_slice 11, dly_switch 9, vref_kick 8, serialiser 8). The IBIS generator and bench add about 6 CPU minutes, and the model's strobe deck on a toggling train about 1 a model part. The four lanes with their model parts (about 110), the block benches (about 95) and the flow (84) alone exceed the budget, so it stays open. The sign-off run of commit 15b44cc took 335 CPU minutes and 60.1 minutes on 8 cores.
+**Sign-off run over its CPU budget.** The sign-off run of commit 58ad59a took 258 CPU minutes (37.5 minutes on 8 cores) against about 200. The four lanes take about 111 of it with their model parts, the dly bench about 53, because the retimed coarse select added 28% to the line's devices (498 against 390) and the drift runs added 10 ns to a 64 ns sweep, and the eleven model-bench runs (four model, four lane, three under the planted sampler fault) spend about 47 in their block decks and Verilator builds. Eight runs side by side also raise each run's CPU time by 12 to 24% over a lone run. Attempts: the lane's method, step and settling were trimmed (trap at 2 ps, no KLU, 32 settling bits, 23 ns), which was kept. dly at a 3 ps step limit saved only 6% and moved steps by up to 0.09 ps, and rx_slice at a 2 ps limit saved nothing, so neither was kept. The serialiser at a 2 ps limit ran 40% faster with its delays within 0.08 ps, which was kept. The budget stays open in the pending list. The model part is now run once for the lane and model benches at a corner, which saves 4 to 5 CPU minutes a lane. The logic flow then added about 104 CPU minutes on its own (126 in the sign-off run, beside the lanes), so the sign-off run of commit 1d1ccb4 took 392 CPU minutes and 60.3 minutes on 8 cores. A third round cut the flow to 84 CPU minutes (routing layers, above) and the dly bench's drift runs by about 2 CPU minutes over its four runs, and found no exact cut in the other block benches, which take about 95 CPU minutes together (dly 52, rx_slice 11, dly_switch 9, vref_kick 8, serialiser 8). The IBIS generator and bench add about 6 CPU minutes, and the model's strobe deck on a toggling train about 1 a model part. The four lanes with their model parts (about 110), the block benches (about 95) and the flow (84) alone exceed the budget, so it stays open. The sign-off run of commit 15b44cc took 335 CPU minutes and 60.1 minutes on 8 cores. The budget is now 100 minutes of a clean-clone run on two cores, which took 77 minutes and 149 CPU minutes on commit 5fa7f32 with two stores of earlier results in place. Those stores were removed (the model part shared by the lane and model benches, and the route reused by the derate fault), and the controller was made leaner, which cut the flow from 2,243 to 1,375 CPU s on one thread. The sign-off run of commit 356457a then took 103.7 minutes and 188 CPU minutes on two cores: lanes 786 to 1,008 CPU s each with their own model part, dly 1,528 s over four runs, the flow 1,379 s, and the planted faults 1,913 s, of which 1,383 s is the derate fault's second flow. That flow runs on one thread after the other faults have finished, so the last 20 minutes use one core. The next cut is to let the flow take both cores where it runs alone, and to look at the dly bench, the largest block bench.
 
 **Instance multiplier on OSDI devices.** `m` on a subcircuit instance scaled the resistors and capacitors inside but not the BSIM-CMG devices, whose current stayed at one copy, and nested subcircuits stopped with a parameter mismatch. So the eight identical vref_kick lines and the six serialiser predriver loads stay as separate instances.

@@ -102,20 +102,20 @@ The receive supply noise and the drift between re-centrings are stated, not meas
 
 ## Results
 
-The figures below come from `signoff sim signoff/kradex.toml lane --corner C` on the schematic (commit 6c77867), which runs the model bench's part first, at wscale 1 and 2. The lane compares 128 bits.
+The figures below come from the lane runs of the sign-off run of commit 356457a (`.ci/run` on a clean clone, two cores), which run the model bench's part first. The lane compares 128 bits. The tt and ff columns with every wire load doubled come from `signoff sim signoff/kradex.toml lane --corner C` on commit 6c77867, because the sign-off run doubles the wire loads at ss only.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| training time on the model (us) | 34.37 | 34.27 | 34.24 |
-| trained delay index, Vref code | 39, 32 | 55, 30 | 64, 32 |
-| timing margin at 1e-12, model estimate (UI) | 0.752 | 0.464 | 0.806 |
-| the same with every wire load doubled (UI) | 0.670 | 0.374 | 0.796 |
+| training time on the model (us) | 34.31 | 34.53 | 34.11 |
+| trained delay index, Vref code | 39, 32 | 14, 29 | 64, 32 |
+| timing margin at 1e-12, model estimate (UI) | 0.752 | 0.484 | 0.806 |
+| the same with every wire load doubled (UI) | 0.670 | 0.390 | 0.796 |
 | lane errors on the trained codes | 0 | 0 | 0 |
-| far-end eye, transistors (mV, UI) | 526, 0.929 | 324, 0.729 | 659, 0.977 |
+| far-end eye, transistors (mV, UI) | 526, 0.929 | 323, 0.731 | 659, 0.977 |
 | far-end eye, model, same bits (mV, UI) | 552, 0.967 | 334, 0.819 | 663, 0.992 |
-| model height and width error (%) | 5.0, 4.1 | 2.9, 12.3 | 0.5, 1.5 |
+| model height and width error (%) | 5.0, 4.1 | 3.5, 12.0 | 0.5, 1.5 |
 
-With every wire load doubled at ss the strobe path's falling edge is 11.2 ps faster than its rising edge at the trained index (30) on a toggling strobe, and the model gives 0.374 UI of margin there. The table read on lone pulses from a settled pad put the falling edge 55 ps ahead and left no margin. The model's eye there is 334 mV and 0.79 UI against the lane's 247 mV and 0.58 UI (see Limits).
+With every wire load doubled at ss the strobe path's falling edge is 11.2 ps faster than its rising edge at the trained index (30) on a toggling strobe, and the model gives 0.390 UI of margin there. The table read on lone pulses from a settled pad put the falling edge 55 ps ahead and left no margin. The model's eye there is 334 mV and 0.79 UI against the lane's 247 mV and 0.58 UI (see Limits).
 
 ## Limits
 
