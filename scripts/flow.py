@@ -218,7 +218,10 @@ def run_flow(*targets):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     say(f"flow took {cpu:.0f} CPU s")
-    return cpu, result.returncode
+    if result.returncode != 0:
+        print(read(log)[-3000:], file=sys.stderr)
+        raise FlowError(f"the flow stopped (exit {result.returncode}), see {log}")
+    return cpu
 
 
 def report_corner(corner):
@@ -259,10 +262,7 @@ def report_corner(corner):
 
 def fit():
     """Run the flow to its placed ports, then read the padded cells' utilisation from the placer"""
-    _, code = run_flow("3_2_place_iop")
-    if code != 0:
-        print(read(WORK / "flow.log")[-3000:], file=sys.stderr)
-        raise FlowError(f"the flow stopped before global placement (exit {code}), see {WORK / 'flow.log'}")
+    run_flow("3_2_place_iop")
     density = float(flow_setting("PLACE_DENSITY"))
     if not 0 < density <= 1:
         raise FlowError(f"the placement density {density} is not a fraction")
@@ -302,15 +302,8 @@ def main():
         say("usage: flow.py [fit]")
         return 1
     try:
-        cpu, code = run_flow()
-
-        # Print the placement figure also where the flow stopped after global placement began
-        place_log = WORK / "logs" / FLOW / "3_3_place_gp.log"
-        if code == 0 or place_log.is_file():
-            print(f"place_utilisation_pct = {place_utilisation(read(place_log)):.2f}", flush=True)
-        if code != 0:
-            print(read(WORK / "flow.log")[-3000:], file=sys.stderr)
-            raise FlowError(f"the flow stopped (exit {code}), see {WORK / 'flow.log'}")
+        cpu = run_flow()
+        utilisation = place_utilisation(read(WORK / "logs" / FLOW / "3_3_place_gp.log"))
         if not (WORK / "results" / FLOW / "6_final.gds").is_file():
             raise FlowError("the flow wrote no 6_final.gds")
 
@@ -326,6 +319,7 @@ def main():
 
     slow = corners["ss"]
     fast = corners["ff"]
+    print(f"place_utilisation_pct = {utilisation:.2f}")
     print(f"route_violations = {violations}")
     print(f"route_cpu_s = {route_cpu:.0f}")
     print(f"setup_slack_ss_ps = {slow['setup_slack_ps']:.2f}")
