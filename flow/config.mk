@@ -46,10 +46,11 @@ export MAX_ROUTING_LAYER = M5
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Run time
-# Four threads, or fewer where nproc gives fewer. The router's first pass took 31 CPU
-# minutes on four and 33 on six. Note that nproc honours OMP_NUM_THREADS, which signoff
-# sets to 1 for a bench, so the flow bench runs on one thread under signoff.
-export NUM_CORES := $(shell cores=$$(nproc); echo $$((cores < 4 ? cores : 4)))
+# Four threads, or as many as the cores this process may run on where that is fewer.
+# The router's first pass took 31 CPU minutes on four and 33 on six. OMP_NUM_THREADS is
+# dropped before counting, because signoff sets it to 1 for every bench and nproc honours
+# it, which left one core idle while the flow ran alone at the end of a two-core run.
+export NUM_CORES := $(shell cores=$$(env -u OMP_NUM_THREADS nproc); echo $$((cores < 4 ? cores : 4)))
 export GPL_TIMING_DRIVEN = 0
 export SKIP_LAST_GASP = 1
 export SKIP_REPORT_METRICS = 1
