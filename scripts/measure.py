@@ -187,7 +187,39 @@ def compare_bits(sent, received, max_latency):
 
 # Eye
 
-def _margins(t, v, bits, t0, ui, step):
+FOLD_UI = 3
+
+
+def _fold(t, v, bits, t0, ui, taus):
+    """Lowest one and highest zero at each offset from the start of every bit"""
+    starts = t0 + ui * np.arange(bits.size)
+    if starts[0] + taus[0] < t[0] or starts[-1] + taus[-1] > t[-1]:
+        raise ValueError("the bits do not fit in the trace")
+    levels = np.interp(starts[:, None] + taus[None, :], t, v)
+    return levels[bits == 1].min(axis=0), levels[bits == 0].max(axis=0)
+
+
+def _passing_span(margin, centre):
+    # A span that reaches the end of the fold has an unknown edge, so it fails here
+    # rather than report the fold's end as the edge.
+    low = centre
+    while low > 0 and margin[low - 1] > 0:
+        low -= 1
+    high = centre
+    while high < margin.size - 1 and margin[high + 1] > 0:
+        high += 1
+    if low == 0 or high == margin.size - 1:
+        raise ValueError("the eye passes to the end of its fold, so its edge is not found")
+    return low, high
+
+
+def _edge(taus, margin, inner, outer):
+    # Place the edge where the margin crosses zero between the last pass and first fail.
+    fraction = margin[inner] / (margin[inner] - margin[outer])
+    return taus[inner] + fraction * (taus[outer] - taus[inner])
+
+
+def eye(t, v, bits, t0, ui, vth=None, step=1e-12):
     t, v = _trace(t, v)
     bits = _binary(bits, "bits").ravel()
     if bits.size < 16:
@@ -196,48 +228,30 @@ def _margins(t, v, bits, t0, ui, step):
         raise ValueError("the eye needs both ones and zeros")
     if not (ui > 0 and step > 0 and step < ui):
         raise ValueError("ui and step must be positive with step below ui")
-    count = int(round(2 * ui / step))
-    taus = step * np.arange(count)
-    starts = t0 + ui * np.arange(bits.size)
-    if starts[0] < t[0] or starts[-1] + taus[-1] > t[-1]:
-        raise ValueError("the bits do not fit in the trace")
-    levels = np.interp(starts[:, None] + taus[None, :], t, v)
-    return taus, levels[bits == 1].min(axis=0), levels[bits == 0].max(axis=0)
 
+    # Find the centre between half a UI and one and a half UI after each bit's start
+    search = step * np.arange(math.ceil(0.5 * ui / step - 1e-9), math.ceil(1.5 * ui / step - 1e-9))
+    ones, zeros = _fold(t, v, bits, t0, ui, search)
+    centre_tau = search[int(np.argmax(ones - zeros))]
 
-def _edge(taus, margin, inner, outer):
-    # Place the edge where the margin crosses zero between the last pass and first fail.
-    if outer < 0 or outer >= taus.size:
-        return taus[inner]
-    fraction = margin[inner] / (margin[inner] - margin[outer])
-    return taus[inner] + fraction * (taus[outer] - taus[inner])
-
-
-def eye(t, v, bits, t0, ui, vth=None, step=1e-12):
-    taus, ones, zeros = _margins(t, v, bits, t0, ui, step)
+    # Fold again about that centre, with at least 1.5 UI on each side
+    half = math.ceil(0.5 * FOLD_UI * ui / step - 1e-9)
+    taus = centre_tau + step * np.arange(-half, half + 1)
+    ones, zeros = _fold(t, v, bits, t0, ui, taus)
     opening = ones - zeros
-
-    # Find the centre in the middle UI so that the span is not cut by the search range
-    middle = (taus >= ui / 2) & (taus < 1.5 * ui)
-    centre = int(np.flatnonzero(middle)[np.argmax(opening[middle])])
     if vth is None:
-        vth = 0.5 * (ones[centre] + zeros[centre])
+        vth = 0.5 * (ones[half] + zeros[half])
     vth = float(vth)
     if not math.isfinite(vth):
         raise ValueError("threshold is not finite")
 
     # Walk the passing span around the centre
     margin = np.minimum(ones - vth, vth - zeros)
-    if margin[centre] <= 0:
+    if margin[half] <= 0:
         width = 0.0
-        middle_tau = taus[centre]
+        middle_tau = taus[half]
     else:
-        low = centre
-        while low > 0 and margin[low - 1] > 0:
-            low -= 1
-        high = centre
-        while high < taus.size - 1 and margin[high + 1] > 0:
-            high += 1
+        low, high = _passing_span(margin, half)
         left = _edge(taus, margin, low, low - 1)
         right = _edge(taus, margin, high, high + 1)
         width = float(right - left)

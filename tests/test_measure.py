@@ -30,7 +30,8 @@ def nrz(bits, t, delay, edge):
 
 
 def lane_wave(bits, delay, offset=0.05, swing=0.7, isi=0.07, edge=30e-12):
-    t = np.arange(0.0, (len(bits) + 4) * UI, 0.5e-12)
+    # Start two UI early so that the first bit's fold lies on the trace
+    t = np.arange(-2 * UI, (len(bits) + 4) * UI, 0.5e-12)
     bits = np.asarray(bits, dtype=int)
     current = nrz(bits, t, delay, edge)
     previous = nrz(np.r_[0, bits[:-1]], t, delay, edge)
@@ -193,6 +194,48 @@ def test_eye_known_height_and_width(delay):
     assert result["width"] == pytest.approx(123.5e-12, abs=1e-12)
     assert result["width_ui"] == pytest.approx(123.5 / 125, abs=0.008)
     assert result["centre_tau"] == pytest.approx(delay + 78.25e-12, abs=1e-12)
+
+
+def test_eye_past_two_ui_keeps_its_whole_width():
+    # The eye centre sits at 190.75 ps and its right edge at 252.5 ps, past the end of a
+    # 2-UI fold from the bit start.
+    delay = 40e-12 + UI / 2 + 10e-12
+    bits = measure.prbs7(160)
+    t, v = lane_wave(bits, delay)
+    result = measure.eye(t, v, bits, 0.0, UI)
+    assert result["centre_tau"] + result["width"] / 2 > 2 * UI
+    assert result["height"] == pytest.approx(0.63, abs=1e-3)
+    assert result["width"] == pytest.approx(123.5e-12, abs=1e-12)
+    assert result["centre_tau"] == pytest.approx(delay + 78.25e-12, abs=1e-12)
+
+
+def test_eye_open_across_the_whole_fold_fails(monkeypatch):
+    # No real bit pattern passes for 1.5 UI each side, so the fold is replaced by levels
+    # that pass everywhere.
+    bits = measure.prbs7(160)
+    t, v = lane_wave(bits, 40e-12)
+
+    def open_everywhere(t, v, bits, t0, ui, taus):
+        return np.full(taus.size, 0.7), np.zeros(taus.size)
+
+    monkeypatch.setattr(measure, "_fold", open_everywhere)
+    with pytest.raises(ValueError, match="end of its fold"):
+        measure.eye(t, v, bits, 0.0, UI)
+    with pytest.raises(ValueError, match="end of its fold"):
+        measure.width_at(t, v, bits, 0.0, UI, 0.35)
+
+
+def test_eye_open_to_one_end_of_the_fold_fails(monkeypatch):
+    bits = measure.prbs7(160)
+    t, v = lane_wave(bits, 40e-12)
+
+    def open_to_the_right(t, v, bits, t0, ui, taus):
+        ones = np.where(taus > taus[taus.size // 2] - 30e-12, 0.7, 0.1)
+        return ones, np.zeros(taus.size)
+
+    monkeypatch.setattr(measure, "_fold", open_to_the_right)
+    with pytest.raises(ValueError, match="end of its fold"):
+        measure.eye(t, v, bits, 0.0, UI)
 
 
 def test_eye_at_offset_threshold_has_uneven_edges():
