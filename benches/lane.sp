@@ -173,12 +173,12 @@ Cw7 w7 0 {0.15f*cscale*wscale}
 
 .control
 set wr_singlescale
-save v(pad_far) v(pad_near) v(clk) v(ck1) v(ck1b) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(vddq_die) v(vref) v(dqs_t_far) v(dqs_c_far) vm_ser#branch vm_ck#branch vm_pre#branch vm_stx#branch vm_drv#branch vm_sdrv#branch vm_srx#branch vm_rxs#branch vm_vref#branch
+save v(pad_far) v(pad_near) v(clk) v(ck1) v(ck1b) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(vddq_die) v(vref) v(dqs_t_far) v(dqs_c_far) vm_ser#branch vm_ck#branch vm_pre#branch vm_stx#branch vm_drv#branch vm_sdrv#branch vm_srx#branch vm_rxs#branch vm_vref#branch v(clkb) v(xslice.s0) v(xslice.s0b) v(xslice.s1) v(xslice.s1b)
 run
 * Put the output on the 1 ps grid, because trapezoidal steps can land two time points closer
 * than the written digits resolve.
-linearize v(pad_far) v(pad_near) v(clk) v(ck1) v(ck1b) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(vddq_die) v(vref) v(dqs_t_far) v(dqs_c_far) vm_ser#branch vm_ck#branch vm_pre#branch vm_stx#branch vm_drv#branch vm_sdrv#branch vm_srx#branch vm_rxs#branch vm_vref#branch
-wrdata lane_waves.txt v(pad_far) v(pad_near) v(clk) v(ck1) v(ck1b) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(vddq_die) v(vref) v(dqs_t_far) v(dqs_c_far) vm_ser#branch vm_ck#branch vm_pre#branch vm_stx#branch vm_drv#branch vm_sdrv#branch vm_srx#branch vm_rxs#branch vm_vref#branch
+linearize v(pad_far) v(pad_near) v(clk) v(ck1) v(ck1b) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(vddq_die) v(vref) v(dqs_t_far) v(dqs_c_far) vm_ser#branch vm_ck#branch vm_pre#branch vm_stx#branch vm_drv#branch vm_sdrv#branch vm_srx#branch vm_rxs#branch vm_vref#branch v(clkb) v(xslice.s0) v(xslice.s0b) v(xslice.s1) v(xslice.s1b)
+wrdata lane_waves.txt v(pad_far) v(pad_near) v(clk) v(ck1) v(ck1b) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(vddq_die) v(vref) v(dqs_t_far) v(dqs_c_far) vm_ser#branch vm_ck#branch vm_pre#branch vm_stx#branch vm_drv#branch vm_sdrv#branch vm_srx#branch vm_rxs#branch vm_vref#branch v(clkb) v(xslice.s0) v(xslice.s0b) v(xslice.s1) v(xslice.s1b)
 echo "lane_done = 1"
 quit
 .endc

@@ -336,9 +336,14 @@ WAVES = [
     "w0", "w1", "w2", "w3", "w4", "w5", "w6", "w7",
     "vddq_die", "vref", "dqs_t_far", "dqs_c_far",
     "vm_ser", "vm_ck", "vm_pre", "vm_stx", "vm_drv", "vm_sdrv", "vm_srx", "vm_rxs", "vm_vref",
+    "clkb", "s0", "s0b", "s1", "s1b",
 ]
 VICTIM_METERS = {"vm_ser": "vdd", "vm_ck": "vdd", "vm_pre": "vdd", "vm_drv": "vddq", "vm_rxs": "vdd"}
 STROBE_METERS = {"vm_stx": "vdd", "vm_sdrv": "vddq", "vm_srx": "vdd", "vm_vref": "vddq"}
+# The DBI line is not simulated. Its driver and predriver are taken as the victim's, scaled by
+# the DBI line's own toggles over the compared bits, and its serialiser, clock buffers and
+# receive slice, which are clocked every bit, as the victim's unscaled.
+DBI_TOGGLED = ("vm_pre", "vm_drv")
 
 
 def received_words(t, waves, vdd):
@@ -371,6 +376,49 @@ def vref_offsets(t, vref, start, bits, dc):
         times = np.linspace(start + 8 * word * UI, start + 8 * (word + 1) * UI, 65)
         means.append(float(np.mean(measure.sample(t, vref, times))))
     return np.array(means) - dc
+
+
+def toggles(line, latency, bits):
+    """Changes of a sent line over the compared bits, the first from the bit before"""
+    span = line[latency - 1:latency + bits]
+    return int(np.count_nonzero(span[1:] != span[:-1]))
+
+
+def strobe_figures(t, waves, vdd, start, end):
+    """Strobe edges and swing on clk and clkb, and sampler clock to output, over the compared bits"""
+    figures = {}
+    edges, highs, lows, partial = [], [], [], 0
+    for name in ("clk", "clkb"):
+        clock = measure.clock_edges(t, waves[name], vdd, start, end)
+        for kind in ("rise", "fall"):
+            if clock[kind].size:
+                figures[f"strobe_{name}_{kind}_ps"] = 1e12 * clock[kind].max()
+                edges.append(clock[kind].max())
+        figures[f"strobe_{name}_high_mv"] = 1e3 * clock["high"].min()
+        figures[f"strobe_{name}_low_mv"] = 1e3 * clock["low"].max()
+        figures[f"strobe_{name}_partial_edges"] = clock["partial"]
+        partial += clock["partial"]
+        highs.append(clock["high"].min())
+        lows.append(clock["low"].max())
+
+    # Leave the edge figure out when an edge misses 20% or 80%, so that its row fails
+    if partial:
+        say(f"{partial} strobe edges do not span 20% to 80% of VDD, so no strobe_edge_ps")
+    else:
+        figures["strobe_edge_ps"] = 1e12 * max(edges)
+    swing = min(highs) - max(lows)
+    figures["strobe_swing_mv"] = 1e3 * swing
+    figures["strobe_swing_pct"] = 100.0 * swing / vdd
+
+    # S0 decides on clk and S1 on clkb
+    delays = []
+    for clock, q, qb in (("clk", "s0", "s0b"), ("clkb", "s1", "s1b")):
+        found = measure.clock_to_output(t, waves[clock], waves[q], waves[qb], vdd / 2, start, end)
+        figures[f"sampler_{q}_clkq_ps"] = 1e12 * found.max()
+        figures[f"sampler_{q}_decisions"] = found.size
+        delays.append(found.max())
+    figures["sampler_clkq_ps"] = 1e12 * max(delays)
+    return figures
 
 
 def run_lane(run_dir, header, netlist, corner, params, model):
@@ -421,12 +469,20 @@ def run_lane(run_dir, header, netlist, corner, params, model):
     width_err = 100.0 * abs(model_eye["width"] - eye["width"]) / eye["width"]
 
     # energy over the same span
-    meters = {"victim": [], "strobe": []}
+    meters = {"victim": [], "strobe": [], "dbi": []}
     for group, table in (("victim", VICTIM_METERS), ("strobe", STROBE_METERS)):
         for name, supply in table.items():
             meters[group].append((measure.charge(t, waves[name], start, window_end), corner[supply]))
+    victim_toggles = toggles(lanes[:, VICTIM], latency, bits)
+    dbi_toggles = toggles(lanes[:, DBI_LANE], latency, bits)
+    if victim_toggles == 0:
+        raise SystemExit("lane: the victim does not toggle over the compared bits")
+    for name, (q, v) in zip(VICTIM_METERS, meters["victim"]):
+        scale = dbi_toggles / victim_toggles if name in DBI_TOGGLED else 1.0
+        meters["dbi"].append((q * scale, v))
     energy = measure.energy_pj_per_bit(meters, bits)
     bounce = measure.peak_to_peak(t, waves["vddq_die"], start, window_end)
+    strobe = strobe_figures(t, waves, vdd, start, window_end)
 
     np.savetxt(run_dir / "lane_bits.txt", np.column_stack([received[:bits], window]),
                fmt="%d", header="received sent")
@@ -456,6 +512,11 @@ def run_lane(run_dir, header, netlist, corner, params, model):
     print(f"latency_bits = {latency}")
     print(f"lane_delay_code = {code}")
     print(f"lane_cpu_s = {lane_cpu:.1f}")
+    for name, value in strobe.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
+    print(f"victim_toggles = {victim_toggles}")
+    print(f"dbi_toggles = {dbi_toggles}")
+    print(f"dbi_share_fj_bit = {sum(q * v for q, v in meters['dbi']) / 8 / bits * 1e15:.3f}")
     for group in ("victim", "strobe"):
         for (name, _), (q, v) in zip(
             (VICTIM_METERS if group == "victim" else STROBE_METERS).items(), meters[group]

@@ -157,6 +157,83 @@ def rising_edges(t, v, level):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
+def _crossings(t, v, level):
+    above = v > level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    times = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return times, above[index + 1]
+
+
+def clock_edges(t, v, vdd, t_start, t_end):
+    """20-80% rise and fall times, the count of edges short of either level, and the high and low
+    levels of each phase of a clock"""
+    t, v = _trace(t, v)
+    t_start, t_end = _inside(t, [t_start, t_end])
+    middle, rising = _crossings(t, v, vdd / 2)
+    inside = np.flatnonzero((middle >= t_start) & (middle <= t_end))
+    if inside.size < 4:
+        raise ValueError("fewer than four clock edges in the window")
+    lows, _ = _crossings(t, v, 0.2 * vdd)
+    highs, _ = _crossings(t, v, 0.8 * vdd)
+
+    # Pair each mid-level crossing with its 20% and 80% crossings between its neighbours
+    rises, falls = [], []
+    partial = 0
+    for index in inside:
+        before = middle[index - 1] if index > 0 else t[0]
+        after = middle[index + 1] if index + 1 < middle.size else t[-1]
+        first, last = (lows, highs) if rising[index] else (highs, lows)
+        start = first[(first > before) & (first <= middle[index])]
+        end = last[(last >= middle[index]) & (last < after)]
+        # An edge that stops short of 20% or 80% has no edge time, so it counts as partial.
+        if start.size == 0 or end.size == 0:
+            partial += 1
+            continue
+        (rises if rising[index] else falls).append(end[0] - start[-1])
+
+    # Levels of each whole phase between two mid-level crossings
+    highs_seen, lows_seen = [], []
+    for index in inside[:-1]:
+        if index + 1 not in inside:
+            continue
+        keep = (t > middle[index]) & (t < middle[index + 1])
+        if not np.any(keep):
+            raise ValueError("a clock phase holds no samples")
+        if rising[index]:
+            highs_seen.append(v[keep].max())
+        else:
+            lows_seen.append(v[keep].min())
+    if not highs_seen or not lows_seen:
+        raise ValueError("the window holds no whole clock period")
+    return {"rise": np.array(rises), "fall": np.array(falls), "partial": partial,
+            "high": np.array(highs_seen), "low": np.array(lows_seen)}
+
+
+def clock_to_output(t, clock, q, qb, level, t_start, t_end):
+    """Delay from each rising clock edge in the window to the later crossing of a complementary
+    output pair, at the edges where the pair changes"""
+    t, clock = _trace(t, clock)
+    _, q = _trace(t, q)
+    _, qb = _trace(t, qb)
+    edges = rising_edges(t, clock, level)
+    q_times, _ = _crossings(t, q, level)
+    qb_times, _ = _crossings(t, qb, level)
+    delays = []
+    for index in np.flatnonzero((edges >= t_start) & (edges <= t_end)):
+        after = edges[index + 1] if index + 1 < edges.size else t[-1]
+        a = q_times[(q_times > edges[index]) & (q_times < after)]
+        b = qb_times[(qb_times > edges[index]) & (qb_times < after)]
+        if a.size == 0 and b.size == 0:
+            continue
+        if a.size != 1 or b.size != 1:
+            raise ValueError(f"the outputs cross {a.size} and {b.size} times after the edge at "
+                             f"{edges[index]:.4e} s")
+        delays.append(max(a[0], b[0]) - edges[index])
+    if not delays:
+        raise ValueError("no decision changes the outputs in the window")
+    return np.array(delays)
+
+
 def charge(t, i, t_start, t_end):
     times, current = _window(t, i, t_start, t_end)
     return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times)))
@@ -271,7 +348,7 @@ def width_at(t, v, bits, t0, ui, vth, step=1e-12):
 # Energy
 
 def energy_pj_per_bit(meters, bits):
-    known = {"victim", "strobe", "bench", "decap"}
+    known = {"victim", "strobe", "dbi", "bench", "decap"}
     unknown = set(meters) - known
     if unknown:
         raise ValueError(f"unknown meter groups: {sorted(unknown)}")
@@ -280,7 +357,7 @@ def energy_pj_per_bit(meters, bits):
 
     # Sum charge times voltage per counted group
     energy = {}
-    for group in ("victim", "strobe"):
+    for group in ("victim", "strobe", "dbi"):
         pairs = meters.get(group)
         if not pairs:
             raise ValueError(f"no {group} meters")
@@ -298,5 +375,5 @@ def energy_pj_per_bit(meters, bits):
             total += charge_coulomb * volts
         energy[group] = total
 
-    # Share the strobe path over the byte's nine lines
-    return (energy["victim"] + energy["strobe"] / 9) / bits * 1e12
+    # Share the strobe path over the byte's nine lines and the DBI line over its eight data bits
+    return (energy["victim"] + energy["strobe"] / 9 + energy["dbi"] / 8) / bits * 1e12

@@ -292,30 +292,88 @@ def test_eye_bad_input_fails():
         measure.width_at(t, v, bits, 0.0, UI, None)
 
 
+# Strobe edges and sampler delay
+
+def trapezoid(t, period, edge, low, high, delay=0.0):
+    phase = np.mod(t - delay, period)
+    rise = np.clip(phase / edge, 0.0, 1.0)
+    fall = np.clip((phase - period / 2) / edge, 0.0, 1.0)
+    return low + (high - low) * (rise - fall)
+
+
+def test_clock_edges_of_a_trapezoid():
+    # A 0 to 0.7 V ramp of 50 ps takes 30 ps from 0.14 V to 0.56 V
+    t = np.arange(0.0, 5e-9, 0.5e-12)
+    v = trapezoid(t, 250e-12, 50e-12, 0.0, 0.7, delay=10e-12)
+    clock = measure.clock_edges(t, v, 0.7, 1e-9, 4e-9)
+    assert clock["partial"] == 0
+    assert np.allclose(clock["rise"], 30e-12, atol=0.1e-12)
+    assert np.allclose(clock["fall"], 30e-12, atol=0.1e-12)
+    assert np.allclose(clock["high"], 0.7) and np.allclose(clock["low"], 0.0)
+    assert clock["rise"].size == 12
+
+
+def test_clock_edges_of_a_partial_swing():
+    t = np.arange(0.0, 5e-9, 0.5e-12)
+    v = trapezoid(t, 250e-12, 50e-12, 0.05, 0.5, delay=10e-12)
+    clock = measure.clock_edges(t, v, 0.7, 1e-9, 4e-9)
+    assert clock["rise"].size == 0 and clock["fall"].size == 0 and clock["partial"] == 24
+    assert np.allclose(clock["high"], 0.5) and np.allclose(clock["low"], 0.05)
+    with pytest.raises(ValueError):
+        measure.clock_edges(t, v, 0.7, 1e-9, 1.1e-9)
+
+
+def test_clock_to_output_at_changing_decisions():
+    t = np.arange(0.0, 3e-9, 0.5e-12)
+    clock = trapezoid(t, 250e-12, 20e-12, 0.0, 0.7)
+    decisions = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1]
+    q = np.zeros_like(t)
+    for index, bit in enumerate(decisions):
+        # mid-level of the clock rise at index * 250 ps + 10 ps, outputs cross 30 ps later
+        settle = index * 250e-12 + 40e-12
+        previous = decisions[index - 1] if index else 0
+        q += (bit - previous) * 0.7 * np.clip((t - settle) / 10e-12 + 0.5, 0.0, 1.0)
+    qb = 0.7 - q
+    delays = measure.clock_to_output(t, clock, q, qb, 0.35, 0.0, 2.9e-9)
+    changes = sum(1 for a, b in zip([0] + decisions[:-1], decisions) if a != b)
+    assert delays.size == changes
+    assert np.allclose(delays, 30e-12, atol=0.1e-12)
+
+
+def test_clock_to_output_without_decisions_fails():
+    t = np.arange(0.0, 3e-9, 0.5e-12)
+    clock = trapezoid(t, 250e-12, 20e-12, 0.0, 0.7)
+    with pytest.raises(ValueError):
+        measure.clock_to_output(t, clock, np.zeros_like(t), np.full_like(t, 0.7), 0.35, 0.0, 2.9e-9)
+
+
 # Energy
 
-METERS = {"victim": [(0.4e-12, 1.0), (0.6e-12, 1.0)], "strobe": [(9e-12, 1.0)], "bench": [(8e-12, 1.0)]}
+METERS = {"victim": [(0.4e-12, 1.0), (0.6e-12, 1.0)], "strobe": [(9e-12, 1.0)], "dbi": [(0.8e-12, 1.0)],
+          "bench": [(8e-12, 1.0)]}
 
 
-def test_energy_counts_victim_and_ninth_of_strobe():
-    assert measure.energy_pj_per_bit(METERS, 10) == pytest.approx(0.2, rel=1e-9)
-    assert measure.energy_pj_per_bit({**METERS, "decap": [(5e-12, 1.0)]}, 10) == pytest.approx(0.2, rel=1e-9)
+def test_energy_counts_victim_ninth_of_strobe_and_eighth_of_dbi():
+    assert measure.energy_pj_per_bit(METERS, 10) == pytest.approx(0.21, rel=1e-9)
+    assert measure.energy_pj_per_bit({**METERS, "decap": [(5e-12, 1.0)]}, 10) == pytest.approx(0.21, rel=1e-9)
 
 
 def test_energy_scales_with_supply_voltage():
-    meters = {"victim": [(1e-12, 0.7)], "strobe": [(9e-12, 0.7)]}
-    assert measure.energy_pj_per_bit(meters, 10) == pytest.approx(0.14, rel=1e-9)
+    meters = {"victim": [(1e-12, 0.7)], "strobe": [(9e-12, 0.7)], "dbi": [(0.8e-12, 0.7)]}
+    assert measure.energy_pj_per_bit(meters, 10) == pytest.approx(0.147, rel=1e-9)
 
 
 @pytest.mark.parametrize("meters, bits", [
-    ({"victim": [(1e-12, 1.0)], "strobe": [(9e-12, 1.0)], "clock": [(1e-12, 1.0)]}, 10),
-    ({"victim": [(1e-12, 1.0)]}, 10),
-    ({"strobe": [(9e-12, 1.0)]}, 10),
-    ({"victim": [], "strobe": [(9e-12, 1.0)]}, 10),
-    ({"victim": [(1e-12, 1.0)], "strobe": [(9e-12, 1.0)]}, 0),
-    ({"victim": [(-1e-12, 1.0)], "strobe": [(9e-12, 1.0)]}, 10),
-    ({"victim": [(1e-12,)], "strobe": [(9e-12, 1.0)]}, 10),
-    ({"victim": [(math.nan, 1.0)], "strobe": [(9e-12, 1.0)]}, 10),
+    ({"victim": [(1e-12, 1.0)], "strobe": [(9e-12, 1.0)], "dbi": [(1e-12, 1.0)], "clock": [(1e-12, 1.0)]}, 10),
+    ({"victim": [(1e-12, 1.0)], "dbi": [(1e-12, 1.0)]}, 10),
+    ({"strobe": [(9e-12, 1.0)], "dbi": [(1e-12, 1.0)]}, 10),
+    ({"victim": [(1e-12, 1.0)], "strobe": [(9e-12, 1.0)]}, 10),
+    ({"victim": [], "strobe": [(9e-12, 1.0)], "dbi": [(1e-12, 1.0)]}, 10),
+    ({"victim": [(1e-12, 1.0)], "strobe": [(9e-12, 1.0)], "dbi": [(1e-12, 1.0)]}, 0),
+    ({"victim": [(-1e-12, 1.0)], "strobe": [(9e-12, 1.0)], "dbi": [(1e-12, 1.0)]}, 10),
+    ({"victim": [(1e-12, 1.0)], "strobe": [(9e-12, 1.0)], "dbi": [(-1e-12, 1.0)]}, 10),
+    ({"victim": [(1e-12,)], "strobe": [(9e-12, 1.0)], "dbi": [(1e-12, 1.0)]}, 10),
+    ({"victim": [(math.nan, 1.0)], "strobe": [(9e-12, 1.0)], "dbi": [(1e-12, 1.0)]}, 10),
 ])
 def test_energy_bad_input_fails(meters, bits):
     with pytest.raises(ValueError):
