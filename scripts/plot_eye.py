@@ -40,7 +40,9 @@ def save_small(figure, output):
 def run_name(run_dir):
     parts = Path(run_dir).resolve().parts
     if len(parts) >= 3 and parts[-3] == "spec":
-        return f"signoff sim signoff/kradex.toml {parts[-2]} --corner {parts[-1]}"
+        corner, _, wscale = parts[-1].partition("_wscale_")
+        at = f" --at wscale={wscale}" if wscale else ""
+        return f"signoff sim signoff/kradex.toml {parts[-2]} --corner {corner}{at}"
     return str(run_dir)
 
 
@@ -88,6 +90,20 @@ def main():
     start = summary["start_s"]
     bits = summary["bits"]
     say(f"{bits} bits at {corner} from {run_dir}")
+
+    # measure the eye again from the run's own waveform and bits
+    try:
+        sent = np.loadtxt(run_dir / "lane_bits.txt", dtype=int, ndmin=2)[:, 1]
+        measured = measure.eye(t, waves["pad_far"], sent, start, ui)
+    except (OSError, IndexError, ValueError) as failure:
+        say(f"no eye from {run_dir}: {failure}")
+        return 1
+    stored = (summary["height_v"], summary["width_ui"], summary["centre_tau_s"])
+    found = (measured["height"], measured["width_ui"], measured["centre_tau"])
+    if not np.allclose(found, stored, rtol=1e-6, atol=1e-15):
+        say(f"{run_dir} reports another eye than the eye measure gives, so it was made with another "
+            f"measure: {stored} against {found}")
+        return 1
 
     # fold two UI around the eye centre
     centre = start + summary["centre_tau_s"]

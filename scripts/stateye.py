@@ -164,6 +164,7 @@ def opening(taus, errors, ber):
     """Widest run of times below the error ratio, its width and centre"""
     good = errors < ber
     best = (0.0, float(taus[np.argmin(errors)]))
+    touches = False
     start = None
     for index, flag in enumerate(np.append(good, False)):
         if flag and start is None:
@@ -172,7 +173,12 @@ def opening(taus, errors, ber):
             width = (index - start) * STEP_PS
             if width > best[0]:
                 best = (width, float(0.5 * (taus[start] + taus[index - 1])))
+                touches = start == 0 or index == good.size
             start = None
+
+    # A widest run cut by either end of the times has an unknown width, so it fails here.
+    if touches:
+        raise ValueError("the opening reaches the end of its time span, so its width is not found")
     return best
 
 

@@ -50,6 +50,21 @@ def test_opening_picks_the_widest_run():
     assert width == pytest.approx(30.0)
 
 
+def test_opening_cut_by_the_span_fails():
+    taus = np.arange(0.0, 100.0, stateye.STEP_PS)
+    errors = np.ones(taus.size)
+    errors[taus >= 60] = 0.0
+    with pytest.raises(ValueError, match="end of its time span"):
+        stateye.opening(taus, errors, 0.5)
+    with pytest.raises(ValueError, match="end of its time span"):
+        stateye.opening(taus, errors[::-1], 0.5)
+
+    # A narrower run at the end beside a whole wider run is no fault
+    errors[(taus >= 10) & (taus < 55)] = 0.0
+    width, _ = stateye.opening(taus, errors, 0.5)
+    assert width == pytest.approx(45.0)
+
+
 def test_eye_centre_of_a_clean_ramp():
     centre, width = stateye.eye_centre(synthetic())
     # the mid-swing crossing is 20 ps into the 40 ps ramp that starts 50 ps after launch
