@@ -106,6 +106,12 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Driver dead time with doubled wire loads.** At ss with wscale = 2 the pull-up dead time is 10.06 ps, just over the project's own 3 to 10 ps, because the doubled gate-net loads slow the predriver's pull-up turn-on more than its pull-down turn-off. The rise-minus-fall skew stays at 0.15 ps there. It is listed in the pending file.
 
+**Strobe buffer too weak for its net.** In the lane at ss with doubled wire loads the strobe at the samplers swung 38 to 532 mV with 20-80% edges of 102 ps (of VDD), because the two-stage buffer of 8 and 32 fins drives about 145 fF of route, slices, samplers and divider. A four-stage chain that kept 32 fins at its output was no faster (100/74 ps in a bench of the buffer on the lane's net), because the output stage sets the edge. A taper of 8, 20, 64 and 160 fins gave 21/16 ps rail to rail in the lane there, with 0 errors and the sampler resolving 20 mV in 29.5 ps on that clock. With the sharper buffer the model's sampler deck read its polarity after the fourth decision at ff and every search ran to its limit, which a read at 900 ps fixes. The buffer is not merged yet.
+
+**Delay line steps over mismatch.** With a threshold draw on each device, the 1-fin taps and pass gates gave a coarse-boundary step sigma of about 2.6 ps at ss. Taps and pass gates of 24 fins, with their loads scaled, cut it to 0.55 ps over 8 seeds (mean 2.67 ps, mean + 4 sigma 4.87 ps, worst step 5.01 ps on seed 4). The first resize put the mean boundary step at 3.85 ps, because the wider devices removed the wire share of each tap's delay (24.3 to 17.9 ps a tap), and fine loads of 28 fins brought it back. The mismatch bench's short code sequence (a 750 ps coarse slot without the skip pulse, 120 ps fine settling) differs from a full sweep of the same seed by 1.74 ps against 0.1 ps, and costs 1,800 CPU s for ss and ff, so the line and the bench are not merged yet.
+
+**Eye clipped at the end of its fold.** At ss with doubled wire loads the eye measure read 246.8 mV and 0.581 UI, because it folded every bit over a fixed 0 to 249 ps and returned the last sample where the passing span reached the end. The same waveform folded about the eye's own centre over 3 UI gives 294.99 mV and 0.7027 UI, and the model's errors against it fall from 35.3% and 36.0% to 13.18% and 12.46% (lane at ss with wscale 2 on commit f5f4bef, circuits of commit b14c6a2). The measure now folds about the centre over 3 UI and fails when a passing span touches either end. The statistical eye had the same latent fault without meeting it (its clean eye ends 35 ps before its window at ss with doubled wire loads), and now fails the same way.
+
 ## Vref under kickback
 
 **Vref more than 3 mV off with 3 pF alone.** With about 3 pF of decoupling split across the byte, Vref at the decision instant was −4.0 mV at tt (code 63), −6.0 mV at ff and −2.8 mV at ss. The evaluating sampler draws charge from the line as its clock passes the tail threshold, and the partner sampler returns its charge only late in the falling edge of its own clock, about 15 ps later with 50 ps strobe edges, so Vref dips for about 25 ps around the decision. Three attempts at tt, code 63: 8-fin precharge devices (−3.6 mV), a PMOS tail precharge (−3.75 mV) and an lvt tail (−3.2 mV). An rvt tail gave −1.8 mV at tt but −4.4 mV at ff. The tail became an nmos_sram device, which gives −1.1 mV at tt, +0.5 mV at ss and −2.4 mV at ff (`vref_kick`), and costs sampler resolution (16.7 to 20.1 ps at ss against 50 ps). Without decoupling the kick is −66 mV with the old tail and +30 mV with the new one, so the 3 pF stays.
@@ -202,6 +208,6 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Settling set by Vref.** Supplies settle in 99 ps, the strobe reaches its final phase in 0.81 ns at tt (1.87 ns at ss with doubled wire loads and code 127), and every word is right from the third ck1 edge. Vref, with its 3 pF and initial condition, dips 0.85 to 1.95 mV during the supply ramp, so it sets the settling. The reset is released at 2.03 ns, 32 bits settle and the run ends at 23 ns.
 
-**Sign-off run over its CPU budget.** The sign-off run of commit 58ad59a took 258 CPU minutes (37.5 minutes on 8 cores) against about 200. The four lanes take about 111 of it with their model parts, the dly bench about 53, because the retimed coarse select added 28% to the line's devices (498 against 390) and the drift runs added 10 ns to a 64 ns sweep, and the eleven model-bench runs (four model, four lane, three under the planted sampler fault) spend about 47 in their block decks and Verilator builds. Eight runs side by side also raise each run's CPU time by 12 to 24% over a lone run. Attempts: the lane's method, step and settling were trimmed (trap at 2 ps, no KLU, 32 settling bits, 23 ns), which was kept. dly at a 3 ps step limit saved only 6% and moved steps by up to 0.09 ps, and rx_slice at a 2 ps limit saved nothing, so neither was kept. The serialiser at a 2 ps limit ran 40% faster with its delays within 0.08 ps, which was kept. The budget stays open in the pending list. The model part is now run once for the lane and model benches at a corner, which saves 4 to 5 CPU minutes a lane. The logic flow then added about 104 CPU minutes on its own (126 in the sign-off run, beside the lanes), so the sign-off run of commit 1d1ccb4 took 392 CPU minutes and 60.3 minutes on 8 cores. A third round cut the flow to 84 CPU minutes (routing layers, above) and the dly bench's drift runs by about 2 CPU minutes over its four runs, and found no exact cut in the other block benches, which take about 95 CPU minutes together (dly 52, rx_slice 11, dly_switch 9, vref_kick 8, serialiser 8). The IBIS generator and bench add about 6 CPU minutes, and the model's strobe deck on a toggling train about 1 a model part. The four lanes with their model parts (about 110), the block benches (about 95) and the flow (84) alone exceed the budget, so it stays open. The sign-off run of commit 15b44cc took 335 CPU minutes and 60.1 minutes on 8 cores. The budget is now 100 minutes of a clean-clone run on two cores, which took 77 minutes and 149 CPU minutes on commit 5fa7f32 with two stores of earlier results in place. Those stores were removed (the model part shared by the lane and model benches, and the route reused by the derate fault), and the controller was made leaner, which cut the flow from 2,243 to 1,375 CPU s on one thread. The sign-off run of commit 356457a then took 103.7 minutes and 188 CPU minutes on two cores: lanes 786 to 1,008 CPU s each with their own model part, dly 1,528 s over four runs, the flow 1,379 s, and the planted faults 1,913 s, of which 1,383 s is the derate fault's second flow. That flow runs on one thread after the other faults have finished, so the last 20 minutes use one core. The next cut is to let the flow take both cores where it runs alone, and to look at the dly bench, the largest block bench.
+**Sign-off run over its CPU budget.** The sign-off run of commit 58ad59a took 258 CPU minutes (37.5 minutes on 8 cores) against about 200. The four lanes take about 111 of it with their model parts, the dly bench about 53, because the retimed coarse select added 28% to the line's devices (498 against 390) and the drift runs added 10 ns to a 64 ns sweep, and the eleven model-bench runs (four model, four lane, three under the planted sampler fault) spend about 47 in their block decks and Verilator builds. Eight runs side by side also raise each run's CPU time by 12 to 24% over a lone run. Attempts: the lane's method, step and settling were trimmed (trap at 2 ps, no KLU, 32 settling bits, 23 ns), which was kept. dly at a 3 ps step limit saved only 6% and moved steps by up to 0.09 ps, and rx_slice at a 2 ps limit saved nothing, so neither was kept. The serialiser at a 2 ps limit ran 40% faster with its delays within 0.08 ps, which was kept. The budget stays open in the pending list. The model part is now run once for the lane and model benches at a corner, which saves 4 to 5 CPU minutes a lane. The logic flow then added about 104 CPU minutes on its own (126 in the sign-off run, beside the lanes), so the sign-off run of commit 1d1ccb4 took 392 CPU minutes and 60.3 minutes on 8 cores. A third round cut the flow to 84 CPU minutes (routing layers, above) and the dly bench's drift runs by about 2 CPU minutes over its four runs, and found no exact cut in the other block benches, which take about 95 CPU minutes together (dly 52, rx_slice 11, dly_switch 9, vref_kick 8, serialiser 8). The IBIS generator and bench add about 6 CPU minutes, and the model's strobe deck on a toggling train about 1 a model part. The four lanes with their model parts (about 110), the block benches (about 95) and the flow (84) alone exceed the budget, so it stays open. The sign-off run of commit 15b44cc took 335 CPU minutes and 60.1 minutes on 8 cores. The budget is now 100 minutes of a clean-clone run on two cores, which took 77 minutes and 149 CPU minutes on commit 5fa7f32 with two stores of earlier results in place. Those stores were removed (the model part shared by the lane and model benches, and the route reused by the derate fault), and the controller was made leaner, which cut the flow from 2,243 to 1,375 CPU s on one thread. The sign-off run of commit 356457a then took 103.7 minutes and 188 CPU minutes on two cores: lanes 786 to 1,008 CPU s each with their own model part, dly 1,528 s over four runs, the flow 1,379 s, and the planted faults 1,913 s, of which 1,383 s is the derate fault's second flow. That flow runs on one thread after the other faults have finished, so the last 20 minutes use one core. The flow now takes the cores it may run on, up to four, whatever signoff sets OMP_NUM_THREADS to: on two cores it ran in 12 minutes 24 seconds and 1,303 CPU s with the same figures (commit d9a0f47, run alone under taskset on two cores), against about 23 minutes on one. The next cut is the dly bench, the largest block bench.
 
 **Instance multiplier on OSDI devices.** `m` on a subcircuit instance scaled the resistors and capacitors inside but not the BSIM-CMG devices, whose current stayed at one copy, and nested subcircuits stopped with a parameter mismatch. So the eight identical vref_kick lines and the six serialiser predriver loads stay as separate instances.
