@@ -80,6 +80,10 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **First coarse step long with doubled wire loads.** With the fine stage split, the sweep at ss with wscale = 2 still gave 5.57 ps at index 7 to 8 on the falling edge. Tap 0 carried two wire loads, one at the top level and one inside its tap, so its step was 1.8 ps longer than the others. A heavier and a lighter input buffer moved it by +0.25 and −0.1 ps. The extra load was removed, which brought the step within 0.2 ps of the other taps.
 
+**Strobe buffer too weak for its net.** In the lane at ss with doubled wire loads the strobe at the samplers swung 38 to 532 mV with 20-80% edges of 102 ps (of VDD), because the two-stage buffer of 8 and 32 fins drives about 145 fF of route, slices, samplers and divider. A four-stage chain that kept 32 fins at its output was no faster (100/74 ps in a bench of the buffer on the lane's net), because the output stage sets the edge. A taper of 8, 20, 64 and 160 fins gave 21/16 ps rail to rail in the lane there, with 0 errors and the sampler resolving 20 mV in 29.5 ps on that clock. With the sharper buffer the model's sampler deck read its polarity after the fourth decision at ff and every search ran to its limit, which a read at 900 ps fixes. The buffer is not merged yet.
+
+**Delay line steps over mismatch.** With a threshold draw on each device, the 1-fin taps and pass gates gave a coarse-boundary step sigma of about 2.6 ps at ss. Taps and pass gates of 24 fins, with their loads scaled, cut it to 0.55 ps over 8 seeds (mean 2.67 ps, mean + 4 sigma 4.87 ps, worst step 5.01 ps on seed 4). The first resize put the mean boundary step at 3.85 ps, because the wider devices removed the wire share of each tap's delay (24.3 to 17.9 ps a tap), and fine loads of 28 fins brought it back. The mismatch bench's short code sequence (a 750 ps coarse slot without the skip pulse, 120 ps fine settling) differs from a full sweep of the same seed by 1.74 ps against 0.1 ps, and costs 1,800 CPU s for ss and ff, so the line and the bench are not merged yet.
+
 ## Lane
 
 **Lane run killed at its time-out.** The first lane run at tt took longer than the bench's 30 minutes and was stopped with no figures. The lane holds about 2,000 BSIM-CMG devices, and at a 1 to 2 ps step each device evaluation costs about 10 µs, so 27 ns of lane took about 40 minutes with other runs beside it. The run was shortened to 23 words (25 ns, still 33 settling bits and 128 compared bits), the bench time-out raised to 60 minutes, and the byte's current sources were put on the clock sources' own breakpoints (below).
@@ -105,10 +109,6 @@ Each entry gives what failed, the cause and the fix, in the order met.
 **Eye closed at ss with doubled wire loads.** With every wire load doubled the lane's far-end eye at ss is 245.8 mV and 0.581 UI with no errors in 128 bits, against 322.6 mV and 0.731 UI at wscale 1 and the specification's 300 mV and 0.6 UI. The doubled loads on the transmit side (the 10 fF pad route, the select and clock nets) slow the final mux, predriver and pad edges, which adds ISI and data-dependent jitter. The transmit path has not been resized for it yet, and the two stretch rows stay open.
 
 **Driver dead time with doubled wire loads.** At ss with wscale = 2 the pull-up dead time is 10.06 ps, just over the project's own 3 to 10 ps, because the doubled gate-net loads slow the predriver's pull-up turn-on more than its pull-down turn-off. The rise-minus-fall skew stays at 0.15 ps there. It is listed in the pending file.
-
-**Strobe buffer too weak for its net.** In the lane at ss with doubled wire loads the strobe at the samplers swung 38 to 532 mV with 20-80% edges of 102 ps (of VDD), because the two-stage buffer of 8 and 32 fins drives about 145 fF of route, slices, samplers and divider. A four-stage chain that kept 32 fins at its output was no faster (100/74 ps in a bench of the buffer on the lane's net), because the output stage sets the edge. A taper of 8, 20, 64 and 160 fins gave 21/16 ps rail to rail in the lane there, with 0 errors and the sampler resolving 20 mV in 29.5 ps on that clock. With the sharper buffer the model's sampler deck read its polarity after the fourth decision at ff and every search ran to its limit, which a read at 900 ps fixes. The buffer is not merged yet.
-
-**Delay line steps over mismatch.** With a threshold draw on each device, the 1-fin taps and pass gates gave a coarse-boundary step sigma of about 2.6 ps at ss. Taps and pass gates of 24 fins, with their loads scaled, cut it to 0.55 ps over 8 seeds (mean 2.67 ps, mean + 4 sigma 4.87 ps, worst step 5.01 ps on seed 4). The first resize put the mean boundary step at 3.85 ps, because the wider devices removed the wire share of each tap's delay (24.3 to 17.9 ps a tap), and fine loads of 28 fins brought it back. The mismatch bench's short code sequence (a 750 ps coarse slot without the skip pulse, 120 ps fine settling) differs from a full sweep of the same seed by 1.74 ps against 0.1 ps, and costs 1,800 CPU s for ss and ff, so the line and the bench are not merged yet.
 
 **Eye clipped at the end of its fold.** At ss with doubled wire loads the eye measure read 246.8 mV and 0.581 UI, because it folded every bit over a fixed 0 to 249 ps and returned the last sample where the passing span reached the end. The same waveform folded about the eye's own centre over 3 UI gives 294.99 mV and 0.7027 UI, and the model's errors against it fall from 35.3% and 36.0% to 13.18% and 12.46% (lane at ss with wscale 2 on commit f5f4bef, circuits of commit b14c6a2). The measure now folds about the centre over 3 UI and fails when a passing span touches either end. The statistical eye had the same latent fault without meeting it (its clean eye ends 35 ps before its window at ss with doubled wire loads), and now fails the same way.
 
