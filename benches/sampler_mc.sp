@@ -3,15 +3,20 @@
 * supplies
 Vdd vdd 0 {vdd}
 
-* clock source and local inverter pair, as in the sampler bench but rising near 25 ps
+* strobe as the lane delivers it
+* A copy of the delay line's 1-fin and 4-fin output inverters drives rx_clkbuf, which carries
+* the route and the other eight lines' slices of the lane's clk net.
+.param slice_clk_ff=3.60f
 Vclk clksrc 0 pulse(0 {vdd} 5p 20p 20p 105p 250p)
 Rclk clksrc clkin 100
-Npd1 clkm clkin vdd vdd pmos_lvt l=20n nfin=6
-Nd1 clkm clkin 0 0 nmos_lvt l=20n nfin=6
-Npd2 clkdrv clkm vdd vdd pmos_lvt l=20n nfin=24
-Nd2 clkdrv clkm 0 0 nmos_lvt l=20n nfin=24
-Cclkm clkm 0 {0.15f*cscale*wscale}
-Cclkdrv clkdrv 0 {0.15f*cscale*wscale}
+Nd1 split clkin 0 0 nmos_lvt l=20n nfin=1
+Npd1 split clkin vdd vdd pmos_lvt l=20n nfin=1
+Nd2 dout split 0 0 nmos_lvt l=20n nfin=4
+Npd2 dout split vdd vdd pmos_lvt l=20n nfin=4
+Csplit split 0 {0.15f*cscale*wscale}
+Cdout dout 0 {0.15f*cscale*wscale}
+Xbuf dout clkdrv vdd 0 rx_clkbuf
+Cclk clkdrv 0 {(45f+0.15f)*cscale*wscale+8*slice_clk_ff+8*0.15f*cscale*wscale}
 Vmclk clkdrv clk 0
 
 * vref at half of vddq through the ladder impedance, byte route and the byte's decoupling
@@ -49,10 +54,10 @@ Cqb qb 0 {0.15f*cscale*wscale}
 * starting guesses for the operating point
 * Without them every run steps gmin or the sources for about 300 iterations, more than
 * the transient itself, because the output latch and both load flops are bistable.
-.nodeset v(clksrc)=0 v(clkin)=0 v(clkm)={vdd} v(clkdrv)=0 v(clk)=0
+.nodeset v(clksrc)=0 v(clkin)=0 v(split)={vdd} v(dout)=0 v(xbuf.mid)={vdd} v(clkdrv)=0 v(clk)=0
 .nodeset v(vrefsrc)={vddq/2} v(vref)={vddq/2} v(insrc)={vddq/2} v(pad)={vddq/2}
 .nodeset v(xs.outm)={vdd} v(xs.outp)={vdd} v(xs.fp)={vdd} v(xs.fm)={vdd} v(xs.tail)={0.75*vdd}
-.nodeset v(xs.nq)={history*vdd} v(xs.nb)={(1-history)*vdd}
+.nodeset v(xs.sbuf)=0 v(xs.rbuf)=0 v(xs.pq)={vdd} v(xs.pb)={vdd}
 .nodeset v(xfq.ckn)={vdd} v(xfq.ckp)=0 v(xfq.m)={history*vdd} v(xfq.mb)={(1-history)*vdd}
 .nodeset v(xfq.mf1)={vdd} v(xfq.mf2)=0 v(xfq.s)={(1-history)*vdd} v(fq)={history*vdd}
 .nodeset v(xfq.sf1)={(1-history)*vdd} v(xfq.sf2)={(1-history)*vdd}
@@ -76,13 +81,18 @@ set margin = 0.5
 set fine_range = 0.15
 
 * read times in ps
-* The outp-outm differential 9 ps after the clock edge follows the input over tens of mV.
-* At 14 ps it carries the latch's own offset too but follows only about 1 mV, so it steers
-* the last steps. The output latch can take 40 ps to flip near the threshold.
-set coarse_ps = 9
-set fine_ps = 14
-set decide_ps = 75
-set late_ps = 130
+* Reads are timed from the start of evaluation, where the outputs' common mode has fallen
+* to 90% of the supply, because the lane's strobe buffer gives a slow clock edge whose
+* 50% point says little about when the tail turns on. The outp-outm differential 4 ps
+* later follows the input over tens of mV. At 9 ps it carries the latch's own offset too
+* but follows only a few mV, so it steers the last steps. A decision can take 40 ps
+* to reach q and qb near the threshold. The first run stops late enough for any clock edge, later
+* ones just past the decision read.
+set coarse_ps = 4
+set fine_ps = 9
+set decide_ps = 45
+set late_ps = 100
+set start_bound_ps = 150
 
 * supply and input levels
 op
@@ -145,28 +155,34 @@ while $sample lt $samples
       while $undecided
         let tries = $tries + 1
         set tries = "$&tries"
-        let stop_time = ($decide + 5) * 1e-12
+        let stop_time = ($start_bound_ps + $decide + 5) * 1e-12
         tran 1p $&stop_time 0 1p
         let vhalf = $vsup / 2
         let clk_time = -1
+        let start_time = -1
         let q_end = -100
         let qb_end = -100
         let coarse = 1e9
         let fine = 1e9
         meas tran clk_time when v(clk)=$&vhalf rise=1
         let clk_ps = clk_time * 1e12
+        let common = (v(xs.outp) + v(xs.outm)) / 2
+        let start_level = 0.9 * $vsup
+        meas tran start_time when common=$&start_level fall=1
         let diff = v(xs.outp) - v(xs.outm)
-        let read_time = clk_time + $coarse_ps * 1e-12
+        let read_time = start_time + $coarse_ps * 1e-12
         meas tran coarse find diff at=$&read_time
-        let read_time = clk_time + $fine_ps * 1e-12
+        let read_time = start_time + $fine_ps * 1e-12
         meas tran fine find diff at=$&read_time
-        let decide_time = $decide * 1e-12
+        let decide_time = start_time + $decide * 1e-12
         meas tran q_end find v(q) at=$&decide_time
         meas tran qb_end find v(qb) at=$&decide_time
-        if (clk_time lt 0) or (q_end lt -50) or (qb_end lt -50) or (coarse gt 1e8) or (fine gt 1e8)
+        if (clk_time lt 0) or (start_time lt clk_time) or (q_end lt -50) or (qb_end lt -50) or (coarse gt 1e8) or (fine gt 1e8)
           echo "sampler_mc: a measure failed at sample $sample history $history"
           quit 1
         end
+        let start_bound_ps = start_time * 1e12 + 5
+        set start_bound_ps = "$&start_bound_ps"
         if abs(q_end - qb_end) ge vhalf
           set undecided = 0
         else

@@ -147,20 +147,24 @@ def thresholds(rows, vdd, resolution=RESOLUTION_MV):
     return found
 
 
-def offsets(found, samples):
-    """Offset (centre of the two history thresholds) and half hysteresis of samples 1 to N, in mV"""
-    centre, half = [], []
+def history_thresholds(found, samples):
+    """Threshold after a 0 and after a 1 of samples 1 to N, in mV, one row a sample"""
+    rows = []
     for sample in range(1, samples + 1):
         missing = [history for history in HISTORIES if (sample, history) not in found]
         if missing:
             raise MismatchError(f"sample {sample} has no threshold after history {missing[0]}")
-        after = [0.5 * sum(found[(sample, history)]) for history in HISTORIES]
-        centre.append(0.5 * (after[0] + after[1]))
-        half.append(0.5 * (after[0] - after[1]))
+        rows.append([0.5 * sum(found[(sample, history)]) for history in HISTORIES])
     extra = sorted({key[0] for key in found} - set(range(1, samples + 1)))
     if extra:
         raise MismatchError(f"thresholds for sample {extra[0]}, which was not drawn")
-    return np.array(centre), np.array(half)
+    return np.array(rows)
+
+
+def offsets(after):
+    """Offset (centre of the two history thresholds) and hysteresis (after 0 less after 1), in mV"""
+    after = np.asarray(after, dtype=float)
+    return after.mean(axis=1), after[:, 0] - after[:, 1]
 
 
 def sample_sigma(values):
@@ -220,20 +224,33 @@ def main():
         say(f"searching in {deck}")
         spice.run(deck, spice.FAILURES, marker="sampler_mc_done = 1")
 
-        # Reduce the decisions to offsets
+        # Reduce the decisions to thresholds and offsets
         rows = read_steps(steps)
-        centre, half = offsets(thresholds(rows, vdd), options.samples)
+        after = history_thresholds(thresholds(rows, vdd), options.samples)
+        centre, hysteresis = offsets(after)
+        sigma = sample_sigma(centre)
+        sigma_after = [sample_sigma(after[:, column]) for column in range(len(HISTORIES))]
     except (MismatchError, spice.SpiceError) as failure:
         raise SystemExit(f"sampler_mc: {failure}")
 
-    np.savetxt(folder / "sampler_mc_offsets.txt", np.column_stack([np.arange(1, centre.size + 1), centre, half]),
-               fmt=["%d", "%.3f", "%.3f"], header="sample offset_mv half_hysteresis_mv")
-    sigma = sample_sigma(centre)
+    # Write the thresholds of every sample
+    numbers = np.arange(1, centre.size + 1)
+    table = np.column_stack([numbers, after[:, 0], after[:, 1], centre, hysteresis])
+    np.savetxt(folder / "sampler_mc_offsets.txt", table, fmt=["%d", "%.3f", "%.3f", "%.3f", "%.3f"],
+               header="sample after_0_mv after_1_mv offset_mv hysteresis_mv")
+    say("sample  after 0 mV  after 1 mV  offset mV  hysteresis mV")
+    for number, after_0, after_1, offset, difference in table:
+        say(f"{int(number):6d}  {after_0:10.3f}  {after_1:10.3f}  {offset:9.3f}  {difference:13.3f}")
+
     print(f"offset_sigma_mv = {sigma:.3f}")
+    print(f"offset_sigma_after_0_mv = {sigma_after[0]:.3f}")
+    print(f"offset_sigma_after_1_mv = {sigma_after[1]:.3f}")
+    print(f"offset_sigma_worse_mv = {max(sigma_after):.3f}")
     print(f"samples = {centre.size}")
     print(f"mean_mv = {centre.mean():.3f}")
     print(f"max_abs_mv = {np.abs(centre).max():.3f}")
-    print(f"hysteresis_mv = {half.mean():.3f}")
+    print(f"hysteresis_mv = {np.abs(hysteresis).max():.3f}")
+    print(f"hysteresis_mean_mv = {hysteresis.mean():.3f}")
     print(f"steps_per_search = {rows.shape[0] / (2 * centre.size):.2f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     if options.max_sigma is not None and sigma > options.max_sigma:

@@ -35,11 +35,20 @@ def write_steps(path, rows):
 def test_sampler_devices_from_the_circuit():
     ports, devices = sampler_mc.sampler_devices((ROOT / "circuits" / "rx_sampler.sp").read_text())
     assert ports[:2] == ["inp", "vref"]
-    assert len(devices) == 19
+    assert len(devices) == 23
     by_name = {name: (gate, fins) for name, gate, fins in devices}
     assert by_name["ninp"] == ("inp", 64)
     assert by_name["nref"] == ("vref", 64)
     assert by_name["nlm"][1] == 16 and by_name["nplp"][1] == 16
+
+
+def test_latch_sees_the_strongarm_only_through_matched_buffers():
+    _, devices = sampler_mc.sampler_devices((ROOT / "circuits" / "rx_sampler.sp").read_text())
+    on_outm = sorted(fins for _, gate, fins in devices if gate == "outm")
+    on_outp = sorted(fins for _, gate, fins in devices if gate == "outp")
+    assert on_outm == on_outp
+    gates_of_latch = {gate for name, gate, _ in devices if name in ("nq1", "nq2", "nb1", "nb2")}
+    assert not gates_of_latch & {"outm", "outp"}
 
 
 def test_sampler_devices_missing_cell_fails():
@@ -103,16 +112,28 @@ def test_offsets_known_answer():
     rows = np.array(search(1, 0, 3.0) + search(1, 1, -1.0) + search(2, 1, 7.0) + search(2, 0, 11.0))
     found = sampler_mc.thresholds(rows, VDD)
     assert found[(1, 0)] == pytest.approx((2.925, 3.075))
-    centre, half = sampler_mc.offsets(found, 2)
+    after = sampler_mc.history_thresholds(found, 2)
+    assert after == pytest.approx(np.array([[3.0, -1.0], [11.0, 7.0]]))
+    centre, hysteresis = sampler_mc.offsets(after)
     assert centre == pytest.approx([1.0, 9.0])
-    assert half == pytest.approx([2.0, 2.0])
+    assert hysteresis == pytest.approx([4.0, 4.0])
 
 
 def test_offsets_histories_in_either_order():
-    first = sampler_mc.offsets(sampler_mc.thresholds(np.array(search(1, 0, 3.0) + search(1, 1, -1.0)), VDD), 1)
-    second = sampler_mc.offsets(sampler_mc.thresholds(np.array(search(1, 0, -1.0) + search(1, 1, 3.0)), VDD), 1)
-    assert first[0] == pytest.approx(second[0])
-    assert first[1] == pytest.approx(-second[1])
+    first = sampler_mc.history_thresholds(sampler_mc.thresholds(np.array(search(1, 0, 3.0) + search(1, 1, -1.0)), VDD), 1)
+    second = sampler_mc.history_thresholds(sampler_mc.thresholds(np.array(search(1, 0, -1.0) + search(1, 1, 3.0)), VDD), 1)
+    assert sampler_mc.offsets(first)[0] == pytest.approx(sampler_mc.offsets(second)[0])
+    assert sampler_mc.offsets(first)[1] == pytest.approx(-sampler_mc.offsets(second)[1])
+
+
+def test_worst_hysteresis_and_worse_history_sigma():
+    rows = np.array(search(1, 0, 3.0) + search(1, 1, 2.0) + search(2, 0, -4.0) + search(2, 1, -1.0)
+                    + search(3, 0, 1.0) + search(3, 1, 1.0))
+    after = sampler_mc.history_thresholds(sampler_mc.thresholds(rows, VDD), 3)
+    _, hysteresis = sampler_mc.offsets(after)
+    assert np.abs(hysteresis).max() == pytest.approx(3.0)
+    worse = max(sampler_mc.sample_sigma(after[:, column]) for column in (0, 1))
+    assert worse == pytest.approx(sampler_mc.sample_sigma([3.0, -4.0, 1.0]))
 
 
 def test_swapped_outputs_move_the_threshold_the_other_way():
@@ -137,12 +158,19 @@ def test_one_sided_search_fails():
 def test_missing_history_fails():
     found = sampler_mc.thresholds(np.array(search(1, 0, 3.0) + search(2, 0, 1.0) + search(2, 1, 0.0)), VDD)
     with pytest.raises(sampler_mc.MismatchError):
-        sampler_mc.offsets(found, 2)
+        sampler_mc.history_thresholds(found, 2)
+
+
+def test_undrawn_sample_fails():
+    found = sampler_mc.thresholds(np.array(search(1, 0, 3.0) + search(1, 1, 2.0) + search(2, 0, 1.0)), VDD)
+    with pytest.raises(sampler_mc.MismatchError):
+        sampler_mc.history_thresholds(found, 1)
 
 
 def test_steps_file_round_trip(tmp_path):
     path = write_steps(tmp_path / "steps.txt", search(1, 0, 3.0) + search(1, 1, -1.0))
-    centre, _ = sampler_mc.offsets(sampler_mc.thresholds(sampler_mc.read_steps(path), VDD), 1)
+    after = sampler_mc.history_thresholds(sampler_mc.thresholds(sampler_mc.read_steps(path), VDD), 1)
+    centre, _ = sampler_mc.offsets(after)
     assert centre == pytest.approx([1.0])
 
 
