@@ -46,8 +46,8 @@ Cq q 0 {0.15f*cscale*wscale}
 Cqb qb 0 {0.15f*cscale*wscale}
 
 * previous decision held in the output latch
-* The threshold moves with the state of the set-reset latch, so every search runs once
-* after a 0 and once after a 1, and the offset is the centre of the two thresholds.
+* Every search runs once after a 0 and once after a 1, so that any pull of the set-reset
+* latch's state on the threshold shows as hysteresis. The offset is the centre of the two.
 .param history=0
 .ic v(q)={history*vdd} v(qb)={(1-history)*vdd}
 
@@ -57,7 +57,8 @@ Cqb qb 0 {0.15f*cscale*wscale}
 .nodeset v(clksrc)=0 v(clkin)=0 v(split)={vdd} v(dout)=0 v(xbuf.mid)={vdd} v(clkdrv)=0 v(clk)=0
 .nodeset v(vrefsrc)={vddq/2} v(vref)={vddq/2} v(insrc)={vddq/2} v(pad)={vddq/2}
 .nodeset v(xs.outm)={vdd} v(xs.outp)={vdd} v(xs.fp)={vdd} v(xs.fm)={vdd} v(xs.tail)={0.75*vdd}
-.nodeset v(xs.sbuf)=0 v(xs.rbuf)=0 v(xs.pq)={vdd} v(xs.pb)={vdd}
+.nodeset v(xs.sinv)=0 v(xs.rinv)=0 v(xs.sbuf)={vdd} v(xs.rbuf)={vdd}
+.nodeset v(xs.nq)={history*vdd} v(xs.nb)={(1-history)*vdd}
 .nodeset v(xfq.ckn)={vdd} v(xfq.ckp)=0 v(xfq.m)={history*vdd} v(xfq.mb)={(1-history)*vdd}
 .nodeset v(xfq.mf1)={vdd} v(xfq.mf2)=0 v(xfq.s)={(1-history)*vdd} v(fq)={history*vdd}
 .nodeset v(xfq.sf1)={(1-history)*vdd} v(xfq.sf2)={(1-history)*vdd}
@@ -72,8 +73,8 @@ set noaskquit
 .include sampler_mc_draws.inc
 
 * search settings in mV
-* The limit is 80 mV because at ff the threshold after a 0 reaches 28 to 40 mV on some seeds,
-* where the latch's history adds about 14 mV to the offset.
+* The limit is four times the largest threshold seen over the 64 seeds at any corner, so that
+* a search on a changed circuit stops on the limit only when its offset is far out.
 set limit = 80
 set resolution = 0.2
 set max_steps = 16
@@ -90,7 +91,7 @@ set fine_range = 0.15
 * ones just past the decision read.
 set coarse_ps = 4
 set fine_ps = 9
-set decide_ps = 45
+set decide_ps = 55
 set late_ps = 100
 set start_bound_ps = 150
 
@@ -294,7 +295,7 @@ while $sample lt $samples
     let centre = ($lo + $hi) / 2
     let target = ($lo_coarse + $hi_coarse) / 2
     let fine_slope = ($hi_fine - $lo_fine) / $width
-    if fine_slope gt 0.05
+    if fine_slope gt 0.01
       set fine_slope = "$&fine_slope"
     end
     if $history eq 0

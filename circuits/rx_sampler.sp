@@ -22,22 +22,26 @@ Npfm fp clk vdd vdd pmos_lvt l=20n nfin=4
 Npfp fm clk vdd vdd pmos_lvt l=20n nfin=4
 
 * output buffers
-* Inverters take the StrongARM outputs, so that each output sees the same gate load
-* whatever the latch holds. Loading the latch directly moved the threshold with the last decision.
-Nbm sbuf outm vss vss nmos_lvt l=20n nfin=3 $ 3 fins: the 6-fin gate load the outputs had before
-Npbm sbuf outm vdd vdd pmos_lvt l=20n nfin=3 $ balanced, trips near mid-rail
-Nbp rbuf outp vss vss nmos_lvt l=20n nfin=3 $ matched to the outm buffer
-Npbp rbuf outp vdd vdd pmos_lvt l=20n nfin=3 $ matched
+* Two inverters stand between each StrongARM output and the set-reset latch. A latch
+* on the outputs themselves loaded them by its state, so the threshold followed the last decision.
+Nim sinv outm vss vss nmos_lvt l=20n nfin=2 $ 2+4 fins: the 6-fin gate load the outputs had before
+Npim sinv outm vdd vdd pmos_lvt l=20n nfin=4 $ p-heavy, trips early on the falling output
+Nip rinv outp vss vss nmos_lvt l=20n nfin=2 $ matched to the outm side
+Npip rinv outp vdd vdd pmos_lvt l=20n nfin=4 $ matched
+Nbm sbuf sinv vss vss nmos_lvt l=20n nfin=4 $ n-heavy, its falling edge sets the latch
+Npbm sbuf sinv vdd vdd pmos_lvt l=20n nfin=2 $ recovers while clk is low
+Nbp rbuf rinv vss vss nmos_lvt l=20n nfin=4 $ matched to the outm side
+Npbp rbuf rinv vdd vdd pmos_lvt l=20n nfin=2 $ matched
 
-* nor set-reset latch
-Nq1 q rbuf vss vss nmos_lvt l=20n nfin=3 $ 3 fins: pulls down behind a 3-fin buffer
-Nq2 q qb vss vss nmos_lvt l=20n nfin=3
-Npq1 pq rbuf vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: a two-high stack raises q as fast as the nand did
-Npq2 q qb pq vdd pmos_lvt l=20n nfin=6 $ next to q, so pq is already high when qb falls
-Nb1 qb sbuf vss vss nmos_lvt l=20n nfin=3 $ matched to the q side
-Nb2 qb q vss vss nmos_lvt l=20n nfin=3
-Npb1 pb sbuf vdd vdd pmos_lvt l=20n nfin=6 $ matched
-Npb2 qb q pb vdd pmos_lvt l=20n nfin=6
+* nand set-reset latch
+Npq1 q sbuf vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: raises q, the edge the resolution is read on
+Npq2 q qb vdd vdd pmos_lvt l=20n nfin=2 $ holds only
+Nq1 q sbuf nq vss nmos_lvt l=20n nfin=3
+Nq2 nq qb vss vss nmos_lvt l=20n nfin=3
+Npb1 qb rbuf vdd vdd pmos_lvt l=20n nfin=4 $ matched to the q side
+Npb2 qb q vdd vdd pmos_lvt l=20n nfin=2
+Nb1 qb rbuf nb vss nmos_lvt l=20n nfin=3
+Nb2 nb q vss vss nmos_lvt l=20n nfin=3
 
 * internal wiring
 Ctail tail vss {0.15f*cscale*wscale}
@@ -45,8 +49,10 @@ Cfp fp vss {0.15f*cscale*wscale}
 Cfm fm vss {0.15f*cscale*wscale}
 Coutm outm vss {0.15f*cscale*wscale}
 Coutp outp vss {0.15f*cscale*wscale}
+Csinv sinv vss {0.15f*cscale*wscale}
+Crinv rinv vss {0.15f*cscale*wscale}
 Csbuf sbuf vss {0.15f*cscale*wscale}
 Crbuf rbuf vss {0.15f*cscale*wscale}
-Cpq pq vss {0.15f*cscale*wscale}
-Cpb pb vss {0.15f*cscale*wscale}
+Cnq nq vss {0.15f*cscale*wscale}
+Cnb nb vss {0.15f*cscale*wscale}
 .ends rx_sampler

@@ -35,7 +35,7 @@ def write_steps(path, rows):
 def test_sampler_devices_from_the_circuit():
     ports, devices = sampler_mc.sampler_devices((ROOT / "circuits" / "rx_sampler.sp").read_text())
     assert ports[:2] == ["inp", "vref"]
-    assert len(devices) == 23
+    assert len(devices) == 27
     by_name = {name: (gate, fins) for name, gate, fins in devices}
     assert by_name["ninp"] == ("inp", 64)
     assert by_name["nref"] == ("vref", 64)
