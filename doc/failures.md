@@ -50,6 +50,10 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Offset search stopped at ff.** With the offset rows held at every corner, `sampler_mc` at ff stopped on seed 21, whose threshold after a 0 lies between 27.7 and 40 mV, because the search gave up when a probe reached its 40 mV limit. The threshold after a 0 sits 9 to 14 mV above the one after a 1 at ff (the latch's history, design review M3). The limit is now 80 mV, and the bench gives 5.84 mV of offset sigma at ff, 5.81 at ss and 5.72 at tt, the last as before (`signoff sim signoff/kradex.toml sampler_mc` at each corner, 64 seeds).
 
+**Threshold following the last decision.** The NAND set-reset latch sat on outm and outp. Its input NMOS had its source at ground after a 0 and floating after a 1, so each StrongARM output saw a load that depended on the latch's state (design review M3). Over the 64 seeds `sampler_mc` at tt gave 9.09 to 10.13 mV between the threshold after a 0 and the one after a 1 (commit 4600b87). Inverters of 3+3 fins into a NOR latch took the hysteresis to 0.14 mV at tt, 0.15 mV at ss and 0.11 mV at ff (commit 0af0b49), but the sampler's resolution at ss went from 20.10 to 36.71 ps, and from 22.49 to 43.26 ps with doubled wire loads (`sampler` at ss). The balanced inverter switches only at mid-rail, and q then rises after qb has fallen, through a two-high PMOS stack (10.7 ps to outm at mid-rail, then 7.3, 8.8 and 10.0 ps). Each output now drives two inverters, a 2-fin N and 4-fin P one that trips early on the falling output and a 4-fin N and 2-fin P one whose falling edge sets the NAND latch through a single 4-fin PMOS. The first inverter keeps the 6-fin gate load the outputs had before, and its output is low whatever the latch holds. The sampler resolves 20 mV in 24.25 ps at ss and 28.43 ps with doubled wire loads (`sampler` at ss, commit bac4f0d). The hysteresis is 0.13 mV at tt, 0.16 mV at ss and 0.12 mV at ff, within the search's 0.2 mV bracket, and the offset sigma is 5.37, 5.49 and 5.43 mV (`sampler_mc` at each corner, 64 seeds). The mean threshold over the seeds fell from 6.88 to 2.76 mV at tt, so the latch was also part of the systematic offset. Vref under kickback stays within its rows at −0.76 mV at ss and −2.42 mV at ff, with spreads of 0.68 and 1.37 mV (`vref_kick`).
+
+**Mismatch search lost on the strobe buffer's edge.** With the sampler clocked through rx_clkbuf on the lane's clk load, the clock at tt has 20 to 80% edges of 38 ps, and the tail turns on about 16 ps after the 50% point. The outp-outm differential read 9 ps after that point was −0.15 mV on every input level, so the regula falsi had no slope and each search took 5.2 steps. Reads are now timed from the moment the outputs' common mode falls to 90% of the supply. At ss 106 of 701 runs then needed the late rerun, and the fine slope there (about 0.024 V/mV) was below the 0.05 V/mV that the search would learn. A decision read 55 ps after that moment, with slopes learnt down to 0.01 V/mV, cut a 12-seed run at ss from 22.8 to 15.1 CPU s with no late reruns. The bench takes 63 CPU s at tt and ff and 85 at ss, against 33 to 34 with the ideal clock and the unbuffered latch.
+
 ## Serialiser
 
 **Final mux over budget at ss.** The first tx_mux2 was lvt with 3-fin stacks and a 4-fin output, and took 21.1 ps at ss into six predriver inputs against 20 ps. The falling output, set through the p-side select stack, was the slow edge. The mux became slvt with 4-fin stacks and a 5-fin output, which gives 14.1 ps at ss (`serialiser` bench).
