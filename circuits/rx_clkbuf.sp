@@ -1,8 +1,16 @@
 * strobe distribution buffer
+* The output stage sets the edge on the byte's clock net (about 145 fF with
+* doubled wire loads), so the chain tapers up to it by about 2.5 to 3 a stage.
 .subckt rx_clkbuf in out vdd vss
-Nn1 mid in vss vss nmos_lvt l=20n nfin=8 $ 8 fins: a quarter of the output stage
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=8
-Nn2 out mid vss vss nmos_lvt l=20n nfin=32 $ 32 fins: sharp edges into 70 fF of samplers and route, 115 fF at doubled wire
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=32
-Cmid mid vss {0.15f*cscale*wscale}
+Nn1 mid1 in vss vss nmos_lvt l=20n nfin=8 $ 8 fins: keeps the delay line output load as it was
+Np1 mid1 in vdd vdd pmos_lvt l=20n nfin=8
+Nn2 mid2 mid1 vss vss nmos_lvt l=20n nfin=20 $ 20 fins: 2.5 times the input stage
+Np2 mid2 mid1 vdd vdd pmos_lvt l=20n nfin=20
+Nn3 mid3 mid2 vss vss nmos_lvt l=20n nfin=64 $ 64 fins: 3.2 times, fan-out near 2.5 onto the output gates
+Np3 mid3 mid2 vdd vdd pmos_lvt l=20n nfin=64
+Nn4 out mid3 vss vss nmos_lvt l=20n nfin=160 $ 160 fins: edges under 25 ps into the whole clock net at ss
+Np4 out mid3 vdd vdd pmos_lvt l=20n nfin=160
+Cmid1 mid1 vss {0.15f*cscale*wscale}
+Cmid2 mid2 vss {0.15f*cscale*wscale}
+Cmid3 mid3 vss {0.15f*cscale*wscale}
 .ends rx_clkbuf
