@@ -10,9 +10,12 @@ Kradex lane, one DQ at 8 Gb/s
 .include benches/rx_slice.inc
 
 * clock loads of the byte's other eight slices, from the rx_slice and sampler benches at tt
+* The figures are device gate loads. Each slice pin also carries its own route share
+* (slice_route), which scales with the wire like every other route.
 .param slice_clk_ff=3.60f slice_clkb_ff=3.84f slice_ck2_ff=0.47f slice_ck2b_ff=0.93f
 .param slice_ck1_ff=0.93f slice_ck1b_ff=1.86f sampler_cin_ff=4.11f
 .param logic_clk_ff=2f dly_in_ff=0.6f
+.param slice_route={0.15f*cscale*wscale}
 
 * transmit die supplies and meters
 * The lane starts from zero and ramps its supplies, because the operating point of the
@@ -131,17 +134,17 @@ Cdoutb doutb 0 {0.15f*cscale*wscale}
 * strobe distribution to 18 samplers and the divider
 Xbuf_t dout clk vdd_srx 0 rx_clkbuf
 Xbuf_c doutb clkb vdd_srx 0 rx_clkbuf
-Cclk clk 0 {(45f+0.15f)*cscale*wscale+8*slice_clk_ff}
-Cclkb clkb 0 {(45f+0.15f)*cscale*wscale+8*slice_clkb_ff}
+Cclk clk 0 {(45f+0.15f)*cscale*wscale+8*(slice_clk_ff+slice_route)}
+Cclkb clkb 0 {(45f+0.15f)*cscale*wscale+8*(slice_clkb_ff+slice_route)}
 
 * byte divider
 Xdiv clk rst_n ck2 ck2b ck1 ck1b vdd_srx 0 rx_div
 Rrst rst_src rst_n 1k
 Crst rst_n 0 {0.15f*cscale*wscale}
-Cck2 ck2 0 {(30f+0.15f)*cscale*wscale+8*slice_ck2_ff}
-Cck2b ck2b 0 {(30f+0.15f)*cscale*wscale+8*slice_ck2b_ff}
-Cck1 ck1 0 {(30f+0.15f)*cscale*wscale+8*slice_ck1_ff+logic_clk_ff}
-Cck1b ck1b 0 {(30f+0.15f)*cscale*wscale+8*slice_ck1b_ff}
+Cck2 ck2 0 {(30f+0.15f)*cscale*wscale+8*(slice_ck2_ff+slice_route)}
+Cck2b ck2b 0 {(30f+0.15f)*cscale*wscale+8*(slice_ck2b_ff+slice_route)}
+Cck1 ck1 0 {(30f+0.15f)*cscale*wscale+8*(slice_ck1_ff+slice_route)+logic_clk_ff}
+Cck1b ck1b 0 {(30f+0.15f)*cscale*wscale+8*(slice_ck1b_ff+slice_route)}
 
 * Vref ladder across the byte, decoupled beside each of the nine slices
 Xvref vc5 vc4 vc3 vc2 vc1 vc0 vref vddq_ref 0 rx_vref
@@ -154,7 +157,7 @@ Xvref_dcap5 vref 0 rx_vref_dcap
 Xvref_dcap6 vref 0 rx_vref_dcap
 Xvref_dcap7 vref 0 rx_vref_dcap
 Xvref_dcap8 vref 0 rx_vref_dcap
-Cvref vref 0 {(30f+0.15f)*cscale*wscale+16*sampler_cin_ff}
+Cvref vref 0 {(30f+0.15f)*cscale*wscale+16*sampler_cin_ff+8*slice_route}
 
 * victim receive slice
 Xslice pad_far vref clk clkb ck2 ck2b ck1 ck1b w0 w1 w2 w3 w4 w5 w6 w7 vdd_rxs 0 rx_slice
