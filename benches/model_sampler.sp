@@ -3,16 +3,36 @@
 * supplies
 Vdd vdd 0 {vdd}
 
-* clock source and local inverter pair, as in the sampler bench, rising near 250 ps and every 250 ps
-Vclk clksrc 0 pulse(0 {vdd} 230p 20p 20p 105p 250p)
+* clock loads of the byte's other eight slices, as in the lane
+.param slice_clk_ff=3.60f slice_ck2_ff=0.47f slice_ck2b_ff=0.93f
+.param slice_ck1_ff=0.93f slice_ck1b_ff=1.86f logic_clk_ff=2f
+.param slice_route={0.15f*cscale*wscale}
+
+* strobe at the delay line output, a copy of its last two inverters, as in the sampler
+* bench, crossing mid-rail near 250 ps and every 250 ps
+Vclk clksrc 0 pulse(0 {vdd} 195p 20p 20p 105p 250p)
 Rclk clksrc clkin 100
-Npd1 clkm clkin vdd vdd pmos_lvt l=20n nfin=6
-Nd1 clkm clkin 0 0 nmos_lvt l=20n nfin=6
-Npd2 clkdrv clkm vdd vdd pmos_lvt l=20n nfin=24
-Nd2 clkdrv clkm 0 0 nmos_lvt l=20n nfin=24
-Cclkm clkm 0 {0.15f*cscale*wscale}
-Cclkdrv clkdrv 0 {0.15f*cscale*wscale}
-Vmclk clkdrv clk 0
+Npsplit split clkin vdd vdd pmos_lvt l=20n nfin=1
+Nnsplit split clkin 0 0 nmos_lvt l=20n nfin=1
+Npout dout split vdd vdd pmos_lvt l=20n nfin=4
+Nnout dout split 0 0 nmos_lvt l=20n nfin=4
+Csplit split 0 {0.15f*cscale*wscale}
+Cdout dout 0 {0.15f*cscale*wscale}
+
+* strobe buffer into the byte's clock net, with the byte divider on it
+* The sampler's own clock pin sits behind a meter, and the route and other slices on the net.
+Xbuf dout clknet vdd 0 rx_clkbuf
+Cclk clknet 0 {(45f+0.15f)*cscale*wscale+8*(slice_clk_ff+slice_route)}
+Vmclk clknet clk 0
+Vrst rstsrc 0 pwl(0 0 300p 0 325p {vdd})
+Rrst rstsrc rst_n 1k
+Crst rst_n 0 {0.15f*cscale*wscale}
+Xdiv clknet rst_n ck2 ck2b ck1 ck1b vdd 0 rx_div
+* The divider outputs carry the flops of all nine slices, since no slice is in this bench.
+Cck2 ck2 0 {(30f+0.15f)*cscale*wscale+9*(slice_ck2_ff+slice_route)}
+Cck2b ck2b 0 {(30f+0.15f)*cscale*wscale+9*(slice_ck2b_ff+slice_route)}
+Cck1 ck1 0 {(30f+0.15f)*cscale*wscale+9*(slice_ck1_ff+slice_route)+logic_clk_ff}
+Cck1b ck1b 0 {(30f+0.15f)*cscale*wscale+9*(slice_ck1b_ff+slice_route)}
 
 * vref through the ladder impedance, byte route and one decoupling unit
 Vref vrefsrc 0 {vddq/2}
@@ -57,9 +77,11 @@ wrdata model_sampler_resolve.txt v(clk) v(q) v(qb) v(pad) v(vref)
 * Each analysis opens a new plot, so the loop state is kept in shell variables.
 
 * polarity: the output that is high after the +15 mV edge
+* Read it well before the next edge, because at ff the strobe buffer clocks edge 4
+* and the sampler resolves it before 1000 ps.
 set pol = 1
-meas tran q3 find v(q) at=1000p
-meas tran b3 find v(qb) at=1000p
+meas tran q3 find v(q) at=900p
+meas tran b3 find v(qb) at=900p
 if b3 gt q3
   set pol = -1
 end
