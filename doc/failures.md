@@ -80,7 +80,9 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **First coarse step long with doubled wire loads.** With the fine stage split, the sweep at ss with wscale = 2 still gave 5.57 ps at index 7 to 8 on the falling edge. Tap 0 carried two wire loads, one at the top level and one inside its tap, so its step was 1.8 ps longer than the others. A heavier and a lighter input buffer moved it by +0.25 and −0.1 ps. The extra load was removed, which brought the step within 0.2 ps of the other taps.
 
-**Strobe buffer too weak for its net.** In the lane at ss with doubled wire loads the strobe at the samplers swung 38 to 532 mV with 20-80% edges of 102 ps (of VDD), because the two-stage buffer of 8 and 32 fins drives about 145 fF of route, slices, samplers and divider. A four-stage chain that kept 32 fins at its output was no faster (100/74 ps in a bench of the buffer on the lane's net), because the output stage sets the edge. A taper of 8, 20, 64 and 160 fins gave 21/16 ps rail to rail in the lane there, with 0 errors and the sampler resolving 20 mV in 29.5 ps on that clock. With the sharper buffer the model's sampler deck read its polarity after the fourth decision at ff and every search ran to its limit, which a read at 900 ps fixes. The buffer is not merged yet.
+**Strobe buffer too weak for its net.** In the lane at ss with doubled wire loads the strobe at the samplers swung 38 to 532 mV with 20-80% edges of 102 ps (of VDD), because the two-stage buffer of 8 and 32 fins drives about 145 fF of route, slices, samplers and divider. A four-stage chain that kept 32 fins at its output was no faster (100/74 ps in a bench of the buffer on the lane's net), because the output stage sets the edge. A taper of 8, 20, 64 and 160 fins gave 21/16 ps rail to rail in the lane there, with 0 errors and the sampler resolving 20 mV in 29.5 ps on that clock. With the sharper buffer the model's sampler deck read its polarity at 1000 ps, after the fourth decision at ff, and every search ran to its limit. It now reads the polarity at 900 ps, and the model trains at ff and ss (margins of 0.806 and 0.498 UI, commit ba65fe7). The taper is merged. The sampler bench now clocks its sampler through a copy of the delay line's last two inverters and rx_clkbuf into the lane's clock net with the byte divider on it. On that bench (commit ba65fe7) the strobe at the sampler has 20-80% edges of 8.5, 13.7 and 5.7 ps at tt, ss and ff and 21.4 ps at ss with wscale = 2, swings at least 102% of VDD, and the sampler resolves 20 mV in 17.0, 23.9, 13.9 and 29.4 ps. The lane at ss with wscale = 2 on the unskewed taper (commit e6aa938) gave 21.45 ps edges, a 677.7 mV swing, 39.7 ps from sampler clock to output and 0 errors.
+
+**Kickback over 3 mV at ff with the sharp strobe.** With the four-stage taper `vref_kick` gave −3.55 mV at ff (code 63), against −2.43 mV with the old two-stage buffer in the same deck, and −2.31 mV at tt and −1.33 mV at ss. A falling strobe resets the partner sampler, which then returns its kickback charge to Vref. With the old buffer the partner's clock passed 0.55 V 1.8 ps before the evaluating clock reached 0.25 V, and with the sharp taper only 0.16 ps before, so nothing offset the draw in the first 15 ps. Skewing the inner stages to 24/16 and 56/72 fins (NMOS/PMOS) made the falling output lead by 2.7 ps, but the deck found no operating point at ff. Stages of 22/18 and 56/72 fins lead by 1.6 ps and give −2.36 mV at ff, −0.86 mV at ss and −1.56 mV at tt (commit ba65fe7), with the strobe edges within 0.1 ps of the unskewed taper.
 
 **Delay line steps over mismatch.** With a threshold draw on each device, the 1-fin taps and pass gates gave a coarse-boundary step sigma of about 2.6 ps at ss. Taps and pass gates of 24 fins, with their loads scaled, cut it to 0.55 ps over 8 seeds (mean 2.67 ps, mean + 4 sigma 4.87 ps, worst step 5.01 ps on seed 4). The first resize put the mean boundary step at 3.85 ps, because the wider devices removed the wire share of each tap's delay (24.3 to 17.9 ps a tap), and fine loads of 28 fins brought it back. The mismatch bench's short code sequence (a 750 ps coarse slot without the skip pulse, 120 ps fine settling) differs from a full sweep of the same seed by 1.74 ps against 0.1 ps, and costs 1,800 CPU s for ss and ff, so the line and the bench are not merged yet.
 
