@@ -31,11 +31,12 @@ Nptap tap0 inb vdd vdd pmos_lvt l=20n nfin=1
 Cinb inb vss {0.15f*cscale*wscale}
 Nndum dum clkb vss vss nmos_lvt l=20n nfin=1
 Npdum dum clkb vdd vdd pmos_lvt l=20n nfin=1
-Ndum2 dum2 dum vss vss nmos_lvt l=20n nfin=1
+Nndum2 dum2 dum vss vss nmos_lvt l=20n nfin=1
 Npdum2 dum2 dum vdd vdd pmos_lvt l=20n nfin=1
 Cdum dum vss {0.15f*cscale*wscale}
 .ends strobe_rx
 
+* pairs and receivers at 0.2, 0.35 and 0.5 V
 Xleg_lo t_lo c_lo 0 strobe_leg cm=0.2
 Xleg_mid t_mid c_mid 0 strobe_leg cm=0.35
 Xleg_hi t_hi c_hi 0 strobe_leg cm=0.5
