@@ -54,7 +54,7 @@ Cqb qb 0 {0.15f*cscale*wscale}
 * starting guesses for the operating point
 * Without them every run steps gmin or the sources for about 300 iterations, more than
 * the transient itself, because the output latch and both load flops are bistable.
-.nodeset v(clksrc)=0 v(clkin)=0 v(split)={vdd} v(dout)=0 v(xbuf.mid)={vdd} v(clkdrv)=0 v(clk)=0
+.nodeset v(clksrc)=0 v(clkin)=0 v(split)={vdd} v(dout)=0 v(xbuf.mid1)={vdd} v(xbuf.mid2)=0 v(xbuf.mid3)={vdd} v(clkdrv)=0 v(clk)=0
 .nodeset v(vrefsrc)={vddq/2} v(vref)={vddq/2} v(insrc)={vddq/2} v(pad)={vddq/2}
 .nodeset v(xs.outm)={vdd} v(xs.outp)={vdd} v(xs.fp)={vdd} v(xs.fm)={vdd} v(xs.tail)={0.75*vdd}
 .nodeset v(xs.sinv)=0 v(xs.rinv)=0 v(xs.sbuf)={vdd} v(xs.rbuf)={vdd}
