@@ -173,5 +173,23 @@ sampler-mc-long:
 		--out $(MC_LONG)/run > $(MC_LONG).log 2>&1; \
 		status=$$?; cat $(MC_LONG).log; exit $$status
 
+# Short code sequence of the delay line mismatch run against a full sweep of one seed,
+# outside CI. The ss bench run gives the corner's header and cells, unless DLY_MC_RUN
+# already holds them.
+DLY_MC_COMPARE := build/dly_mc_compare
+DLY_MC_SEED ?= 4
+DLY_MC_RUN ?= $(DLY_MC_COMPARE)/sim/spec/dly_mc/ss
+
+.PHONY: dly-mc-compare
+
+dly-mc-compare:
+	@mkdir -p $(DLY_MC_COMPARE)
+	test -f $(DLY_MC_RUN)/header.spice || signoff sim $(CONFIG) dly_mc --corner ss -j 1 --out $(DLY_MC_COMPARE)/sim
+	/usr/bin/time -f "cpu: %U s user, %S s system, %e s elapsed" \
+		$(PYTHON) scripts/dly_mc.py --compare $(DLY_MC_SEED) \
+		--header $(DLY_MC_RUN)/header.spice --netlist $(DLY_MC_RUN)/cells.spice \
+		--out $(DLY_MC_COMPARE)/run > $(DLY_MC_COMPARE).log 2>&1; \
+		status=$$?; cat $(DLY_MC_COMPARE).log; exit $$status
+
 clean:
 	rm -rf build

@@ -1,0 +1,427 @@
+#!/usr/bin/env python3
+# Delay line steps under threshold mismatch
+
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "dly_mc.sp"
+CELL = "rx_dlyline"
+COPY = "rx_dlyline_mc"
+SEEDS = 8
+SIGMA_ONE_FIN = 0.025
+CODES = 128
+FINE = 8
+UI = 125e-12
+EDGE = 20e-12
+WAVE_COLUMNS = 5
+
+
+class MismatchError(ValueError):
+    pass
+
+
+def say(text):
+    print(f"dly_mc: {text}", file=sys.stderr, flush=True)
+
+
+# Netlist
+
+def subcircuits(netlist_text):
+    """Ports and body lines of every subcircuit, continuation lines joined and comments dropped"""
+    lines = []
+    for raw in netlist_text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise MismatchError(f"subcircuit {words[1]} opens inside {name}")
+            name = words[1].lower()
+            found[name] = ([word.lower() for word in words[2:]], [])
+        elif keyword == ".ends":
+            name = None
+        elif name is not None:
+            found[name][1].append(line)
+    if name is not None:
+        raise MismatchError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def flatten(cells, top=CELL):
+    """Device and element lines of one subcircuit with every instance expanded,
+    each device named by its instance path; returns ports, lines and (index, fins) of devices"""
+    if top not in cells:
+        raise MismatchError(f"the netlist holds no subcircuit {top}")
+    ports = cells[top][0]
+    lines, devices, used = [], [], set()
+
+    def expand(cell, path, nodes):
+        cell_ports, body = cells[cell]
+
+        def node(name):
+            name = name.lower()
+            if name == "0" or not path:
+                return name
+            if name in nodes:
+                return nodes[name]
+            return f"{path}_{name}"
+
+        for line in body:
+            words = line.split()
+            head = words[0].lower()
+            if head.startswith("x"):
+                child = words[-1].lower()
+                if child not in cells:
+                    raise MismatchError(f"{cell}: instance {words[0]} of unknown subcircuit {child}")
+                child_ports = cells[child][0]
+                if len(words) - 2 != len(child_ports):
+                    raise MismatchError(f"{cell}: instance {words[0]} has {len(words) - 2} nodes, "
+                                        f"{child} has {len(child_ports)} ports")
+                mapping = dict(zip(child_ports, (node(word) for word in words[1:-1])))
+                expand(child, f"{path}_{head}" if path else head, mapping)
+                continue
+            if head[0] == "n":
+                if len(words) < 6:
+                    raise MismatchError(f"{cell}: device line too short: {line}")
+                match = re.search(r"\bnfin\s*=\s*(\d+)", line, re.IGNORECASE)
+                if match is None:
+                    raise MismatchError(f"{cell}: device line without a fin count: {line}")
+                name = f"n{path}_{head[1:]}" if path else head
+                rest = " ".join(words[5:])
+                lines.append(f"{name} {' '.join(node(word) for word in words[1:5])} {rest}")
+                devices.append((len(lines) - 1, int(match.group(1))))
+            elif head[0] in "cr":
+                name = f"{head[0]}{path}_{head[1:]}" if path else head
+                lines.append(f"{name} {node(words[1])} {node(words[2])} {' '.join(words[3:])}")
+            else:
+                raise MismatchError(f"{cell}: element {words[0]} cannot be flattened")
+            if name in used:
+                raise MismatchError(f"{name} appears twice in the flattened line")
+            used.add(name)
+
+    expand(top, "", {port: port for port in ports})
+    if not devices:
+        raise MismatchError(f"{top} holds no transistors")
+    return ports, lines, devices
+
+
+def draw_thresholds(fins, seed, sigma_one_fin=SIGMA_ONE_FIN):
+    """Threshold shift in V of every device, drawn from the seed"""
+    fins = np.asarray(fins, dtype=float)
+    if fins.size == 0 or np.any(fins < 1):
+        raise MismatchError("need devices of one fin or more")
+    return np.random.default_rng(seed).standard_normal(fins.size) * sigma_one_fin / np.sqrt(fins)
+
+
+def write_line(path, ports, lines, devices, shifts):
+    # The OSDI BSIM-CMG lowers the threshold by delvtrand, so each device gets minus its shift.
+    out = list(lines)
+    for (index, _), shift in zip(devices, shifts):
+        out[index] += f" delvtrand={-shift:.6e}"
+    text = [f"* {COPY}: {CELL} flattened with its own threshold draw on every device, written by scripts/dly_mc.py",
+            f".subckt {COPY} {' '.join(ports)}"] + out + [f".ends {COPY}"]
+    Path(path).write_text("\n".join(text) + "\n")
+
+
+# Code sequence
+
+def gray_level(code, bit):
+    """Level of code bit 0 to 6, with the coarse field in Gray code"""
+    if bit >= 3:
+        coarse = code // FINE
+        return ((coarse ^ (coarse >> 1)) >> (bit - 3)) & 1
+    return (code >> bit) & 1
+
+
+def short_codes():
+    """Fine codes of tap 0 in order, then the first and last fine code of every later tap"""
+    codes = list(range(FINE))
+    for tap in range(1, CODES // FINE):
+        codes += [FINE * tap, FINE * tap + FINE - 1]
+    return codes
+
+
+def timing(wire):
+    """Fine settle, wait for the loading pulse, and the slot lengths of the dly bench"""
+    settle = 170e-12 + 230e-12 * (wire - 1)
+    load_wait = 100e-12 + 150e-12 * (wire - 1)
+    fine_slot = settle + 255e-12
+    coarse_slot = 900e-12 + load_wait + 100e-12 * (wire - 1)
+    return settle, load_wait, fine_slot, coarse_slot
+
+
+def schedule(codes, wire):
+    """Start time of each code and the end of the run"""
+    if len(codes) < 2:
+        raise MismatchError("a sequence needs two codes or more")
+    _, _, fine_slot, coarse_slot = timing(wire)
+    times = [0.0, 1.75e-9]
+    for index in range(1, len(codes)):
+        coarse = codes[index] // FINE != codes[index - 1] // FINE
+        times.append(times[-1] + (coarse_slot if coarse else fine_slot))
+    return np.array(times[:-1]), times[-1]
+
+
+def write_stimulus(path, codes, wire, vdd):
+    times, end = schedule(codes, wire)
+    lines = ["* code sources and run length, written by scripts/dly_mc.py"]
+    for bit in range(7):
+        points = ["0 0"]
+        level = 0
+        for start, code in zip(times[1:], codes[1:]):
+            new = gray_level(code, bit)
+            points.append(f"{start:.6e} {level * vdd:.4f}")
+            points.append(f"{start + EDGE:.6e} {new * vdd:.4f}")
+            level = new
+        if gray_level(codes[0], bit):
+            raise MismatchError("the sequence must start at code 0")
+        lines.append(f"Vcode{bit} code{bit}_src 0 pwl({' '.join(points)})")
+    lines.append(f".tran 1p {end:.6e} 0 2p uic")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return times, end
+
+
+# Measurement
+
+def read_waves(path):
+    """Time, dqs_t, dqs_c, strobe and strobeb from the run's written table"""
+    path = Path(path)
+    if not path.is_file():
+        raise MismatchError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as failure:
+        raise MismatchError(f"{path.name} is garbled: {failure}") from None
+    if data.shape[1] != WAVE_COLUMNS or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise MismatchError(f"{path.name} is garbled: {data.shape[1]} columns")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MismatchError(f"{path.name}: time does not increase")
+    return data
+
+
+def crossings(time, value, level, rising):
+    """Times where value crosses level in one direction, linearly interpolated"""
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index] - level, value[index + 1] - level
+    return time[index] + (time[index + 1] - time[index]) * v0 / (v0 - v1)
+
+
+def first_after(times, after):
+    found = times[times > after]
+    if found.size == 0:
+        raise MismatchError(f"no edge after {after * 1e12:.1f} ps")
+    return found[0]
+
+
+def measure(data, codes, starts, end, vdd, wire):
+    """Rising and falling delay in ps at each code of the sequence, read as the dly bench reads them"""
+    settle, load_wait, _, _ = timing(wire)
+    time = data[:, 0]
+    strobe_rise = crossings(time, data[:, 3], vdd / 2, True)
+    strobeb_rise = crossings(time, data[:, 4], vdd / 2, True)
+    differential = data[:, 1] - data[:, 2]
+    input_rise = crossings(time, differential, 0.0, True)
+    input_fall = crossings(time, differential, 0.0, False)
+    nexts = list(starts[1:]) + [end]
+    rise, fall = [], []
+    for index, code in enumerate(codes):
+        if index == 0:
+            after = 1.25e-9
+            out_r = first_after(strobe_rise, after)
+            out_f = first_after(strobeb_rise, after)
+        elif code // FINE != codes[index - 1] // FINE:
+            # Skip the pulse that loads the coarse register and the first one from the new tap.
+            loading = first_after(strobe_rise, starts[index] + load_wait)
+            skipped = first_after(strobe_rise, loading + 10e-12)
+            out_r = first_after(strobe_rise, skipped + 10e-12)
+            out_f = first_after(strobeb_rise, out_r + 10e-12)
+        else:
+            after = starts[index] + settle
+            out_r = first_after(strobe_rise, after)
+            out_f = first_after(strobeb_rise, after)
+        if out_r > nexts[index] or out_f > nexts[index]:
+            raise MismatchError(f"code {code}: output edge after the next code change")
+        if index == 0:
+            before_r, before_f = out_r - 2 * UI + 1e-12, out_f - 2 * UI + 1e-12
+        else:
+            before_r = out_r - rise[-1] * 1e-12 - UI
+            before_f = out_f - fall[-1] * 1e-12 - UI
+        rise.append((out_r - first_after(input_rise, before_r)) * 1e12)
+        fall.append((out_f - first_after(input_fall, before_f)) * 1e12)
+    return np.array(rise), np.array(fall)
+
+
+def steps(codes, rise, fall):
+    """Boundary steps (8c+7 to 8c+8) and fine steps (one code up within a tap) on both edges"""
+    position = {code: index for index, code in enumerate(codes)}
+    if len(position) != len(codes):
+        raise MismatchError("the sequence visits a code twice")
+    boundary, fine = [], []
+    for code in codes:
+        low = code - 1
+        if low not in position:
+            continue
+        pair = [edge[position[code]] - edge[position[low]] for edge in (rise, fall)]
+        (boundary if code % FINE == 0 else fine).extend(pair)
+    if not boundary:
+        raise MismatchError("the sequence holds no coarse boundary")
+    return np.array(boundary), np.array(fine)
+
+
+def pooled(boundary_by_seed, fine_by_seed):
+    """Pooled figures over every seed"""
+    if len(boundary_by_seed) < 2 or len(boundary_by_seed) != len(fine_by_seed):
+        raise MismatchError("pooled figures need two seeds or more")
+    boundary = np.concatenate(boundary_by_seed)
+    fine = np.concatenate(fine_by_seed)
+    every = np.concatenate([boundary, fine])
+    if boundary.size < 2 or not np.all(np.isfinite(every)):
+        raise MismatchError("a boundary sigma needs two or more finite steps")
+    mean, sigma = float(boundary.mean()), float(boundary.std(ddof=1))
+    return {
+        "boundary_mean_ps": mean,
+        "boundary_sigma_ps": sigma,
+        "boundary_low_ps": mean - 4 * sigma,
+        "boundary_high_ps": mean + 4 * sigma,
+        "worst_step_ps": float(every.max()),
+        "least_step_ps": float(every.min()),
+        "fine_mean_ps": float(fine.mean()) if fine.size else float("nan"),
+        "nonmonotonic": int(np.count_nonzero(every <= 0)),
+        "seeds": len(boundary_by_seed),
+    }
+
+
+# Run
+
+def run_seed(seed, codes, folder, header, netlist, flat, vdd, wire):
+    """One transient of the line with the seed's draws; returns rising and falling delays"""
+    work = Path(folder, f"seed{seed}")
+    work.mkdir(parents=True, exist_ok=True)
+    ports, lines, devices = flat
+    shifts = draw_thresholds([fins for _, fins in devices], seed) if seed > 0 else np.zeros(len(devices))
+    write_line(work / "dly_mc_line.inc", ports, lines, devices, shifts)
+    starts, end = write_stimulus(work / "dly_mc_stimulus.inc", codes, wire, vdd)
+    spice.write_spiceinit(work)
+    deck = spice.compose(DECK, work, header, netlist)
+    waves = work / "dly_mc_waves.txt"
+    waves.unlink(missing_ok=True)
+    spice.run(deck, spice.FAILURES, marker="dly_mc_done = 1")
+    rise, fall = measure(read_waves(waves), codes, starts, end, vdd, wire)
+    table = np.column_stack([codes, rise, fall])
+    np.savetxt(work / "dly_mc_table.txt", table, fmt=["%d", "%.4f", "%.4f"], header="code rise_ps fall_ps")
+    waves.unlink()
+    return rise, fall
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="delay line steps over fixed threshold draws")
+    parser.add_argument("--seeds", type=int, default=SEEDS)
+    parser.add_argument("--jobs", type=int, default=1, help="seeds run side by side")
+    parser.add_argument("--compare", type=int, metavar="SEED",
+                        help="run SEED with the short sequence and with every code, and compare them")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    options = parser.parse_args()
+    for name, variable in (("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST"), ("out", "SIGNOFF_DIR")):
+        if not getattr(options, name):
+            parser.error(f"give --{name} or set {variable}")
+    if options.seeds < 2:
+        parser.error("a sigma needs two seeds or more")
+    return options
+
+
+def compare(seed, folder, header, netlist, flat, vdd, wire):
+    """Largest difference in ps between the short sequence and a full sweep, on both edges"""
+    short = short_codes()
+    rise_s, fall_s = run_seed(seed, short, folder / "short", header, netlist, flat, vdd, wire)
+    full = list(range(CODES))
+    rise_f, fall_f = run_seed(seed, full, folder / "full", header, netlist, flat, vdd, wire)
+    index = np.array(short)
+    delay_err = max(np.abs(rise_s - rise_f[index]).max(), np.abs(fall_s - fall_f[index]).max())
+    boundary_s, _ = steps(short, rise_s, fall_s)
+    boundary_f, _ = steps(full, rise_f, fall_f)
+    step_err = float(np.abs(boundary_s - boundary_f).max())
+    return float(delay_err), step_err
+
+
+def main():
+    options = arguments()
+    folder = Path(options.out).resolve()
+    header, netlist = Path(options.header).resolve(), Path(options.netlist).resolve()
+    try:
+        for path in (header, netlist, DECK):
+            if not path.is_file():
+                raise MismatchError(f"{path} is missing")
+        folder.mkdir(parents=True, exist_ok=True)
+        params = spice.header_values(header)
+        if "vdd" not in params or "wscale" not in params:
+            raise MismatchError(f"{header} sets no vdd or wscale")
+        vdd, wire = params["vdd"], params["wscale"]
+
+        # Flatten the line so that every instance's devices get their own draw
+        flat = flatten(subcircuits(netlist.read_text()))
+        say(f"{len(flat[2])} devices, sigma 25 mV over root of fins, vdd {vdd} V, wscale {wire}")
+
+        if options.compare is not None:
+            say(f"comparing the short sequence with a full sweep on seed {options.compare}")
+            delay_err, step_err = compare(options.compare, folder / "compare", header, netlist, flat, vdd, wire)
+            print(f"compare_seed = {options.compare}")
+            print(f"compare_delay_err_ps = {delay_err:.4f}")
+            print(f"compare_boundary_err_ps = {step_err:.4f}")
+            print(f"cpu_s = {spice.cpu_seconds():.1f}")
+            return 0 if max(delay_err, step_err) <= 0.1 else 1
+
+        # Run every seed on the short sequence
+        codes = short_codes()
+        seeds = list(range(1, options.seeds + 1))
+        say(f"{len(seeds)} seeds, {len(codes)} codes each")
+
+        def one(seed):
+            result = run_seed(seed, codes, folder, header, netlist, flat, vdd, wire)
+            say(f"seed {seed} done")
+            return result
+
+        with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+            results = list(pool.map(one, seeds))
+
+        boundary_by_seed, fine_by_seed = [], []
+        for seed, (rise, fall) in zip(seeds, results):
+            boundary, fine = steps(codes, rise, fall)
+            boundary_by_seed.append(boundary)
+            fine_by_seed.append(fine)
+            say(f"seed {seed}: boundary {boundary.min():.3f} to {boundary.max():.3f} ps, "
+                f"fine {fine.min():.3f} to {fine.max():.3f} ps")
+        figures = pooled(boundary_by_seed, fine_by_seed)
+    except (MismatchError, spice.SpiceError) as failure:
+        raise SystemExit(f"dly_mc: {failure}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
