@@ -43,13 +43,15 @@ Cdob dly_outb 0 {0.15f*cscale*wscale}
 Xbt dly_out strobe vdd 0 rx_clkbuf
 Xbc dly_outb strobeb vdd 0 rx_clkbuf
 
-* strobe loads: 18 sampler clocks of 1 fF and 45 fF of route on each phase, the
-* byte divider on the true phase and a copy of its clock input on the complement
-Csmpt strobe 0 18f
-Csmpc strobeb 0 18f
-Croutet strobe 0 {45f*cscale*wscale}
-Croutec strobeb 0 {45f*cscale*wscale}
-Cdivc strobeb 0 1.5f
+* strobe loads
+* Each phase carries its 45 fF route and the clock inputs of all nine slices with
+* their local wire, as the lane's clock net does for the other eight slices plus
+* the slice that the lane has on transistors. The true phase drives the byte
+* divider, and the complement carries a copy of its clock input.
+.param slice_clk_ff=3.60f slice_clkb_ff=3.84f divider_clk_ff=1.5f
+Cnett strobe 0 {(45f+0.15f)*cscale*wscale+9*(slice_clk_ff+0.15f*cscale*wscale)}
+Cnetc strobeb 0 {(45f+0.15f)*cscale*wscale+9*(slice_clkb_ff+0.15f*cscale*wscale)}
+Cdivc strobeb 0 {divider_clk_ff}
 
 * byte divider, reset released at a time unrelated to the strobe
 Vrst rst_src 0 pwl(0 0 613p 0 638p {vdd})

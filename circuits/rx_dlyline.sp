@@ -2,10 +2,16 @@
 .subckt rx_dlyline in code6 code5 code4 code3 code2 code1 code0 out outb vdd vss
 
 * input buffer
+* The input stays at 1 fin and tapers up to the taps by about three a stage, so the
+* strobe receiver sees the same load as its dummy on clkb.
 Nn1 inb in vss vss nmos_lvt l=20n nfin=1 $ same input load as the dummy on clkb
 Np2 inb in vdd vdd pmos_lvt l=20n nfin=1
-Nn3 tap0 inb vss vss nmos_lvt l=20n nfin=1 $ matches the chain inverters
-Np4 tap0 inb vdd vdd pmos_lvt l=20n nfin=1
+Nn3 taper1 inb vss vss nmos_lvt l=20n nfin=3
+Np4 taper1 inb vdd vdd pmos_lvt l=20n nfin=3
+Nn5 taper2 taper1 vss vss nmos_lvt l=20n nfin=8
+Np6 taper2 taper1 vdd vdd pmos_lvt l=20n nfin=8
+Nn7 tap0 taper2 vss vss nmos_lvt l=20n nfin=24 $ matches the chain inverters
+Np8 tap0 taper2 vdd vdd pmos_lvt l=20n nfin=24
 
 * coarse taps
 X0 tap0 tap1 muxout hi0b lo0b vdd vss dly_tap
@@ -26,8 +32,8 @@ X14 tap14 tap15 muxout hi2b lo1b vdd vss dly_tap
 X15 tap15 tapend muxout hi2b lo0b vdd vss dly_tap
 
 * chain end load
-Nn5 vss tapend vss vss nmos_lvt l=20n nfin=2 $ stands in for the next tap
-Np6 vdd tapend vdd vdd pmos_lvt l=20n nfin=2
+Nn9 vss tapend vss vss nmos_lvt l=20n nfin=2 $ only the last select latch reads tapend
+Np10 vdd tapend vdd vdd pmos_lvt l=20n nfin=2
 
 * coarse code register
 * The Gray bits are taken on the rising edge of the selected tap, so a bit that
@@ -55,10 +61,10 @@ Xl3 g4 g3 lo3b vdd vss dly_nand2
 * open. The tap latches then switch in the following low phase, while the old
 * and the new tap are both low. A line that comes after the taps have fallen
 * only delays the switch within that phase, so the window holds at ss and ff.
-Nn7 ck muxout vss vss nmos_lvt l=20n nfin=1 $ 1 fin: keeps the load on the mux small
-Np8 ck muxout vdd vdd pmos_lvt l=20n nfin=1
-Nn9 ckb ck vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sixteen register latch gates
-Np10 ckb ck vdd vdd pmos_lvt l=20n nfin=2
+Nn11 ck muxout vss vss nmos_lvt l=20n nfin=1 $ 1 fin: keeps the load on the mux small
+Np12 ck muxout vdd vdd pmos_lvt l=20n nfin=1
+Nn13 ckb ck vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sixteen register latch gates
+Np14 ckb ck vdd vdd pmos_lvt l=20n nfin=2
 
 * fine stage
 * The fine loads sit on two nodes in series, so each node settles within a half
@@ -68,16 +74,16 @@ Np10 ckb ck vdd vdd pmos_lvt l=20n nfin=2
 * each node, and every output edge passes one node rising and the other falling,
 * so the two edges see the same steps. The units switch straight from the code
 * pins, and units that connect while their node is high share charge with it.
-Nn11 fine1 muxout vss vss nmos_lvt l=20n nfin=4 $ 4 fins: the slow mux edge weakens this stage
-Np12 fine1 muxout vdd vdd pmos_lvt l=20n nfin=4
-Nn13 fine2 fine1 vss vss nmos_lvt l=20n nfin=3 $ 3 fins: sets the unit step on fine2 to that on fine1
-Np14 fine2 fine1 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: matches the rising step to the falling one
-Nn15 code0b code0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: four unit gates at most
-Np16 code0b code0 vdd vdd pmos_lvt l=20n nfin=1
-Nn17 code1b code1 vss vss nmos_lvt l=20n nfin=1
-Np18 code1b code1 vdd vdd pmos_lvt l=20n nfin=1
-Nn19 code2b code2 vss vss nmos_lvt l=20n nfin=1
-Np20 code2b code2 vdd vdd pmos_lvt l=20n nfin=1
+Nn15 fine1 muxout vss vss nmos_lvt l=20n nfin=32 $ 32 fins: eight times the 1-fin line's stage, as are the units
+Np16 fine1 muxout vdd vdd pmos_lvt l=20n nfin=32
+Nn17 fine2 fine1 vss vss nmos_lvt l=20n nfin=24 $ 24 fins: sets the unit step on fine2 to that on fine1
+Np18 fine2 fine1 vdd vdd pmos_lvt l=20n nfin=32 $ 32 fins: matches the rising step to the falling one
+Nn19 code0b code0 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: four 8-fin unit gates at most
+Np20 code0b code0 vdd vdd pmos_lvt l=20n nfin=4
+Nn21 code1b code1 vss vss nmos_lvt l=20n nfin=4
+Np22 code1b code1 vdd vdd pmos_lvt l=20n nfin=4
+Nn23 code2b code2 vss vss nmos_lvt l=20n nfin=4
+Np24 code2b code2 vdd vdd pmos_lvt l=20n nfin=4
 Xf0 fine1 code0 code0b vdd vss dly_fine
 Xf1 fine1 code1 code1b vdd vss dly_fine
 Xf2 fine2 code1 code1b vdd vss dly_fine
@@ -90,21 +96,23 @@ Xf7 fine2 vss vdd vdd vss dly_fine
 
 * phase split
 * fine2 is inverted, so the inverter path gives the true output.
-Nn21 splitb vdd fine2 vss nmos_lvt l=20n nfin=1 $ pass gate matches one inverter delay
-Np22 splitb vss fine2 vdd pmos_lvt l=20n nfin=1
-Nn23 outb splitb vss vss nmos_lvt l=20n nfin=4 $ drives the 8-fin rx_clkbuf input
-Np24 outb splitb vdd vdd pmos_lvt l=20n nfin=4
-Nn25 split fine2 vss vss nmos_lvt l=20n nfin=1
-Np26 split fine2 vdd vdd pmos_lvt l=20n nfin=1
-Nn27 out split vss vss nmos_lvt l=20n nfin=4
-Np28 out split vdd vdd pmos_lvt l=20n nfin=4
+Nn25 splitb vdd fine2 vss nmos_lvt l=20n nfin=4 $ pass gate matches one inverter delay
+Np26 splitb vss fine2 vdd pmos_lvt l=20n nfin=4
+Nn27 outb splitb vss vss nmos_lvt l=20n nfin=16 $ 16 fins: the output edge adds no mismatch of its own
+Np28 outb splitb vdd vdd pmos_lvt l=20n nfin=16
+Nn29 split fine2 vss vss nmos_lvt l=20n nfin=4
+Np30 split fine2 vdd vdd pmos_lvt l=20n nfin=4
+Nn31 out split vss vss nmos_lvt l=20n nfin=16
+Np32 out split vdd vdd pmos_lvt l=20n nfin=16
 
 * local net loads
 * tap0 takes its 0.15 fF from the Ctap of X0, as every other tap does. A second
 * one here made the first coarse step 1.8 ps longer than the rest with doubled wire loads.
 Cinb inb vss {0.15f*cscale*wscale}
+Ctaper1 taper1 vss {0.15f*cscale*wscale}
+Ctaper2 taper2 vss {0.15f*cscale*wscale}
 Ctapend tapend vss {0.15f*cscale*wscale}
-Cmuxout muxout vss {0.15f*cscale*wscale}
+Cmuxout muxout vss {1.5f*cscale*wscale} $ route across the sixteen pass gates
 Cfine1 fine1 vss {0.15f*cscale*wscale}
 Cfine2 fine2 vss {0.15f*cscale*wscale}
 Csplit split vss {0.15f*cscale*wscale}
@@ -139,17 +147,20 @@ Ccode2b code2b vss {0.15f*cscale*wscale}
 * settles to the predecode even when no tap drives the mux, as at power-up.
 * One pass gate a tap onto the shared node gives every tap the same path.
 .subckt dly_tap tap next muxout hib lob vdd vss
-Nn1 mid tap vss vss nmos_lvt l=20n nfin=1 $ 1 fin: with its gate loads, 17 ps a tap at tt
-Np2 mid tap vdd vdd pmos_lvt l=20n nfin=1
-Nn3 next mid vss vss nmos_lvt l=20n nfin=1
-Np4 next mid vdd vdd pmos_lvt l=20n nfin=1
+* Each tap inverter and the pass gate are 24 fins, so that the threshold spread of
+* one fin (25 mV over the root of the fins) leaves the coarse-boundary step a
+* sigma near 0.55 ps at ss.
+Nn1 mid tap vss vss nmos_lvt l=20n nfin=24
+Np2 mid tap vdd vdd pmos_lvt l=20n nfin=24
+Nn3 next mid vss vss nmos_lvt l=20n nfin=24
+Np4 next mid vdd vdd pmos_lvt l=20n nfin=24
 
 * node loads
-* With the latch gates these give the tap 3 fins of NMOS and 3 of PMOS gate and
-* the inner node 4 and 5, which keeps the tap above the fine full scale on both
-* edges at every corner.
-Nn5 vss tap vss vss nmos_lvt l=20n nfin=1
-Np6 vdd mid vdd vdd pmos_lvt l=20n nfin=3
+* NMOS gates on both nodes bring the tap to about eight fine steps at ss and ff,
+* and keep its rising and falling delays within 0.4 ps of each other. An NMOS on
+* one node and a PMOS on the other split the edges by 1.6 to 2 ps.
+Nn5 vss tap vss vss nmos_lvt l=20n nfin=114
+Nn6 vss mid vss vss nmos_lvt l=20n nfin=164
 
 * select latch
 Np7 set_a tap vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: the take has half a period less a tap
@@ -163,12 +174,18 @@ Np14 keep_p selb vdd vdd pmos_lvt l=20n nfin=1 $ keeper, on while the tap is hig
 Np15 sel mid keep_p vdd pmos_lvt l=20n nfin=1
 Nn16 sel tap keep_n vss nmos_lvt l=20n nfin=1
 Nn17 keep_n selb vss vss nmos_lvt l=20n nfin=1
-Nn18 selb sel vss vss nmos_lvt l=20n nfin=1
-Np19 selb sel vdd vdd pmos_lvt l=20n nfin=1
+Nn18 selb sel vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the first enable buffer
+Np19 selb sel vdd vdd pmos_lvt l=20n nfin=2
+
+* enable buffers
+Nn20 en selb vss vss nmos_lvt l=20n nfin=6 $ 6 fins: a 24-fin pass gate and the next buffer
+Np21 en selb vdd vdd pmos_lvt l=20n nfin=6
+Nn22 enb en vss vss nmos_lvt l=20n nfin=6
+Np23 enb en vdd vdd pmos_lvt l=20n nfin=6
 
 * pass gate
-Nn20 muxout sel tap vss nmos_lvt l=20n nfin=1 $ 1 fin each side
-Np21 muxout selb tap vdd pmos_lvt l=20n nfin=1
+Nn24 muxout en tap vss nmos_lvt l=20n nfin=24
+Np25 muxout enb tap vdd pmos_lvt l=20n nfin=24
 
 Ctap tap vss {0.15f*cscale*wscale}
 Cmid mid vss {0.15f*cscale*wscale}
@@ -180,6 +197,8 @@ Ckeep_p keep_p vss {0.15f*cscale*wscale}
 Ckeep_n keep_n vss {0.15f*cscale*wscale}
 Csel sel vss {0.15f*cscale*wscale}
 Cselb selb vss {0.15f*cscale*wscale}
+Cen en vss {0.15f*cscale*wscale}
+Cenb enb vss {0.15f*cscale*wscale}
 .ends dly_tap
 
 * Gray bit flop, taking d on the rising edge of ckb
@@ -217,10 +236,10 @@ Cy_s y_s vss {0.15f*cscale*wscale}
 * An NMOS and a PMOS gate load, as on the taps, behind a pass gate, so both
 * edges see the same step and the step tracks the tap over corners.
 .subckt dly_fine fine en enb vdd vss
-Nn1 load en fine vss nmos_lvt l=20n nfin=1 $ 1 fin each side
-Np2 load enb fine vdd pmos_lvt l=20n nfin=1
-Nn3 load enb vss vss nmos_lvt l=20n nfin=1 $ holds an unused load low, so it never floats
-Nn4 vss load vss vss nmos_lvt l=20n nfin=3 $ 3 fins: a unit step is an eighth of a tap
-Np5 vdd load vdd vdd pmos_lvt l=20n nfin=3
+Nn1 load en fine vss nmos_lvt l=20n nfin=8 $ 8 fins each side
+Np2 load enb fine vdd pmos_lvt l=20n nfin=8
+Nn3 load enb vss vss nmos_lvt l=20n nfin=2 $ holds an unused load low, so it never floats
+Nn4 vss load vss vss nmos_lvt l=20n nfin=28 $ 28 fins: a unit step is an eighth of the wider taps
+Np5 vdd load vdd vdd pmos_lvt l=20n nfin=28
 Cload load vss {0.15f*cscale*wscale}
 .ends dly_fine
