@@ -149,7 +149,7 @@ Ccode2b code2b vss {0.15f*cscale*wscale}
 .subckt dly_tap tap next muxout hib lob vdd vss
 * Each tap inverter and the pass gate are 24 fins, so that the threshold spread of
 * one fin (25 mV over the root of the fins) leaves the coarse-boundary step a
-* sigma near 0.55 ps at ss.
+* sigma near 0.5 ps at ss.
 Nn1 mid tap vss vss nmos_lvt l=20n nfin=24
 Np2 mid tap vdd vdd pmos_lvt l=20n nfin=24
 Nn3 next mid vss vss nmos_lvt l=20n nfin=24
@@ -159,8 +159,8 @@ Np4 next mid vdd vdd pmos_lvt l=20n nfin=24
 * NMOS gates on both nodes bring the tap to about eight fine steps at ss and ff,
 * and keep its rising and falling delays within 0.4 ps of each other. An NMOS on
 * one node and a PMOS on the other split the edges by 1.6 to 2 ps.
-Nn5 vss tap vss vss nmos_lvt l=20n nfin=114
-Nn6 vss mid vss vss nmos_lvt l=20n nfin=164
+Nn5 vss tap vss vss nmos_lvt l=20n nfin=134
+Nn6 vss mid vss vss nmos_lvt l=20n nfin=192
 
 * select latch
 Np7 set_a tap vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: the take has half a period less a tap
@@ -239,7 +239,7 @@ Cy_s y_s vss {0.15f*cscale*wscale}
 Nn1 load en fine vss nmos_lvt l=20n nfin=8 $ 8 fins each side
 Np2 load enb fine vdd pmos_lvt l=20n nfin=8
 Nn3 load enb vss vss nmos_lvt l=20n nfin=2 $ holds an unused load low, so it never floats
-Nn4 vss load vss vss nmos_lvt l=20n nfin=28 $ 28 fins: a unit step is an eighth of the wider taps
-Np5 vdd load vdd vdd pmos_lvt l=20n nfin=28
+Nn4 vss load vss vss nmos_lvt l=20n nfin=32 $ 32 fins: a unit step is an eighth of the wider taps
+Np5 vdd load vdd vdd pmos_lvt l=20n nfin=32
 Cload load vss {0.15f*cscale*wscale}
 .ends dly_fine

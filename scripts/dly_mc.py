@@ -22,6 +22,10 @@ CODES = 128
 FINE = 8
 UI = 125e-12
 EDGE = 20e-12
+
+# A fine jump of more than one code (8c to 8c + 7) is read one strobe period later than a single
+# step, because its first edges after the dly bench's settle were up to 0.51 ps off a full sweep.
+JUMP_WAIT = 250e-12
 WAVE_COLUMNS = 5
 
 
@@ -175,7 +179,8 @@ def schedule(codes, wire):
     times = [0.0, 1.75e-9]
     for index in range(1, len(codes)):
         coarse = codes[index] // FINE != codes[index - 1] // FINE
-        times.append(times[-1] + (coarse_slot if coarse else fine_slot))
+        jump = abs(codes[index] - codes[index - 1]) > 1
+        times.append(times[-1] + (coarse_slot if coarse else fine_slot + (JUMP_WAIT if jump else 0.0)))
     return np.array(times[:-1]), times[-1]
 
 
@@ -257,7 +262,7 @@ def measure(data, codes, starts, end, vdd, wire):
             out_r = first_after(strobe_rise, skipped + 10e-12)
             out_f = first_after(strobeb_rise, out_r + 10e-12)
         else:
-            after = starts[index] + settle
+            after = starts[index] + settle + (JUMP_WAIT if abs(code - codes[index - 1]) > 1 else 0.0)
             out_r = first_after(strobe_rise, after)
             out_f = first_after(strobeb_rise, after)
         if out_r > nexts[index] or out_f > nexts[index]:

@@ -68,7 +68,8 @@ def test_short_sequence_and_slots():
     slots = np.diff(np.append(starts, end))
     assert slots[0] == pytest.approx(1.75e-9)
     assert slots[8] == pytest.approx(1000e-12)
-    assert slots[9] == pytest.approx(425e-12)
+    assert slots[7] == pytest.approx(425e-12)
+    assert slots[9] == pytest.approx(675e-12)
 
 
 def test_measure_reads_known_delays():
