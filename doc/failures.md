@@ -82,7 +82,17 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Strobe buffer too weak for its net.** In the lane at ss with doubled wire loads the strobe at the samplers swung 38 to 532 mV with 20-80% edges of 102 ps (of VDD), because the two-stage buffer of 8 and 32 fins drives about 145 fF of route, slices, samplers and divider. A four-stage chain that kept 32 fins at its output was no faster (100/74 ps in a bench of the buffer on the lane's net), because the output stage sets the edge. A taper of 8, 20, 64 and 160 fins gave 21/16 ps rail to rail in the lane there, with 0 errors and the sampler resolving 20 mV in 29.5 ps on that clock. With the sharper buffer the model's sampler deck read its polarity after the fourth decision at ff and every search ran to its limit, which a read at 900 ps fixes. The buffer is not merged yet.
 
-**Delay line steps over mismatch.** With a threshold draw on each device, the 1-fin taps and pass gates gave a coarse-boundary step sigma of about 2.6 ps at ss. Taps and pass gates of 24 fins, with their loads scaled, cut it to 0.55 ps over 8 seeds (mean 2.67 ps, mean + 4 sigma 4.87 ps, worst step 5.01 ps on seed 4). The first resize put the mean boundary step at 3.85 ps, because the wider devices removed the wire share of each tap's delay (24.3 to 17.9 ps a tap), and fine loads of 28 fins brought it back. The mismatch bench's short code sequence (a 750 ps coarse slot without the skip pulse, 120 ps fine settling) differs from a full sweep of the same seed by 1.74 ps against 0.1 ps, and costs 1,800 CPU s for ss and ff, so the line and the bench are not merged yet.
+**Delay line steps over mismatch.** With a threshold draw on each device, the 1-fin taps and pass gates gave a coarse-boundary step sigma of about 2.6 ps at ss, and every seed stepped more than 5 ps. A first resize with taps and pass gates of 24 fins and fine loads of 28 fins (not kept) gave a pooled boundary step of 2.67 ps with a sigma of 0.55 ps at ss over 8 seeds, but a worst step of 5.01 ps. Its mismatch run read a 750 ps coarse slot without the skip pulse and a 120 ps fine settle, which differed from a full sweep of the same seed by 1.74 ps. The committed line keeps 24-fin taps and pass gates, with NMOS gate loads of 134 fins on each tap node and 192 on each inner node, an input taper of 1, 3, 8 and 24 fins, 6-fin enable buffers and the fine stage eight times wider with 32-fin unit loads. The `dly_mc` bench flattens the line with its own draw on each of its 568 devices and reads each code as the `dly` bench does, skip pulse included. At ss over 8 seeds the pooled boundary step is 2.738 ps with a sigma of 0.498 ps (mean − 4σ 0.746 ps, mean + 4σ 4.730 ps), the worst step 4.140 ps and no step of 0 ps or less. At ff the pooled step is 2.536 ps with a sigma of 0.264 ps (1.481 to 3.591 ps at ±4σ), the worst step 3.398 ps and none of 0 ps or less (`dly_mc` at ss and ff, commit 5a4d571).
+
+**Wide taps faster than the fine full scale.** The 24-fin taps without loads gave 7.30 ps a tap at ss and 4.82 ps at ff against fine steps of 2.13 and 1.37 ps, so the line went non-monotonic by −8.22 ps at ss and −5.24 ps at ff, and the range at ff was 81.4 ps (`dly` at ss and ff, wscale 1). Gate loads were tried in a short deck of the tap chain at ss: an NMOS on the tap node with a PMOS on the inner node gave 15.9 ps rising and 17.8 ps falling, the reverse pair 17.4 and 15.8 ps, and NMOS gates on both nodes 16.4 and 16.2 ps. With 104 and 152 fins the boundary step of the first mismatch seed averaged 1.45 ps, too close to zero for a sigma near 0.5 ps. With 114 and 164 fins every `dly` row was met (range 217.2, 274.6 and 185.6 ps at tt, ss and ff, largest step 2.736 ps at ss with wscale = 2, commit a1b2305) and `dly_mc` at ss gave a boundary step of 2.190 ps with a sigma of 0.499 ps, mean + 4σ 4.188 ps and a worst step of 3.431 ps over 8 seeds (1,077 CPU s).
+
+**Range short of the skew cases at ff.** With that line the logic bench failed one check at ff: at 78.1 ps of skew both repeats of the eye were cut by an end of the 185.6 ps range, training took the lower one, and its visible run kept only 30.4 ps to the eye centre against 37.5 ps (`logic`, model parameters of commit a1b2305). A window of 0.6 UI is seen with 0.3 UI each side only when the range reaches 200 ps. The tap loads went to 134 and 192 fins and the fine unit loads to 32 fins, about 12% more delay for both, which gives 204.4 ps at ff, a largest step of 3.102 ps and a smallest of 1.82 ps at ss and 1.11 ps at ff (`dly` at ss and ff, wscale 1, commit 5a4d571, 465 and 495 CPU s). The logic bench then has no failed check and one listed miss (commit 1ac0a25, 79 CPU s), and the model trains at tt and ff with margins of 0.756 and 0.794 UI.
+
+**Fine jump read too early in the mismatch run.** The mismatch run reaches code 8c + 7 from 8c in one fine change, where the `dly` sweep takes single steps. Read after the sweep's 170 ps settle, those codes differed from a full sweep of the same seed by up to 0.51 ps on one edge or the other, while every coarse code agreed within 0.003 ps (seed 4 at ss, commit a1b2305 line). The jump is now read one strobe period later, which brings the largest difference to 0.227 ps (code 119, falling edge) and most codes within 0.1 ps (`make dly-mc-compare`, seed 4 at ss, commit 5a4d571, 628 CPU s). That is still above the 0.1 ps that the short sequence must hold.
+
+**Switching deck aborted at ff.** On the resized line with the strobe loaded by nine slices, `dly_switch` at ff stopped at 3.24 ns with a time step too small on the strobe receiver's tail node (18 CPU s), while at ss it gave no runt and no slip, with a shortest pulse of 71.0 ps (commit 5a4d571, 119 CPU s). The deck runs at a 4 ps step limit with KLU. The cause has not been found yet, and the row is listed in the pending file.
+
+**Mismatch run over its CPU target.** The `dly_mc` bench must read every coarse boundary on both edges with the `dly` bench's slots (1000 ps for a coarse change with its skip pulse, 425 ps for a fine step and 675 ps for the fine jump), so each seed is a 29.9 ns transient of the line from code 0 to 7 and then codes 8c and 8c + 7. It took 1,568 CPU s at ss and 1,625 CPU s at ff for 8 seeds each, three runs side by side (commit 5a4d571), against a target of 900 CPU s for both corners together. The fine steps are read on tap 0 only, and the fine span (8c to 8c + 7) on every tap, because each further fine code costs a 425 ps slot.
 
 ## Lane
 
