@@ -86,7 +86,7 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Wide taps faster than the fine full scale.** The 24-fin taps without loads gave 7.30 ps a tap at ss and 4.82 ps at ff against fine steps of 2.13 and 1.37 ps, so the line went non-monotonic by −8.22 ps at ss and −5.24 ps at ff, and the range at ff was 81.4 ps (`dly` at ss and ff, wscale 1). Gate loads were tried in a short deck of the tap chain at ss: an NMOS on the tap node with a PMOS on the inner node gave 15.9 ps rising and 17.8 ps falling, the reverse pair 17.4 and 15.8 ps, and NMOS gates on both nodes 16.4 and 16.2 ps. With 104 and 152 fins the boundary step of the first mismatch seed averaged 1.45 ps, too close to zero for a sigma near 0.5 ps. With 114 and 164 fins every `dly` row was met (range 217.2, 274.6 and 185.6 ps at tt, ss and ff, largest step 2.736 ps at ss with wscale = 2, commit a1b2305) and `dly_mc` at ss gave a boundary step of 2.190 ps with a sigma of 0.499 ps, mean + 4σ 4.188 ps and a worst step of 3.431 ps over 8 seeds (1,077 CPU s).
 
-**Range short of the skew cases at ff.** With that line the logic bench failed one check at ff: at 78.1 ps of skew both repeats of the eye were cut by an end of the 185.6 ps range, training took the lower one, and its visible run kept only 30.4 ps to the eye centre against 37.5 ps (`logic`, model parameters of commit a1b2305). A window of 0.6 UI is seen with 0.3 UI each side only when the range reaches 200 ps. The tap loads went to 134 and 192 fins and the fine unit loads to 32 fins, about 12% more delay for both, which gives 204.4 ps at ff, a largest step of 3.102 ps and a smallest of 1.82 ps at ss and 1.11 ps at ff (`dly` at ss and ff, wscale 1, commit 5a4d571, 465 and 495 CPU s). The logic bench then has no failed check and one listed miss (commit 1ac0a25, 79 CPU s), and the model trains at tt and ff with margins of 0.756 and 0.794 UI.
+**Range short of the skew cases at ff.** With that line the logic bench failed one check at ff: at 78.1 ps of skew both repeats of the eye were cut by an end of the 185.6 ps range, training took the lower one, and its visible run kept only 30.4 ps to the eye centre against 37.5 ps (`logic`, model parameters of commit a1b2305). A window of 0.6 UI is seen with 0.3 UI each side only when the range reaches 200 ps. The tap loads went to 134 and 192 fins and the fine unit loads to 32 fins, about 12% more delay for both, which gives 204.4 ps at ff, a largest step of 3.102 ps and a smallest of 1.82 ps at ss and 1.11 ps at ff, 238.7 ps, 2.863 ps and 1.44 ps at tt, and a largest step of 2.88 ps at ss with wscale = 2 (`dly`, commit 5a4d571, 457 to 609 CPU s a run). The logic bench then has no failed check and one listed miss (commit 1ac0a25, 79 CPU s), and the model trains at tt, ff, ss and ss with wscale = 2 with margins of 0.756, 0.794, 0.54 and 0.466 UI.
 
 **Fine jump read too early in the mismatch run.** The mismatch run reaches code 8c + 7 from 8c in one fine change, where the `dly` sweep takes single steps. Read after the sweep's 170 ps settle, those codes differed from a full sweep of the same seed by up to 0.51 ps on one edge or the other, while every coarse code agreed within 0.003 ps (seed 4 at ss, commit a1b2305 line). The jump is now read one strobe period later, which brings the largest difference to 0.227 ps (code 119, falling edge) and most codes within 0.1 ps (`make dly-mc-compare`, seed 4 at ss, commit 5a4d571, 628 CPU s). That is still above the 0.1 ps that the short sequence must hold.
 
