@@ -36,6 +36,15 @@ Rc2 code2_src code2 1k
 Rc1 code1_src code1 1k
 Rc0 code0_src code0 1k
 
+* code bus route
+Ccode6 code6 0 {0.15f*cscale*wscale}
+Ccode5 code5 0 {0.15f*cscale*wscale}
+Ccode4 code4 0 {0.15f*cscale*wscale}
+Ccode3 code3 0 {0.15f*cscale*wscale}
+Ccode2 code2 0 {0.15f*cscale*wscale}
+Ccode1 code1 0 {0.15f*cscale*wscale}
+Ccode0 code0 0 {0.15f*cscale*wscale}
+
 * delay line and strobe buffers
 Xdl clk code6 code5 code4 code3 code2 code1 code0 dly_out dly_outb vdd 0 rx_dlyline
 Cdo dly_out 0 {0.15f*cscale*wscale}
@@ -67,7 +76,10 @@ Cck1b ck1b 0 {30f*cscale*wscale+23f}
 
 * The deck starts from zero with its supply ramped, because the line's registers
 * and the self-biased receiver give no reliable operating point.
-.options klu
+* A 1 TOhm shunt on every node lets the transient through the index walk at ff. Without
+* it the run stopped there with a time step too small, at the same instant with a 4 ps
+* or 2 ps step limit and with gear integration.
+.options klu rshunt=1e12
 
 .control
 set noaskquit
