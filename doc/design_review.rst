@@ -173,23 +173,23 @@ The byte with every binding row met at tt, ss and ff was read and rerun: the lea
    * - M1
      - The eye measure folds every bit over a fixed 0 to 249 ps and returns the last sample where the passing span reaches the end. At ss with doubled wire loads the right edge lands at 249.0 ps, so 246.8 mV and 0.581 UI are reported where a 3-UI fold gives about 294 mV and 0.703 UI.
      - high
-     - Fold about the eye's own centre over at least 3 UI, and fail when a passing span touches the end of the fold.
-     - Open (``eye_fold``). A known-answer test of ``measure.eye`` with an eye that crosses the old window's end, and the lane rerun at every corner and both wire factors.
+     - The eye is folded about its own centre over 3 UI, and the measure raises an error when a passing span touches either end of the fold. The statistical eye fails the same way when its widest run meets the end of its window.
+     - Known-answer tests of ``measure.eye`` (an eye whose right edge crosses the old window's end, and spans that touch either end of the fold) and of the statistical eye. The lane at tt, ss and ff with wscale 1 and 2 (``signoff sim … lane --corner C --at wscale=W`` on commit 162d162): 521.8 and 546.8, 320.2 and 292.6, 654.2 and 660.0 mV, 0.931 and 0.901, 0.731 and 0.703, 0.978 and 0.970 UI, no error in 128 bits at any of them. The 292.6 mV at ss with doubled wire loads stays below the 300 mV stretch row (``eye_wire2``).
    * - M2
      - The strobe at the samplers swings 4 to 635 mV with 57/44 ps edges at ss (36 to 536 mV, 67/58 ps with doubled wire loads), while the sampler bench clocks one sampler with 20 ps edges. Driven by the lane's own strobe, a sampler takes 37 to 38 ps to resolve 20 mV at ss and 48.6 to 50.0 ps with doubled wire loads.
      - high
-     - Size the strobe buffer for the clock net of all nine slices, rail to rail with 20–80% edges of 25 ps or less at ss with doubled wire loads, and clock the sampler benches through ``rx_clkbuf`` loaded as in the lane.
-     - Open (``strobe_edge``). Lane figures for the strobe's edge and swing at the samplers, with rows.
+     - ``rx_clkbuf`` tapers over four stages to 160 fins, with its two inner stages skewed so that the falling strobe leads and the partner sampler returns its kickback before the evaluating one turns on. The sampler benches clock the sampler through a copy of the delay line's output inverters and ``rx_clkbuf`` on the lane's clock net, and every other slice's clock pin carries its route share.
+     - The lane prints the strobe's 20–80% edge and swing at the samplers (rows ``lane_strobe_edge`` and ``lane_strobe_swing``, both binding at ss with doubled wire loads too): 8.65, 13.86 and 5.90 ps at tt, ss and ff, 21.53 ps at ss with doubled wire loads, and a swing of 101.9 to 103.1% of VDD (lane runs of M1). ``sampler`` prints the same edge and swing at its clock pin (rows ``strobe_edge`` and ``strobe_reach``) and resolves 20 mV in 28.1 ps at ss and 35.4 ps with doubled wire loads. ``rx_strobe`` drives the receiver at 0.2, 0.35 and 0.5 V of common mode (row ``strobe_duty``, 3 ps). ``vref_kick`` holds within 3 mV on the sharper strobe.
    * - M3
      - The set-reset latch loads the StrongARM's outputs directly, so the threshold is 12.3 mV after a 0 and 2.75 mV after a 1.
      - high
-     - Matched buffers between the StrongARM and the latch, or a latch whose load does not depend on its state.
-     - Open (``sampler_hysteresis``). ``sampler_mc`` printing the threshold after each history, with rows on the hysteresis and on the offset sigma of the worse history.
+     - Each StrongARM output drives two inverters (2 and 4 fins, then 4 and 2 fins) into the NAND set-reset latch, so the StrongARM sees the same load whatever the latch holds. An inverter into a NOR latch was tried first and resolved 20 mV in 36.7 ps at ss.
+     - ``sampler_mc`` prints each seed's threshold after a 0 and after a 1, clocked through the strobe buffer. The worst difference over 64 seeds is 0.137 and 0.083 mV at ss and ff (row ``sampler_hysteresis``, 2 mV), and the offset sigma of the worse history 5.74 and 5.78 mV (row ``sampler_offset_worse``, 8 mV), on commit 07e97c4.
    * - M4
      - With 25 mV over the root of the fins on each of the delay line's 500 devices, 16 seeds at ss give a largest step of 5.8 to 10.1 ps and a step of 0 ps or less on 15 of them, every failure at a coarse boundary.
      - high
-     - A boundary-step sigma near 0.6 ps: wider tap inverters and pass gates with their loads scaled, or a fine stage that interpolates between adjacent taps.
-     - Open (``delay_mismatch``). A seeded mismatch run of the delay line at ss and ff with rows on the pooled boundary step, the worst step and the count of non-monotonic steps.
+     - Tap inverters and pass gates of 24 fins with gate loads scaled to keep the tap delay, a 1, 3, 8, 24 fin input taper, 6-fin enable buffers, a fine stage eight times wider and a route load on the shared mux output.
+     - ``dly_mc`` gives every device of every instance its own threshold draw over 8 fixed seeds at ss and ff and reads each coarse boundary on both edges (rows ``delay_mc_boundary_high``, ``delay_mc_worst_step``, ``delay_mc_boundary_low``, ``delay_mc_nonmonotonic`` and ``delay_mc_seeds``). At ss the pooled boundary step is 2.738 ps with a sigma of 0.498 ps (mean + 4σ 4.730 ps, worst step 4.140 ps), and at ff 2.536 ps with 0.264 ps (mean − 4σ 1.481 ps), with no non-monotonic step (commit 5a4d571, before the strobe buffer was merged). Open (``delay_mc_compare``, ``delay_mc_cpu``): the short code sequence differs from a full sweep of the same seed by 0.227 ps against 0.1 ps, and the bench takes about 3,200 CPU s.
    * - M5
      - Every supply returns to an ideal node 0 shared by both dies, the other lines' currents fire on rising edges only, and the pad's ESD load is a capacitor to ground.
      - high
@@ -250,3 +250,5 @@ The byte with every binding row met at tt, ss and ff was read and rerun: the lea
      - medium
      - Remove both stores. Every bench at every corner runs its own model part, and a fault that changes the flow reruns it. Pay for it where the run costs most, with a leaner controller and threads capped at the machine's cores.
      - Fixed. ``lane.py`` runs the model part in every lane and model run, and the flow bench always runs from scratch in its own run folder, so the derate fault reruns the whole flow. The controller went from 2,518 flops and 2,527 tie cells to 1,574 and 551, and its flow from 2,243 to 1,375 CPU s (``signoff sim signoff/kradex.toml flow``, one thread). Every thread count is capped at ``nproc``. The sign-off run of commit 356457a on two cores ended ``SIGNOFF PASS`` in 103.7 minutes and 188 CPU minutes, over the 100 minutes it is held to (``ci_cpu_budget``).
+
+The receive minors of this review are fixed as follows. The ``dly``, ``dly_switch`` and ``dly_mc`` benches load the strobe with the clock net of nine slices, each pin with its route share, and every term scales with cscale and wscale, as the lane's other-slice loads now do. The delay line's shared mux output carries 1.5 fF of route. The ``rx_strobe`` bench drives the strobe receiver at 0.2, 0.35 and 0.5 V of common mode. ``pdn_vddq``'s internal net load scales with wscale. The lane's energy per bit counts the DBI line's predriver and driver energy in proportion to its toggles against the victim's, beside one ninth of the strobe path.

@@ -125,7 +125,7 @@ The model bench trains the RTL in Verilator on the real-number model, whose para
 
 ## Electrical characteristics
 
-Every figure names its bench. A figure from `lane`, the block benches, `pdn` or `ibis` comes from transistors (the schematic) in ngspice, and a figure from `model` from the real-number model. Each bench was run on its own with `signoff sim signoff/kradex.toml BENCH --corner C`, and the sign-off run repeats all of them. The lane and model figures are from the sign-off run of commit 356457a (`.ci/run` on a clean clone, two cores), whose lane runs train on the model first. The driver, channel, supply-network and divider figures are from the sign-off run of commit 007aec3, repeated by later sign-off runs, and the other block figures from their benches on the present circuits.
+Every figure names its bench. A figure from `lane`, the block benches, `pdn` or `ibis` comes from transistors (the schematic) in ngspice, and a figure from `model` from the real-number model. Each bench was run on its own with `signoff sim signoff/kradex.toml BENCH --corner C`, and the sign-off run repeats all of them. The lane figures are from `signoff sim signoff/kradex.toml lane --corner C --at wscale=W` at every corner and both wire factors on commit 162d162, whose circuits are those of the sign-off run of commit 8c11868, and each lane run trains on the model first, which gives the model figures beside it. The driver, channel, supply-network and divider figures are from the sign-off run of commit 007aec3, repeated by later sign-off runs, and the other block figures from their benches on the present circuits.
 
 ### Link
 
@@ -134,35 +134,41 @@ The lane bench runs one DQ on transistors from logic word to logic word with the
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors in 128 bits on the trained codes | lane | 0 | 0 | 0 | 0 |
-| far-end eye height (mV) | lane | 526 | 323 | 659 | ≥ 300 at ss |
+| far-end eye height (mV) | lane | 522 | 320 | 654 | ≥ 300 at ss |
 | far-end eye width (UI) | lane | 0.93 | 0.73 | 0.98 | ≥ 0.6 at ss |
-| timing margin at 1e-12 (UI) | model | 0.752 | 0.484 | 0.806 | ≥ 0.3 (goal) |
-| model against lane, eye height (%) | lane | 5.0 | 3.5 | 0.5 | ≤ 20 |
-| model against lane, eye width (%) | lane | 4.1 | 12.0 | 1.5 | ≤ 20 |
-| worst word-average Vref offset over the compared bits (mV) | lane | 0.09 | 0.35 | 0.05 | ≤ 1 |
+| timing margin at 1e-12 (UI) | model | 0.768 | 0.556 | 0.800 | ≥ 0.3 (goal) |
+| model against lane, eye height (%) | lane | 5.9 | 4.2 | 1.3 | ≤ 20 |
+| model against lane, eye width (%) | lane | 3.9 | 11.9 | 1.5 | ≤ 20 |
+| worst word-average Vref offset over the compared bits (mV) | lane | 0.09 | 0.40 | 0.05 | ≤ 1 |
+| strobe 20–80% edge at the samplers (ps) | lane | 8.7 | 13.9 | 5.9 | ≤ 25 |
+| strobe swing at the samplers (% of VDD) | lane | 103 | 103 | 103 | ≥ 95 |
+| sampler clock to output on the trained codes (ps) | lane | 25.8 | 36.2 | 19.7 | |
 
-`doc/plots/eye_tt.png` and `doc/plots/eye_ss.png` show the far-end eyes of these runs with the trained Vref and sampling instants. `doc/plots/bathtub_ss.png` shows the model's bathtubs at 1e-12 at every corner and a Vref scan at ss.
+The eye is folded about its own centre over 3 UI, and a passing span that reaches either end of the fold stops the run with an error rather than a clipped figure. `doc/plots/eye_tt.png` and `doc/plots/eye_ss.png` show the far-end eyes of these runs with the trained Vref and sampling instants. `doc/plots/bathtub_ss.png` shows the model's bathtubs at 1e-12 at every corner and a Vref scan at ss.
 
-`make budget CORNER=ss` sums the timing budget of a model run by hand. On the lane runs of commit 6c77867, at ss and delay index 55, it came to 73.3 ps (0.586 UI): ISI 16.8 ps, random jitter at 1e-12 14.1 ps, drift between re-centrings 12.9 ps, crosstalk 8.5 ps, strobe both-edge mismatch 6.2 ps, supply-noise jitter 5.6 ps, and allowances for duty, mux mismatch, skew and supply. That left 0.41 UI, against 0.68 UI at tt and 0.73 UI at ff, close to the statistical eye's margins. The sign-off run of commit 356457a trains at ss on index 14, and its budget was not summed. The strobe delay table comes from a strobe that toggles every UI, as in operation, because a lone pulse put the falling insertion delay up to 55 ps short of the rising one at ss with doubled wire loads.
+`make budget CORNER=ss` sums the timing budget of a model run by hand. On the lane runs of commit 6c77867, at ss and delay index 55, it came to 73.3 ps (0.586 UI): ISI 16.8 ps, random jitter at 1e-12 14.1 ps, drift between re-centrings 12.9 ps, crosstalk 8.5 ps, strobe both-edge mismatch 6.2 ps, supply-noise jitter 5.6 ps, and allowances for duty, mux mismatch, skew and supply. That left 0.41 UI, against 0.68 UI at tt and 0.73 UI at ff, close to the statistical eye's margins. The lane run at ss on commit 162d162 trains on index 25, and its budget was not summed. The strobe delay table comes from a strobe that toggles every UI, as in operation, because a lone pulse put the falling insertion delay up to 55 ps short of the rising one at ss with doubled wire loads.
 
 ### Margins with doubled wire loads
 
-Every estimated wire load is doubled with wscale = 2, which stands in for the layout of the analog blocks. The sampler and pdn columns at wscale 2 and the dly columns at tt and ff come from `make wire2`.
+Every estimated wire load is doubled with wscale = 2, which stands in for the layout of the analog blocks. The lane and model columns come from the lane runs of the link table. The sampler and dly columns come from `signoff sim` of each bench at each corner and wire factor on commit 8c11868, and the pdn columns at wscale 2 from `signoff sim signoff/kradex.toml pdn --corner C --at wscale=2` on that commit.
 
 | figure | source | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 |
 |---|---|---|---|---|---|---|---|
-| far-end eye height (mV) | lane | 526 | 552 | 324 | 247 | 659 | 665 |
-| far-end eye width (UI) | lane | 0.93 | 0.90 | 0.73 | 0.58 | 0.98 | 0.97 |
+| far-end eye height (mV) | lane | 522 | 547 | 320 | 293 | 654 | 660 |
+| far-end eye width (UI) | lane | 0.93 | 0.90 | 0.73 | 0.70 | 0.98 | 0.97 |
 | PRBS7 errors in 128 bits | lane | 0 | 0 | 0 | 0 | 0 | 0 |
-| timing margin at 1e-12 (UI) | model | 0.752 | 0.670 | 0.484 | 0.390 | 0.806 | 0.796 |
-| trained delay index, Vref code | model | 39, 32 | 65, 32 | 14, 29 | 30, 31 | 64, 32 | 45, 32 |
-| sampler resolution, 20 mV overdrive (ps) | sampler | 15.0 | 16.3 | 20.1 | 22.5 | 13.2 | 13.5 |
-| delay range (ps) | dly | 277 | 351 | 384 | 510 | 216 | 259 |
-| largest delay step (ps) | dly | 2.54 | 3.14 | 3.49 | 4.61 | 1.99 | 2.35 |
+| timing margin at 1e-12 (UI) | model | 0.768 | 0.756 | 0.556 | 0.470 | 0.800 | 0.802 |
+| model against lane, eye height / width (%) | lane | 5.9 / 3.9 | 1.9 / 6.0 | 4.2 / 11.9 | 14.1 / 12.5 | 1.3 / 1.5 | 0.9 / 2.0 |
+| trained delay index, Vref code | model | 47, 32 | 39, 32 | 25, 30 | 65, 31 | 67, 32 | 61, 32 |
+| strobe 20–80% edge at the samplers (ps) | lane | 8.7 | 12.9 | 13.9 | 21.5 | 5.9 | 8.3 |
+| sampler clock to output on the trained codes (ps) | lane | 25.8 | 31.4 | 36.2 | 46.3 | 19.7 | 22.9 |
+| sampler resolution, 20 mV overdrive (ps) | sampler | 19.8 | 24.0 | 28.1 | 35.4 | 15.2 | 17.3 |
+| delay range (ps) | dly | 239 | 242 | 302 | 308 | 204 | 206 |
+| largest delay step (ps) | dly | 2.88 | 2.54 | 3.13 | 2.73 | 2.72 | 2.60 |
 | VDDQ bounce, DBI on / off (mV p-p) | pdn | 24.6 / 38.3 | 24.6 / 39.3 | 17.5 / 27.9 | 17.2 / 27.3 | 31.4 / 46.2 | 31.7 / 48.1 |
-| energy (pJ/bit) | lane | 0.172 | 0.189 | 0.143 | 0.161 | 0.192 | 0.210 |
+| energy (pJ/bit) | lane | 0.203 | 0.222 | 0.168 | 0.191 | 0.227 | 0.247 |
 
-Only ss suffers. The doubled loads on the transmit side slow the serialiser, predriver and pad edges, so the far-end eye closes to 247 mV and 0.58 UI, below 300 mV and 0.6 UI, although the lane still carries its 128 bits without error on the trained codes. The model keeps 0.390 UI of margin there, but its eye is 35% taller and 36% wider than the lane's, because the model's driver takes its input edge from a bench inverter pair and so misses the slower transmit edges. The lane and model columns come from the same lane runs as the link table.
+Only ss suffers. The doubled loads on the transmit side slow the serialiser, predriver and pad edges, so the far-end eye closes to 293 mV and 0.70 UI, below the 300 mV of its stretch row, although the lane carries its 128 bits without error on the trained codes and the width meets 0.6 UI. The model keeps 0.470 UI of margin there, and its eye is 14% taller and 12% wider than the lane's, within the 20% it is held to. The strobe stays rail to rail at every sampler with edges of 21.5 ps at worst, and the sampler then decides in 46 ps on the trained codes.
 
 ### VDDQ bounce
 
@@ -176,19 +182,22 @@ The pdn bench runs one transistor driver with its pad and channel, both strobe d
 
 ### Energy
 
-Energy per bit of one DQ at tt is 0.172 pJ/bit (lane bench, limit 0.6 pJ/bit). It includes the line's clock buffers and one ninth of the strobe path.
+Energy per bit of one DQ at tt is 0.203 pJ/bit (lane bench on commit 162d162, limit 0.6 pJ/bit). It includes the line's clock buffers, the DBI line's share and one ninth of the strobe path. The DBI line's predriver and driver energy is scaled by its toggles against the victim's (56 against 49 in the compared words) and shared over the eight data bits.
 
 | part | fJ/bit |
 |---|---|
-| driver of the line | 84 |
-| transmit clock buffers | 16 |
+| driver of the line | 84.4 |
+| transmit clock buffers | 16.2 |
 | predriver | 4.0 |
 | serialiser | 1.6 |
-| receive slice | 7.1 |
-| strobe drivers, one ninth of 425 | 47 |
-| strobe receiver, delay line, buffers and divider, one ninth of 68 | 7.6 |
+| receive slice | 7.8 |
+| DBI line, one eighth of its predriver and driver | 15.8 |
+| strobe drivers, one ninth of 425 | 47.3 |
+| strobe receiver, delay line, buffers and divider, one ninth of 191 | 21.2 |
 | strobe muxes and predrivers, one ninth of 22 | 2.4 |
 | Vref ladder, one ninth of 17 | 1.9 |
+
+The strobe receive path takes 191 fJ a bit, where it took 68 fJ with 1-fin delay taps and a two-stage strobe buffer in the sign-off run of commit 356457a. The 24-fin taps and the 160-fin buffer stage buy the delay line's step under mismatch and a rail-to-rail strobe at every sampler.
 
 The routed controller adds 0.090 to 0.149 pJ per data bit (see Controller).
 
@@ -210,28 +219,39 @@ The routed controller adds 0.090 to 0.149 pJ per data bit (see Controller).
 
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| range (ps) | dly | 277 | 384 | 216 | ≥ 125 at ff |
-| largest / smallest step (ps) | dly | 2.54 / 1.70 | 3.49 / 2.27 | 1.99 / 1.24 | ≤ 5 at ss, > 0 |
-| strobe path at the latest trainable index (ps) | dly | 288 at 87 | 328 at 62 | 262 at 111 | |
-| supply sensitivity there (ps/mV) | dly | 0.44 | 0.57 | 0.32 | |
-| change from 0 to 105 °C there (ps) | dly | 25.5 | 26.1 | 23.9 | |
+| range (ps) | dly | 238.7 | 301.7 | 204.3 | ≥ 125 at ff |
+| largest / smallest step (ps) | dly | 2.88 / 1.49 | 3.13 / 1.96 | 2.72 / 0.99 | ≤ 5 at ss, > 0 |
+| tap / fine step (ps) | dly | 15.3 / 1.81 | 19.2 / 2.36 | 13.1 / 1.53 | |
+| strobe path at the latest trainable index (ps) | dly | 284 at 100 | 313 at 79 | 268 at 117 | |
+| supply sensitivity there (ps/mV) | dly | 0.39 | 0.50 | 0.28 | |
+| change from 0 to 105 °C there (ps) | dly | 23.1 | 23.6 | 21.8 | |
+| coarse-boundary step over 8 mismatch seeds, mean ± sigma (ps) | dly_mc | | MC_SS | MC_FF | |
+| coarse-boundary step, mean + 4 sigma / mean − 4 sigma (ps) | dly_mc | | MC4_SS | MC4_FF | ≤ 5 at ss / > 0 |
+| worst step and non-monotonic steps over those seeds | dly_mc | | MCW_SS | MCW_FF | ≤ 5 ps at ss, none |
 | runts and divider slips, index walked across every coarse boundary | dly_switch | 0, 0 | 0, 0 | 0, 0 | 0 |
 | divider start states ending in another phase | rx_div | 0 of 3 | 0 of 3 | 0 of 3 | 0 |
+
+The dly figures come from `signoff sim signoff/kradex.toml dly --corner C --at wscale=1` on commit 8c11868, and the dly_switch figures from the same bench on that commit. The delay line's tap inverters and pass gates are 24 fins wide, so that threshold mismatch moves a coarse boundary's step by about half a picosecond. `dly_mc` gives every device of the line its own threshold draw (25 mV on one fin over the root of the fin count) for each of 8 fixed seeds and reads every coarse boundary on both edges with the dly bench's slots. MC_SOURCE
 
 ### Sampler and Vref
 
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| resolve 20 mV overdrive about Vref (ps) | sampler | 15.0 | 20.1 | 13.2 | ≤ 50 at ss |
-| offset sigma, 64 seeds (mV) | sampler_mc | 5.72 | 5.81 | 5.84 | ≤ 8 |
-| offset mean, 64 seeds (mV) | sampler_mc | 6.88 | 4.17 | 10.73 | |
+| resolve 20 mV overdrive about Vref (ps) | sampler | 19.8 | 28.1 | 15.2 | ≤ 50 at ss |
+| strobe 20–80% edge / swing at the sampler clock pin (ps / % of VDD) | sampler | 8.5 / 105 | 13.7 / 103 | 5.7 / 105 | ≤ 25 / ≥ 95 |
+| offset sigma, 64 seeds (mV) | sampler_mc | 5.65 | 5.74 | 5.78 | ≤ 8 |
+| offset sigma of the worse history (mV) | sampler_mc | 5.65 | 5.74 | 5.78 | ≤ 8 |
+| threshold after a 0 less after a 1, worst seed (mV) | sampler_mc | 0.109 | 0.137 | 0.083 | ≤ 2 |
+| offset mean, 64 seeds (mV) | sampler_mc | 5.90 | 3.25 | 9.64 | |
 | code 32 against half of VDDQ (mV) | vref | −0.001 | −0.004 | −0.001 | within ±1 |
-| Vref error at the decision instant, worst code and pattern (mV) | vref_kick | −1.14 | +0.52 | −2.43 | within ±3 |
-| spread of that error between patterns (mV) | vref_kick | 0.81 | 0.72 | 1.37 | ≤ 2 |
-| bits wrong of 112, bench clocks | rx_slice | 0 | 0 | 0 | 0 |
-| word change after the controller's ck1 edge (ps) | rx_slice | 522 | 530 | 516 | ≥ 250 |
+| Vref error at the decision instant, worst code and pattern (mV) | vref_kick | −1.58 | −0.86 | −2.39 | within ±3 |
+| spread of that error between patterns (mV) | vref_kick | 0.92 | 0.80 | 0.99 | ≤ 2 |
+| strobe receiver duty error, 0.2 to 0.5 V common mode (ps) | rx_strobe | 0.48 | 1.99 | 0.26 | ≤ 3 |
+| strobe receiver delay spread over that range (ps) | rx_strobe | 10.1 | 10.5 | 8.8 | |
+| bits wrong of 112, bench clocks | rx_slice | RXS_TT | RXS_SS | RXS_FF | 0 |
+| word change after the controller's ck1 edge (ps) | rx_slice | RXH_TT | RXH_SS | RXH_FF | ≥ 250 |
 
-The mismatch run draws 25 mV over the root of the fin count on each of the sampler's 19 devices. `make sampler-mc-long` repeats it over 512 seeds and gives 5.46 mV of sigma, with a mean of 7.07 mV. That mean is a systematic offset (12.3 mV after a 0 and 2.75 mV after a 1 with no mismatch), which Vref training absorbs. The tt, ss and ff columns of the offset come from `signoff sim signoff/kradex.toml sampler_mc --corner CORNER` on commit 1693fa2.
+The sampler benches clock the sampler as the lane does: a copy of the delay line's output inverters drives `rx_clkbuf`, whose clock net carries the route and the other eight slices. Each StrongARM output drives two inverters into the set-reset latch, so the StrongARM sees the same load whatever the latch holds and the threshold no longer follows the last decision. The mismatch run draws 25 mV over the root of the fin count on each of the sampler's devices and searches the threshold after a 0 and after a 1 for every seed. The offset mean is systematic and Vref training absorbs it. The sampler, sampler_mc, rx_strobe and vref_kick figures come from `signoff sim` of each bench on commit 8c11868 at tt, ss and ff, except the vref_kick figures at tt and ff and the sampler_mc figures at ss and ff, which come from commit 07e97c4 with the same sampler and strobe buffer. RXS_SOURCE
 
 ## IBIS model
 
@@ -309,15 +329,16 @@ The fit bench (`signoff sim signoff/kradex.toml fit`) runs the flow to its place
 
 The worst setup path at ss runs into the checker's error accumulator. The checker compares lanes 0 to 3 on the edge that brings a word and lanes 4 to 7 on the next, and its counts take two stages of two lanes each. Signals are routed on M2 to M5, with M2 and M3 kept mostly for pin access. The 4x flop with a true output is left out, so that plain flops map to the 1x flop.
 
-The controller serves one byte of eight DQ at 8 Gb/s, so with every net toggling once in ten clock periods it takes 0.046 pJ per data bit at ss and 0.076 pJ at ff, a third less than before. The timer's default activity propagates through the registers and settles where the netlist's loops take it, and in the smaller netlist it reaches the sequencer and the transmit path, so that figure falls by only 11%. The before column's fixed-activity figures come from the same timing script run on the routed block of commit 72f5acf. With the controller, the energy per bit at tt lies between about 0.22 and 0.31 pJ/bit. The flow has no typical library corner, so this is a range.
+The controller serves one byte of eight DQ at 8 Gb/s, so with every net toggling once in ten clock periods it takes 0.046 pJ per data bit at ss and 0.076 pJ at ff, a third less than before. The timer's default activity propagates through the registers and settles where the netlist's loops take it, and in the smaller netlist it reaches the sequencer and the transmit path, so that figure falls by only 11%. The before column's fixed-activity figures come from the same timing script run on the routed block of commit 72f5acf. With the controller, the energy per bit at tt lies between about 0.29 and 0.35 pJ/bit. The flow has no typical library corner, so this is a range.
 
 ## Not run, and open items
 
 - No layout of the analog blocks exists. The doubled-wire table stands in for it.
 - The lane runs compare 128 bits a corner, so a lower error rate is an estimate of the model.
-- The crossed corners (document Crossed corners) were run once on the block benches, before the delay line's fine loads were split, and are not part of CI.
-- At ss with every wire load doubled, the far-end eye (247 mV, 0.58 UI) misses the 300 mV and 0.6 UI of its stretch rows, the model's eye there is 35% taller and 36% wider than the lane's, and the driver's pull-up dead time is 10.06 ps against the project's 3 to 10 ps.
-- The whole sign-off run of commit 356457a took 103.7 minutes on two cores, over the 100 minutes it is held to.
+- The crossed corners (document Crossed corners) were run once on the block benches, before the delay line's fine loads were split and before its taps were widened, the strobe buffer tapered and the sampler's latch buffered, and are not part of CI.
+- At ss with every wire load doubled, the far-end eye (293 mV, 0.70 UI) misses the 300 mV of its stretch row, and the driver's pull-up dead time is 10.06 ps against the project's 3 to 10 ps.
+- The delay line's mismatch run reads each code 8c + 7 after one fine jump, and there it differs from a full sweep of the same seed by up to 0.227 ps against the 0.1 ps it is held to. The run takes about 3,200 CPU s at ss and ff.
+- CI_TIME_LINE
 - The findings of the review of the built byte that are still open are listed in the design review and in `signoff/pending`.
 - A read path driven by a DRAM-side driver model, and per-bit deskew, are not built.
 
