@@ -119,7 +119,7 @@ The first transistor lane was read as built and its tt run repeated, and the cha
      - The sampling point drifts with the receive supply and temperature after training, about 37 ps from a cold, high-supply training to a hot, low-supply run, and no run showed it.
      - high
      - The ``dly`` bench prints the strobe path's insertion delay over ±5% supply and 0 to 105 °C. The timing budget carries a drift term and the supply sensitivity times the stated receive supply noise. ``train_seq`` has a tracking mode that re-centres from the current code.
-     - ``dly`` at tt, ss and ff: 0.44, 0.56 and 0.32 ps/mV and 25.4, 25.9 and 24.0 ps over temperature. ``logic`` drifts the model's strobe by −52 ps over 200 µs during traffic, and tracking must keep every user word. ``model`` applies the drift in its margin at 1e-12.
+     - ``dly`` at tt, ss and ff: 0.39, 0.50 and 0.28 ps/mV and 23.1, 23.6 and 21.8 ps over temperature on the 24-fin line (commit 8c11868). ``logic`` drifts the model's strobe by −52 ps over 200 µs during traffic, and tracking must keep every user word. ``model`` applies the drift in its margin at 1e-12.
    * - L3
      - The lane costs about 11 CPU seconds a bit, ten times the plan.
      - medium

@@ -225,13 +225,13 @@ The routed controller adds 0.090 to 0.149 pJ per data bit (see Controller).
 | strobe path at the latest trainable index (ps) | dly | 284 at 100 | 313 at 79 | 268 at 117 | |
 | supply sensitivity there (ps/mV) | dly | 0.39 | 0.50 | 0.28 | |
 | change from 0 to 105 °C there (ps) | dly | 23.1 | 23.6 | 21.8 | |
-| coarse-boundary step over 8 mismatch seeds, mean ± sigma (ps) | dly_mc | | MC_SS | MC_FF | |
-| coarse-boundary step, mean + 4 sigma / mean − 4 sigma (ps) | dly_mc | | MC4_SS | MC4_FF | ≤ 5 at ss / > 0 |
-| worst step and non-monotonic steps over those seeds | dly_mc | | MCW_SS | MCW_FF | ≤ 5 ps at ss, none |
+| coarse-boundary step over 8 mismatch seeds, mean ± sigma (ps) | dly_mc | | 2.74 ± 0.50 | 2.54 ± 0.26 | |
+| coarse-boundary step, mean + 4 sigma / mean − 4 sigma (ps) | dly_mc | | 4.73 / 0.75 | 3.59 / 1.48 | ≤ 5 at ss / > 0 |
+| worst step and non-monotonic steps over those seeds | dly_mc | | 4.14 ps, 0 | 3.40 ps, 0 | ≤ 5 ps at ss, none |
 | runts and divider slips, index walked across every coarse boundary | dly_switch | 0, 0 | 0, 0 | 0, 0 | 0 |
 | divider start states ending in another phase | rx_div | 0 of 3 | 0 of 3 | 0 of 3 | 0 |
 
-The dly figures come from `signoff sim signoff/kradex.toml dly --corner C --at wscale=1` on commit 8c11868, and the dly_switch figures from the same bench on that commit. The delay line's tap inverters and pass gates are 24 fins wide, so that threshold mismatch moves a coarse boundary's step by about half a picosecond. `dly_mc` gives every device of the line its own threshold draw (25 mV on one fin over the root of the fin count) for each of 8 fixed seeds and reads every coarse boundary on both edges with the dly bench's slots. MC_SOURCE
+The dly figures come from `signoff sim signoff/kradex.toml dly --corner C --at wscale=1` on commit 8c11868, and the dly_switch figures from the same bench on that commit. The delay line's tap inverters and pass gates are 24 fins wide, so that threshold mismatch moves a coarse boundary's step by about half a picosecond. `dly_mc` gives every device of the line its own threshold draw (25 mV on one fin over the root of the fin count) for each of 8 fixed seeds and reads every coarse boundary on both edges with the dly bench's slots. Its figures come from `signoff sim signoff/kradex.toml dly_mc` at ss and ff on commit 5a4d571, which had this line and the earlier strobe buffer.
 
 ### Sampler and Vref
 

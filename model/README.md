@@ -24,7 +24,7 @@ Even strobe edges rise and clock sampler S0 through clk, odd edges clock S1 thro
 
     Vref(code) + offset -/+ hysteresis
 
-where the hysteresis moves the threshold away from its own last decision. Inside the resolution band it decides at random. The random jitter and the random decisions are hashes of the strobe edge number with fixed seeds, so that a run repeats exactly.
+where the hysteresis moves the threshold away from its own last decision. Since the StrongARM drives its latch through buffers, the sampler deck measures it as 0 at every corner. Inside the resolution band it decides at random. The random jitter and the random decisions are hashes of the strobe edge number with fixed seeds, so that a run repeats exactly.
 
 The byte divider starts on the first rising delayed strobe edge after `div_rst_n` rises, passes its two-edge synchroniser and `start_ui` more UI, and from there frames a word every eight strobe edges. A word therefore moves by one UI whenever the strobe delay moves by one UI, as in the circuit. `clk_rx` rises at the delayed strobe edge that starts a word, and `rx_word` changes on its falling edge.
 
