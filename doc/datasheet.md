@@ -248,10 +248,10 @@ The dly figures come from `signoff sim signoff/kradex.toml dly --corner C --at w
 | spread of that error between patterns (mV) | vref_kick | 0.92 | 0.80 | 0.99 | ≤ 2 |
 | strobe receiver duty error, 0.2 to 0.5 V common mode (ps) | rx_strobe | 0.48 | 1.99 | 0.26 | ≤ 3 |
 | strobe receiver delay spread over that range (ps) | rx_strobe | 10.1 | 10.5 | 8.8 | |
-| bits wrong of 112, bench clocks | rx_slice | RXS_TT | RXS_SS | RXS_FF | 0 |
-| word change after the controller's ck1 edge (ps) | rx_slice | RXH_TT | RXH_SS | RXH_FF | ≥ 250 |
+| bits wrong of 112, bench clocks | rx_slice | 0 | 0 | 0 | 0 |
+| word change after the controller's ck1 edge (ps) | rx_slice | 522 | 530 | 516 | ≥ 250 |
 
-The sampler benches clock the sampler as the lane does: a copy of the delay line's output inverters drives `rx_clkbuf`, whose clock net carries the route and the other eight slices. Each StrongARM output drives two inverters into the set-reset latch, so the StrongARM sees the same load whatever the latch holds and the threshold no longer follows the last decision. The mismatch run draws 25 mV over the root of the fin count on each of the sampler's devices and searches the threshold after a 0 and after a 1 for every seed. The offset mean is systematic and Vref training absorbs it. The sampler, sampler_mc, rx_strobe and vref_kick figures come from `signoff sim` of each bench on commit 8c11868 at tt, ss and ff, except the vref_kick figures at tt and ff and the sampler_mc figures at ss and ff, which come from commit 07e97c4 with the same sampler and strobe buffer. RXS_SOURCE
+The sampler benches clock the sampler as the lane does: a copy of the delay line's output inverters drives `rx_clkbuf`, whose clock net carries the route and the other eight slices. Each StrongARM output drives two inverters into the set-reset latch, so the StrongARM sees the same load whatever the latch holds and the threshold no longer follows the last decision. The mismatch run draws 25 mV over the root of the fin count on each of the sampler's devices and searches the threshold after a 0 and after a 1 for every seed. The offset mean is systematic and Vref training absorbs it. The sampler, sampler_mc, rx_strobe and vref_kick figures come from `signoff sim` of each bench on commit 8c11868 at tt, ss and ff, except the vref_kick figures at tt and ff and the sampler_mc figures at ss and ff, which come from commit 07e97c4 with the same sampler and strobe buffer. The rx_slice figures come from its bench on commit 8c11868.
 
 ## IBIS model
 

@@ -54,6 +54,8 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Mismatch search lost on the strobe buffer's edge.** With the sampler clocked through rx_clkbuf on the lane's clk load, the clock at tt has 20 to 80% edges of 38 ps, and the tail turns on about 16 ps after the 50% point. The outp-outm differential read 9 ps after that point was −0.15 mV on every input level, so the regula falsi had no slope and each search took 5.2 steps. Reads are now timed from the moment the outputs' common mode falls to 90% of the supply. At ss 106 of 701 runs then needed the late rerun, and the fine slope there (about 0.024 V/mV) was below the 0.05 V/mV that the search would learn. A decision read 55 ps after that moment, with slopes learnt down to 0.01 V/mV, cut a 12-seed run at ss from 22.8 to 15.1 CPU s with no late reruns. The bench takes 63 CPU s at tt and ff and 85 at ss, against 33 to 34 with the ideal clock and the unbuffered latch.
 
+**Mismatch deck stopped on the new buffer's node names.** Once the four-stage strobe buffer was merged, `sampler_mc` stopped at once at every corner, because its `.nodeset` named the old two-stage buffer's inner node, which no longer exists. The deck now sets the three inner nodes of the four-stage buffer, and gives 5.74 and 5.78 mV of offset sigma with 0.137 and 0.083 mV of hysteresis at ss and ff (commit 07e97c4).
+
 ## Serialiser
 
 **Final mux over budget at ss.** The first tx_mux2 was lvt with 3-fin stacks and a 4-fin output, and took 21.1 ps at ss into six predriver inputs against 20 ps. The falling output, set through the p-side select stack, was the slow edge. The mux became slvt with 4-fin stacks and a 5-fin output, which gives 14.1 ps at ss (`serialiser` bench).
