@@ -338,7 +338,7 @@ The controller serves one byte of eight DQ at 8 Gb/s, so with every net toggling
 - The crossed corners (document Crossed corners) were run once on the block benches, before the delay line's fine loads were split and before its taps were widened, the strobe buffer tapered and the sampler's latch buffered, and are not part of CI.
 - At ss with every wire load doubled, the far-end eye (293 mV, 0.70 UI) misses the 300 mV of its stretch row, and the driver's pull-up dead time is 10.06 ps against the project's 3 to 10 ps.
 - The delay line's mismatch run reads each code 8c + 7 after one fine jump, and there it differs from a full sweep of the same seed by up to 0.227 ps against the 0.1 ps it is held to. The run takes about 3,200 CPU s at ss and ff.
-- CI_TIME_LINE
+- The whole sign-off run on two cores is held to 100 minutes, and the README gives its last measured time.
 - The findings of the review of the built byte that are still open are listed in the design review and in `signoff/pending`.
 - A read path driven by a DRAM-side driver model, and per-bit deskew, are not built.
 
