@@ -15,20 +15,23 @@ Kradex is one data byte of an 8 Gb/s per pin, HBM-style parallel interface betwe
 
 ## Results
 
-The table gives the worst figure over tt, ss and ff of every binding row of the specification and of the two stretch rows, from the sign-off run of commit 356457a (`.ci/run` on a clean clone, two cores). "Schematic" is hand-written SPICE with estimated wire loads in ngspice, and "model" the real-number model. The datasheet gives every figure by corner with the run that made it.
+The table gives the worst figure over tt, ss and ff of every binding row of the specification, of the two stretch rows and of the project's receive rows, from the runs that the datasheet names: the lane at every corner and both wire factors on commit 162d162 and the block benches on commit 8c11868, whose circuits the sign-off run of commit 8c11868 repeats. "Schematic" is hand-written SPICE with estimated wire loads in ngspice, and "model" the real-number model. The datasheet gives every figure by corner with the run that made it.
 
 | row | bench | source | worst figure | limit |
 |---|---|---|---|---|
 | PRBS7 errors, 128 bits a corner, neighbours switching | lane | schematic | 0 | 0 |
-| far-end eye at ss, height and width | lane | schematic | 322.6 mV, 0.731 UI | ≥ 300 mV, ≥ 0.6 UI |
+| far-end eye at ss, height and width | lane | schematic | 320.2 mV, 0.731 UI | ≥ 300 mV, ≥ 0.6 UI |
 | VDDQ bounce with DBI on | pdn | schematic | 31.4 mV (ff) | ≤ 50 mV |
-| strobe delay range at ff, largest step at ss, smallest step | dly | schematic | 216.0 ps, 3.49 ps, 1.24 ps | ≥ 125 ps, ≤ 5 ps, > 0 |
-| sampler resolution at ss, 20 mV overdrive | sampler | schematic | 20.1 ps | ≤ 50 ps |
-| sampler offset sigma, 64 seeds | sampler_mc | schematic | 5.84 mV (ff) | ≤ 8 mV |
-| energy per bit at tt | lane | schematic | 0.172 pJ/bit | ≤ 0.6 pJ/bit |
+| strobe delay range at ff, largest step at ss, smallest step | dly | schematic | 204.3 ps, 3.13 ps, 0.99 ps (ff) | ≥ 125 ps, ≤ 5 ps, > 0 |
+| coarse-boundary step over 8 mismatch seeds at ss, mean + 4 sigma and worst | dly_mc | schematic | 4.73 ps, 4.14 ps | ≤ 5 ps |
+| sampler resolution at ss, 20 mV overdrive | sampler | schematic | 28.1 ps | ≤ 50 ps |
+| strobe 20–80% edge at the samplers, doubled wire loads included | lane | schematic | 21.5 ps (ss ×2) | ≤ 25 ps |
+| sampler offset sigma, 64 seeds, worse history | sampler_mc | schematic | 5.78 mV (ff) | ≤ 8 mV |
+| sampler threshold after a 0 less after a 1 | sampler_mc | schematic | 0.137 mV (ss) | ≤ 2 mV |
+| energy per bit at tt | lane | schematic | 0.203 pJ/bit | ≤ 0.6 pJ/bit |
 | IBIS against transistors, edge time and eye height | ibis | schematic | 16.75%, 0.74% | ≤ 20% |
-| training time | model | model | 34.53 µs (ss) | ≤ 40 µs |
-| timing margin at 1e-12, 1 ps rms random jitter (stretch) | model | model | 0.484 UI (ss) | ≥ 0.3 UI |
+| training time | model | model | 34.44 µs (ss) | ≤ 40 µs |
+| timing margin at 1e-12, 1 ps rms random jitter (stretch) | model | model | 0.556 UI (ss) | ≥ 0.3 UI |
 | VDDQ bounce with DBI off (stretch) | pdn | schematic | 46.2 mV (ff) | ≤ 50 mV |
 
 The datasheet (`doc/datasheet.md`) is the user guide to the byte. It gives the block diagram, pins and ports, registers, operating conditions and training sequence, and every result by corner with the bench that made it. `ibis/README.md` describes the IBIS model of the DQ driver, and `model/README.md` the real-number model that the logic trains on.
@@ -39,7 +42,7 @@ The control logic (`kradex_ctrl`) sits beside the analog byte on each die. It se
 
 ## Status
 
-Every binding row of the specification is met on the schematic at tt, ss and ff: zero PRBS7 errors on transistors, the far-end eye at ss (323 mV, 0.73 UI), VDDQ bounce with DBI on (31.4 mV at worst), the strobe delay range and step, the sampler's resolution and offset, energy at tt (0.172 pJ/bit), IBIS agreement within 20% (worst 16.75%, at ff) and training in 34.5 µs on the model. The stretch rows for the timing margin (0.484 UI at ss) and the bounce with DBI off (46.2 mV at ff) are met too. The routed logic meets setup and hold at both library corners, and every planted fault is caught.
+Every binding row of the specification is met on the schematic at tt, ss and ff: zero PRBS7 errors on transistors, the far-end eye at ss (320 mV, 0.73 UI), VDDQ bounce with DBI on (31.4 mV at worst), the strobe delay range and step, the sampler's resolution and offset, energy at tt (0.203 pJ/bit), IBIS agreement within 20% (worst 16.75%, at ff) and training in 34.4 µs on the model. The stretch rows for the timing margin (0.556 UI at ss) and the bounce with DBI off (46.2 mV at ff) are met too. The receive path holds its margins as the lane drives it: the strobe reaches every sampler rail to rail with edges of 21.5 ps at worst, the sampler's threshold no longer follows its last decision, and the delay line keeps every step between 0 and 5 ps over 8 mismatch seeds at ss and ff. The routed logic meets setup and hold at both library corners, and every planted fault is caught.
 
 The sign-off run of commit 356457a ends `SIGNOFF PASS`: every row, check and planted fault that `signoff` judges passed. `signoff/pending` still lists the project's own open items, which `signoff` does not judge and `.ci/run` prints at its end: the eye and the model's eye at ss with every wire load doubled, the driver's dead time there, a `tool:` row for the crossed corners, the sign-off run's time on two cores, and the open findings of the review of the built byte (`doc/design_review.rst`). The datasheet names the run behind every figure.
 
@@ -64,7 +67,7 @@ make setup      # Python packages
 make check      # the measurement tests, the IBIS file, then signoff run on signoff/kradex.toml
 ```
 
-No tool takes more threads than the machine has cores, as `nproc` gives them (it follows `taskset`). Every ngspice run takes one thread, the logic flow takes at most four, and the IBIS generator and the logic bench's Verilator build at most two, each capped at `nproc`. `nproc` honours `OMP_NUM_THREADS`, which `signoff` sets to 1 for a bench, so under `signoff` the flow runs on one thread.
+No tool takes more threads than the machine has cores, as `nproc` gives them (it follows `taskset`). Every ngspice run takes one thread, the logic flow takes at most four, and the IBIS generator and the logic bench's Verilator build at most two, each capped at `nproc`. The flow reads `nproc` without the `OMP_NUM_THREADS` that `signoff` sets to 1 for a bench, so under `signoff` it still takes the cores it may run on, up to four.
 
 These targets run one part at a time:
 
@@ -79,6 +82,7 @@ These targets run one part at a time:
 | `make -k -j2 crossed` | every block bench at the four crossed corners, outside CI |
 | `make -k -j4 wire2` | every bench that takes wscale at tt, ss and ff with every wire load doubled, outside CI |
 | `make sampler-mc-long` | the sampler mismatch search over 512 seeds, outside CI |
+| `make dly-mc-compare` | one mismatch seed of the delay line on the short code sequence and on a full sweep, compared, outside CI |
 | `make ibis`, `make ibis-commit` | the IBIS file of the DQ driver into `build/ibis`, then over the committed copy in `ibis/` |
 | `make flow`, `make layout-plot` | the logic through the OpenROAD flow, then `doc/plots/layout.png` from its GDS |
 | `make model-cases` | the tt and ff parameter includes that the logic bench reads |
