@@ -76,9 +76,9 @@ Cck1b ck1b 0 {30f*cscale*wscale+23f}
 
 * The deck starts from zero with its supply ramped, because the line's registers
 * and the self-biased receiver give no reliable operating point.
-* A 1 TOhm shunt on every node lets the transient through the index walk at ff. Without
-* it the run stopped there with a time step too small, at the same instant with a 4 ps
-* or 2 ps step limit and with gear integration.
+* A 1 TOhm shunt on every node and a 2 ps step limit together let the transient through
+* the index walk at ff. With either alone, or with gear integration, the run stopped
+* there with a time step too small.
 .options klu rshunt=1e12
 
 .control
@@ -141,10 +141,10 @@ foreach bit 0 1 2 3 4 5 6
 end
 
 * run
-* A 4 ps step limit is ample for pulse widths and the divider phase.
+* The step limit is 2 ps, for the reason given at the options above.
 let t_end = t_first + (steps - 1)*step_t + 1.9e-9
 save v(strobe) v(strobeb) v(ck1)
-tran 1p $&t_end 0 4p uic
+tran 1p $&t_end 0 2p uic
 
 * Runts: every high and low pulse on both strobe phases from the first pulse
 * after reset to near the end must be at least 50 ps wide, 40% of the half period.

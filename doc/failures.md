@@ -98,7 +98,7 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Fine jump read too early in the mismatch run.** The mismatch run reaches code 8c + 7 from 8c in one fine change, where the `dly` sweep takes single steps. Read after the sweep's 170 ps settle, those codes differed from a full sweep of the same seed by up to 0.51 ps on one edge or the other, while every coarse code agreed within 0.003 ps (seed 4 at ss, commit a1b2305 line). The jump is now read one strobe period later, which brings the largest difference to 0.227 ps (code 119, falling edge) and most codes within 0.1 ps (`make dly-mc-compare`, seed 4 at ss, commit 5a4d571, 628 CPU s). That is still above the 0.1 ps that the short sequence must hold.
 
-**Switching deck aborted at ff.** On the resized line with the strobe loaded by nine slices, `dly_switch` at ff stopped at 3.24 ns with a time step too small on the strobe receiver's tail node (18 CPU s), while at ss it gave no runt and no slip, with a shortest pulse of 71.0 ps (commit 5a4d571, 119 CPU s). The deck runs at a 4 ps step limit with KLU. On the merged line and buffer it stopped at 2.74 ns, and with a route load on each code input, a 2 ps step limit or gear integration it stopped at 3.24 ns every time, so the step limit was not the cause. A 1 TΩ shunt on every node (`rshunt`) lets it through: 0 runts and 0 slips at tt, ss and ff, with shortest pulses of 93.3, 85.4 and 98.2 ps (`dly_switch` at each corner on the merged line). The node that loses its conductance has not been named.
+**Switching deck aborted at ff.** On the resized line with the strobe loaded by nine slices, `dly_switch` at ff stopped at 3.24 ns with a time step too small on the strobe receiver's tail node (18 CPU s), while at ss it gave no runt and no slip, with a shortest pulse of 71.0 ps (commit 5a4d571, 119 CPU s). The deck runs at a 4 ps step limit with KLU. On the merged line and buffer it stopped at 2.74 ns, and with a route load on each code input, a 2 ps step limit or gear integration it stopped at 3.24 ns every time, so the step limit was not the cause. A 1 TΩ shunt on every node (`rshunt`) together with a 2 ps step limit lets it through: 0 runts and 0 slips at tt, ss and ff, with shortest pulses of 93.8, 85.6 and 98.2 ps (`dly_switch` at each corner after the sign-off run of commit 8c11868). That sign-off run had the shunt with the 4 ps limit and stopped at ff at 0.31 ns, and the shunt with gear integration, a 10 GΩ shunt or a smaller gmin stopped the same way. The node that loses its conductance has not been named.
 
 **Mismatch run over its CPU target.** The `dly_mc` bench must read every coarse boundary on both edges with the `dly` bench's slots (1000 ps for a coarse change with its skip pulse, 425 ps for a fine step and 675 ps for the fine jump), so each seed is a 29.9 ns transient of the line from code 0 to 7 and then codes 8c and 8c + 7. It took 1,568 CPU s at ss and 1,625 CPU s at ff for 8 seeds each, three runs side by side (commit 5a4d571), against a target of 900 CPU s for both corners together. The fine steps are read on tap 0 only, and the fine span (8c to 8c + 7) on every tap, because each further fine code costs a 425 ps slot. Two cheaper runs were tried on two seeds at ss (commit 0fdcca4, 372 CPU s as committed). A 4 ps step limit took 218 CPU s but moved the pooled boundary step from 2.71 to 3.04 ps and its mean + 4 sigma from 4.70 to 5.26 ps, so the step limit stays at 2 ps. A 650 ps coarse slot instead of 900 ps stopped the run at code 8, whose output edge came after the next code change. The bench is left at 8 seeds with the dly bench's slots and is listed in the pending file.
 
