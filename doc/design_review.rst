@@ -189,7 +189,7 @@ The byte with every binding row met at tt, ss and ff was read and rerun: the lea
      - With 25 mV over the root of the fins on each of the delay line's 500 devices, 16 seeds at ss give a largest step of 5.8 to 10.1 ps and a step of 0 ps or less on 15 of them, every failure at a coarse boundary.
      - high
      - Tap inverters and pass gates of 24 fins with gate loads scaled to keep the tap delay, a 1, 3, 8, 24 fin input taper, 6-fin enable buffers, a fine stage eight times wider and a route load on the shared mux output.
-     - ``dly_mc`` gives every device of every instance its own threshold draw over 8 fixed seeds at ss and ff and reads each coarse boundary on both edges (rows ``delay_mc_boundary_high``, ``delay_mc_worst_step``, ``delay_mc_boundary_low``, ``delay_mc_nonmonotonic`` and ``delay_mc_seeds``). At ss the pooled boundary step is 2.738 ps with a sigma of 0.498 ps (mean + 4σ 4.730 ps, worst step 4.140 ps), and at ff 2.536 ps with 0.264 ps (mean − 4σ 1.481 ps), with no non-monotonic step (commit 5a4d571, before the strobe buffer was merged). Open (``delay_mc_compare``, ``delay_mc_cpu``): the short code sequence differs from a full sweep of the same seed by 0.227 ps against 0.1 ps, and the bench takes about 3,200 CPU s.
+     - ``dly_mc`` gives every device of every instance its own threshold draw over 8 fixed seeds at ss and ff and reads each coarse boundary on both edges (rows ``delay_mc_boundary_high``, ``delay_mc_worst_step``, ``delay_mc_boundary_low``, ``delay_mc_nonmonotonic`` and ``delay_mc_seeds``). At ss the pooled boundary step is 2.737 ps with a sigma of 0.490 ps (mean + 4σ 4.698 ps, worst step 4.045 ps), and at ff 2.541 ps with 0.266 ps (mean − 4σ 1.476 ps), with no non-monotonic step (sign-off run of commit 8c11868). Open (``delay_mc_compare``, ``delay_mc_cpu``): the short code sequence differs from a full sweep of the same seed by 0.227 ps against 0.1 ps, and the bench takes about 3,200 CPU s.
    * - M5
      - Every supply returns to an ideal node 0 shared by both dies, the other lines' currents fire on rising edges only, and the pad's ESD load is a capacitor to ground.
      - high

@@ -23,7 +23,7 @@ The table gives the worst figure over tt, ss and ff of every binding row of the 
 | far-end eye at ss, height and width | lane | schematic | 320.2 mV, 0.731 UI | ≥ 300 mV, ≥ 0.6 UI |
 | VDDQ bounce with DBI on | pdn | schematic | 31.4 mV (ff) | ≤ 50 mV |
 | strobe delay range at ff, largest step at ss, smallest step | dly | schematic | 204.3 ps, 3.13 ps, 0.99 ps (ff) | ≥ 125 ps, ≤ 5 ps, > 0 |
-| coarse-boundary step over 8 mismatch seeds at ss, mean + 4 sigma and worst | dly_mc | schematic | 4.73 ps, 4.14 ps | ≤ 5 ps |
+| coarse-boundary step over 8 mismatch seeds at ss, mean + 4 sigma and worst | dly_mc | schematic | 4.70 ps, 4.05 ps | ≤ 5 ps |
 | sampler resolution at ss, 20 mV overdrive | sampler | schematic | 28.1 ps | ≤ 50 ps |
 | strobe 20–80% edge at the samplers, doubled wire loads included | lane | schematic | 21.5 ps (ss ×2) | ≤ 25 ps |
 | sampler offset sigma, 64 seeds, worse history | sampler_mc | schematic | 5.78 mV (ff) | ≤ 8 mV |
@@ -44,7 +44,7 @@ The control logic (`kradex_ctrl`) sits beside the analog byte on each die. It se
 
 Every binding row of the specification is met on the schematic at tt, ss and ff: zero PRBS7 errors on transistors, the far-end eye at ss (320 mV, 0.73 UI), VDDQ bounce with DBI on (31.4 mV at worst), the strobe delay range and step, the sampler's resolution and offset, energy at tt (0.203 pJ/bit), IBIS agreement within 20% (worst 16.75%, at ff) and training in 34.4 µs on the model. The stretch rows for the timing margin (0.556 UI at ss) and the bounce with DBI off (46.2 mV at ff) are met too. The receive path holds its margins as the lane drives it: the strobe reaches every sampler rail to rail with edges of 21.5 ps at worst, the sampler's threshold no longer follows its last decision, and the delay line keeps every step between 0 and 5 ps over 8 mismatch seeds at ss and ff. The routed logic meets setup and hold at both library corners, and every planted fault is caught.
 
-The sign-off run of commit 356457a ends `SIGNOFF PASS`: every row, check and planted fault that `signoff` judges passed. `signoff/pending` still lists the project's own open items, which `signoff` does not judge and `.ci/run` prints at its end: the eye and the model's eye at ss with every wire load doubled, the driver's dead time there, a `tool:` row for the crossed corners, the sign-off run's time on two cores, and the open findings of the review of the built byte (`doc/design_review.rst`). The datasheet names the run behind every figure.
+The sign-off run of commit 8c11868 ends `SIGNOFF FAIL`: every row passed except the two `dly_switch` rows at ff, whose deck stopped with a time step too small at 0.31 ns, and every planted fault was caught. The deck now runs with a 2 ps step limit beside its node shunt and gives no runt and no slip at tt, ss and ff, but no whole sign-off run has been made on that commit. `signoff/pending` lists the project's own open items, which `signoff` does not judge and `.ci/run` prints at its end. The datasheet names the run behind every figure.
 
 ## Planted faults
 
@@ -88,26 +88,26 @@ These targets run one part at a time:
 | `make model-cases` | the tt and ff parameter includes that the logic bench reads |
 | `make plots` | the plots in `doc/plots` from the last runs under `build/` |
 
-The sign-off run of commit 356457a, `.ci/run` on a clean clone restricted to two cores (`taskset -c 0,1`) with an empty HOME, took 103.7 minutes and 188 CPU minutes (11,013 s user and 267 s system): the specification's rows 76.9 minutes and the planted faults 25.9. The table gives the CPU time of each bench summed over its runs, read once a second from the processes working in each run folder. It accounts for 10,959 s of the 11,280 s, and processes shorter than a second make up the rest. The lane, model and flow benches print their own figure as well (`lane_cpu_s` with `model_decks_cpu_s`, `cpu_s`).
+The sign-off run of commit 8c11868, `.ci/run` on a clean clone restricted to two cores (`taskset -c 0,1`) with an empty HOME, took 139.4 minutes and 274 CPU minutes (16,297 s user and 167 s system): the specification's rows 120.8 minutes and the planted faults 17.5. That is over the 100 minutes it is held to. The delay line's mismatch run alone takes 2,972 CPU s, and the wider delay line, strobe buffer and sampler latch made the lane, dly and model runs dearer. The table gives the CPU time of each bench summed over its runs, read once a second from the processes working in each run folder of the clone. It accounts for 16,143 s of the 16,464 s.
 
 | bench | runs | CPU (s) |
 |---|---|---|
-| lane, with its model part | tt, ss, ff, ss with doubled wire loads | 3,615 |
-| dly | tt, ss, ff, ss with doubled wire loads | 1,528 |
-| flow | one, on one thread | 1,379 |
-| model | tt, ss, ff, ss with doubled wire loads | 538 |
-| dly_switch | tt, ss, ff | 332 |
-| rx_slice | tt, ss, ff | 300 |
-| vref_kick | tt, ss, ff | 234 |
-| serialiser | tt, ss, ff | 197 |
-| pdn | tt, ss, ff | 173 |
-| sampler_mc | tt, ss, ff | 171 |
-| ibis, with the IBIS file | tt, ss, ff | 194 |
-| rx_div, driver, vref, channel, sampler, logic, reset, fit | all their runs | 274 |
-| planted faults | the flow once more, the model at tt, ss and ff, logic, driver at tt, ss and ff, fit | 1,913 |
-| tests, installs and signoff itself | | 112 |
+| lane, with its model part | tt, ss, ff, ss with doubled wire loads | 4,140 |
+| dly_mc | ss, ff | 2,972 |
+| dly | tt, ss, ff, ss with doubled wire loads | 2,189 |
+| flow | one, on up to two threads | 1,670 |
+| model | tt, ss, ff, ss with doubled wire loads | 897 |
+| rx_slice | tt, ss, ff | 416 |
+| vref_kick | tt, ss, ff | 392 |
+| dly_switch | tt, ss, ff (ff stopped early) | 301 |
+| serialiser | tt, ss, ff | 247 |
+| sampler_mc | tt, ss, ff | 216 |
+| pdn | tt, ss, ff | 172 |
+| ibis, with the IBIS file | tt, ss, ff | 166 |
+| rx_div, logic, fit, sampler, driver, vref, rx_strobe, channel, reset | all their runs | 360 |
+| planted faults, tests, installs and signoff itself | | 2,007 |
 
-The derate fault reruns the whole flow on one thread while little else is left to run, so the last 20 minutes use one of the two cores. `--corner` also applies to the doubled-wire rows, so at any corner `signoff sim` runs the lane, the model, dly and the sampler a second time with wscale = 2.
+`--corner` also applies to the doubled-wire rows, so at any corner `signoff sim` runs the lane, the model, dly and the sampler a second time with wscale = 2.
 
 ## Layout of the repository
 

@@ -225,13 +225,13 @@ The routed controller adds 0.090 to 0.149 pJ per data bit (see Controller).
 | strobe path at the latest trainable index (ps) | dly | 284 at 100 | 313 at 79 | 268 at 117 | |
 | supply sensitivity there (ps/mV) | dly | 0.39 | 0.50 | 0.28 | |
 | change from 0 to 105 °C there (ps) | dly | 23.1 | 23.6 | 21.8 | |
-| coarse-boundary step over 8 mismatch seeds, mean ± sigma (ps) | dly_mc | | 2.74 ± 0.50 | 2.54 ± 0.26 | |
-| coarse-boundary step, mean + 4 sigma / mean − 4 sigma (ps) | dly_mc | | 4.73 / 0.75 | 3.59 / 1.48 | ≤ 5 at ss / > 0 |
-| worst step and non-monotonic steps over those seeds | dly_mc | | 4.14 ps, 0 | 3.40 ps, 0 | ≤ 5 ps at ss, none |
+| coarse-boundary step over 8 mismatch seeds, mean ± sigma (ps) | dly_mc | | 2.74 ± 0.49 | 2.54 ± 0.27 | |
+| coarse-boundary step, mean + 4 sigma / mean − 4 sigma (ps) | dly_mc | | 4.70 / 0.78 | 3.61 / 1.48 | ≤ 5 at ss / > 0 |
+| worst step and non-monotonic steps over those seeds | dly_mc | | 4.05 ps, 0 | 3.39 ps, 0 | ≤ 5 ps at ss, none |
 | runts and divider slips, index walked across every coarse boundary | dly_switch | 0, 0 | 0, 0 | 0, 0 | 0 |
 | divider start states ending in another phase | rx_div | 0 of 3 | 0 of 3 | 0 of 3 | 0 |
 
-The dly figures come from `signoff sim signoff/kradex.toml dly --corner C --at wscale=1` on commit 8c11868, and the dly_switch figures from the same bench on that commit. The delay line's tap inverters and pass gates are 24 fins wide, so that threshold mismatch moves a coarse boundary's step by about half a picosecond. `dly_mc` gives every device of the line its own threshold draw (25 mV on one fin over the root of the fin count) for each of 8 fixed seeds and reads every coarse boundary on both edges with the dly bench's slots. Its figures come from `signoff sim signoff/kradex.toml dly_mc` at ss and ff on commit 5a4d571, which had this line and the earlier strobe buffer.
+The dly figures come from `signoff sim signoff/kradex.toml dly --corner C --at wscale=1` on commit 8c11868, and the dly_switch figures from the same bench on that commit. The delay line's tap inverters and pass gates are 24 fins wide, so that threshold mismatch moves a coarse boundary's step by about half a picosecond. `dly_mc` gives every device of the line its own threshold draw (25 mV on one fin over the root of the fin count) for each of 8 fixed seeds and reads every coarse boundary on both edges with the dly bench's slots. Its figures come from the sign-off run of commit 8c11868 (1,461 and 1,520 CPU s at ss and ff).
 
 ### Sampler and Vref
 
@@ -338,7 +338,7 @@ The controller serves one byte of eight DQ at 8 Gb/s, so with every net toggling
 - The crossed corners (document Crossed corners) were run once on the block benches, before the delay line's fine loads were split and before its taps were widened, the strobe buffer tapered and the sampler's latch buffered, and are not part of CI.
 - At ss with every wire load doubled, the far-end eye (293 mV, 0.70 UI) misses the 300 mV of its stretch row, and the driver's pull-up dead time is 10.06 ps against the project's 3 to 10 ps.
 - The delay line's mismatch run reads each code 8c + 7 after one fine jump, and there it differs from a full sweep of the same seed by up to 0.227 ps against the 0.1 ps it is held to. The run takes about 3,200 CPU s at ss and ff.
-- The whole sign-off run on two cores is held to 100 minutes, and the README gives its last measured time.
+- The sign-off run of commit 8c11868 on two cores took 139.4 minutes, over the 100 minutes it is held to, and failed on `dly_switch` at ff (see the README).
 - The findings of the review of the built byte that are still open are listed in the design review and in `signoff/pending`.
 - A read path driven by a DRAM-side driver model, and per-bit deskew, are not built.
 
