@@ -191,14 +191,13 @@ module kradex_model (
     return $sqrt(-2.0 * $ln(uniform(2 * key))) * $cos(6.283185307179586 * uniform(2 * key + 1));
   endfunction
 
-  // Strobe path: index = 8*coarse + fine, coarse from its Gray code
+  // Strobe path: index from its Gray code
   function automatic int delay_index(input logic [6:0] code);
-    logic [3:0] coarse;
-    coarse[3] = code[6];
-    coarse[2] = coarse[3] ^ code[5];
-    coarse[1] = coarse[2] ^ code[4];
-    coarse[0] = coarse[1] ^ code[3];
-    return 8 * int'(coarse) + int'(code[2:0]);
+    logic [6:0] index;
+    index[6] = code[6];
+    for (int position = 5; position >= 0; position--)
+      index[position] = index[position + 1] ^ code[position];
+    return int'(index);
   endfunction
 
   // Even strobe edges rise and clock S0 through clk, odd edges clock S1 through clkb

@@ -150,14 +150,15 @@ module kradex_ctrl
     .track_count    (track_count)
   );
 
-  // Analog controls, with the coarse delay field in Gray code
+  // Analog controls. The delay line takes all seven code bits on its selected tap, so the index
+  // goes out in Gray code and a one-index step changes one bit under that register.
   always_ff @(posedge clk_core or negedge rst_n)
     if (!rst_n) begin
-      dly_code  <= {gray4(DELAY_RESET[6:3]), DELAY_RESET[2:0]};
+      dly_code  <= gray7(DELAY_RESET);
       vref_code <= VREF_RESET;
       div_rst_n <= 1'b0;
     end else begin
-      dly_code  <= {gray4(delay_index[6:3]), delay_index[2:0]};
+      dly_code  <= gray7(delay_index);
       vref_code <= vref_index;
       div_rst_n <= !div_hold;
     end

@@ -73,7 +73,7 @@ package kradex_pkg;
     return count;
   endfunction
 
-  function automatic logic [3:0] gray4(input logic [3:0] value);
+  function automatic logic [6:0] gray7(input logic [6:0] value);
     return value ^ (value >> 1);
   endfunction
 

@@ -421,12 +421,20 @@ def strobe_figures(t, waves, vdd, start, end):
     return figures
 
 
+def check_delay_code(delay_index, delay_code):
+    """The lane drives the code pins from the trained index, so the logic's own code must match it"""
+    if model_params.gray_index(delay_code) != delay_index:
+        raise SystemExit(f"lane: the logic's delay code {delay_code:07b} is index "
+                         f"{model_params.gray_index(delay_code)}, not the trained index {delay_index}")
+
+
 def run_lane(run_dir, header, netlist, corner, params, model):
     start_cpu = spice.cpu_seconds()
     wave_t, wave_i = driver_current(run_dir)
     segment_start, lanes = lane_segment(run_dir)
     say(f"lane pattern: {N_WORDS} words from UI {segment_start} of the check")
     delay_index, vref_code = model["delay_index"], model["vref_code"]
+    check_delay_code(delay_index, model["delay_code"])
     vref_dc = float(params["VREF_V"][vref_code])
     codes = (delay_index, vref_code, model["drive_code"])
     code = write_stimulus(run_dir, corner, lanes, codes, vref_dc, wave_t, wave_i)

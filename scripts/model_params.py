@@ -385,9 +385,23 @@ def channel_responses(folder):
 # Strobe path
 
 def gray_code(index):
-    """Delay code of an index: the coarse field in Gray code above the binary fine field"""
-    coarse, fine = divmod(int(index), 8)
-    return ((coarse ^ (coarse >> 1)) << 3) | fine
+    """Delay code of an index, the index in reflected binary Gray code"""
+    index = int(index)
+    if not 0 <= index < 128:
+        raise ValueError(f"delay index {index} is outside 0 to 127")
+    return index ^ (index >> 1)
+
+
+def gray_index(code):
+    """Delay index of a code"""
+    code = int(code)
+    if not 0 <= code < 128:
+        raise ValueError(f"delay code {code} is outside 0 to 127")
+    index = 0
+    while code:
+        index ^= code
+        code >>= 1
+    return index
 
 
 def dly_slot_starts(slots):

@@ -93,13 +93,12 @@ module logic_tb;
   // Register access on the core clock
   `include "core_access.svh"
 
+  // Delay index of a Gray code
   function automatic int index_of(input logic [6:0] code);
-    logic [3:0] coarse;
-    coarse[3] = code[6];
-    coarse[2] = coarse[3] ^ code[5];
-    coarse[1] = coarse[2] ^ code[4];
-    coarse[0] = coarse[1] ^ code[3];
-    return 8 * int'(coarse) + int'(code[2:0]);
+    logic [6:0] index;
+    for (int position = 0; position < 7; position++)
+      index[position] = ^(code >> position);
+    return int'(index);
   endfunction
 
   // Index near a code with the sampling instant closest to the model's eye centre
@@ -190,10 +189,11 @@ module logic_tb;
     return flags[1] && !flags[2] && !flags[3] && flags[7] && !flags[0];
   endfunction
 
-  // Every code change is one step, and the coarse field is Gray coded
+  // Every code change is one step, and a delay step changes one code bit
   int step_errors = 0;
   int last_index = -1;
   int last_vref = -1;
+  logic [6:0] last_dly_code;
 
   always @(dly_code or vref_code) if (rst_core_n) begin
     if (last_index >= 0 && index_of(dly_code) != last_index
@@ -201,6 +201,11 @@ module logic_tb;
       step_errors++;
       $display("logic_tb: delay index jumped from %0d to %0d", last_index, index_of(dly_code));
     end
+    if (last_index >= 0 && ((dly_code ^ last_dly_code) & ((dly_code ^ last_dly_code) - 7'd1)) != 7'd0) begin
+      step_errors++;
+      $display("logic_tb: dly_code changed from %b to %b", last_dly_code, dly_code);
+    end
+    last_dly_code = dly_code;
     if (last_vref >= 0 && int'(vref_code) != last_vref
         && (int'(vref_code) - last_vref > STEP_MAX || last_vref - int'(vref_code) > STEP_MAX)) begin
       step_errors++;

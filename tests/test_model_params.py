@@ -35,13 +35,54 @@ def test_load_table_rejects_garbage(tmp_path):
         mp.load_table(tmp_path / "missing.txt", 2)
 
 
+# Delay code
+
 def test_gray_code_of_index():
     assert mp.gray_code(0) == 0
-    assert mp.gray_code(7) == 7
-    assert mp.gray_code(8) == 0b0001000
-    assert mp.gray_code(16) == 0b0011000
-    assert mp.gray_code(120) == 0b1000000
-    assert mp.gray_code(127) == 0b1000111
+    assert mp.gray_code(1) == 0b0000001
+    assert mp.gray_code(7) == 0b0000100
+    assert mp.gray_code(8) == 0b0001100
+    assert mp.gray_code(47) == 0b0111000
+    assert mp.gray_code(48) == 0b0101000
+    assert mp.gray_code(64) == 0b1100000
+    assert mp.gray_code(120) == 0b1000100
+    assert mp.gray_code(127) == 0b1000000
+
+
+def test_gray_code_steps_one_bit():
+    codes = [mp.gray_code(index) for index in range(128)]
+    assert sorted(codes) == list(range(128))
+    for index in range(127):
+        assert bin(codes[index] ^ codes[index + 1]).count("1") == 1, f"index {index} to {index + 1}"
+
+
+def test_gray_code_keeps_the_coarse_field():
+    for index in range(128):
+        coarse = index >> 3
+        assert mp.gray_code(index) >> 3 == coarse ^ (coarse >> 1)
+
+
+def test_gray_index_inverts_the_code():
+    assert [mp.gray_index(mp.gray_code(index)) for index in range(128)] == list(range(128))
+    assert mp.gray_index(0b0111000) == 47
+    assert mp.gray_index(0b1000000) == 127
+
+
+@pytest.mark.parametrize("value", [-1, 128])
+def test_gray_code_out_of_range_fails(value):
+    with pytest.raises(ValueError):
+        mp.gray_code(value)
+    with pytest.raises(ValueError):
+        mp.gray_index(value)
+
+
+def test_lane_takes_the_logic_code_of_its_index():
+    lane.check_delay_code(120, 0b1000100)
+    # the coarse Gray field over a binary fine field is another index
+    with pytest.raises(SystemExit, match="index 127"):
+        lane.check_delay_code(120, 0b1000000)
+    with pytest.raises(SystemExit, match="trained index 48"):
+        lane.check_delay_code(48, 0b0111000)
 
 
 def test_thin_keeps_corners():

@@ -61,7 +61,7 @@ The byte divider drives all nine receive slices and the controller's receive clo
 | clk_rx | 1 | in | | 1 GHz receive word clock from the byte divider (ck1) |
 | rx_word | 72 | in | clk_rx | from the nine receive slices, launched on ck1b |
 | rx_data, rx_valid | 128, 1 | out | clk_rx | user data received |
-| dly_code | 7 | out | clk_core | strobe delay code, Gray-coded coarse field above a binary fine field |
+| dly_code | 7 | out | clk_core | strobe delay index in Gray code |
 | vref_code | 6 | out | clk_core | Vref code |
 | drive_code | 2 | out | clk_core | drive code |
 | div_rst_n | 1 | out | clk_core | byte divider reset, released on the delayed strobe |
@@ -104,6 +104,8 @@ The core writes and reads the registers on `clk_core` through `reg_write`, `reg_
 | 0x0E | TRACK_COUNT | [15:0] | 0 | R | tracking runs since training |
 
 Drive codes 0 to 3 enable three to six driver segments. The Vref code sets Vref to VDDQ × (0.2 + 0.6 × code / 64), so code 32 is half of VDDQ. The delay index runs from 0 to 127 as eight times the coarse tap plus the fine step.
+
+The controller drives the delay index to the delay line on `dly_code` in reflected binary Gray code (index XOR index shifted right by one), so index 47 goes out as 0111000 and index 48 as 0101000. The line takes all seven pins into one register clocked by its selected tap. Because a step of one index changes one pin, that register can only take the old or the new index, never a mix of their bits. Bits 6 to 3 are the Gray code of the coarse tap, and the line decodes the fine step from all seven registered bits. A new code moves the strobe edges from the second rising edge of the selected tap after it at the latest, about one to two strobe periods later.
 
 ## Training
 

@@ -34,7 +34,7 @@ The byte divider starts on the first rising delayed strobe edge after `div_rst_n
 |---|---|---|
 | `clk_tx` | in | 1 GHz transmit word clock, period checked to 1 ps |
 | `tx_word[71:0]` | in | lane *l* in bits 8*l*+7 to 8*l*, bit 0 first in time, taken at each `clk_tx` rise |
-| `dly_code[6:0]` | in | Gray-coded coarse field over the binary fine field, index = 8 coarse + fine |
+| `dly_code[6:0]` | in | delay index (8 coarse + fine) in Gray code |
 | `vref_code[5:0]` | in | Vref ladder code |
 | `drive_code[1:0]` | in | drive code; the tables are for code 2, and another code is modelled as 2 with a warning |
 | `div_rst_n` | in | byte divider reset, low holds `clk_rx` low |
