@@ -41,9 +41,11 @@ STROBE_EDGES = 12
 # after power-up before the coarse select has loaded tap 0, so the first fine slot is the longest.
 # It also carries rising edges down the whole chain, as the reference for the supply and
 # temperature readings. The taps are read with tap 15 selected, so that no tap before it carries
-# the select load, and after the jump from tap 0 the output takes three periods to settle.
+# the select load, and after the jump from tap 0 the output takes three periods to settle. The line
+# registers the fine bits on tap 0 and moves its edges from the next rising edge of the tap, so a
+# fine slot lasts four periods, which leaves two whole edges of each direction after that at ss.
 DLY_SLOTS = ([("settle", 0, 0.0, 200.0), ("fine", 0, 0.0, 2250.0)]
-             + [("fine", fine, 0.0, 750.0) for fine in range(1, 8)]
+             + [("fine", fine, 0.0, 1000.0) for fine in range(1, 8)]
              + [("supply", 0, 0.020, 1250.0), ("supply", 0, -0.020, 1250.0), ("taps", 120, 0.0, 2000.0)])
 DLY_SLOTS_TEMPERATURE = [("settle", 0, 0.0, 200.0), ("fine", 0, 0.0, 2250.0)]
 DLY_TEMPERATURE_STEP_C = 20.0

@@ -310,6 +310,34 @@ def test_delay_tables_compose_from_the_train(tmp_path):
     assert tables["ps_per_c"][0] == pytest.approx(7.5 / 20.0, abs=0.01)
 
 
+def test_delay_tables_wait_for_the_registered_fine_code(tmp_path):
+    slots = mp.DLY_SLOTS
+    starts, _ = mp.dly_slot_starts(slots)
+    inputs = {True: [], False: []}
+    for time, edge in mp.dly_train(slots):
+        inputs[edge == "rise"].append(time + FAR_END_PS)
+
+    # A fine code reaches the output one strobe period after the rising edge that takes it, on
+    # a path about as long as at ss
+    def timing(slot, rising, number, warm=False):
+        kind, code, _, _ = slots[slot]
+        if kind == "fine" and inputs[rising][number] < starts[slot] + 40.0 + 2 * mp.UI_PS:
+            code = slots[slot - 1][1]
+        first, step = 30.0, 20.0 if rising else 19.0
+        if kind == "taps":
+            return first + 15 * step + 120.0, first, step
+        return first + 120.0 + (4.0 if rising else 3.0) * code, first, step
+
+    main, warm = tmp_path / "main", tmp_path / "warm"
+    main.mkdir()
+    warm.mkdir()
+    write_strobe_run(main, slots, timing)
+    write_strobe_run(warm, mp.DLY_SLOTS_TEMPERATURE, timing)
+    tables = mp.delay_tables(main, 0.7, warm, 20.0)
+    assert np.allclose(tables["fine_ps"][0], 4.0 * np.arange(8), atol=0.05)
+    assert np.allclose(tables["fine_ps"][1], 3.0 * np.arange(8), atol=0.05)
+
+
 # Sampler figures from made-up deck outputs
 
 def write_sampler_files(folder, polarity=1, tau=2.0, offset=1.0, hysteresis=4.0, delay=3.0, width=20.0):

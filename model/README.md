@@ -69,11 +69,11 @@ The strobe deck runs the strobe as it toggles in operation, an edge every UI, fr
 |---|---|---|---|
 | settle | 0, nominal | 200 | supply ramp, no strobe |
 | fine 0 | 0, nominal | 2250 | both edges, and rising edges along the chain |
-| fine 1 to 7 | 1 to 7, nominal | 750 each | both edges |
+| fine 1 to 7 | 1 to 7, nominal | 1000 each | both edges |
 | supply | 0, +20 mV and −20 mV | 1250 each | rising edges along the chain |
 | taps | 120, nominal | 2000 | both edges along the chain |
 
-The first slot is long because the coarse select takes about five strobe periods after power-up to load tap 0. After the jump from tap 0 to tap 15 the output takes about three periods to settle. The run at another temperature holds the settle and fine 0 slots alone.
+The first slot is long because the coarse select takes about five strobe periods after power-up to load tap 0. After the jump from tap 0 to tap 15 the output takes about three periods to settle. A fine code is taken on a rising edge of tap 0 and moves the output edges from the next one, so each fine slot is four periods long and its last two edges of each direction come after the change. The run at another temperature holds the settle and fine 0 slots alone.
 
 The delay table is composed as `D(8c + f) = D(0) + a_c - a_0 + F(f)`. `a_c` is the arrival of an edge at tap *c* with tap 15 selected, so that no tap before it carries the select's load, and `F(f)` is the fine step measured on tap 0. Index 120 itself is measured directly. The composition assumes that every tap reaches the output through the same select path, and that the fine step does not depend on the tap, because the fine stage follows the tap select. The supply and temperature sensitivities are composed the same way from the rising edges on tap 0, and are given as the delay gained per mV of supply drop and per °C of temperature rise.
 
