@@ -69,30 +69,26 @@ let half = vd/2
 let wire = @vwire[dc]
 
 * code sweep
-* The strobe runs throughout and the index steps up by one, in delay order with
-* the coarse field in Gray code. Each output edge is read once the new code has
-* reached it whole, and before the next change. A fine step is read on the first
-* rising and the first falling output edge 170 ps or more after the change, so
-* 425 ps always hold one of each. By then an edge is within 0.1 ps of its value
-* a few pulses later, except with doubled wire loads, where the line's nodes
-* still carry the previous pulse and the wait grows to 400 ps.
-* A coarse step waits for the rising output edge 100 ps or more after the change
-* (250 ps with doubled wire loads, where the output lags the register clock more),
-* whose pulse loads the coarse register, and is read two pulses later, because
-* the first pulse from a newly taken tap can come 0.7 ps late. It gets
-* four strobe periods, and more with doubled wire loads. Index 0 is read after
-* 1.25 ns, once the line has left the tap that its registers came up with.
+* The strobe runs throughout and the index steps up by one, with the pins in the
+* Gray code of the index. The line takes a new code on the first rising edge of
+* the selected tap after the change and moves its output edges from the next one,
+* so each index is read from the first rising output edge 100 ps or more after the
+* change (250 ps with doubled wire loads, where the output lags the register clock
+* more), whose pulse loads the register, and on the edges that follow it. A coarse
+* step skips one more pulse, because the first pulse from a newly taken tap can
+* come 0.7 ps late. Three strobe periods hold the read of a fine step at any phase
+* of the change, four a coarse one, and more with doubled wire loads. Index 0 is
+* read after 1.25 ns, once the line has left the tap that its registers came up with.
 let edge_t = 20e-12
-let settle = 170e-12 + 230e-12*(wire - 1)
 let load_wait = 100e-12 + 150e-12*(wire - 1)
 let t_code = vector(129)
 let t_code[0] = 0
 let t_code[1] = 1.75e-9
 let k = 1
 while k < 128
-  let slot = settle + 255e-12
+  let slot = 750e-12 + 150e-12*(wire - 1)
   if k - 8*floor(k/8) eq 0
-    let slot = 900e-12 + load_wait + 100e-12*(wire - 1)
+    let slot = slot + 250e-12
   end
   let t_code[k + 1] = t_code[k] + slot
   let k = k + 1
@@ -101,18 +97,12 @@ foreach bit 0 1 2 3 4 5 6
   let wave = vector(4*127 + 2)
   let wave[0] = 0
   let wave[1] = 0
+  let weight = 2^$bit
   let k = 1
   while k < 128
-    if $bit ge 3
-      let weight = 2^($bit - 3)
-      let coarse = floor(k/8)
-      let b0 = floor(coarse/weight) - 2*floor(coarse/(2*weight))
-      let b1 = floor(coarse/(2*weight)) - 2*floor(coarse/(4*weight))
-      let level = b0 + b1 - 2*b0*b1
-    else
-      let weight = 2^$bit
-      let level = floor(k/weight) - 2*floor(k/(2*weight))
-    end
+    let b0 = floor(k/weight) - 2*floor(k/(2*weight))
+    let b1 = floor(k/(2*weight)) - 2*floor(k/(4*weight))
+    let level = b0 + b1 - 2*b0*b1
     let wave[4*k - 2] = t_code[k]
     let wave[4*k - 1] = wave[4*k - 3]
     let wave[4*k] = t_code[k] + edge_t
@@ -140,27 +130,26 @@ while k < 128
   let m_outb_r = -1
   let m_in_r = -1
   let m_in_f = -1
-  if k eq 0
-    let after = 1.25e-9
-  else
-    let after = t_code[k] + settle
-  end
-  if k - 8*floor(k/8) eq 0 and k gt 0
+  let after = 1.25e-9
+  if k gt 0
     let m_load = -1
     let after = t_code[k] + load_wait
     meas tran m_load when v(strobe)=$&half rise=1 td=$&after > /dev/null
     let after = m_load + 10e-12
+    if m_load lt 0
+      let after = t_end
+    end
+  end
+  if k - 8*floor(k/8) eq 0 and k gt 0
     let m_skip = -1
     meas tran m_skip when v(strobe)=$&half rise=1 td=$&after > /dev/null
     let after = m_skip + 10e-12
-    if m_load lt 0 or m_skip lt 0
+    if m_skip lt 0
       let after = t_end
     end
   end
   meas tran m_out_r when v(strobe)=$&half rise=1 td=$&after > /dev/null
-  if k - 8*floor(k/8) eq 0 and k gt 0
-    let after = m_out_r + 10e-12
-  end
+  let after = m_out_r + 10e-12
   meas tran m_outb_r when v(strobeb)=$&half rise=1 td=$&after > /dev/null
 
   * input edges: the first crossing after each output edge less the last delay
@@ -246,16 +235,10 @@ let temperature[4] = 105
 let drift_rise = vector(conditions)
 let drift_fall = vector(conditions)
 foreach bit 0 1 2 3 4 5 6
-  if $bit ge 3
-    let weight = 2^($bit - 3)
-    let coarse = floor(drift_index/8)
-    let b0 = floor(coarse/weight) - 2*floor(coarse/(2*weight))
-    let b1 = floor(coarse/(2*weight)) - 2*floor(coarse/(4*weight))
-    let level = b0 + b1 - 2*b0*b1
-  else
-    let weight = 2^$bit
-    let level = floor(drift_index/weight) - 2*floor(drift_index/(2*weight))
-  end
+  let weight = 2^$bit
+  let b0 = floor(drift_index/weight) - 2*floor(drift_index/(2*weight))
+  let b1 = floor(drift_index/(2*weight)) - 2*floor(drift_index/(4*weight))
+  let level = b0 + b1 - 2*b0*b1
   let hold = vector(4)
   let hold[0] = 0
   let hold[1] = level*vd

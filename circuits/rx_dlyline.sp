@@ -35,14 +35,18 @@ X15 tap15 tapend muxout hi2b lo0b vdd vss dly_tap
 Nn9 vss tapend vss vss nmos_lvt l=20n nfin=2 $ only the last select latch reads tapend
 Np10 vdd tapend vdd vdd pmos_lvt l=20n nfin=2
 
-* coarse code register
-* The Gray bits are taken on the rising edge of the selected tap, so a bit that
-* changes near the edge has most of the high phase to settle before any tap
-* latch can act on it.
+* code register
+* The pins carry the Gray code of the delay index, so a one-index update moves
+* exactly one pin, and all seven bits are taken on the rising edge of the selected
+* tap. A bit that changes near the edge has most of the high phase to settle
+* before any tap latch or fine release latch can act on it.
 Xr6 code6 g6 g6b ck ckb vdd vss dly_flop
 Xr5 code5 g5 g5b ck ckb vdd vss dly_flop
 Xr4 code4 g4 g4b ck ckb vdd vss dly_flop
 Xr3 code3 g3 g3b ck ckb vdd vss dly_flop
+Xr2 code2 g2 g2b ck ckb vdd vss dly_flop
+Xr1 code1 g1 g1b ck ckb vdd vss dly_flop
+Xr0 code0 g0 g0b ck ckb vdd vss dly_flop
 
 * predecode, one active-low line for each value of a Gray bit pair
 Xh0 g6b g5b hi0b vdd vss dly_nand2
@@ -54,17 +58,38 @@ Xl1 g4b g3 lo1b vdd vss dly_nand2
 Xl2 g4 g3b lo2b vdd vss dly_nand2
 Xl3 g4 g3 lo3b vdd vss dly_nand2
 
+* fine decode
+* Each fine bit is the exclusive OR of its Gray bit, the Gray bits above it and
+* the parity of the coarse field, in three levels.
+Xp0 g6 g6b g5 g5b x65 x65b vdd vss dly_xor
+Xp1 g4 g4b g3 g3b x43 x43b vdd vss dly_xor
+Xp2 x65 x65b x43 x43b par parb vdd vss dly_xor
+Xd0 g2 g2b g1 g1b x21 x21b vdd vss dly_xor
+Xd1 x21 x21b g0 g0b x210 x210b vdd vss dly_xor
+Xd2 g2 g2b par parb fine2_d fine2_db vdd vss dly_xor
+Xd3 x21 x21b par parb fine1_d fine1_db vdd vss dly_xor
+Xd4 x210 x210b par parb fine0_d fine0_db vdd vss dly_xor
+
+* fine release
+* The decoded bits pass latches that open while the selected tap is low, the
+* phase in which the tap latches switch the coarse select, so the fine and the
+* coarse parts of an update reach the same rising edge.
+Xe2 fine2_db en2 en2b ck ckb vdd vss dly_release
+Xe1 fine1_db en1 en1b ck ckb vdd vss dly_release
+Xe0 fine0_db en0 en0b ck ckb vdd vss dly_release
+
 * register clock
-* The clock is the selected tap itself, seen at the mux. The predecode lines move
-* 45 ps (ff) to 125 ps (ss with doubled wire loads) after it rises, so after the
-* next tap has risen too (13 to 40 ps later), and no tap latch that could act is
-* open. The tap latches then switch in the following low phase, while the old
-* and the new tap are both low. A line that comes after the taps have fallen
-* only delays the switch within that phase, so the window holds at ss and ff.
-Nn11 ck muxout vss vss nmos_lvt l=20n nfin=1 $ 1 fin: keeps the load on the mux small
-Np12 ck muxout vdd vdd pmos_lvt l=20n nfin=1
-Nn13 ckb ck vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sixteen register latch gates
-Np14 ckb ck vdd vdd pmos_lvt l=20n nfin=2
+* The clock is the selected tap itself, seen at the mux through one 1-fin gate, so
+* the mux carries little load. Three stages then drive the seventeen register and
+* release latches. ck is high while the selected tap is low.
+Nn11 cki muxout vss vss nmos_lvt l=20n nfin=2 $ 2 fins: small beside the 32-fin fine stage on the mux
+Np12 cki muxout vdd vdd pmos_lvt l=20n nfin=2
+Nn13 ckm cki vss vss nmos_lvt l=20n nfin=5 $ taper by about three
+Np14 ckm cki vdd vdd pmos_lvt l=20n nfin=5
+Nn15 ck ckm vss vss nmos_lvt l=20n nfin=14 $ 14 fins: 40 latch gates and the ckb stage
+Np16 ck ckm vdd vdd pmos_lvt l=20n nfin=14
+Nn17 ckb ck vss vss nmos_lvt l=20n nfin=12 $ 12 fins: 40 latch gates
+Np18 ckb ck vdd vdd pmos_lvt l=20n nfin=12
 
 * fine stage
 * The fine loads sit on two nodes in series, so each node settles within a half
@@ -72,27 +97,23 @@ Np14 ckb ck vdd vdd pmos_lvt l=20n nfin=2
 * left it short of the rail, and the steps of one edge shrank while the coarse
 * step grew to 7 ps. Each code bit with two or more units has half of them on
 * each node, and every output edge passes one node rising and the other falling,
-* so the two edges see the same steps. The units switch straight from the code
-* pins, and units that connect while their node is high share charge with it.
-Nn15 fine1 muxout vss vss nmos_lvt l=20n nfin=32 $ 32 fins: eight times the 1-fin line's stage, as are the units
-Np16 fine1 muxout vdd vdd pmos_lvt l=20n nfin=32
-Nn17 fine2 fine1 vss vss nmos_lvt l=20n nfin=24 $ 24 fins: sets the unit step on fine2 to that on fine1
-Np18 fine2 fine1 vdd vdd pmos_lvt l=20n nfin=32 $ 32 fins: matches the rising step to the falling one
-Nn19 code0b code0 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: four 8-fin unit gates at most
-Np20 code0b code0 vdd vdd pmos_lvt l=20n nfin=4
-Nn21 code1b code1 vss vss nmos_lvt l=20n nfin=4
-Np22 code1b code1 vdd vdd pmos_lvt l=20n nfin=4
-Nn23 code2b code2 vss vss nmos_lvt l=20n nfin=4
-Np24 code2b code2 vdd vdd pmos_lvt l=20n nfin=4
-Xf0 fine1 code0 code0b vdd vss dly_fine
-Xf1 fine1 code1 code1b vdd vss dly_fine
-Xf2 fine2 code1 code1b vdd vss dly_fine
-Xf3 fine1 code2 code2b vdd vss dly_fine
-Xf4 fine1 code2 code2b vdd vss dly_fine
-Xf5 fine2 code2 code2b vdd vss dly_fine
-Xf6 fine2 code2 code2b vdd vss dly_fine
+* so the two edges see the same steps. The units switch in the low phase of the
+* selected tap, while fine1 is high and fine2 low.
+Nn19 fine1 muxout vss vss nmos_lvt l=20n nfin=32 $ 32 fins: eight times the 1-fin line's stage, as are the units
+Np20 fine1 muxout vdd vdd pmos_lvt l=20n nfin=32
+Nn21 fine2 fine1 vss vss nmos_lvt l=20n nfin=24 $ 24 fins: sets the unit step on fine2 to that on fine1
+Np22 fine2 fine1 vdd vdd pmos_lvt l=20n nfin=32 $ 32 fins: matches the rising step to the falling one
+* A unit that is off holds its load at the level its node has in that low phase
+* (fine1 high, fine2 low), so it connects without sharing charge.
+Xf0 fine1 en0 en0b vdd vdd vss dly_fine
+Xf1 fine1 en1 en1b vdd vdd vss dly_fine
+Xf2 fine2 en1 en1b vss vdd vss dly_fine
+Xf3 fine1 en2 en2b vdd vdd vss dly_fine
+Xf4 fine1 en2 en2b vdd vdd vss dly_fine
+Xf5 fine2 en2 en2b vss vdd vss dly_fine
+Xf6 fine2 en2 en2b vss vdd vss dly_fine
 * eighth unit, held off so both nodes see four pass gates on every code
-Xf7 fine2 vss vdd vdd vss dly_fine
+Xf7 fine2 vss vdd vss vdd vss dly_fine
 
 * phase split
 * fine2 is inverted, so the inverter path gives the true output.
@@ -117,8 +138,10 @@ Cfine1 fine1 vss {0.15f*cscale*wscale}
 Cfine2 fine2 vss {0.15f*cscale*wscale}
 Csplit split vss {0.15f*cscale*wscale}
 Csplitb splitb vss {0.15f*cscale*wscale}
-Cck ck vss {0.15f*cscale*wscale}
-Cckb ckb vss {0.15f*cscale*wscale}
+Ccki cki vss {0.15f*cscale*wscale}
+Cckm ckm vss {0.15f*cscale*wscale}
+Cck ck vss {1.0f*cscale*wscale} $ route to seventeen latches
+Cckb ckb vss {1.0f*cscale*wscale}
 Cg6 g6 vss {0.15f*cscale*wscale}
 Cg6b g6b vss {0.15f*cscale*wscale}
 Cg5 g5 vss {0.15f*cscale*wscale}
@@ -135,9 +158,34 @@ Clo0b lo0b vss {0.15f*cscale*wscale}
 Clo1b lo1b vss {0.15f*cscale*wscale}
 Clo2b lo2b vss {0.15f*cscale*wscale}
 Clo3b lo3b vss {0.15f*cscale*wscale}
-Ccode0b code0b vss {0.15f*cscale*wscale}
-Ccode1b code1b vss {0.15f*cscale*wscale}
-Ccode2b code2b vss {0.15f*cscale*wscale}
+Cg2 g2 vss {0.15f*cscale*wscale}
+Cg2b g2b vss {0.15f*cscale*wscale}
+Cg1 g1 vss {0.15f*cscale*wscale}
+Cg1b g1b vss {0.15f*cscale*wscale}
+Cg0 g0 vss {0.15f*cscale*wscale}
+Cg0b g0b vss {0.15f*cscale*wscale}
+Cx65 x65 vss {0.15f*cscale*wscale}
+Cx65b x65b vss {0.15f*cscale*wscale}
+Cx43 x43 vss {0.15f*cscale*wscale}
+Cx43b x43b vss {0.15f*cscale*wscale}
+Cpar par vss {0.15f*cscale*wscale}
+Cparb parb vss {0.15f*cscale*wscale}
+Cx21 x21 vss {0.15f*cscale*wscale}
+Cx21b x21b vss {0.15f*cscale*wscale}
+Cx210 x210 vss {0.15f*cscale*wscale}
+Cx210b x210b vss {0.15f*cscale*wscale}
+Cfine2_d fine2_d vss {0.15f*cscale*wscale}
+Cfine2_db fine2_db vss {0.15f*cscale*wscale}
+Cfine1_d fine1_d vss {0.15f*cscale*wscale}
+Cfine1_db fine1_db vss {0.15f*cscale*wscale}
+Cfine0_d fine0_d vss {0.15f*cscale*wscale}
+Cfine0_db fine0_db vss {0.15f*cscale*wscale}
+Cen2 en2 vss {0.5f*cscale*wscale} $ route to four units
+Cen2b en2b vss {0.5f*cscale*wscale}
+Cen1 en1 vss {0.3f*cscale*wscale} $ route to two units
+Cen1b en1b vss {0.3f*cscale*wscale}
+Cen0 en0 vss {0.15f*cscale*wscale}
+Cen0b en0b vss {0.15f*cscale*wscale}
 .ends rx_dlyline
 
 * coarse tap
@@ -232,13 +280,55 @@ Nn4 y_s b vss vss nmos_lvt l=20n nfin=1
 Cy_s y_s vss {0.15f*cscale*wscale}
 .ends dly_nand2
 
+* dual-rail exclusive OR
+* Two transmission-gate multiplexers on the true and complement inputs, each
+* restored by an inverter, give y = a xor b and its complement.
+.subckt dly_xor a ab b bb y yb vdd vss
+Nn1 mx b a vss nmos_lvt l=20n nfin=2 $ 2 fins: the decode must end early in the low phase at ss
+Np2 mx bb a vdd pmos_lvt l=20n nfin=2
+Nn3 mx bb ab vss nmos_lvt l=20n nfin=2
+Np4 mx b ab vdd pmos_lvt l=20n nfin=2
+Nn5 my b ab vss nmos_lvt l=20n nfin=2
+Np6 my bb ab vdd pmos_lvt l=20n nfin=2
+Nn7 my bb a vss nmos_lvt l=20n nfin=2
+Np8 my b a vdd pmos_lvt l=20n nfin=2
+Nn9 y mx vss vss nmos_lvt l=20n nfin=4 $ 4 fins: up to three gates of the next level
+Np10 y mx vdd vdd pmos_lvt l=20n nfin=4
+Nn11 yb my vss vss nmos_lvt l=20n nfin=4
+Np12 yb my vdd vdd pmos_lvt l=20n nfin=4
+Cmx mx vss {0.15f*cscale*wscale}
+Cmy my vss {0.15f*cscale*wscale}
+.ends dly_xor
+
+* fine release latch, with the drivers of its units
+* d is the complement of the fine bit, open while ck is high.
+.subckt dly_release d en enb ck ckb vdd vss
+Nn1 s ck d vss nmos_lvt l=20n nfin=2 $ 2 fins: the release sets the update's deadline at ss
+Np2 s ckb d vdd pmos_lvt l=20n nfin=2
+Nn3 bit s vss vss nmos_lvt l=20n nfin=4 $ 4 fins: tapers to the unit drivers
+Np4 bit s vdd vdd pmos_lvt l=20n nfin=4
+Np5 keep_p bit vdd vdd pmos_lvt l=20n nfin=1 $ keeper, on while the latch is shut
+Np6 s ck keep_p vdd pmos_lvt l=20n nfin=1
+Nn7 s ckb keep_n vss nmos_lvt l=20n nfin=1
+Nn8 keep_n bit vss vss nmos_lvt l=20n nfin=1
+Nn9 enb bit vss vss nmos_lvt l=20n nfin=12 $ 12 fins: up to four 10-fin unit gate pairs and the en stage
+Np10 enb bit vdd vdd pmos_lvt l=20n nfin=12
+Nn11 en enb vss vss nmos_lvt l=20n nfin=10 $ 10 fins: up to four 8-fin unit gates
+Np12 en enb vdd vdd pmos_lvt l=20n nfin=10
+Cs s vss {0.15f*cscale*wscale}
+Cbit bit vss {0.15f*cscale*wscale}
+Ckeep_p keep_p vss {0.15f*cscale*wscale}
+Ckeep_n keep_n vss {0.15f*cscale*wscale}
+.ends dly_release
+
 * fine unit
 * An NMOS and a PMOS gate load, as on the taps, behind a pass gate, so both
 * edges see the same step and the step tracks the tap over corners.
-.subckt dly_fine fine en enb vdd vss
+.subckt dly_fine fine en enb hold vdd vss
 Nn1 load en fine vss nmos_lvt l=20n nfin=8 $ 8 fins each side
 Np2 load enb fine vdd pmos_lvt l=20n nfin=8
-Nn3 load enb vss vss nmos_lvt l=20n nfin=2 $ holds an unused load low, so it never floats
+Nn3 load enb hold vss nmos_lvt l=20n nfin=2 $ holds an unused load at its node's level, so it never floats
+Np6 load en hold vdd pmos_lvt l=20n nfin=2
 Nn4 vss load vss vss nmos_lvt l=20n nfin=32 $ 32 fins: a unit step is an eighth of the wider taps
 Np5 vdd load vdd vdd pmos_lvt l=20n nfin=32
 Cload load vss {0.15f*cscale*wscale}
