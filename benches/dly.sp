@@ -70,23 +70,21 @@ let wire = @vwire[dc]
 
 * code sweep
 * The strobe runs throughout and the index steps up by one, with the pins in the
-* Gray code of the index. The line takes a new code on the first rising edge of
-* the selected tap after the change and moves its output edges from the next one,
-* so each index is read from the first rising output edge 100 ps or more after the
-* change (250 ps with doubled wire loads, where the output lags the register clock
-* more), whose pulse loads the register, and on the edges that follow it. A coarse
-* step skips one more pulse, because the first pulse from a newly taken tap can
-* come 0.7 ps late. Three strobe periods hold the read of a fine step at any phase
-* of the change, four a coarse one, and more with doubled wire loads. Index 0 is
+* Gray code of the index. The line takes a new code on a rising edge of its
+* selected tap (mux) and moves its output edges from the next one. A change 30 ps
+* (60 ps with doubled wire loads) or more before a mux rise is taken on it, so the
+* index is read on the output edges of the mux rise after that one, which no later
+* change reaches in two strobe periods. A coarse step is read one pulse later,
+* because the first pulse from a newly taken tap can come 0.7 ps late. Index 0 is
 * read after 1.25 ns, once the line has left the tap that its registers came up with.
 let edge_t = 20e-12
-let load_wait = 100e-12 + 150e-12*(wire - 1)
+let take_guard = 30e-12 + 30e-12*(wire - 1)
 let t_code = vector(129)
 let t_code[0] = 0
 let t_code[1] = 1.75e-9
 let k = 1
 while k < 128
-  let slot = 750e-12 + 150e-12*(wire - 1)
+  let slot = 500e-12 + 125e-12*(wire - 1)
   if k - 8*floor(k/8) eq 0
     let slot = slot + 250e-12
   end
@@ -112,8 +110,9 @@ foreach bit 0 1 2 3 4 5 6
   alter vcode$bit pwl = wave
 end
 * A 4 ps step limit moved single steps by up to 0.8 ps against 2 ps.
-let t_end = t_code[128]
-save v(dqs_t) v(dqs_c) v(strobe) v(strobeb) v(temp_ref)
+* The last index is read up to two and a half periods after its slot.
+let t_end = t_code[128] + 500e-12
+save v(dqs_t) v(dqs_c) v(strobe) v(strobeb) v(xdl.muxout) v(temp_ref)
 tran 1p $&t_end 0 2p uic
 let temp_corner = v(temp_ref)[0]
 
@@ -131,25 +130,26 @@ while k < 128
   let m_in_r = -1
   let m_in_f = -1
   let after = 1.25e-9
+  let t_mux = 0
   if k gt 0
-    let m_load = -1
-    let after = t_code[k] + load_wait
-    meas tran m_load when v(strobe)=$&half rise=1 td=$&after > /dev/null
-    let after = m_load + 10e-12
-    if m_load lt 0
-      let after = t_end
+    let m_take = -1
+    let m_mux = -1
+    let after = t_code[k] + take_guard
+    meas tran m_take when v(xdl.muxout)=$&half rise=1 td=$&after > /dev/null
+    let after = m_take + 1e-12
+    meas tran m_mux when v(xdl.muxout)=$&half rise=1 td=$&after > /dev/null
+    if k - 8*floor(k/8) eq 0
+      let after = m_mux + 1e-12
+      meas tran m_mux when v(xdl.muxout)=$&half rise=1 td=$&after > /dev/null
     end
-  end
-  if k - 8*floor(k/8) eq 0 and k gt 0
-    let m_skip = -1
-    meas tran m_skip when v(strobe)=$&half rise=1 td=$&after > /dev/null
-    let after = m_skip + 10e-12
-    if m_skip lt 0
+    let t_mux = m_mux
+    let after = m_mux + 1e-12
+    if m_take lt 0 or m_mux lt 0
       let after = t_end
     end
   end
   meas tran m_out_r when v(strobe)=$&half rise=1 td=$&after > /dev/null
-  let after = m_out_r + 10e-12
+  let after = m_out_r + 1e-12
   meas tran m_outb_r when v(strobeb)=$&half rise=1 td=$&after > /dev/null
 
   * input edges: the first crossing after each output edge less the last delay
@@ -162,8 +162,13 @@ while k < 128
   end
   meas tran m_in_r when v(dqs_t)=v(dqs_c) rise=1 td=$&before_r > /dev/null
   meas tran m_in_f when v(dqs_t)=v(dqs_c) fall=1 td=$&before_f > /dev/null
-  let t_next = t_code[k + 1]
-  if m_out_r lt 0 or m_outb_r lt 0 or m_in_r lt 0 or m_in_f lt 0 or m_out_r gt t_next or m_outb_r gt t_next
+  * The mux rise read must come before any the next change can reach.
+  let t_next = t_code[k + 1] + 230e-12
+  if k eq 0
+    let t_next = t_code[1]
+    let t_mux = m_outb_r
+  end
+  if m_out_r lt 0 or m_outb_r lt 0 or m_in_r lt 0 or m_in_f lt 0 or t_mux gt t_next
     let failed = failed + 1
     echo "index $&k: no measurement"
   end
