@@ -100,6 +100,8 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Switching deck aborted at ff.** On the resized line with the strobe loaded by nine slices, `dly_switch` at ff stopped at 3.24 ns with a time step too small on the strobe receiver's tail node (18 CPU s), while at ss it gave no runt and no slip, with a shortest pulse of 71.0 ps (commit 5a4d571, 119 CPU s). The deck runs at a 4 ps step limit with KLU. On the merged line and buffer it stopped at 2.74 ns, and with a route load on each code input, a 2 ps step limit or gear integration it stopped at 3.24 ns every time, so the step limit was not the cause. A 1 TΩ shunt on every node (`rshunt`) together with a 2 ps step limit lets it through: 0 runts and 0 slips at tt, ss and ff, with shortest pulses of 93.8, 85.6 and 98.2 ps (`dly_switch` at each corner after the sign-off run of commit 8c11868). That sign-off run had the shunt with the 4 ps limit and stopped at ff at 0.31 ns, and the shunt with gear integration, a 10 GΩ shunt or a smaller gmin stopped the same way. The node that loses its conductance has not been named.
 
+**Fine bits that switched before the tap.** The fine code pins switched the fine loads directly, while the coarse bits passed the register clocked by the selected tap and switched a low phase later, so across a coarse boundary the line ran for one pulse at index 8c going up or 8c + 15 going down: one rising and one falling edge came 16.5 to 18 ps the wrong way at ss (design review N1). The fine bits now pass the same register, are decoded from the Gray code of the index and are released by latches that open while the selected tap is low. The first release path, 1-fin exclusive-OR gates behind a 1-fin clock buffer and a latch with three buffer stages, moved the unit enables 221 ps after the mux rise at ss with wscale = 2, only 9 ps before the next rise on a downward boundary (48 to 47), and that edge came 15.4 ps early (245.0 ps against 260.4 and 261.9 ps, in a scratch deck of the line that is not committed). Wider clock stages, 2-fin exclusive-OR gates, a 2-fin release latch and off units that hold their load at the level of their node in the low phase (high on fine1, low on fine2), so that a late enable shares no charge, brought the enables to 187 to 198 ps after the rise and that edge to 261.2 ps, inside the span.
+
 **Mismatch run over its CPU target.** The `dly_mc` bench must read every coarse boundary on both edges with the `dly` bench's slots (1000 ps for a coarse change with its skip pulse, 425 ps for a fine step and 675 ps for the fine jump), so each seed is a 29.9 ns transient of the line from code 0 to 7 and then codes 8c and 8c + 7. It took 1,568 CPU s at ss and 1,625 CPU s at ff for 8 seeds each, three runs side by side (commit 5a4d571), against a target of 900 CPU s for both corners together. The fine steps are read on tap 0 only, and the fine span (8c to 8c + 7) on every tap, because each further fine code costs a 425 ps slot. Two cheaper runs were tried on two seeds at ss (commit 0fdcca4, 372 CPU s as committed). A 4 ps step limit took 218 CPU s but moved the pooled boundary step from 2.71 to 3.04 ps and its mean + 4 sigma from 4.70 to 5.26 ps, so the step limit stays at 2 ps. A 650 ps coarse slot instead of 900 ps stopped the run at code 8, whose output edge came after the next code change. The bench is left at 8 seeds with the dly bench's slots and is listed in the pending file.
 
 ## Lane
