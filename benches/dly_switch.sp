@@ -83,53 +83,92 @@ Cck1b ck1b 0 {30f*cscale*wscale+23f}
 
 .control
 set noaskquit
+set num_threads=1
 let vd = @vsupply[dc]
-let half = vd/2
 
-* walk of the delay index
-* The index starts at 7 and crosses every coarse boundary upwards by one step
-* (8c+7 to 8c+8), with a fine-only move between crossings, up to 127. It then
-* comes back the same way, crossing every boundary downwards (8c+8 to 8c+7), and
-* ends at 7 again, so the divider can be compared at equal delay. Changes are
-* 340 ps apart, so coarse changes come every 680 ps, which walks their phase
-* through the 250 ps strobe period in 10 ps steps and lets each one land before
-* the next.
-let steps = 60
-let t_first = 2.3e-9
-let step_t = 340e-12
-let edge_t = 20e-12
-let index = vector(steps + 1)
-let index[0] = 7
-let n = 1
-while n <= 30
-  let up = floor((n + 1)/2)
-  let fine_now = 7*(1 - (n - 2*floor(n/2)))
-  let index[n] = 8*up + fine_now
-  let odd = n - 2*floor(n/2)
-  let index[30 + n] = 8*(15 - floor((n - 1)/2)) - 1 + odd
-  let n = n + 1
+* index path
+* Tracking moves the index by one at a time. The path visits each coarse boundary
+* once, stepping up (8c+7 to 8c+8) and back down, and reaches the next boundary
+* by a jump of one tap. The fine steps 3 to 4 and 11 to 12 change all three fine
+* bits of the index, in an even and an odd coarse tap, and are taken both ways.
+* At the boundary 47/48 the step is taken eight times each way, with the change
+* instant moved through the strobe period.
+let slots = 64
+let path = vector(slots + 1)
+let path[0] = 3
+let path[1] = 4
+let path[2] = 3
+let path[3] = 7
+let count = 4
+let c = 0
+while c < 15
+  if c gt 0
+    let path[count] = 8*c + 7
+    let count = count + 1
+  end
+  let pairs = 1
+  if c eq 5
+    let pairs = 8
+  end
+  let p = 0
+  while p < pairs
+    let path[count] = 8*c + 8
+    let path[count + 1] = 8*c + 7
+    let count = count + 2
+    let p = p + 1
+  end
+  if c eq 0
+    let path[count] = 11
+    let path[count + 1] = 12
+    let path[count + 2] = 11
+    let count = count + 3
+  end
+  let c = c + 1
+end
+if count ne slots + 1
+  echo "dly_switch: the index path holds $&count points against $&slots changes, no figures"
+  quit 1
 end
 
-* code sources, one pwl point pair a change
+* change instants
+* A change comes every four strobe periods and a sixteenth. The line takes a code
+* on the second rising edge of its tap at the latest, and the check script reads
+* the settled delay from the last two edges of each kind before the next change,
+* so the slot holds both after the slowest change. Each change lands 15.6 ps
+* later in the strobe period than the one before, so the changes at 47/48 step
+* through the period in 31.25 ps steps each way.
+let t_first = 2.0e-9
+let slot_t = 1015.625e-12
+let t_stop = t_first + slots*slot_t
+let t_end = t_stop + 100e-12
+
+* code bus
+* The code comes from one flop bank on the 500 MHz core clock, asynchronous to the
+* strobe. Clock-to-output and route differences are estimated at up to 12 ps
+* across the bus, 2 ps a bit, with 20 ps edges through the 1 kOhm source. The
+* fine bits lead, so that a register edge between the bits takes the new fine
+* field with the old coarse one, the code furthest from both at a boundary.
+* The coarse field code6..code3 is in Gray code, and the fine field code2..code0
+* is binary.
+let edge_t = 20e-12
+let bit_skew = 2e-12
 foreach bit 0 1 2 3 4 5 6
-  let wave = vector(4*steps + 2)
+  let wave = vector(4*slots + 2)
   let wave[0] = 0
   let n = 0
-  while n <= steps
-    let coarse = floor(index[n]/8)
+  while n <= slots
+    let weight = 2^$bit
+    let b0 = floor(path[n]/weight) - 2*floor(path[n]/(2*weight))
+    let b1 = floor(path[n]/(2*weight)) - 2*floor(path[n]/(4*weight))
     if $bit ge 3
-      let weight = 2^($bit - 3)
-      let b0 = floor(coarse/weight) - 2*floor(coarse/(2*weight))
-      let b1 = floor(coarse/(2*weight)) - 2*floor(coarse/(4*weight))
       let level = b0 + b1 - 2*b0*b1
     else
-      let weight = 2^$bit
-      let level = floor(index[n]/weight) - 2*floor(index[n]/(2*weight))
+      let level = b0
     end
     if n eq 0
       let wave[1] = level*vd
     else
-      let t_change = t_first + (n - 1)*step_t
+      let t_change = t_first + (n - 1)*slot_t + $bit*bit_skew
       let wave[4*n - 2] = t_change
       let wave[4*n - 1] = wave[4*n - 3]
       let wave[4*n] = t_change + edge_t
@@ -140,87 +179,28 @@ foreach bit 0 1 2 3 4 5 6
   alter vcode$bit pwl = wave
 end
 
+* plan for the check script, times in ps
+echo "vdd $&vd" > dly_switch_plan.txt
+let t_stop_ps = t_stop*1e12
+let t_end_ps = t_end*1e12
+echo "t_stop_ps $&t_stop_ps" >> dly_switch_plan.txt
+echo "t_end_ps $&t_end_ps" >> dly_switch_plan.txt
+let start = path[0]
+echo "start $&start" >> dly_switch_plan.txt
+let n = 1
+while n <= slots
+  let t_change_ps = (t_first + (n - 1)*slot_t)*1e12
+  let from = path[n - 1]
+  let to = path[n]
+  echo "change $&t_change_ps $&from $&to" >> dly_switch_plan.txt
+  let n = n + 1
+end
+
 * run
 * The step limit is 2 ps, for the reason given at the options above.
-let t_end = t_first + (steps - 1)*step_t + 1.9e-9
-save v(strobe) v(strobeb) v(ck1)
+set wr_singlescale
+save v(dqs_t) v(dqs_c) v(strobe) v(strobeb) v(ck1)
 tran 1p $&t_end 0 2p uic
-
-* Runts: every high and low pulse on both strobe phases from the first pulse
-* after reset to near the end must be at least 50 ps wide, 40% of the half period.
-let min_width = 50e-12
-let runts = 0
-let pulses = 0
-let min_pulse = 1
-let meas_errors = 0
-let t_from = 1.2e-9
-let t_stop = t_end - 0.5e-9
-foreach node strobe strobeb
-  let t_at = t_from
-  while t_at lt t_stop
-    let m_r = -1
-    let m_f = -1
-    let m_n = -1
-    meas tran m_r when v($node)=$&half rise=1 td=$&t_at > /dev/null
-    meas tran m_f when v($node)=$&half fall=1 td=$&m_r > /dev/null
-    meas tran m_n when v($node)=$&half rise=1 td=$&m_f > /dev/null
-    if m_r lt 0 or m_f lt 0 or m_n lt 0
-      let meas_errors = meas_errors + 1
-      let t_at = t_stop
-    else
-      let pulses = pulses + 1
-      let min_pulse = min(min_pulse, min(m_f - m_r, m_n - m_f))
-      if m_f - m_r lt min_width
-        let runts = runts + 1
-        echo "runt: $node high for $&m_f - $&m_r s"
-      end
-      if m_n - m_f lt min_width
-        let runts = runts + 1
-        echo "runt: $node low from $&m_f s"
-      end
-      let t_at = m_f
-    end
-  end
-end
-
-* Divider phase: the first ck1 rise after a reference time, against the strobe
-* source, before the walk and after it at the same index. A slip moves ck1 by
-* one strobe period (250 ps) or more.
-let m_c0 = -1
-let m_c1 = -1
-meas tran m_c0 when v(ck1)=$&half rise=1 td=1.2e-9 > /dev/null
-let t_late = t_end - 1.2e-9
-meas tran m_c1 when v(ck1)=$&half rise=1 td=$&t_late > /dev/null
-if m_c0 lt 0 or m_c1 lt 0
-  let meas_errors = meas_errors + 1
-end
-let period = 1e-9
-let phase0 = m_c0 - period*floor(m_c0/period)
-let phase1 = m_c1 - period*floor(m_c1/period)
-let shift_ps = (phase1 - phase0)*1e12
-let shift_ps = shift_ps - 1000*floor((shift_ps + 500)/1000)
-let slips = floor(shift_ps/250 + 0.5)
-let residue_ps = abs(shift_ps - 250*slips)
-if residue_ps gt 40
-  let meas_errors = meas_errors + 1
-  echo "divider shift of $&shift_ps ps is no whole number of strobe periods"
-end
-let phase_errors = 0
-if slips ne 0
-  let phase_errors = 1
-end
-
-* A strobe that stops gives few pulses and no figures. A lost pulse shows as a slip.
-let expected = 2*floor((t_stop - t_from)/250e-12)
-if meas_errors gt 0 or pulses lt expected/2
-  echo "dly_switch: $&meas_errors failed measurements, $&pulses pulses, no figures"
-  quit 1
-end
-echo "runts = $&runts"
-echo "phase_errors = $&phase_errors"
-echo "pulses = $&pulses"
-let min_pulse_ps = min_pulse*1e12
-echo "min_pulse_ps = $&min_pulse_ps"
-echo "ck1_shift_ps = $&shift_ps"
+wrdata dly_switch_waves.txt v(dqs_t) v(dqs_c) v(strobe) v(strobeb) v(ck1)
 .endc
 .end
