@@ -35,13 +35,54 @@ def test_load_table_rejects_garbage(tmp_path):
         mp.load_table(tmp_path / "missing.txt", 2)
 
 
+# Delay code
+
 def test_gray_code_of_index():
     assert mp.gray_code(0) == 0
-    assert mp.gray_code(7) == 7
-    assert mp.gray_code(8) == 0b0001000
-    assert mp.gray_code(16) == 0b0011000
-    assert mp.gray_code(120) == 0b1000000
-    assert mp.gray_code(127) == 0b1000111
+    assert mp.gray_code(1) == 0b0000001
+    assert mp.gray_code(7) == 0b0000100
+    assert mp.gray_code(8) == 0b0001100
+    assert mp.gray_code(47) == 0b0111000
+    assert mp.gray_code(48) == 0b0101000
+    assert mp.gray_code(64) == 0b1100000
+    assert mp.gray_code(120) == 0b1000100
+    assert mp.gray_code(127) == 0b1000000
+
+
+def test_gray_code_steps_one_bit():
+    codes = [mp.gray_code(index) for index in range(128)]
+    assert sorted(codes) == list(range(128))
+    for index in range(127):
+        assert bin(codes[index] ^ codes[index + 1]).count("1") == 1, f"index {index} to {index + 1}"
+
+
+def test_gray_code_keeps_the_coarse_field():
+    for index in range(128):
+        coarse = index >> 3
+        assert mp.gray_code(index) >> 3 == coarse ^ (coarse >> 1)
+
+
+def test_gray_index_inverts_the_code():
+    assert [mp.gray_index(mp.gray_code(index)) for index in range(128)] == list(range(128))
+    assert mp.gray_index(0b0111000) == 47
+    assert mp.gray_index(0b1000000) == 127
+
+
+@pytest.mark.parametrize("value", [-1, 128])
+def test_gray_code_out_of_range_fails(value):
+    with pytest.raises(ValueError):
+        mp.gray_code(value)
+    with pytest.raises(ValueError):
+        mp.gray_index(value)
+
+
+def test_lane_takes_the_logic_code_of_its_index():
+    lane.check_delay_code(120, 0b1000100)
+    # the coarse Gray field over a binary fine field is another index
+    with pytest.raises(SystemExit, match="index 127"):
+        lane.check_delay_code(120, 0b1000000)
+    with pytest.raises(SystemExit, match="trained index 48"):
+        lane.check_delay_code(48, 0b0111000)
 
 
 def test_thin_keeps_corners():
@@ -267,6 +308,34 @@ def test_delay_tables_compose_from_the_train(tmp_path):
     assert tables["ps_per_mv"][0] == pytest.approx(15.0 / 40.0, abs=0.01)
     assert tables["ps_per_mv"][120] == pytest.approx(45.0 / 40.0, abs=0.01)
     assert tables["ps_per_c"][0] == pytest.approx(7.5 / 20.0, abs=0.01)
+
+
+def test_delay_tables_wait_for_the_registered_fine_code(tmp_path):
+    slots = mp.DLY_SLOTS
+    starts, _ = mp.dly_slot_starts(slots)
+    inputs = {True: [], False: []}
+    for time, edge in mp.dly_train(slots):
+        inputs[edge == "rise"].append(time + FAR_END_PS)
+
+    # A fine code reaches the output one strobe period after the rising edge that takes it, on
+    # a path about as long as at ss
+    def timing(slot, rising, number, warm=False):
+        kind, code, _, _ = slots[slot]
+        if kind == "fine" and inputs[rising][number] < starts[slot] + 40.0 + 2 * mp.UI_PS:
+            code = slots[slot - 1][1]
+        first, step = 30.0, 20.0 if rising else 19.0
+        if kind == "taps":
+            return first + 15 * step + 120.0, first, step
+        return first + 120.0 + (4.0 if rising else 3.0) * code, first, step
+
+    main, warm = tmp_path / "main", tmp_path / "warm"
+    main.mkdir()
+    warm.mkdir()
+    write_strobe_run(main, slots, timing)
+    write_strobe_run(warm, mp.DLY_SLOTS_TEMPERATURE, timing)
+    tables = mp.delay_tables(main, 0.7, warm, 20.0)
+    assert np.allclose(tables["fine_ps"][0], 4.0 * np.arange(8), atol=0.05)
+    assert np.allclose(tables["fine_ps"][1], 3.0 * np.arange(8), atol=0.05)
 
 
 # Sampler figures from made-up deck outputs
