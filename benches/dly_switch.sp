@@ -143,13 +143,14 @@ let t_stop = t_first + slots*slot_t
 let t_end = t_stop + 100e-12
 
 * code bus
+* The pins carry the Gray code of the index, so a one-index step moves one pin.
 * The code comes from one flop bank on the 500 MHz core clock, asynchronous to the
 * strobe. Clock-to-output and route differences are estimated at up to 12 ps
 * across the bus, 2 ps a bit, with 20 ps edges through the 1 kOhm source. The
-* fine bits lead, so that a register edge between the bits takes the new fine
-* field with the old coarse one, the code furthest from both at a boundary.
-* The coarse field code6..code3 is in Gray code, and the fine field code2..code0
-* is binary.
+* skew matters where several pins move, as in the jumps between boundaries. The
+* low bits lead, so that a register edge between the bits of a jump from 8c+7 to
+* 8c+15 takes index 8c, below both codes. Taking the coarse bit first would give
+* 8c+8, between them.
 let edge_t = 20e-12
 let bit_skew = 2e-12
 foreach bit 0 1 2 3 4 5 6
@@ -160,11 +161,7 @@ foreach bit 0 1 2 3 4 5 6
     let weight = 2^$bit
     let b0 = floor(path[n]/weight) - 2*floor(path[n]/(2*weight))
     let b1 = floor(path[n]/(2*weight)) - 2*floor(path[n]/(4*weight))
-    if $bit ge 3
-      let level = b0 + b1 - 2*b0*b1
-    else
-      let level = b0
-    end
+    let level = b0 + b1 - 2*b0*b1
     if n eq 0
       let wave[1] = level*vd
     else
