@@ -1,8 +1,10 @@
 dly_switch
 
-* supplies, ramped from zero, and the supply value for the control block
+* supplies, ramped from zero, and the supply value and wire load factor for the
+* control block
 Vdd vdd 0 pwl(0 0 100p {vdd})
 Vsupply supply_ref 0 {vdd}
+Vwire wire_ref 0 {wscale}
 
 * far-end strobe pads, 4 GHz with 30 ps edges through 50 ohm
 Vdqst src_t 0 pulse(0 {vddq} 100p 30p 30p 95p 250p)
@@ -85,6 +87,7 @@ Cck1b ck1b 0 {30f*cscale*wscale+23f}
 set noaskquit
 set num_threads=1
 let vd = @vsupply[dc]
+let wire = @vwire[dc]
 
 * index path
 * Tracking moves the index by one at a time. The path visits each coarse boundary
@@ -131,14 +134,17 @@ if count ne slots + 1
 end
 
 * change instants
-* A change comes every four strobe periods and a sixteenth. The line takes a code
-* on the second rising edge of its tap at the latest, and the check script reads
-* the settled delay from the last two edges of each kind before the next change,
-* so the slot holds both after the slowest change. Each change lands 15.6 ps
+* A change comes every four strobe periods and a sixteenth, and one period more
+* with doubled wire loads. The line takes a code on the second rising edge of its
+* tap at the latest, so the new delay reaches an output edge up to about 2.8
+* strobe periods after the change. The check script reads the settled delay from
+* the last two edges of each kind before the next change, so the slot holds both.
+* With doubled wire loads the first rising edge from a new tap lies up to 0.6 ps
+* nearer the old delay, so the slot holds a third. Each change lands 15.6 ps
 * later in the strobe period than the one before, so the changes at 47/48 step
 * through the period in 31.25 ps steps each way.
 let t_first = 2.0e-9
-let slot_t = 1015.625e-12
+let slot_t = 1015.625e-12 + 250e-12*(wire - 1)
 let t_stop = t_first + slots*slot_t
 let t_end = t_stop + 100e-12
 
