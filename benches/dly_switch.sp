@@ -139,10 +139,10 @@ end
 * tap at the latest, so the new delay reaches an output edge up to about 2.8
 * strobe periods after the change. The check script reads the settled delay from
 * the last two edges of each kind before the next change, so the slot holds both.
-* With doubled wire loads the first rising edge from a new tap lies up to 0.6 ps
-* nearer the old delay, so the slot holds a third. Each change lands 15.6 ps
-* later in the strobe period than the one before, so the changes at 47/48 step
-* through the period in 31.25 ps steps each way.
+* With doubled wire loads the first rising edge from a new tap can lie up to
+* 0.6 ps off the settled delay, so the slot holds a third. Each change lands
+* 15.6 ps later in the strobe period than the one before, so the changes at 47/48
+* step through the period in 31.25 ps steps each way.
 let t_first = 2.0e-9
 let slot_t = 1015.625e-12 + 250e-12*(wire - 1)
 let t_stop = t_first + slots*slot_t

@@ -102,6 +102,8 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Mismatch run over its CPU target.** The `dly_mc` bench must read every coarse boundary on both edges with the `dly` bench's slots (1000 ps for a coarse change with its skip pulse, 425 ps for a fine step and 675 ps for the fine jump), so each seed is a 29.9 ns transient of the line from code 0 to 7 and then codes 8c and 8c + 7. It took 1,568 CPU s at ss and 1,625 CPU s at ff for 8 seeds each, three runs side by side (commit 5a4d571), against a target of 900 CPU s for both corners together. The fine steps are read on tap 0 only, and the fine span (8c to 8c + 7) on every tap, because each further fine code costs a 425 ps slot. Two cheaper runs were tried on two seeds at ss (commit 0fdcca4, 372 CPU s as committed). A 4 ps step limit took 218 CPU s but moved the pooled boundary step from 2.71 to 3.04 ps and its mean + 4 sigma from 4.70 to 5.26 ps, so the step limit stays at 2 ps. A 650 ps coarse slot instead of 900 ps stopped the run at code 8, whose output edge came after the next code change. The bench is left at 8 seeds with the dly bench's slots and is listed in the pending file.
 
+**Switching deck unsettled with doubled wire loads.** The `dly_switch` deck takes the settled delay of each index from the last two output edges of each kind before the next change, and stops with no figures when they differ by more than 0.5 ps. With a change every four strobe periods and a sixteenth, its run at ss with wscale = 2 stopped on four reference edges (`signoff sim signoff/kradex.toml dly_switch --corner ss` on commit 973afef, 553 CPU s). After a coarse change the first rising output edge from the new tap lay 0.51 to 0.59 ps from the next one, and the new delay reaches the output up to about 2.8 strobe periods after the change, so only two edges of the new index fit in the slot. With doubled wire loads each change now gets one strobe period more, and every reference edge settles (the same command with `--at wscale=2` on commit 140ba66, 631 CPU s).
+
 ## Lane
 
 **Lane run killed at its time-out.** The first lane run at tt took longer than the bench's 30 minutes and was stopped with no figures. The lane holds about 2,000 BSIM-CMG devices, and at a 1 to 2 ps step each device evaluation costs about 10 µs, so 27 ns of lane took about 40 minutes with other runs beside it. The run was shortened to 23 words (25 ns, still 33 settling bits and 128 compared bits), the bench time-out raised to 60 minutes, and the byte's current sources were put on the clock sources' own breakpoints (below).
