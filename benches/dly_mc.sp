@@ -1,7 +1,7 @@
 dly_mc
 
-* flattened line with its threshold draws, code sources and run length, written by scripts/dly_mc.py
-.include dly_mc_line.inc
+* flattened blocks with their threshold draws, code sources and run length, written by scripts/dly_mc.py
+.include dly_mc_cells.inc
 .include dly_mc_stimulus.inc
 
 * supplies, ramped from zero
@@ -16,7 +16,7 @@ Cpadt dqs_t 0 {150f*cscale}
 Cpadc dqs_c 0 {150f*cscale}
 
 * receiver, with a dummy matching the delay line input on clkb
-Xrx dqs_t dqs_c clk clkb vdd 0 rx_strobe
+Xrx dqs_t dqs_c clk clkb vdd 0 rx_strobe_mc
 Cclk clk 0 {0.15f*cscale*wscale}
 Cclkb clkb 0 {0.15f*cscale*wscale}
 Nndum clkb_dummy clkb 0 0 nmos_lvt l=20n nfin=1
@@ -36,8 +36,8 @@ Rc0 code0_src code0 1k
 Xdl clk code6 code5 code4 code3 code2 code1 code0 dly_out dly_outb vdd 0 rx_dlyline_mc
 Cdo dly_out 0 {0.15f*cscale*wscale}
 Cdob dly_outb 0 {0.15f*cscale*wscale}
-Xbt dly_out strobe vdd 0 rx_clkbuf
-Xbc dly_outb strobeb vdd 0 rx_clkbuf
+Xbt dly_out strobe vdd 0 rx_clkbuf_mc_t
+Xbc dly_outb strobeb vdd 0 rx_clkbuf_mc_c
 
 * strobe loads, as in the dly bench
 .param slice_clk_ff=3.60f slice_clkb_ff=3.84f divider_clk_ff=1.5f

@@ -14,14 +14,26 @@ import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dly_mc.sp"
-CELL = "rx_dlyline"
-COPY = "rx_dlyline_mc"
 SEEDS = 8
 SIGMA_ONE_FIN = 0.025
 CODES = 128
 FINE = 8
 UI = 125e-12
 EDGE = 20e-12
+
+# Flattened copies in the deck, each with its own draws. The line comes first, so its draws
+# are the same as when it was the only block drawn.
+BLOCKS = (
+    ("line", "rx_dlyline", "rx_dlyline_mc"),
+    ("receiver", "rx_strobe", "rx_strobe_mc"),
+    ("buffer_t", "rx_clkbuf", "rx_clkbuf_mc_t"),
+    ("buffer_c", "rx_clkbuf", "rx_clkbuf_mc_c"),
+)
+
+# Training takes the lowest code among passing runs within two codes of the widest, so the
+# largest code it can choose is the first one 1.5 UI above code 0 on both edges, as the dly
+# bench finds it. The phase skew is read at every code of the sequence up to that one.
+TRAINABLE_SPAN = 187.5
 
 # A fine jump of more than one code (8c to 8c + 7) is read one strobe period later than a single
 # step, because its first edges after the dly bench's settle were up to 0.51 ps off a full sweep.
@@ -68,7 +80,7 @@ def subcircuits(netlist_text):
     return found
 
 
-def flatten(cells, top=CELL):
+def flatten(cells, top):
     """Device and element lines of one subcircuit with every instance expanded,
     each device named by its instance path; returns ports, lines and (index, fins) of devices"""
     if top not in cells:
@@ -117,7 +129,7 @@ def flatten(cells, top=CELL):
             else:
                 raise MismatchError(f"{cell}: element {words[0]} cannot be flattened")
             if name in used:
-                raise MismatchError(f"{name} appears twice in the flattened line")
+                raise MismatchError(f"{name} appears twice in the flattened {top}")
             used.add(name)
 
     expand(top, "", {port: port for port in ports})
@@ -134,13 +146,44 @@ def draw_thresholds(fins, seed, sigma_one_fin=SIGMA_ONE_FIN):
     return np.random.default_rng(seed).standard_normal(fins.size) * sigma_one_fin / np.sqrt(fins)
 
 
-def write_line(path, ports, lines, devices, shifts):
+def flatten_blocks(netlist_text):
+    """Every block of the deck flattened, as (label, copy name, ports, lines, devices)"""
+    cells = subcircuits(netlist_text)
+    return [(label, copy, *flatten(cells, cell)) for label, cell, copy in BLOCKS]
+
+
+def device_names(blocks):
+    """Block label and instance path of every drawn device, in draw order"""
+    return [f"{label}/{lines[index].split()[0].lower()}"
+            for label, _, _, lines, devices in blocks for index, _ in devices]
+
+
+def block_shifts(blocks, seed, draw=None):
+    """Threshold shifts of every block's devices from one seed; devices whose name does not
+    match the draw pattern keep their nominal threshold, the others their usual draw"""
+    fins = [fins for *_, devices in blocks for _, fins in devices]
+    shifts = draw_thresholds(fins, seed) if seed > 0 else np.zeros(len(fins))
+    if draw is not None:
+        pattern = re.compile(draw)
+        keep = np.array([bool(pattern.search(name)) for name in device_names(blocks)])
+        if not keep.any():
+            raise MismatchError(f"no device matches {draw}")
+        shifts = np.where(keep, shifts, 0.0)
+    return shifts
+
+
+def write_blocks(path, blocks, shifts):
     # The OSDI BSIM-CMG lowers the threshold by delvtrand, so each device gets minus its shift.
-    out = list(lines)
-    for (index, _), shift in zip(devices, shifts):
-        out[index] += f" delvtrand={-shift:.6e}"
-    text = [f"* {COPY}: {CELL} flattened with its own threshold draw on every device, written by scripts/dly_mc.py",
-            f".subckt {COPY} {' '.join(ports)}"] + out + [f".ends {COPY}"]
+    text = ["* flattened blocks, each device with its own threshold draw, written by scripts/dly_mc.py"]
+    start = 0
+    for label, copy, ports, lines, devices in blocks:
+        out = list(lines)
+        for (index, _), shift in zip(devices, shifts[start:start + len(devices)]):
+            out[index] += f" delvtrand={-shift:.6e}"
+        start += len(devices)
+        text += [f".subckt {copy} {' '.join(ports)}"] + out + [f".ends {copy}"]
+    if start != len(shifts):
+        raise MismatchError(f"{len(shifts)} draws for {start} devices")
     Path(path).write_text("\n".join(text) + "\n")
 
 
@@ -239,34 +282,55 @@ def first_after(times, after):
     return found[0]
 
 
+def phase_skew(settled, edges):
+    """Skew in ps between the phases in the strobe period after the settled instant: strobeb's
+    edge less strobe's, less half a strobe period, on rising and on falling edges; returns the
+    two skews and the last edge read"""
+    found = [first_after(times, settled) for times in edges]
+    strobe_rise, strobeb_rise, strobe_fall, strobeb_fall = found
+
+    # The input's period is exact, so an edge a period early stands for the one a period later.
+    def wrapped(lead, lag):
+        skew = lag - lead - UI
+        return (skew - 2 * UI * round(skew / (2 * UI))) * 1e12
+
+    return wrapped(strobe_rise, strobeb_rise), wrapped(strobe_fall, strobeb_fall), max(found)
+
+
 def measure(data, codes, starts, end, vdd, wire):
-    """Rising and falling delay in ps at each code of the sequence, read as the dly bench reads them"""
+    """Rising and falling delay in ps at each code of the sequence, read as the dly bench reads
+    them, and the phase skew on rising and falling edges"""
     settle, load_wait, _, _ = timing(wire)
     time = data[:, 0]
     strobe_rise = crossings(time, data[:, 3], vdd / 2, True)
     strobeb_rise = crossings(time, data[:, 4], vdd / 2, True)
+    edges = (strobe_rise, strobeb_rise, crossings(time, data[:, 3], vdd / 2, False),
+             crossings(time, data[:, 4], vdd / 2, False))
     differential = data[:, 1] - data[:, 2]
     input_rise = crossings(time, differential, 0.0, True)
     input_fall = crossings(time, differential, 0.0, False)
     nexts = list(starts[1:]) + [end]
-    rise, fall = [], []
+    rise, fall, skew_rise, skew_fall = [], [], [], []
     for index, code in enumerate(codes):
         if index == 0:
-            after = 1.25e-9
-            out_r = first_after(strobe_rise, after)
-            out_f = first_after(strobeb_rise, after)
+            settled = 1.25e-9
+            out_r = first_after(strobe_rise, settled)
+            out_f = first_after(strobeb_rise, settled)
         elif code // FINE != codes[index - 1] // FINE:
             # Skip the pulse that loads the coarse register and the first one from the new tap.
             loading = first_after(strobe_rise, starts[index] + load_wait)
-            skipped = first_after(strobe_rise, loading + 10e-12)
-            out_r = first_after(strobe_rise, skipped + 10e-12)
+            settled = first_after(strobe_rise, loading + 10e-12) + 10e-12
+            out_r = first_after(strobe_rise, settled)
             out_f = first_after(strobeb_rise, out_r + 10e-12)
         else:
-            after = starts[index] + settle + (JUMP_WAIT if abs(code - codes[index - 1]) > 1 else 0.0)
-            out_r = first_after(strobe_rise, after)
-            out_f = first_after(strobeb_rise, after)
-        if out_r > nexts[index] or out_f > nexts[index]:
+            settled = starts[index] + settle + (JUMP_WAIT if abs(code - codes[index - 1]) > 1 else 0.0)
+            out_r = first_after(strobe_rise, settled)
+            out_f = first_after(strobeb_rise, settled)
+        rising, falling, last = phase_skew(settled, edges)
+        if max(out_r, out_f, last) > nexts[index]:
             raise MismatchError(f"code {code}: output edge after the next code change")
+        skew_rise.append(rising)
+        skew_fall.append(falling)
         if index == 0:
             before_r, before_f = out_r - 2 * UI + 1e-12, out_f - 2 * UI + 1e-12
         else:
@@ -274,7 +338,38 @@ def measure(data, codes, starts, end, vdd, wire):
             before_f = out_f - fall[-1] * 1e-12 - UI
         rise.append((out_r - first_after(input_rise, before_r)) * 1e12)
         fall.append((out_f - first_after(input_fall, before_f)) * 1e12)
-    return np.array(rise), np.array(fall)
+    return np.array(rise), np.array(fall), np.array(skew_rise), np.array(skew_fall)
+
+
+def trainable(codes, rise, fall):
+    """Codes of the sequence up to the first one that is 1.5 UI above code 0 on both edges"""
+    if codes[0] != 0:
+        raise MismatchError("the sequence must start at code 0")
+    order = np.argsort(codes)
+    last = len(codes) - 1
+    for index in order:
+        if rise[index] - rise[0] >= TRAINABLE_SPAN and fall[index] - fall[0] >= TRAINABLE_SPAN:
+            last = index
+            break
+    limit = codes[last]
+    return np.array([code <= limit for code in codes])
+
+
+def pooled_skew(skew_by_seed):
+    """Pooled phase skew over every seed, trainable code and edge"""
+    if len(skew_by_seed) < 2:
+        raise MismatchError("pooled figures need two seeds or more")
+    every = np.concatenate(skew_by_seed)
+    if every.size < 2 or not np.all(np.isfinite(every)):
+        raise MismatchError("a skew sigma needs two or more finite skews")
+    mean, sigma = float(every.mean()), float(every.std(ddof=1))
+    return {
+        "phase_skew_mean_ps": mean,
+        "phase_skew_sigma_ps": sigma,
+        "phase_skew_low_ps": mean - 4 * sigma,
+        "phase_skew_high_ps": mean + 4 * sigma,
+        "phase_skew_ps": max(abs(mean - 4 * sigma), abs(mean + 4 * sigma)),
+    }
 
 
 def steps(codes, rise, fall):
@@ -319,30 +414,31 @@ def pooled(boundary_by_seed, fine_by_seed):
 
 # Run
 
-def run_seed(seed, codes, folder, header, netlist, flat, vdd, wire):
-    """One transient of the line with the seed's draws; returns rising and falling delays"""
+def run_seed(seed, codes, folder, header, netlist, blocks, vdd, wire, draw=None):
+    """One transient with the seed's draws; returns the delays and phase skews at each code"""
     work = Path(folder, f"seed{seed}")
     work.mkdir(parents=True, exist_ok=True)
-    ports, lines, devices = flat
-    shifts = draw_thresholds([fins for _, fins in devices], seed) if seed > 0 else np.zeros(len(devices))
-    write_line(work / "dly_mc_line.inc", ports, lines, devices, shifts)
+    write_blocks(work / "dly_mc_cells.inc", blocks, block_shifts(blocks, seed, draw))
     starts, end = write_stimulus(work / "dly_mc_stimulus.inc", codes, wire, vdd)
     spice.write_spiceinit(work)
     deck = spice.compose(DECK, work, header, netlist)
     waves = work / "dly_mc_waves.txt"
     waves.unlink(missing_ok=True)
     spice.run(deck, spice.FAILURES, marker="dly_mc_done = 1")
-    rise, fall = measure(read_waves(waves), codes, starts, end, vdd, wire)
-    table = np.column_stack([codes, rise, fall])
-    np.savetxt(work / "dly_mc_table.txt", table, fmt=["%d", "%.4f", "%.4f"], header="code rise_ps fall_ps")
+    result = measure(read_waves(waves), codes, starts, end, vdd, wire)
+    table = np.column_stack([codes, *result])
+    np.savetxt(work / "dly_mc_table.txt", table, fmt=["%d"] + ["%.4f"] * 4,
+               header="code rise_ps fall_ps skew_rise_ps skew_fall_ps")
     waves.unlink()
-    return rise, fall
+    return result
 
 
 def arguments():
     parser = argparse.ArgumentParser(description="delay line steps over fixed threshold draws")
     parser.add_argument("--seeds", type=int, default=SEEDS)
     parser.add_argument("--jobs", type=int, default=1, help="seeds run side by side")
+    parser.add_argument("--draw", metavar="PATTERN",
+                        help="draw only the devices whose block/path name matches PATTERN")
     parser.add_argument("--compare", type=int, metavar="SEED",
                         help="run SEED with the short sequence and with every code, and compare them")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -357,12 +453,12 @@ def arguments():
     return options
 
 
-def compare(seed, folder, header, netlist, flat, vdd, wire):
+def compare(seed, folder, header, netlist, blocks, vdd, wire):
     """Largest difference in ps between the short sequence and a full sweep, on both edges"""
     short = short_codes()
-    rise_s, fall_s = run_seed(seed, short, folder / "short", header, netlist, flat, vdd, wire)
+    rise_s, fall_s, *_ = run_seed(seed, short, folder / "short", header, netlist, blocks, vdd, wire)
     full = list(range(CODES))
-    rise_f, fall_f = run_seed(seed, full, folder / "full", header, netlist, flat, vdd, wire)
+    rise_f, fall_f, *_ = run_seed(seed, full, folder / "full", header, netlist, blocks, vdd, wire)
     index = np.array(short)
     delay_err = max(np.abs(rise_s - rise_f[index]).max(), np.abs(fall_s - fall_f[index]).max())
     boundary_s, _ = steps(short, rise_s, fall_s)
@@ -385,13 +481,17 @@ def main():
             raise MismatchError(f"{header} sets no vdd or wscale")
         vdd, wire = params["vdd"], params["wscale"]
 
-        # Flatten the line so that every instance's devices get their own draw
-        flat = flatten(subcircuits(netlist.read_text()))
-        say(f"{len(flat[2])} devices, sigma 25 mV over root of fins, vdd {vdd} V, wscale {wire}")
+        # Flatten every block so that each instance's devices get their own draw
+        blocks = flatten_blocks(netlist.read_text())
+        counts = ", ".join(f"{len(block[4])} in the {block[0]}" for block in blocks)
+        say(f"devices: {counts}; sigma 25 mV over root of fins, vdd {vdd} V, wscale {wire}")
+        if options.draw is not None:
+            block_shifts(blocks, 1, options.draw)
+            say(f"drawing only the devices matching {options.draw}")
 
         if options.compare is not None:
             say(f"comparing the short sequence with a full sweep on seed {options.compare}")
-            delay_err, step_err = compare(options.compare, folder / "compare", header, netlist, flat, vdd, wire)
+            delay_err, step_err = compare(options.compare, folder / "compare", header, netlist, blocks, vdd, wire)
             print(f"compare_seed = {options.compare}")
             print(f"compare_delay_err_ps = {delay_err:.4f}")
             print(f"compare_boundary_err_ps = {step_err:.4f}")
@@ -404,21 +504,27 @@ def main():
         say(f"{len(seeds)} seeds, {len(codes)} codes each")
 
         def one(seed):
-            result = run_seed(seed, codes, folder, header, netlist, flat, vdd, wire)
+            result = run_seed(seed, codes, folder, header, netlist, blocks, vdd, wire, options.draw)
             say(f"seed {seed} done")
             return result
 
         with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
             results = list(pool.map(one, seeds))
 
-        boundary_by_seed, fine_by_seed = [], []
-        for seed, (rise, fall) in zip(seeds, results):
+        boundary_by_seed, fine_by_seed, skew_by_seed = [], [], []
+        for seed, (rise, fall, skew_rise, skew_fall) in zip(seeds, results):
             boundary, fine = steps(codes, rise, fall)
             boundary_by_seed.append(boundary)
             fine_by_seed.append(fine)
             say(f"seed {seed}: boundary {boundary.min():.3f} to {boundary.max():.3f} ps, "
                 f"fine {fine.min():.3f} to {fine.max():.3f} ps")
+            kept = trainable(codes, rise, fall)
+            skew_by_seed.append(np.concatenate([skew_rise[kept], skew_fall[kept]]))
+            say(f"seed {seed}: phase skew at codes 0 to {max(np.array(codes)[kept])}, "
+                f"rising {skew_rise[kept].mean():.3f} ({skew_rise[kept].min():.3f} to {skew_rise[kept].max():.3f}) ps, "
+                f"falling {skew_fall[kept].mean():.3f} ({skew_fall[kept].min():.3f} to {skew_fall[kept].max():.3f}) ps")
         figures = pooled(boundary_by_seed, fine_by_seed)
+        figures.update(pooled_skew(skew_by_seed))
     except (MismatchError, spice.SpiceError) as failure:
         raise SystemExit(f"dly_mc: {failure}")
 
