@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+import model_params
 import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,8 +19,35 @@ SEEDS = 8
 SIGMA_ONE_FIN = 0.025
 CODES = 128
 FINE = 8
+BITS = 7
 UI = 125e-12
-EDGE = 20e-12
+PERIOD = 2 * UI
+
+# Strobe timing of the deck: the input sources' edges start every UI from SOURCE_START and
+# last SOURCE_EDGE, the first differential crossing is at FIRST_EDGE, and code 0 is read after
+# SETTLE, once the line has left the tap that its registers came up with.
+SOURCE_START = 100e-12
+SOURCE_EDGE = 30e-12
+FIRST_EDGE = 115e-12
+SETTLE = 1.25e-9
+
+# A code pin moves only on an edge of the input sources, with their ramp, so that it adds no
+# breakpoint of its own. Each extra breakpoint moved the time steps of the edges in flight,
+# and with them a delay by up to 0.2 ps. A code is written on the last source edge that ends
+# SETUP or more before the rising edge of the register clock that takes it, whose delay on
+# every tap comes from a short nominal run.
+SETUP = 10e-12
+TAPS = CODES // FINE
+
+# Strobe periods that a code owns before the next is taken, the last of which is read. A
+# coarse code owns two, because at ss the first rising edge from a newly taken tap comes up
+# to 0.1 ps early. The full sweep holds every code three periods.
+FINE_HOLD = 1
+COARSE_HOLD = 2
+SWEEP_HOLD = 3
+
+WAVE_COLUMNS = 6 + BITS + TAPS
+
 
 # Flattened copies in the deck, each with its own draws. The line comes first, so its draws
 # are the same as when it was the only block drawn.
@@ -34,11 +62,6 @@ BLOCKS = (
 # largest code it can choose is the first one 1.5 UI above code 0 on both edges, as the dly
 # bench finds it. The phase skew is read at every code of the sequence up to that one.
 TRAINABLE_SPAN = 187.5
-
-# A fine jump of more than one code (8c to 8c + 7) is read one strobe period later than a single
-# step, because its first edges after the dly bench's settle were up to 0.51 ps off a full sweep.
-JUMP_WAIT = 250e-12
-WAVE_COLUMNS = 5
 
 
 class MismatchError(ValueError):
@@ -189,67 +212,92 @@ def write_blocks(path, blocks, shifts):
 
 # Code sequence
 
-def gray_level(code, bit):
-    """Level of code bit 0 to 6, with the coarse field in Gray code"""
-    if bit >= 3:
-        coarse = code // FINE
-        return ((coarse ^ (coarse >> 1)) >> (bit - 3)) & 1
-    return (code >> bit) & 1
+def code_bits(code):
+    """Pin levels code0 to code6 of a delay index, the index in Gray code"""
+    gray = model_params.gray_code(code)
+    return [(gray >> bit) & 1 for bit in range(BITS)]
 
 
 def short_codes():
-    """Fine codes of tap 0 in order, then the first and last fine code of every later tap"""
+    """Fine codes of tap 0 in order, then the first code of every later tap and the last
+    of every tap before it, so that each coarse boundary is stepped"""
     codes = list(range(FINE))
     for tap in range(1, CODES // FINE):
-        codes += [FINE * tap, FINE * tap + FINE - 1]
+        codes.append(FINE * tap)
+        if tap < CODES // FINE - 1:
+            codes.append(FINE * tap + FINE - 1)
     return codes
 
 
-def timing(wire):
-    """Fine settle, wait for the loading pulse, and the slot lengths of the dly bench"""
-    settle = 170e-12 + 230e-12 * (wire - 1)
-    load_wait = 100e-12 + 150e-12 * (wire - 1)
-    fine_slot = settle + 255e-12
-    coarse_slot = 900e-12 + load_wait + 100e-12 * (wire - 1)
-    return settle, load_wait, fine_slot, coarse_slot
+def short_holds(codes):
+    """Periods owned by each code of a sequence after code 0"""
+    return [0] + [COARSE_HOLD if code // FINE != low // FINE else FINE_HOLD
+                  for low, code in zip(codes, codes[1:])]
 
 
-def schedule(codes, wire):
-    """Start time of each code and the end of the run"""
+def settle_period():
+    """First strobe period after the settle"""
+    return int(np.ceil((SETTLE - FIRST_EDGE) / PERIOD))
+
+
+def schedule(codes, holds, clock):
+    """Write time of each code, the strobe period whose rising edge takes it, and the end of
+    the run, from the register clock's delay after the input on each tap; code 0 is there from
+    the start"""
     if len(codes) < 2:
         raise MismatchError("a sequence needs two codes or more")
-    _, _, fine_slot, coarse_slot = timing(wire)
-    times = [0.0, 1.75e-9]
+    if codes[0] != 0:
+        raise MismatchError("the sequence must start at code 0")
+    if len(holds) != len(codes) or min(holds[1:]) < 1:
+        raise MismatchError("every code after the first needs one period or more")
+    if len(clock) != TAPS or not np.all(np.diff(clock) > 0):
+        raise MismatchError("the register clock needs a rising delay for every tap")
+    period = settle_period()
+    writes, periods = [0.0], [period]
     for index in range(1, len(codes)):
-        coarse = codes[index] // FINE != codes[index - 1] // FINE
-        jump = abs(codes[index] - codes[index - 1]) > 1
-        times.append(times[-1] + (coarse_slot if coarse else fine_slot + (JUMP_WAIT if jump else 0.0)))
-    return np.array(times[:-1]), times[-1]
+        taking = FIRST_EDGE + period * PERIOD + clock[codes[index - 1] // FINE]
+        slot = np.floor((taking - SETUP - SOURCE_EDGE - SOURCE_START) / UI)
+        writes.append(SOURCE_START + slot * UI)
+        periods.append(period)
+        period += holds[index]
+
+    # Allow the last code's read and its falling edges.
+    end = FIRST_EDGE + period * PERIOD + clock[codes[-1] // FINE] + PERIOD
+    return np.array(writes), np.array(periods), end
 
 
-def write_stimulus(path, codes, wire, vdd):
-    times, end = schedule(codes, wire)
+def write_stimulus(path, codes, holds, clock, vdd):
+    writes, _, end = schedule(codes, holds, clock)
+    levels = [code_bits(code) for code in codes]
     lines = ["* code sources and run length, written by scripts/dly_mc.py"]
-    for bit in range(7):
+    for bit in range(BITS):
         points = ["0 0"]
-        level = 0
-        for start, code in zip(times[1:], codes[1:]):
-            new = gray_level(code, bit)
-            points.append(f"{start:.6e} {level * vdd:.4f}")
-            points.append(f"{start + EDGE:.6e} {new * vdd:.4f}")
-            level = new
-        if gray_level(codes[0], bit):
-            raise MismatchError("the sequence must start at code 0")
+        for index in range(1, len(codes)):
+            old, new = levels[index - 1][bit], levels[index][bit]
+            if old != new:
+                points.append(f"{writes[index]:.6e} {old * vdd:.4f}")
+                points.append(f"{writes[index] + SOURCE_EDGE:.6e} {new * vdd:.4f}")
+        points.append(f"{end:.6e} {levels[-1][bit] * vdd:.4f}")
         lines.append(f"Vcode{bit} code{bit}_src 0 pwl({' '.join(points)})")
     lines.append(f".tran 1p {end:.6e} 0 2p uic")
     Path(path).write_text("\n".join(lines) + "\n")
-    return times, end
+    return writes
+
+
+def write_settle(path):
+    """Code 0 alone, for the settle and three periods more"""
+    end = SETTLE + 3 * PERIOD
+    lines = ["* code sources and run length, written by scripts/dly_mc.py"]
+    lines += [f"Vcode{bit} code{bit}_src 0 0" for bit in range(BITS)]
+    lines.append(f".tran 1p {end:.6e} 0 2p uic")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 # Measurement
 
 def read_waves(path):
-    """Time, dqs_t, dqs_c, strobe and strobeb from the run's written table"""
+    """Time, dqs_t, dqs_c, strobe, strobeb, the registered code bits and the register clock
+    from the run's table"""
     path = Path(path)
     if not path.is_file():
         raise MismatchError(f"{path} is missing")
@@ -282,6 +330,30 @@ def first_after(times, after):
     return found[0]
 
 
+def taken(data, codes, writes, vdd):
+    """Rising edge of the register clock that takes each code after the first"""
+    time = data[:, 0]
+    clock = crossings(time, data[:, 5 + BITS], vdd / 2, True)
+    levels = [code_bits(code) for code in codes]
+    moments = [np.nan]
+    for index in range(1, len(codes)):
+        changed = [bit for bit in range(BITS) if levels[index][bit] != levels[index - 1][bit]]
+        if not changed:
+            raise MismatchError(f"code {codes[index]} repeats the code before it")
+        edges = []
+        for bit in changed:
+            arrival = first_after(crossings(time, data[:, 5 + bit], vdd / 2, bool(levels[index][bit])),
+                                  writes[index])
+            before = clock[clock < arrival]
+            if before.size == 0 or before[-1] < writes[index]:
+                raise MismatchError(f"code {codes[index]}: bit {bit} moved with no clock edge after the write")
+            edges.append(before[-1])
+        if max(edges) != min(edges):
+            raise MismatchError(f"code {codes[index]}: its bits were taken on different edges")
+        moments.append(edges[0])
+    return np.array(moments)
+
+
 def phase_skew(settled, edges):
     """Skew in ps between the phases in the strobe period after the settled instant: strobeb's
     edge less strobe's, less half a strobe period, on rising and on falling edges; returns the
@@ -297,10 +369,24 @@ def phase_skew(settled, edges):
     return wrapped(strobe_rise, strobeb_rise), wrapped(strobe_fall, strobeb_fall), max(found)
 
 
-def measure(data, codes, starts, end, vdd, wire):
-    """Rising and falling delay in ps at each code of the sequence, read as the dly bench reads
-    them, and the phase skew on rising and falling edges"""
-    settle, load_wait, _, _ = timing(wire)
+def clock_delays(data, vdd):
+    """Delay in s of the register clock's rising edge after the input source's, on each tap,
+    from a run that holds code 0: each tap's edge in the first period after the settle, less
+    tap 0's, plus the clock's own delay behind tap 0"""
+    time = data[:, 0]
+    start = FIRST_EDGE + settle_period() * PERIOD
+    edges = [first_after(crossings(time, data[:, 6 + BITS], vdd / 2, True), start)]
+    for tap in range(1, TAPS):
+        edges.append(first_after(crossings(time, data[:, 6 + BITS + tap], vdd / 2, True), edges[-1]))
+    clock = first_after(crossings(time, data[:, 5 + BITS], vdd / 2, True), edges[0])
+    if clock - edges[0] > UI:
+        raise MismatchError("the register clock does not follow tap 0")
+    return np.array(edges) - start + clock - edges[0]
+
+
+def measure(data, codes, writes, holds, vdd):
+    """Rising and falling delay in ps at each code, read in the last strobe period that the
+    code owns, and the phase skew on rising and falling edges there"""
     time = data[:, 0]
     strobe_rise = crossings(time, data[:, 3], vdd / 2, True)
     strobeb_rise = crossings(time, data[:, 4], vdd / 2, True)
@@ -309,28 +395,28 @@ def measure(data, codes, starts, end, vdd, wire):
     differential = data[:, 1] - data[:, 2]
     input_rise = crossings(time, differential, 0.0, True)
     input_fall = crossings(time, differential, 0.0, False)
-    nexts = list(starts[1:]) + [end]
+    moments = taken(data, codes, writes, vdd)
+
+    # The rising edge that takes a code still carries the code before it, and its output edge
+    # lies within half a period of the register clock's edge.
     rise, fall, skew_rise, skew_fall = [], [], [], []
     for index, code in enumerate(codes):
-        if index == 0:
-            settled = 1.25e-9
-            out_r = first_after(strobe_rise, settled)
-            out_f = first_after(strobeb_rise, settled)
-        elif code // FINE != codes[index - 1] // FINE:
-            # Skip the pulse that loads the coarse register and the first one from the new tap.
-            loading = first_after(strobe_rise, starts[index] + load_wait)
-            settled = first_after(strobe_rise, loading + 10e-12) + 10e-12
-            out_r = first_after(strobe_rise, settled)
-            out_f = first_after(strobeb_rise, out_r + 10e-12)
+        if index + 1 < len(codes):
+            gap = moments[index + 1] - moments[index]
+            if index > 0 and abs(gap - holds[index] * PERIOD) > UI / 2:
+                raise MismatchError(f"code {code} held {gap * 1e12:.1f} ps, not {holds[index]} periods")
+            settled = moments[index + 1] - UI
         else:
-            settled = starts[index] + settle + (JUMP_WAIT if abs(code - codes[index - 1]) > 1 else 0.0)
-            out_r = first_after(strobe_rise, settled)
-            out_f = first_after(strobeb_rise, settled)
-        rising, falling, last = phase_skew(settled, edges)
-        if max(out_r, out_f, last) > nexts[index]:
-            raise MismatchError(f"code {code}: output edge after the next code change")
+            settled = moments[index] + UI + (holds[index] - 1) * PERIOD
+        out_r = first_after(strobe_rise, settled)
+        if index + 1 < len(codes) and out_r > moments[index + 1] + UI:
+            raise MismatchError(f"code {code}: no rising edge before the next code")
+        out_f = first_after(strobeb_rise, out_r)
+        rising, falling, _ = phase_skew(out_r - UI / 2, edges)
         skew_rise.append(rising)
         skew_fall.append(falling)
+
+        # Each output edge is timed from its own input edge, found from the previous delay.
         if index == 0:
             before_r, before_f = out_r - 2 * UI + 1e-12, out_f - 2 * UI + 1e-12
         else:
@@ -414,22 +500,40 @@ def pooled(boundary_by_seed, fine_by_seed):
 
 # Run
 
-def run_seed(seed, codes, folder, header, netlist, blocks, vdd, wire, draw=None):
-    """One transient with the seed's draws; returns the delays and phase skews at each code"""
-    work = Path(folder, f"seed{seed}")
+def simulate(work, header, netlist, blocks, shifts, stimulus):
+    """One transient in its own folder; returns its table of waves"""
     work.mkdir(parents=True, exist_ok=True)
-    write_blocks(work / "dly_mc_cells.inc", blocks, block_shifts(blocks, seed, draw))
-    starts, end = write_stimulus(work / "dly_mc_stimulus.inc", codes, wire, vdd)
+    write_blocks(work / "dly_mc_cells.inc", blocks, shifts)
+    stimulus(work / "dly_mc_stimulus.inc")
     spice.write_spiceinit(work)
     deck = spice.compose(DECK, work, header, netlist)
     waves = work / "dly_mc_waves.txt"
     waves.unlink(missing_ok=True)
     spice.run(deck, spice.FAILURES, marker="dly_mc_done = 1")
-    result = measure(read_waves(waves), codes, starts, end, vdd, wire)
+    data = read_waves(waves)
+    waves.unlink()
+    return data
+
+
+def calibrate(folder, header, netlist, blocks, vdd):
+    """Register clock delay on every tap, from a nominal run that holds code 0"""
+    data = simulate(Path(folder, "clock"), header, netlist, blocks, block_shifts(blocks, 0), write_settle)
+    return clock_delays(data, vdd)
+
+
+def run_seed(seed, codes, holds, clock, folder, header, netlist, blocks, vdd, draw=None):
+    """One transient with the seed's draws; returns the delays and phase skews at each code"""
+    work = Path(folder, f"seed{seed}")
+    writes = []
+
+    def stimulus(path):
+        writes.extend(write_stimulus(path, codes, holds, clock, vdd))
+
+    data = simulate(work, header, netlist, blocks, block_shifts(blocks, seed, draw), stimulus)
+    result = measure(data, codes, np.array(writes), holds, vdd)
     table = np.column_stack([codes, *result])
     np.savetxt(work / "dly_mc_table.txt", table, fmt=["%d"] + ["%.4f"] * 4,
                header="code rise_ps fall_ps skew_rise_ps skew_fall_ps")
-    waves.unlink()
     return result
 
 
@@ -453,12 +557,15 @@ def arguments():
     return options
 
 
-def compare(seed, folder, header, netlist, blocks, vdd, wire):
+def compare(seed, folder, header, netlist, blocks, vdd):
     """Largest difference in ps between the short sequence and a full sweep, on both edges"""
+    clock = calibrate(folder, header, netlist, blocks, vdd)
     short = short_codes()
-    rise_s, fall_s, *_ = run_seed(seed, short, folder / "short", header, netlist, blocks, vdd, wire)
+    rise_s, fall_s, *_ = run_seed(seed, short, short_holds(short), clock, folder / "short",
+                                  header, netlist, blocks, vdd)
     full = list(range(CODES))
-    rise_f, fall_f, *_ = run_seed(seed, full, folder / "full", header, netlist, blocks, vdd, wire)
+    rise_f, fall_f, *_ = run_seed(seed, full, [0] + [SWEEP_HOLD] * (CODES - 1), clock, folder / "full",
+                                  header, netlist, blocks, vdd)
     index = np.array(short)
     delay_err = max(np.abs(rise_s - rise_f[index]).max(), np.abs(fall_s - fall_f[index]).max())
     boundary_s, _ = steps(short, rise_s, fall_s)
@@ -477,21 +584,21 @@ def main():
                 raise MismatchError(f"{path} is missing")
         folder.mkdir(parents=True, exist_ok=True)
         params = spice.header_values(header)
-        if "vdd" not in params or "wscale" not in params:
-            raise MismatchError(f"{header} sets no vdd or wscale")
-        vdd, wire = params["vdd"], params["wscale"]
+        if "vdd" not in params:
+            raise MismatchError(f"{header} sets no vdd")
+        vdd = params["vdd"]
 
         # Flatten every block so that each instance's devices get their own draw
         blocks = flatten_blocks(netlist.read_text())
         counts = ", ".join(f"{len(block[4])} in the {block[0]}" for block in blocks)
-        say(f"devices: {counts}; sigma 25 mV over root of fins, vdd {vdd} V, wscale {wire}")
+        say(f"devices: {counts}; sigma 25 mV over root of fins, vdd {vdd} V")
         if options.draw is not None:
             block_shifts(blocks, 1, options.draw)
             say(f"drawing only the devices matching {options.draw}")
 
         if options.compare is not None:
             say(f"comparing the short sequence with a full sweep on seed {options.compare}")
-            delay_err, step_err = compare(options.compare, folder / "compare", header, netlist, blocks, vdd, wire)
+            delay_err, step_err = compare(options.compare, folder / "compare", header, netlist, blocks, vdd)
             print(f"compare_seed = {options.compare}")
             print(f"compare_delay_err_ps = {delay_err:.4f}")
             print(f"compare_boundary_err_ps = {step_err:.4f}")
@@ -499,12 +606,16 @@ def main():
             return 0 if max(delay_err, step_err) <= 0.1 else 1
 
         # Run every seed on the short sequence
+        say("timing the register clock on every tap")
+        clock = calibrate(folder, header, netlist, blocks, vdd)
+        say("register clock after the input: " + ", ".join(f"{delay * 1e12:.1f}" for delay in clock) + " ps")
         codes = short_codes()
+        holds = short_holds(codes)
         seeds = list(range(1, options.seeds + 1))
         say(f"{len(seeds)} seeds, {len(codes)} codes each")
 
         def one(seed):
-            result = run_seed(seed, codes, folder, header, netlist, blocks, vdd, wire, options.draw)
+            result = run_seed(seed, codes, holds, clock, folder, header, netlist, blocks, vdd, options.draw)
             say(f"seed {seed} done")
             return result
 

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 VDD = 0.7
 PERIOD = 250e-12
 RAMP = 10e-12
+CLOCK = 80e-12 + 16e-12 * np.arange(16)
 
 
 def ramp_wave(time, edges, first_level):
@@ -23,31 +24,57 @@ def ramp_wave(time, edges, first_level):
     return np.interp(time, points_t, points_v)
 
 
-def synthetic_run(codes, rise_delay, fall_delay, wire=1.0, strobe_fall=None, strobeb_fall=None):
-    # Input edges every half period; each output edge takes the delay of the code in force.
-    # strobe rises after the input's rise and strobeb after its fall; by default each phase
-    # falls as the other rises.
+def synthetic_run(codes, rise_delay, fall_delay, holds=None, strobe_fall=None, strobeb_fall=None, late=()):
+    # Input edges every half period. The register clock rises as CLOCK gives for the tap in
+    # force, and takes a code on its first edge 20 ps or more after the write, one edge
+    # later for codes listed in late; bit b moves 30 + 10b ps after that edge, and both
+    # output edges of the next period carry the code. strobe rises after the input's rise and
+    # strobeb after its fall; by default each phase falls as the other rises.
     strobe_fall = strobe_fall or fall_delay
     strobeb_fall = strobeb_fall or rise_delay
-    starts, end = dly_mc.schedule(codes, wire)
+    holds = holds or dly_mc.short_holds(codes)
+    writes, _, end = dly_mc.schedule(codes, holds, CLOCK)
     time = np.arange(0, end, 1e-12)
-    rises = np.arange(100e-12, end, PERIOD)
+    rises = np.arange(115e-12, end, PERIOD)
     falls = rises + PERIOD / 2
 
+    # Capture period of every code, in order
+    captured, clock_edges = [-1], []
+    for period, rise in enumerate(rises):
+        in_force = max(index for index, take in enumerate(captured) if take < period)
+        clock = rise + CLOCK[codes[in_force] // 8]
+        clock_edges.append(clock)
+        index = len(captured)
+        if index < len(codes) and clock >= writes[index] + 20e-12:
+            if codes[index] in late:
+                late = tuple(code for code in late if code != codes[index])
+                continue
+            captured.append(period)
+
     def code_at(moment):
-        return codes[np.searchsorted(starts, moment + 50e-12, side="right") - 1]
+        period = int(np.floor((moment - 115e-12 + 1e-12) / PERIOD))
+        return codes[max(index for index, take in enumerate(captured) if take < period)]
 
     def output(up_edges, up_delay, down_edges, down_delay, first_level):
         edges = [edge + up_delay(code_at(edge)) for edge in up_edges]
         edges += [edge + down_delay(code_at(edge)) for edge in down_edges]
         return ramp_wave(time, sorted(edges), first_level) * VDD
 
+    def bit_wave(bit):
+        levels = [dly_mc.code_bits(code)[bit] for code in codes]
+        edges = [clock_edges[captured[index]] + 30e-12 + 10e-12 * bit
+                 for index in range(1, len(codes)) if levels[index] != levels[index - 1]]
+        return ramp_wave(time, edges, 0.0) * VDD
+
     dqs_t = ramp_wave(time, sorted(np.concatenate([rises, falls])), 0.0) * VDD
     dqs_c = VDD - dqs_t
     strobe = output(rises, rise_delay, falls, strobe_fall, 0.0)
     strobeb = output(falls, fall_delay, rises, strobeb_fall, 1.0)
-    data = np.column_stack([time, dqs_t, dqs_c, strobe, strobeb])
-    return data, starts, end
+    bits = [bit_wave(bit) for bit in range(7)]
+    clock = ramp_wave(time, sorted(clock_edges + [edge + PERIOD / 2 for edge in clock_edges]), 0.0) * VDD
+    taps = [np.zeros_like(time)] * 16
+    data = np.column_stack([time, dqs_t, dqs_c, strobe, strobeb] + bits + [clock] + taps)
+    return data, writes, holds
 
 
 # Known answers
@@ -59,44 +86,94 @@ def test_crossings_interpolate_both_directions():
     assert np.allclose(dly_mc.crossings(time, value, 0.25, False), [1.75])
 
 
-def test_gray_coarse_field():
-    coarse = [sum(dly_mc.gray_level(8 * tap, bit) << (bit - 3) for bit in range(3, 7)) for tap in range(16)]
-    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(coarse, coarse[1:]))
-    assert [dly_mc.gray_level(5, bit) for bit in range(3)] == [1, 0, 1]
+def test_pins_carry_the_gray_code_of_the_index():
+    levels = [dly_mc.code_bits(index) for index in range(128)]
+    assert all(sum(a != b for a, b in zip(low, high)) == 1 for low, high in zip(levels, levels[1:]))
+    assert levels[5] == [1, 1, 1, 0, 0, 0, 0]
+    assert levels[8] == [0, 0, 1, 1, 0, 0, 0]
+    assert sum(a != b for a, b in zip(levels[8], levels[15])) == 1
 
 
-def test_short_sequence_and_slots():
+def test_short_sequence_and_holds():
     codes = dly_mc.short_codes()
-    assert codes[:9] == list(range(9))
-    assert codes[-2:] == [120, 127]
-    assert len(codes) == 38
-    starts, end = dly_mc.schedule(codes, 1.0)
-    slots = np.diff(np.append(starts, end))
-    assert slots[0] == pytest.approx(1.75e-9)
-    assert slots[8] == pytest.approx(1000e-12)
-    assert slots[7] == pytest.approx(425e-12)
-    assert slots[9] == pytest.approx(675e-12)
+    assert codes[:10] == [0, 1, 2, 3, 4, 5, 6, 7, 8, 15]
+    assert codes[-3:] == [112, 119, 120]
+    assert len(codes) == 37
+    holds = dly_mc.short_holds(codes)
+    assert holds[1] == 1 and holds[8] == 2 and holds[9] == 1 and holds[-1] == 2
+    writes, periods, end = dly_mc.schedule(codes, holds, CLOCK)
+    taking = 115e-12 + periods * PERIOD + CLOCK[[0] + [code // 8 for code in codes[:-1]]]
+
+    # Each write starts on a source edge and ends 10 ps or more before its clock edge, less
+    # than a UI earlier than it could
+    assert writes[1] == pytest.approx(1350e-12)
+    phase = (writes[1:] - 100e-12) / 125e-12
+    assert np.allclose(phase, np.round(phase))
+    lead = taking[1:] - writes[1:]
+    assert np.all(lead >= 40e-12 - 1e-15) and np.all(lead < 165e-12)
+    assert periods[9] - periods[8] == holds[8] and periods[2] - periods[1] == holds[1]
+    assert end == pytest.approx(115e-12 + (periods[-1] + holds[-1]) * PERIOD + CLOCK[15] + PERIOD)
+    with pytest.raises(dly_mc.MismatchError):
+        dly_mc.schedule([3, 4], [0, 1], CLOCK)
+    with pytest.raises(dly_mc.MismatchError):
+        dly_mc.schedule(codes, holds, CLOCK[::-1])
+
+
+def test_clock_delays_read_every_tap():
+    # Tap t rises 60 ps + 20 ps a tap after each input rise, the register clock 25 ps after tap 0
+    end = dly_mc.SETTLE + 3 * PERIOD
+    time = np.arange(0, end, 1e-12)
+    rises = np.arange(115e-12, end, PERIOD)
+    columns = [np.zeros_like(time)] * 11
+    clock = ramp_wave(time, sorted(np.concatenate([rises + 85e-12, rises + 85e-12 + PERIOD / 2])), 0.0)
+    taps = [ramp_wave(time, sorted(np.concatenate([rises + delay, rises + delay + PERIOD / 2])), 0.0)
+            for delay in 60e-12 + 20e-12 * np.arange(16)]
+    data = np.column_stack([time] + columns + [clock] + taps) * np.array([1.0] + [VDD] * 28)
+    delays = dly_mc.clock_delays(data, VDD)
+    assert np.allclose(delays, 85e-12 + 20e-12 * np.arange(16), atol=0.05e-12)
+    late = data.copy()
+    late[:, 13] = 0.0
+    with pytest.raises(dly_mc.MismatchError):
+        dly_mc.clock_delays(late, VDD)
 
 
 def test_measure_reads_known_delays():
     codes = dly_mc.short_codes()
-    data, starts, end = synthetic_run(codes, lambda code: 60e-12 + 0.5e-12 * code,
-                                      lambda code: 62e-12 + 0.5e-12 * code)
-    rise, fall, _, _ = dly_mc.measure(data, codes, starts, end, VDD, 1.0)
-    assert np.allclose(rise, 60 + 0.5 * np.array(codes), atol=0.01)
-    assert np.allclose(fall, 62 + 0.5 * np.array(codes), atol=0.01)
+    data, writes, holds = synthetic_run(codes, lambda code: 100e-12 + 2.5e-12 * code,
+                                        lambda code: 98e-12 + 2.5e-12 * code)
+    rise, fall, _, _ = dly_mc.measure(data, codes, writes, holds, VDD)
+    assert np.allclose(rise, 100 + 2.5 * np.array(codes), atol=0.01)
+    assert np.allclose(fall, 98 + 2.5 * np.array(codes), atol=0.01)
     boundary, fine = dly_mc.steps(codes, rise, fall)
     assert boundary.size == 30 and fine.size == 14
-    assert np.allclose(boundary, 0.5, atol=0.01) and np.allclose(fine, 0.5, atol=0.01)
+    assert np.allclose(boundary, 2.5, atol=0.01) and np.allclose(fine, 2.5, atol=0.01)
+
+
+def test_measure_reads_the_last_period_of_a_sweep():
+    codes = list(range(20))
+    holds = [0] + [3] * 19
+    data, writes, holds = synthetic_run(codes, lambda code: 60e-12 + 3e-12 * code,
+                                        lambda code: 61e-12 + 3e-12 * code, holds)
+    rise, fall, _, _ = dly_mc.measure(data, codes, writes, holds, VDD)
+    assert np.allclose(rise, 60 + 3 * np.array(codes), atol=0.01)
+    assert np.allclose(fall, 61 + 3 * np.array(codes), atol=0.01)
+
+
+def test_code_taken_a_period_late_fails():
+    codes = dly_mc.short_codes()
+    data, writes, holds = synthetic_run(codes, lambda code: 100e-12 + 2.5e-12 * code,
+                                        lambda code: 98e-12 + 2.5e-12 * code, late=(23,))
+    with pytest.raises(dly_mc.MismatchError):
+        dly_mc.measure(data, codes, writes, holds, VDD)
 
 
 def test_measure_reads_phase_skew_on_both_edges():
     codes = dly_mc.short_codes()
-    data, starts, end = synthetic_run(codes, lambda code: 60e-12 + 0.2e-12 * code,
-                                      lambda code: 63e-12 + 0.2e-12 * code,
-                                      strobe_fall=lambda code: 61e-12 + 0.2e-12 * code,
-                                      strobeb_fall=lambda code: 58.5e-12 + 0.2e-12 * code)
-    _, _, skew_rise, skew_fall = dly_mc.measure(data, codes, starts, end, VDD, 1.0)
+    data, writes, holds = synthetic_run(codes, lambda code: 60e-12 + 2e-12 * code,
+                                        lambda code: 63e-12 + 2e-12 * code,
+                                        strobe_fall=lambda code: 61e-12 + 2e-12 * code,
+                                        strobeb_fall=lambda code: 58.5e-12 + 2e-12 * code)
+    _, _, skew_rise, skew_fall = dly_mc.measure(data, codes, writes, holds, VDD)
     assert np.allclose(skew_rise, 3.0, atol=0.01)
     assert np.allclose(skew_fall, -2.5, atol=0.01)
 
@@ -200,21 +277,26 @@ def test_missing_and_garbled_waves_fail(tmp_path):
     with pytest.raises(dly_mc.MismatchError):
         dly_mc.read_waves(tmp_path / "none.txt")
     bad = tmp_path / "bad.txt"
-    bad.write_text("0 0 0 0 0\n1e-12 0 0 zero 0\n")
+    bad.write_text(" ".join(["0"] * 29) + "\n1e-12 0 0 zero " + " ".join(["0"] * 25) + "\n")
     with pytest.raises(dly_mc.MismatchError):
         dly_mc.read_waves(bad)
     short = tmp_path / "short.txt"
-    short.write_text("0 0 0 0\n1e-12 0 0 0\n")
+    short.write_text("0 0 0 0 0\n1e-12 0 0 0 0\n")
     with pytest.raises(dly_mc.MismatchError):
         dly_mc.read_waves(short)
 
 
 def test_missing_edge_fails():
     codes = dly_mc.short_codes()
-    data, starts, end = synthetic_run(codes, lambda code: 60e-12, lambda code: 62e-12)
-    data[:, 3] = 0.0
+    data, writes, holds = synthetic_run(codes, lambda code: 60e-12, lambda code: 62e-12)
+    strobe = data.copy()
+    strobe[:, 3] = 0.0
     with pytest.raises(dly_mc.MismatchError):
-        dly_mc.measure(data, codes, starts, end, VDD, 1.0)
+        dly_mc.measure(strobe, codes, writes, holds, VDD)
+    register = data.copy()
+    register[:, 8] = 0.0
+    with pytest.raises(dly_mc.MismatchError):
+        dly_mc.measure(register, codes, writes, holds, VDD)
 
 
 def test_one_seed_is_not_pooled():
