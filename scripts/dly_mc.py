@@ -36,7 +36,7 @@ SETTLE = 1.25e-9
 # and with them a delay by up to 0.2 ps. A code is written on the last source edge that ends
 # SETUP or more before the rising edge of the register clock that takes it, whose delay on
 # every tap comes from a short nominal run.
-SETUP = 10e-12
+SETUP = 40e-12
 TAPS = CODES // FINE
 
 # Strobe periods that a code owns before the next is taken, the last of which is read. A

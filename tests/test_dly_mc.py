@@ -104,13 +104,13 @@ def test_short_sequence_and_holds():
     writes, periods, end = dly_mc.schedule(codes, holds, CLOCK)
     taking = 115e-12 + periods * PERIOD + CLOCK[[0] + [code // 8 for code in codes[:-1]]]
 
-    # Each write starts on a source edge and ends 10 ps or more before its clock edge, less
+    # Each write starts on a source edge and ends 40 ps or more before its clock edge, less
     # than a UI earlier than it could
     assert writes[1] == pytest.approx(1350e-12)
     phase = (writes[1:] - 100e-12) / 125e-12
     assert np.allclose(phase, np.round(phase))
     lead = taking[1:] - writes[1:]
-    assert np.all(lead >= 40e-12 - 1e-15) and np.all(lead < 165e-12)
+    assert np.all(lead >= 70e-12 - 1e-15) and np.all(lead < 195e-12)
     assert periods[9] - periods[8] == holds[8] and periods[2] - periods[1] == holds[1]
     assert end == pytest.approx(115e-12 + (periods[-1] + holds[-1]) * PERIOD + CLOCK[15] + PERIOD)
     with pytest.raises(dly_mc.MismatchError):
