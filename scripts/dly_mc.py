@@ -401,10 +401,9 @@ def measure(data, codes, writes, holds, vdd):
     # lies within half a period of the register clock's edge.
     rise, fall, skew_rise, skew_fall = [], [], [], []
     for index, code in enumerate(codes):
+        if index > 0 and moments[index] - writes[index] > PERIOD:
+            raise MismatchError(f"code {code} was taken a strobe period late")
         if index + 1 < len(codes):
-            gap = moments[index + 1] - moments[index]
-            if index > 0 and abs(gap - holds[index] * PERIOD) > UI / 2:
-                raise MismatchError(f"code {code} held {gap * 1e12:.1f} ps, not {holds[index]} periods")
             settled = moments[index + 1] - UI
         else:
             settled = moments[index] + UI + (holds[index] - 1) * PERIOD

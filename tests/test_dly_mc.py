@@ -159,6 +159,15 @@ def test_measure_reads_the_last_period_of_a_sweep():
     assert np.allclose(fall, 61 + 3 * np.array(codes), atol=0.01)
 
 
+def test_measure_follows_coarse_jumps():
+    codes = [0, 7, 8, 47, 79, 120]
+    data, writes, holds = synthetic_run(codes, lambda code: 100e-12 + 2.5e-12 * code,
+                                        lambda code: 97e-12 + 2.5e-12 * code)
+    rise, fall, _, _ = dly_mc.measure(data, codes, writes, holds, VDD)
+    assert np.allclose(rise, 100 + 2.5 * np.array(codes), atol=0.01)
+    assert np.allclose(fall, 97 + 2.5 * np.array(codes), atol=0.01)
+
+
 def test_code_taken_a_period_late_fails():
     codes = dly_mc.short_codes()
     data, writes, holds = synthetic_run(codes, lambda code: 100e-12 + 2.5e-12 * code,
