@@ -189,7 +189,7 @@ The byte with every binding row met at tt, ss and ff was read and rerun: the lea
      - With 25 mV over the root of the fins on each of the delay line's 500 devices, 16 seeds at ss give a largest step of 5.8 to 10.1 ps and a step of 0 ps or less on 15 of them, every failure at a coarse boundary.
      - high
      - Tap inverters and pass gates of 24 fins with gate loads scaled to keep the tap delay, a 1, 3, 8, 24 fin input taper, 6-fin enable buffers, a fine stage eight times wider and a route load on the shared mux output.
-     - ``dly_mc`` gives every device of every instance its own threshold draw over 8 fixed seeds at ss and ff and reads each coarse boundary on both edges (rows ``delay_mc_boundary_high``, ``delay_mc_worst_step``, ``delay_mc_boundary_low``, ``delay_mc_nonmonotonic`` and ``delay_mc_seeds``). At ss the pooled boundary step is 2.737 ps with a sigma of 0.490 ps (mean + 4σ 4.698 ps, worst step 4.045 ps), and at ff 2.541 ps with 0.266 ps (mean − 4σ 1.476 ps), with no non-monotonic step (sign-off run of commit 8c11868). Open (``delay_mc_compare``, ``delay_mc_cpu``): the short code sequence differs from a full sweep of the same seed by 0.227 ps against 0.1 ps, and the bench takes about 3,200 CPU s.
+     - ``dly_mc`` gives every device of every instance its own threshold draw over 8 fixed seeds at ss and ff and reads each coarse boundary on both edges (rows ``delay_mc_boundary_high``, ``delay_mc_worst_step``, ``delay_mc_boundary_low``, ``delay_mc_nonmonotonic`` and ``delay_mc_seeds``). At ss the pooled boundary step is 2.737 ps with a sigma of 0.490 ps (mean + 4σ 4.698 ps, worst step 4.045 ps), and at ff 2.541 ps with 0.266 ps (mean − 4σ 1.476 ps), with no non-monotonic step (sign-off run of commit 8c11868). On the registered fine bits the pooled step is 2.532 ps with a sigma of 0.489 ps at ss (mean + 4σ 4.489 ps, worst step 3.854 ps) and 2.428 ps with 0.303 ps at ff (mean − 4σ 1.215 ps), with no non-monotonic step (``signoff sim`` at ss and ff, commit 71a1e52). The short code sequence agrees with a full sweep of seed 4 within 0.0046 ps (``make dly-mc-compare``, commit 71a1e52). Open (``delay_mc_cpu``): the bench takes 845 and 904 CPU s at ss and ff alone against 1,200 CPU s for both.
    * - M5
      - Every supply returns to an ideal node 0 shared by both dies, the other lines' currents fire on rising edges only, and the pad's ESD load is a capacitor to ground.
      - high
@@ -252,3 +252,23 @@ The byte with every binding row met at tt, ss and ff was read and rerun: the lea
      - Fixed. ``lane.py`` runs the model part in every lane and model run, and the flow bench always runs from scratch in its own run folder, so the derate fault reruns the whole flow. The controller went from 2,518 flops and 2,527 tie cells to 1,574 and 551, and its flow from 2,243 to 1,375 CPU s (``signoff sim signoff/kradex.toml flow``, one thread). Every thread count is capped at ``nproc``. The sign-off run of commit 356457a on two cores ended ``SIGNOFF PASS`` in 103.7 minutes and 188 CPU minutes, over the 100 minutes it is held to (``ci_cpu_budget``).
 
 The receive minors of this review are fixed as follows. The ``dly``, ``dly_switch`` and ``dly_mc`` benches load the strobe with the clock net of nine slices, each pin with its route share, and every term scales with cscale and wscale, as the lane's other-slice loads now do. The delay line's shared mux output carries 1.5 fF of route. The ``rx_strobe`` bench drives the strobe receiver at 0.2, 0.35 and 0.5 V of common mode. ``pdn_vddq``'s internal net load scales with wscale. The lane's energy per bit counts the DBI line's predriver and driver energy in proportion to its toggles against the victim's, beside one ninth of the strobe path.
+
+Review of the receive repairs
+-----------------------------
+
+The receive path as repaired was read and rerun. Findings that are still open each have a row in ``signoff/pending`` under the key given in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N4
+     - The skew between the two sampling phases under mismatch is never measured, although one trained code cannot remove it. With draws on the delay line alone the complement phase runs 3.6 ps ahead at ss with a seed-to-seed sigma of 1.1 ps, and the strobe receiver and buffers add to it.
+     - medium
+     - ``dly_mc`` gives the strobe receiver and both strobe buffers their own draws with the line's and prints each seed's skew at the trainable codes. The fix of the skew itself lies before the phase split (equal gate loads on both nodes of each tap, wider input stages in the line and the receiver) and is not made.
+     - Row ``delay_mc_phase_skew`` (6.2 ps at ss and ff), missed: 14.10 ps at ss and 11.12 ps at ff (commit 71a1e52). Open (``kradex:spec:delay_mc_phase_skew``).

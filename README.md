@@ -15,7 +15,7 @@ Kradex is one data byte of an 8 Gb/s per pin, HBM-style parallel interface betwe
 
 ## Results
 
-The table gives the worst figure over tt, ss and ff of every binding row of the specification, of the two stretch rows and of the project's receive rows, from the runs that the datasheet names: the lane at every corner and both wire factors on commit 162d162 and the block benches on commit 8c11868, whose circuits the sign-off run of commit 8c11868 repeats. "Schematic" is hand-written SPICE with estimated wire loads in ngspice, and "model" the real-number model. The datasheet gives every figure by corner with the run that made it.
+The table gives the worst figure over tt, ss and ff of every binding row of the specification, of the two stretch rows and of the project's receive rows, from the runs that the datasheet names: the lane at every corner and both wire factors on commit 162d162, the block benches on commit 8c11868, whose circuits the sign-off run of commit 8c11868 repeats, and the delay line's mismatch run on commit 71a1e52, which registers the fine code bits. "Schematic" is hand-written SPICE with estimated wire loads in ngspice, and "model" the real-number model. The datasheet gives every figure by corner with the run that made it.
 
 | row | bench | source | worst figure | limit |
 |---|---|---|---|---|
@@ -23,7 +23,8 @@ The table gives the worst figure over tt, ss and ff of every binding row of the 
 | far-end eye at ss, height and width | lane | schematic | 320.2 mV, 0.731 UI | ≥ 300 mV, ≥ 0.6 UI |
 | VDDQ bounce with DBI on | pdn | schematic | 31.4 mV (ff) | ≤ 50 mV |
 | strobe delay range at ff, largest step at ss, smallest step | dly | schematic | 204.3 ps, 3.13 ps, 0.99 ps (ff) | ≥ 125 ps, ≤ 5 ps, > 0 |
-| coarse-boundary step over 8 mismatch seeds at ss, mean + 4 sigma and worst | dly_mc | schematic | 4.70 ps, 4.05 ps | ≤ 5 ps |
+| coarse-boundary step over 8 mismatch seeds at ss, mean + 4 sigma and worst | dly_mc | schematic | 4.49 ps, 3.85 ps | ≤ 5 ps |
+| skew between the sampling phases over those seeds, mean ± 4 sigma (not met) | dly_mc | schematic | 14.10 ps (ss) | ≤ 6.2 ps |
 | sampler resolution at ss, 20 mV overdrive | sampler | schematic | 28.1 ps | ≤ 50 ps |
 | strobe 20–80% edge at the samplers, doubled wire loads included | lane | schematic | 21.5 ps (ss ×2) | ≤ 25 ps |
 | sampler offset sigma, 64 seeds, worse history | sampler_mc | schematic | 5.78 mV (ff) | ≤ 8 mV |

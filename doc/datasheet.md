@@ -227,13 +227,15 @@ The routed controller adds 0.090 to 0.149 pJ per data bit (see Controller).
 | strobe path at the latest trainable index (ps) | dly | 284 at 100 | 313 at 79 | 268 at 117 | |
 | supply sensitivity there (ps/mV) | dly | 0.39 | 0.50 | 0.28 | |
 | change from 0 to 105 °C there (ps) | dly | 23.1 | 23.6 | 21.8 | |
-| coarse-boundary step over 8 mismatch seeds, mean ± sigma (ps) | dly_mc | | 2.74 ± 0.49 | 2.54 ± 0.27 | |
-| coarse-boundary step, mean + 4 sigma / mean − 4 sigma (ps) | dly_mc | | 4.70 / 0.78 | 3.61 / 1.48 | ≤ 5 at ss / > 0 |
-| worst step and non-monotonic steps over those seeds | dly_mc | | 4.05 ps, 0 | 3.39 ps, 0 | ≤ 5 ps at ss, none |
+| coarse-boundary step over 8 mismatch seeds, mean ± sigma (ps) | dly_mc | | 2.53 ± 0.49 | 2.43 ± 0.30 | |
+| coarse-boundary step, mean + 4 sigma / mean − 4 sigma (ps) | dly_mc | | 4.49 / 0.58 | 3.64 / 1.21 | ≤ 5 at ss / > 0 |
+| worst step and non-monotonic steps over those seeds | dly_mc | | 3.85 ps, 0 | 3.09 ps, 0 | ≤ 5 ps at ss, none |
+| skew between the sampling phases over those seeds, mean / sigma (ps) | dly_mc | | −3.85 / 2.56 | −2.45 / 2.17 | |
+| that skew, larger magnitude of mean ± 4 sigma (ps) | dly_mc | | 14.10 | 11.12 | ≤ 6.2, not met |
 | runts and divider slips, index walked across every coarse boundary | dly_switch | 0, 0 | 0, 0 | 0, 0 | 0 |
 | divider start states ending in another phase | rx_div | 0 of 3 | 0 of 3 | 0 of 3 | 0 |
 
-The dly figures come from `signoff sim signoff/kradex.toml dly --corner C --at wscale=1` on commit 8c11868, and the dly_switch figures from the same bench on that commit. The delay line's tap inverters and pass gates are 24 fins wide, so that threshold mismatch moves a coarse boundary's step by about half a picosecond. `dly_mc` gives every device of the line its own threshold draw (25 mV on one fin over the root of the fin count) for each of 8 fixed seeds and reads every coarse boundary on both edges with the dly bench's slots. Its figures come from the sign-off run of commit 8c11868 (1,461 and 1,520 CPU s at ss and ff).
+The dly figures come from `signoff sim signoff/kradex.toml dly --corner C --at wscale=1` on commit 8c11868, and the dly_switch figures from the same bench on that commit. The delay line's tap inverters and pass gates are 24 fins wide, so that threshold mismatch moves a coarse boundary's step by about half a picosecond. `dly_mc` gives every device of the strobe receiver, the line and both strobe buffers its own threshold draw (25 mV on one fin over the root of the fin count) for each of 8 fixed seeds. It reads every coarse boundary on both edges, each code in the last strobe period before the next code is taken, and the skew between the sampling phases (strobeb's edge less strobe's, less half a strobe period, on rising and falling edges) at every code that training can choose. Its figures come from `signoff sim signoff/kradex.toml dly_mc --corner C` on commit 71a1e52 (845 and 904 CPU s at ss and ff, each run alone). The phase skew misses its row, mostly through the duty error of the single-ended strobe before the phase split, as the design failure notes record.
 
 ### Sampler and Vref
 

@@ -102,6 +102,14 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Mismatch run over its CPU target.** The `dly_mc` bench must read every coarse boundary on both edges with the `dly` bench's slots (1000 ps for a coarse change with its skip pulse, 425 ps for a fine step and 675 ps for the fine jump), so each seed is a 29.9 ns transient of the line from code 0 to 7 and then codes 8c and 8c + 7. It took 1,568 CPU s at ss and 1,625 CPU s at ff for 8 seeds each, three runs side by side (commit 5a4d571), against a target of 900 CPU s for both corners together. The fine steps are read on tap 0 only, and the fine span (8c to 8c + 7) on every tap, because each further fine code costs a 425 ps slot. Two cheaper runs were tried on two seeds at ss (commit 0fdcca4, 372 CPU s as committed). A 4 ps step limit took 218 CPU s but moved the pooled boundary step from 2.71 to 3.04 ps and its mean + 4 sigma from 4.70 to 5.26 ps, so the step limit stays at 2 ps. A 650 ps coarse slot instead of 900 ps stopped the run at code 8, whose output edge came after the next code change. The bench is left at 8 seeds with the dly bench's slots and is listed in the pending file.
 
+**Code writes moving the edges in flight.** With the fine bits registered beside the coarse ones, the pins carry the Gray code of the index, and a code moves the output from the rising edge after the one that takes it, so the mismatch run can change code every strobe period. Each attempt below was compared with the same codes held three periods, on the nominal line (commit 3c4cd0d and earlier). Written at a fixed phase from a guessed tap delay (80 ps plus 16 ps a tap), the delays were up to 0.11 ps off at ss and 0.085 ps at ff. Written 60 ps before the register clock edge that takes each code, with the clock timed on every tap by a short nominal run, they were up to 0.21 ps off at ff, and a held code read 0.1 to 0.2 ps differently in the period of the next write. The cause was the time step, not the circuit: the two corners of a write's ramp are breakpoints, and they re-phase the 2 ps steps of every edge then in flight. Each write now starts and ends on the corners of the input sources' own edges (30 ps ramps), so it adds no breakpoint, and every held period then agrees within 0.006 ps at ff. A step limit of 2.5 or 3 ps instead moved the delays at ss by up to 0.8 and 1.7 ps, so the limit stays at 2 ps. A write that ended 15 ps before its clock edge was taken a period late on one seed at ss, so a write now ends 40 ps or more before it.
+
+**First rising edge after a tap change.** At ss the first rising edge from a newly taken tap comes 0.02 to 0.10 ps early, while the falling edge and every edge at ff agree within 0.01 ps with later periods (nominal line, commit 3c4cd0d). A coarse code therefore owns two strobe periods in the mismatch run and a fine code one. With that sequence seed 4 at ss differs from a full sweep, every code held three periods, by at most 0.0046 ps in delay and 0.0053 ps in boundary step (`make dly-mc-compare`, commit 71a1e52, 792 CPU s).
+
+**Mismatch run still over its CPU target.** On the registered fine bits `dly_mc` runs 37 codes in 51 strobe periods after a 1.25 ns settle, a 14.8 ns transient a seed, plus a 2 ns nominal run that times the register clock. It took 845 CPU s at ss and 904 CPU s at ff, each run alone (`signoff sim signoff/kradex.toml dly_mc --corner ss`, and `--corner ff`, commit 71a1e52), against 1,568 and 1,625 CPU s on commit 5a4d571 and a target of 1,200 CPU s for both corners in a two-core sign-off run. The registered fine bits add 186 devices to the line (754 against 568), which costs about 6.5 CPU s for each ns of transient, and the 2 ps step limit and 8 seeds are kept. One period for every code would bring a seed to 11.2 ns (about 590 CPU s a corner) but moves coarse codes by up to 0.10 ps at ss. The CPU target stays open in the pending file.
+
+**Skew between the sampling phases over mismatch.** With its own threshold draw on every device of the strobe receiver, the delay line and both strobe buffers, `dly_mc` pools the skew between the phases (strobeb's edge less strobe's, less 125 ps, on rising and falling edges at every trainable code) to a mean of −3.85 ps with a sigma of 2.56 ps at ss, so that mean − 4σ is −14.10 ps, and to −2.45 ps with 2.17 ps at ff (−11.12 ps), against 6.2 ps (commit 71a1e52, runs above). Each seed's rising skew spans 1.9 to 3.6 ps over the trainable codes at ss and 5.1 to 7.7 ps at ff. The nominal line shows two terms. The complement path through the pass gate is faster than the inverter path by 3.2 ps at ss and 2.0 ps at ff on fine code 0, and by 1.0 to 1.5 ps more on fine code 7, whose slower fine2 edges the two paths follow differently. And a tap's rising and falling delays differ by 0.25 ps at ss and 0.44 ps at ff, so the duty of fine2 drifts along the chain. That term goes from +1.7 to −2.1 ps at ss and from +2.2 to −4.4 ps at ff between tap 0 and tap 15, and it adds to the rising skew and takes from the falling one. Draws on subsets of the devices, in a study outside the bench that ran its functions of commit d410fb5 on 4 seeds at ss and codes 0, 7, 8, 47 and 79, change the rising skew by 1.69 ps rms through the line's input stages (1, 3, 8 and 24 fins), 1.41 ps through the rest of the line outside the phase split, 0.93 ps through the receiver, 0.68 ps through the phase split and 0.17 ps through the buffers, and 2.08 ps with every draw. Nearly all of it is a duty error that enters the rising and falling skews with opposite signs, and a phase split passes the duty error of its single-ended input to the rising skew whatever its design. A cross-coupled pair of 4-fin inverters between out and outb, tried in the phase split, moved the nominal mean from −3.90 to −1.62 ps on those draws but left the sigma at 3.11 ps (figure 14.06 against 15.69 ps), and shifted the boundary step of tap 0 by −1.2 ps on the falling edge, so it was not kept. The fix lies before the split: equal gate loads on the two nodes of each tap, so that its two inverters are alike and the duty does not drift, and wider input stages in the line and wider restore and output stages in the receiver. None is made yet, and the row is listed in the pending file.
+
 ## Lane
 
 **Lane run killed at its time-out.** The first lane run at tt took longer than the bench's 30 minutes and was stopped with no figures. The lane holds about 2,000 BSIM-CMG devices, and at a 1 to 2 ps step each device evaluation costs about 10 µs, so 27 ns of lane took about 40 minutes with other runs beside it. The run was shortened to 23 words (25 ns, still 33 settling bits and 128 compared bits), the bench time-out raised to 60 minutes, and the byte's current sources were put on the clock sources' own breakpoints (below).
