@@ -256,7 +256,7 @@ The receive minors of this review are fixed as follows. The ``dly``, ``dly_switc
 Review of the receive repairs
 -----------------------------
 
-The receive path as repaired was read and rerun. Findings that are still open each have a row in ``signoff/pending`` under the key given in the last column.
+The repaired receive path (eye measure, strobe buffer, sampler output buffers, 24-fin delay line with its mismatch run) was read and rerun. Findings that are still open each have a row in ``signoff/pending`` under the key given in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -267,8 +267,28 @@ The receive path as repaired was read and rerun. Findings that are still open ea
      - Severity
      - Fix
      - Covered by
+   * - N1
+     - The fine code pins switch the fine loads at once, while the coarse bits pass the register and switch a low phase later, so a boundary update runs the line for one pulse at index 8c going up or 8c + 15 going down. At ss one rising and one falling edge come 16.5 to 18 ps the wrong way, every eight tracking steps.
+     - high
+     - The pins carry the Gray code of the index, so one pin moves per step. All seven bits pass the register on the selected tap, the fine bits are decoded there and released by latches that open in the low phase in which the tap latches switch, and an off fine unit holds its load at its node's level.
+     - ``dly_switch`` rows ``delay_switch_excursion`` and ``delay_switch_excursion_wire2``. The old line gave 17.88 ps at ss and 19.15 ps at ss with doubled wire loads on the new walk. The registered line gives 0.255, 0.202 and 0.421 ps at tt, ss and ff and 0.366 ps at ss with doubled wire loads.
+   * - N2
+     - ``dly_switch`` counts only pulses under 50 ps, jumps fine codes 0 to 7, switches every bit at one instant 340 ps apart, tries each boundary at one phase and runs at wscale 1 only.
+     - high
+     - Step the index by one through every coarse boundary both ways and through the three-bit fine steps, sweep the change instant over the strobe period in eight steps each way at 47/48, skew the code bits by 2 ps each, and time every output edge against its pad edge.
+     - ``dly_switch`` at tt, ss, ff and ss with doubled wire loads: excursion, runts and slips, each with a row.
+   * - N3
+     - The sampler bench times clk to the first of q or qb to rise, while the slice's first flop reads q, which follows one NAND delay later. Read at q, a 0 takes 39.0 ps at ss and 49.8 ps at ss with doubled wire loads.
+     - high
+     - Read the resolution at the net each flop takes, on both decisions, with the slice's loads, and give the path to q margin.
+     - Open (``sampler_at_q``).
    * - N4
-     - The skew between the two sampling phases under mismatch is never measured, although one trained code cannot remove it. With draws on the delay line alone the complement phase runs 3.6 ps ahead at ss with a seed-to-seed sigma of 1.1 ps, and the strobe receiver and buffers add to it.
+     - The skew between the two sampling phases under mismatch is never measured. With draws on the delay line alone, 16 seeds at ss put the clkb path 3.6 ps ahead of clk with a sigma of 1.1 ps.
      - medium
-     - ``dly_mc`` gives the strobe receiver and both strobe buffers their own draws with the line's and prints each seed's skew at the trainable codes. The fix of the skew itself lies before the phase split (equal gate loads on both nodes of each tap, wider input stages in the line and the receiver) and is not made.
+     - ``dly_mc`` gives the strobe receiver and both strobe buffers their own draws with the line's and prints each seed's skew at the trainable codes. The fix of the skew itself lies before the phase split (equal gate loads on both nodes of each tap, wider input stages in the line and the receiver) and is not made. The timing budget takes its phase term from this figure.
      - Row ``delay_mc_phase_skew`` (6.2 ps at ss and ff), missed: 14.10 ps at ss and 11.12 ps at ff (commit 71a1e52). Open (``kradex:spec:delay_mc_phase_skew``).
+   * - N5
+     - The sign-off run of commit 8c11868 took 139.4 minutes on two cores, and a clean clone of 065109a 105.8 minutes, against 100.
+     - high
+     - Aim each fault at a short bench, bring the mismatch run to a fixed CPU budget and publish each bench's CPU beside its limit.
+     - CPU_COVER

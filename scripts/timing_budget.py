@@ -18,6 +18,20 @@ UI_PS = 125.0
 CLOCK_DUTY_PS = 3.0
 MUX_MISMATCH_PS = 4.0
 
+# Skew between the two sampling phases over threshold mismatch, the larger magnitude of mean less
+# and plus 4 sigma over 8 seeds at the trainable indices (dly_mc.phase_skew_ps, commit 71a1e52). One trained
+# code serves both phases, so training removes none of it. tt, which the mismatch run does not
+# visit, takes the larger corner's figure.
+PHASE_SKEW_PS = {"ss": 14.10, "ff": 11.12}
+
+
+def phase_skew_ps(corner):
+    if corner in PHASE_SKEW_PS:
+        return PHASE_SKEW_PS[corner]
+    if corner == "tt":
+        return max(PHASE_SKEW_PS.values())
+    raise ValueError(f"no phase skew for corner {corner!r}")
+
 
 def deterministic_width(params, steps, crosstalk):
     """Width of the noise-free eye at mid-swing, worst pattern, with or without both neighbours"""
@@ -66,6 +80,7 @@ def budget(params, delay_index):
     drift = (params["DELAY_PS_PER_C"][delay_index] * stateye.DRIFT_TEMPERATURE_C
              + params["DELAY_PS_PER_MV"][delay_index] * stateye.DRIFT_SUPPLY_MV)
     noise = params["DELAY_PS_PER_MV"][delay_index] * stateye.RX_SUPPLY_NOISE_MV_PP / 2
+    nominal_skew = params["DELAY_FALL_PS"][delay_index] - params["DELAY_RISE_PS"][delay_index]
     terms = [
         ("ISI", UI_PS - isi_width, "model step responses"),
         ("crosstalk", isi_width - crosstalk_width, "both neighbours at their worst"),
@@ -73,9 +88,8 @@ def budget(params, delay_index):
         ("mux mismatch", MUX_MISMATCH_PS, "allowance"),
         ("rise and fall skew", abs(rise_ps - fall_ps), "far-end mid-swing crossings"),
         ("supply", 0.5 * peak / slope, f"{1e3 * peak:.1f} mV peak-to-peak VDDQ bounce"),
-        ("strobe both-edge mismatch",
-         abs(params["DELAY_FALL_PS"][delay_index] - params["DELAY_RISE_PS"][delay_index]),
-         f"index {delay_index}"),
+        ("strobe phase skew", phase_skew_ps(params["CORNER"]),
+         f"mismatch run, mean and 4 sigma; nominal {nominal_skew:.1f} ps at index {delay_index}"),
         ("random jitter at 1e-12", 2 * q * params["RANDOM_JITTER_PS"],
          f"{params['RANDOM_JITTER_PS']:.1f} ps rms"),
         ("drift between re-centrings", 2 * drift,

@@ -28,7 +28,7 @@ def synthetic(rise_start=50.0, fall_start=50.0, edge=40.0, swing=0.7, crosstalk_
         "PDN_DAMP_OHM": 0.5, "PDN_DECAP_F": 200e-12,
         "VREF_V": swing * (0.2 + 0.6 * np.arange(64) / 64),
         "DELAY_RISE_PS": 100.0 + 2.0 * index, "DELAY_FALL_PS": 100.0 + 2.0 * index,
-        "DELAY_PS_PER_MV": np.zeros(128), "DELAY_PS_PER_C": np.zeros(128),
+        "DELAY_PS_PER_MV": np.zeros(128), "DELAY_PS_PER_C": np.zeros(128), "CORNER": "ss",
     }
 
 
@@ -120,11 +120,26 @@ def test_budget_skew_and_jitter_terms():
     assert terms["ISI"] == pytest.approx(0.0, abs=0.5)
 
 
-def test_budget_mismatch_at_the_trained_index():
+def test_budget_phase_skew_from_the_mismatch_run(monkeypatch):
+    monkeypatch.setattr(timing_budget, "PHASE_SKEW_PS", {"ss": 7.5, "ff": 4.0})
     params = synthetic()
     params["DELAY_FALL_PS"] = params["DELAY_RISE_PS"] + np.linspace(0.0, 12.7, 128)
     terms = {name: value for name, value, _ in timing_budget.budget(params, 100)}
-    assert terms["strobe both-edge mismatch"] == pytest.approx(10.0, abs=0.01)
+    assert terms["strobe phase skew"] == pytest.approx(7.5)
+    params["CORNER"] = "ff"
+    terms = {name: value for name, value, _ in timing_budget.budget(params, 100)}
+    assert terms["strobe phase skew"] == pytest.approx(4.0)
+    monkeypatch.setattr(timing_budget, "PHASE_SKEW_PS", {"ss": 3.0, "ff": 9.0})
+    params["CORNER"] = "tt"
+    terms = {name: value for name, value, _ in timing_budget.budget(params, 100)}
+    assert terms["strobe phase skew"] == pytest.approx(9.0)
+
+
+def test_budget_refuses_an_unknown_corner():
+    params = synthetic()
+    params["CORNER"] = "sf"
+    with pytest.raises(ValueError):
+        timing_budget.budget(params, 10)
 
 
 def test_quick_responses_follow_an_edge_of_the_other_sign():
