@@ -108,7 +108,7 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Mismatch run still over its CPU target.** On the registered fine bits `dly_mc` runs 37 codes in 51 strobe periods after a 1.25 ns settle, a 14.8 ns transient a seed, plus a 2 ns nominal run that times the register clock. It took 845 CPU s at ss and 904 CPU s at ff, each run alone (`signoff sim signoff/kradex.toml dly_mc --corner ss`, and `--corner ff`, commit 71a1e52), against 1,568 and 1,625 CPU s on commit 5a4d571 and a target of 1,200 CPU s for both corners in a two-core sign-off run. The registered fine bits add 186 devices to the line (754 against 568), which costs about 6.5 CPU s for each ns of transient, and the 2 ps step limit and 8 seeds are kept. One period for every code would bring a seed to 11.2 ns (about 590 CPU s a corner) but moves coarse codes by up to 0.10 ps at ss. The CPU target stays open in the pending file.
 
-**Skew between the sampling phases over mismatch.** With its own threshold draw on every device of the strobe receiver, the delay line and both strobe buffers, `dly_mc` pools the skew between the phases (strobeb's edge less strobe's, less 125 ps, on rising and falling edges at every trainable code) to a mean of −3.85 ps with a sigma of 2.56 ps at ss, so that mean − 4σ is −14.10 ps, and to −2.45 ps with 2.17 ps at ff (−11.12 ps), against 6.2 ps (commit 71a1e52, runs above). Each seed's rising skew spans 1.9 to 3.6 ps over the trainable codes at ss and 5.1 to 7.7 ps at ff. The nominal line shows two terms. The complement path through the pass gate is faster than the inverter path by 3.2 ps at ss and 2.0 ps at ff on fine code 0, and by 1.0 to 1.5 ps more on fine code 7, whose slower fine2 edges the two paths follow differently. And a tap's rising and falling delays differ by 0.25 ps at ss and 0.44 ps at ff, so the duty of fine2 drifts along the chain. That term goes from +1.7 to −2.1 ps at ss and from +2.2 to −4.4 ps at ff between tap 0 and tap 15, and it adds to the rising skew and takes from the falling one. Draws on subsets of the devices, in a study outside the bench that ran its functions of commit d410fb5 on 4 seeds at ss and codes 0, 7, 8, 47 and 79, change the rising skew by 1.69 ps rms through the line's input stages (1, 3, 8 and 24 fins), 1.41 ps through the rest of the line outside the phase split, 0.93 ps through the receiver, 0.68 ps through the phase split and 0.17 ps through the buffers, and 2.08 ps with every draw. Nearly all of it is a duty error that enters the rising and falling skews with opposite signs, and a phase split passes the duty error of its single-ended input to the rising skew whatever its design. A cross-coupled pair of 4-fin inverters between out and outb, tried in the phase split, moved the nominal mean from −3.90 to −1.62 ps on those draws but left the sigma at 3.11 ps (figure 14.06 against 15.69 ps), and shifted the boundary step of tap 0 by −1.2 ps on the falling edge, so it was not kept. The fix lies before the split: equal gate loads on the two nodes of each tap, so that its two inverters are alike and the duty does not drift, and wider input stages in the line and wider restore and output stages in the receiver. None is made yet, and the row is listed in the pending file.
+**Skew between the sampling phases over mismatch.** With its own threshold draw on every device of the strobe receiver, the delay line and both strobe buffers, `dly_mc` pools the skew between the phases (strobeb's edge less strobe's, less 125 ps, on rising and falling edges at every trainable code) to a mean of −3.85 ps with a sigma of 2.56 ps at ss, so that mean − 4σ is −14.10 ps, and to −2.45 ps with 2.17 ps at ff (−11.12 ps), against 6.2 ps (commit 71a1e52, runs above). Each seed's rising skew spans 1.9 to 3.6 ps over the trainable codes at ss and 5.1 to 7.7 ps at ff. The nominal line shows two terms. The complement path through the pass gate is faster than the inverter path by 3.2 ps at ss and 2.0 ps at ff on fine code 0, and by 1.0 to 1.5 ps more on fine code 7, whose slower fine2 edges the two paths follow differently. And a tap's rising and falling delays differ by 0.25 ps at ss and 0.44 ps at ff, so the duty of fine2 drifts along the chain. That term goes from +1.7 to −2.1 ps at ss and from +2.2 to −4.4 ps at ff between tap 0 and tap 15, and it adds to the rising skew and takes from the falling one. Draws on subsets of the devices, in a study outside the bench that ran its functions of commit d410fb5 on 4 seeds at ss and codes 0, 7, 8, 47 and 79, change the rising skew by 1.69 ps rms through the line's input stages (1, 3, 8 and 24 fins), 1.41 ps through the rest of the line outside the phase split, 0.93 ps through the receiver, 0.68 ps through the phase split and 0.17 ps through the buffers, and 2.08 ps with every draw. Nearly all of it is a duty error that enters the rising and falling skews with opposite signs, and a phase split passes the duty error of its single-ended input to the rising skew whatever its design. A cross-coupled pair of 4-fin inverters between out and outb, tried in the phase split, moved the nominal mean from −3.90 to −1.62 ps on those draws but left the sigma at 3.11 ps (figure 14.06 against 15.69 ps), and shifted the boundary step of tap 0 by −1.2 ps on the falling edge, so it was not kept. The fix lies before the split. Equal gate loads of 163 fins on both nodes of each tap, tried on the nominal line in the same way, cut the drift to 0.06 ps a tap at ss and 0.02 ps at ff, with the span from code 0 to code 120 at 288.2 against 289.2 ps at ss and 197.8 against 200.6 ps at ff. Wider input stages in the line and wider restore and output stages in the receiver would shrink the mismatch term, but the taps, mux and fine stage alone give 1.41 ps rms, so four sigma of it stays near 6 ps. Two phases whose edges come from one single-ended strobe therefore need a duty corrector before the split, or a line that carries both phases. None of these is made yet, and the row is listed in the pending file.
 
 ## Lane
 
