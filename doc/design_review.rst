@@ -291,4 +291,4 @@ The repaired receive path (eye measure, strobe buffer, sampler output buffers, 2
      - The sign-off run of commit 8c11868 took 139.4 minutes on two cores, and a clean clone of 065109a 105.8 minutes, against 100.
      - high
      - Aim each fault at a short bench, bring the mismatch run to a fixed CPU budget and publish each bench's CPU beside its limit.
-     - CPU_COVER
+     - Open (``ci_cpu_budget``, ``delay_mc_cpu``, ``delay_switch_cpu``). The mismatch run now takes 845 and 904 CPU s at ss and ff alone (commit 71a1e52), where it took 1,461 and 1,520 CPU s in the sign-off run of commit 8c11868, and the faults still aim at the model and a second flow.

@@ -22,7 +22,8 @@ The table gives the worst figure over tt, ss and ff of every binding row of the 
 | PRBS7 errors, 128 bits a corner, neighbours switching | lane | schematic | 0 | 0 |
 | far-end eye at ss, height and width | lane | schematic | 320.2 mV, 0.731 UI | ≥ 300 mV, ≥ 0.6 UI |
 | VDDQ bounce with DBI on | pdn | schematic | 31.4 mV (ff) | ≤ 50 mV |
-| strobe delay range at ff, largest step at ss, smallest step | dly | schematic | 204.3 ps, 3.13 ps, 0.99 ps (ff) | ≥ 125 ps, ≤ 5 ps, > 0 |
+| strobe delay range at ff, largest step at ss, smallest step | dly | schematic | 204.4 ps, 3.01 ps, 1.02 ps (ff) | ≥ 125 ps, ≤ 5 ps, > 0 |
+| strobe edge outside the old and the new index's delays on a one-index update | dly_switch | schematic | 0.42 ps (ff) | ≤ 2 ps |
 | coarse-boundary step over 8 mismatch seeds at ss, mean + 4 sigma and worst | dly_mc | schematic | 4.49 ps, 3.85 ps | ≤ 5 ps |
 | skew between the sampling phases over those seeds, mean ± 4 sigma (not met) | dly_mc | schematic | 14.10 ps (ss) | ≤ 6.2 ps |
 | sampler resolution at ss, 20 mV overdrive | sampler | schematic | 28.1 ps | ≤ 50 ps |

@@ -148,7 +148,7 @@ The lane bench runs one DQ on transistors from logic word to logic word with the
 
 The eye is folded about its own centre over 3 UI, and a passing span that reaches either end of the fold stops the run with an error rather than a clipped figure. `doc/plots/eye_tt.png` and `doc/plots/eye_ss.png` show the far-end eyes of these runs with the trained Vref and sampling instants. `doc/plots/bathtub_ss.png` shows the model's bathtubs at 1e-12 at every corner and a Vref scan at ss.
 
-`make budget CORNER=ss` sums the timing budget of a model run by hand. On the lane runs of commit 6c77867, at ss and delay index 55, it came to 73.3 ps (0.586 UI): ISI 16.8 ps, random jitter at 1e-12 14.1 ps, drift between re-centrings 12.9 ps, crosstalk 8.5 ps, strobe both-edge mismatch 6.2 ps, supply-noise jitter 5.6 ps, and allowances for duty, mux mismatch, skew and supply. That left 0.41 UI, against 0.68 UI at tt and 0.73 UI at ff, close to the statistical eye's margins. The lane run at ss on commit 162d162 trains on index 25, and its budget was not summed. The strobe delay table comes from a strobe that toggles every UI, as in operation, because a lone pulse put the falling insertion delay up to 55 ps short of the rising one at ss with doubled wire loads.
+`make budget CORNER=ss` sums the timing budget of a model run by hand. On the lane runs of commit 6c77867, at ss and delay index 55, it came to 73.3 ps (0.586 UI): ISI 16.8 ps, random jitter at 1e-12 14.1 ps, drift between re-centrings 12.9 ps, crosstalk 8.5 ps, strobe both-edge mismatch 6.2 ps, supply-noise jitter 5.6 ps, and allowances for duty, mux mismatch, skew and supply. That left 0.41 UI, against 0.68 UI at tt and 0.73 UI at ff, close to the statistical eye's margins. The lane run at ss on commit 162d162 trains on index 25, and its budget was not summed. The budget now takes its strobe phase term from the mismatch run (14.1 ps at ss and 11.1 ps at ff, the larger at tt), where that sum carried 6.2 ps from nominal runs, and it has not been summed again. The strobe delay table comes from a strobe that toggles every UI, as in operation, because a lone pulse put the falling insertion delay up to 55 ps short of the rising one at ss with doubled wire loads.
 
 ### Margins with doubled wire loads
 
@@ -221,21 +221,25 @@ The routed controller adds 0.090 to 0.149 pJ per data bit (see Controller).
 
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| range (ps) | dly | 238.7 | 301.7 | 204.3 | ≥ 125 at ff |
-| largest / smallest step (ps) | dly | 2.88 / 1.49 | 3.13 / 1.96 | 2.72 / 0.99 | ≤ 5 at ss, > 0 |
-| tap / fine step (ps) | dly | 15.3 / 1.81 | 19.2 / 2.36 | 13.1 / 1.53 | |
+| range (ps) | dly | 238.8 | 301.8 | 204.4 | ≥ 125 at ff |
+| largest / smallest step (ps) | dly | 2.91 / 1.50 | 3.01 / 1.95 | 2.71 / 1.02 | ≤ 5 at ss, > 0 |
+| tap / fine step (ps) | dly | 15.3 / 1.83 | 19.2 / 2.39 | 13.1 / 1.54 | |
 | strobe path at the latest trainable index (ps) | dly | 284 at 100 | 313 at 79 | 268 at 117 | |
-| supply sensitivity there (ps/mV) | dly | 0.39 | 0.50 | 0.28 | |
+| supply sensitivity there (ps/mV) | dly | 0.38 | 0.48 | 0.28 | |
 | change from 0 to 105 °C there (ps) | dly | 23.1 | 23.6 | 21.8 | |
 | coarse-boundary step over 8 mismatch seeds, mean ± sigma (ps) | dly_mc | | 2.53 ± 0.49 | 2.43 ± 0.30 | |
 | coarse-boundary step, mean + 4 sigma / mean − 4 sigma (ps) | dly_mc | | 4.49 / 0.58 | 3.64 / 1.21 | ≤ 5 at ss / > 0 |
 | worst step and non-monotonic steps over those seeds | dly_mc | | 3.85 ps, 0 | 3.09 ps, 0 | ≤ 5 ps at ss, none |
 | skew between the sampling phases over those seeds, mean / sigma (ps) | dly_mc | | −3.85 / 2.56 | −2.45 / 2.17 | |
 | that skew, larger magnitude of mean ± 4 sigma (ps) | dly_mc | | 14.10 | 11.12 | ≤ 6.2, not met |
-| runts and divider slips, index walked across every coarse boundary | dly_switch | 0, 0 | 0, 0 | 0, 0 | 0 |
+| edge outside the old and the new index's delays, one-index updates (ps) | dly_switch | 0.26 | 0.20 | 0.42 | ≤ 2 |
+| latest first moved edge after a code write (strobe periods) | dly_switch | 2.66 | 2.75 | 2.68 | |
+| runts and divider slips over that walk | dly_switch | 0, 0 | 0, 0 | 0, 0 | 0 |
 | divider start states ending in another phase | rx_div | 0 of 3 | 0 of 3 | 0 of 3 | 0 |
 
-The dly figures come from `signoff sim signoff/kradex.toml dly --corner C --at wscale=1` on commit 8c11868, and the dly_switch figures from the same bench on that commit. The delay line's tap inverters and pass gates are 24 fins wide, so that threshold mismatch moves a coarse boundary's step by about half a picosecond. `dly_mc` gives every device of the strobe receiver, the line and both strobe buffers its own threshold draw (25 mV on one fin over the root of the fin count) for each of 8 fixed seeds. It reads every coarse boundary on both edges, each code in the last strobe period before the next code is taken, and the skew between the sampling phases (strobeb's edge less strobe's, less half a strobe period, on rising and falling edges) at every code that training can choose. Its figures come from `signoff sim signoff/kradex.toml dly_mc --corner C` on commit 71a1e52 (845 and 904 CPU s at ss and ff, each run alone). The phase skew misses its row, mostly through the duty error of the single-ended strobe before the phase split, as the design failure notes record.
+A code written to `dly_code` is taken on the first rising edge of the selected tap after the write and released in the low phase that follows, together with the coarse select, so every output edge after it carries the new index and no edge carries a third one. The first moved edge leaves the line 1 to 3 strobe periods after the write, the line's own delay included. A one-index update moves every strobe edge by that index's own step (the tap or fine step above), and no edge of the update lies more than 0.42 ps outside the old and the new index's delays at any corner (0.37 ps at ss with doubled wire loads).
+
+The dly figures come from `signoff sim signoff/kradex.toml dly --corner C` on commit f99ffc5 at tt and on commit 4760352 at ss and ff, whose sweep read each index one strobe period later on the same circuits. The dly_switch bench steps the index by one through every coarse boundary both ways and through the fine steps that change all three fine bits, and crosses 47/48 at eight instants of the strobe period each way, with the code bits 2 ps apart. It times every output edge of both strobe phases against its pad edge. Its figures come from that bench on commit 140ba66 at tt, ss with doubled wire loads and ff, and on commit 973afef at ss, whose deck differs only with doubled wire loads. On the line before the fine bits were registered the same walk gave 17.88 ps at ss and 19.15 ps at ss with doubled wire loads (commit daa6450). The delay line's tap inverters and pass gates are 24 fins wide, so that threshold mismatch moves a coarse boundary's step by about half a picosecond. `dly_mc` gives every device of the strobe receiver, the line and both strobe buffers its own threshold draw (25 mV on one fin over the root of the fin count) for each of 8 fixed seeds. It reads every coarse boundary on both edges, each code in the last strobe period before the next code is taken, and the skew between the sampling phases (strobeb's edge less strobe's, less half a strobe period, on rising and falling edges) at every code that training can choose. Its figures come from `signoff sim signoff/kradex.toml dly_mc --corner C` on commit 71a1e52 (845 and 904 CPU s at ss and ff, each run alone). The phase skew misses its row, mostly through the duty error of the single-ended strobe before the phase split, as the design failure notes record.
 
 ### Sampler and Vref
 
@@ -341,7 +345,8 @@ The controller serves one byte of eight DQ at 8 Gb/s, so with every net toggling
 - The lane runs compare 128 bits a corner, so a lower error rate is an estimate of the model.
 - The crossed corners (document Crossed corners) were run once on the block benches, before the delay line's fine loads were split and before its taps were widened, the strobe buffer tapered and the sampler's latch buffered, and are not part of CI.
 - At ss with every wire load doubled, the far-end eye (293 mV, 0.70 UI) misses the 300 mV of its stretch row, and the driver's pull-up dead time is 10.06 ps against the project's 3 to 10 ps.
-- The delay line's mismatch run reads each code 8c + 7 after one fine jump, and there it differs from a full sweep of the same seed by up to 0.227 ps against the 0.1 ps it is held to. The run takes about 3,200 CPU s at ss and ff.
+- The skew between the two sampling phases over mismatch (14.10 ps at ss, 11.12 ps at ff) misses the project's 6.2 ps. It is a duty error of the single-ended strobe before the phase split, and a duty corrector or a line that carries both phases is not built.
+- The delay line's mismatch run takes 845 and 904 CPU s at ss and ff alone, against 1,200 CPU s for both in a two-core sign-off run, and the switching bench 537 to 631 CPU s a corner against about 150.
 - The sign-off run of commit 8c11868 on two cores took 139.4 minutes, over the 100 minutes it is held to, and failed on `dly_switch` at ff (see the README).
 - The findings of the review of the built byte that are still open are listed in the design review and in `signoff/pending`.
 - A read path driven by a DRAM-side driver model, and per-bit deskew, are not built.
