@@ -447,14 +447,16 @@ def pooled_skew(skew_by_seed):
     every = np.concatenate(skew_by_seed)
     if every.size < 2 or not np.all(np.isfinite(every)):
         raise MismatchError("a skew sigma needs two or more finite skews")
-    mean, sigma = float(every.mean()), float(every.std(ddof=1))
-    return {
-        "phase_skew_mean_ps": mean,
-        "phase_skew_sigma_ps": sigma,
-        "phase_skew_low_ps": mean - 4 * sigma,
-        "phase_skew_high_ps": mean + 4 * sigma,
-        "phase_skew_ps": max(abs(mean - 4 * sigma), abs(mean + 4 * sigma)),
-    }
+    figures = four_sigma("phase_skew", every)
+    figures["phase_skew_ps"] = max(abs(figures["phase_skew_low_ps"]), abs(figures["phase_skew_high_ps"]))
+    return figures
+
+
+def four_sigma(name, values):
+    """Mean, sigma and mean less and plus 4 sigma of pooled values"""
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return {f"{name}_mean_ps": mean, f"{name}_sigma_ps": sigma,
+            f"{name}_low_ps": mean - 4 * sigma, f"{name}_high_ps": mean + 4 * sigma}
 
 
 def steps(codes, rise, fall):
@@ -483,12 +485,8 @@ def pooled(boundary_by_seed, fine_by_seed):
     every = np.concatenate([boundary, fine])
     if boundary.size < 2 or not np.all(np.isfinite(every)):
         raise MismatchError("a boundary sigma needs two or more finite steps")
-    mean, sigma = float(boundary.mean()), float(boundary.std(ddof=1))
     return {
-        "boundary_mean_ps": mean,
-        "boundary_sigma_ps": sigma,
-        "boundary_low_ps": mean - 4 * sigma,
-        "boundary_high_ps": mean + 4 * sigma,
+        **four_sigma("boundary", boundary),
         "worst_step_ps": float(every.max()),
         "least_step_ps": float(every.min()),
         "fine_mean_ps": float(fine.mean()) if fine.size else float("nan"),
