@@ -79,9 +79,14 @@ Xe1 fine1_db en1 en1b ck ckb vdd vss dly_release
 Xe0 fine0_db en0 en0b ck ckb vdd vss dly_release
 
 * register clock
-* The clock is the selected tap itself, seen at the mux through one 1-fin gate, so
+* The clock is the selected tap itself, seen at the mux through one 2-fin gate, so
 * the mux carries little load. Three stages then drive the seventeen register and
-* release latches. ck is high while the selected tap is low.
+* release latches, and ck is high while the selected tap is low. The registered
+* bits move after the next tap has risen too (13 to 40 ps after the selected one),
+* so no tap latch that could act is open (g3 moved 82 ps after the mux rise at ss
+* with doubled wire loads). The tap latches then switch in the following low
+* phase, while the old and the new tap are both low. A line that comes after the
+* taps have fallen only delays the switch within that phase.
 Nn11 cki muxout vss vss nmos_lvt l=20n nfin=2 $ 2 fins: small beside the 32-fin fine stage on the mux
 Np12 cki muxout vdd vdd pmos_lvt l=20n nfin=2
 Nn13 ckm cki vss vss nmos_lvt l=20n nfin=5 $ taper by about three
