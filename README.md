@@ -22,7 +22,7 @@ The table gives the worst figure over tt, ss and ff of every binding row of the 
 | PRBS7 errors, 128 bits a corner, neighbours switching | lane | schematic | 0 | 0 |
 | far-end eye at ss, height and width | lane | schematic | 320.2 mV, 0.731 UI | ≥ 300 mV, ≥ 0.6 UI |
 | VDDQ bounce with DBI on | pdn | schematic | 31.4 mV (ff) | ≤ 50 mV |
-| strobe delay range at ff, largest step at ss, smallest step | dly | schematic | 204.4 ps, 3.01 ps, 1.02 ps (ff) | ≥ 125 ps, ≤ 5 ps, > 0 |
+| strobe delay range at ff, largest step at ss, smallest step | dly | schematic | 204.4 ps, 2.97 ps, 1.02 ps (ff) | ≥ 125 ps, ≤ 5 ps, > 0 |
 | strobe edge outside the old and the new index's delays on a one-index update | dly_switch | schematic | 0.42 ps (ff) | ≤ 2 ps |
 | coarse-boundary step over 8 mismatch seeds at ss, mean + 4 sigma and worst | dly_mc | schematic | 4.49 ps, 3.85 ps | ≤ 5 ps |
 | skew between the sampling phases over those seeds, mean ± 4 sigma (not met) | dly_mc | schematic | 14.10 ps (ss) | ≤ 6.2 ps |
@@ -46,7 +46,7 @@ The control logic (`kradex_ctrl`) sits beside the analog byte on each die. It se
 
 Every binding row of the specification is met on the schematic at tt, ss and ff: zero PRBS7 errors on transistors, the far-end eye at ss (320 mV, 0.73 UI), VDDQ bounce with DBI on (31.4 mV at worst), the strobe delay range and step, the sampler's resolution and offset, energy at tt (0.203 pJ/bit), IBIS agreement within 20% (worst 16.75%, at ff) and training in 34.4 µs on the model. The stretch rows for the timing margin (0.556 UI at ss) and the bounce with DBI off (46.2 mV at ff) are met too. The receive path holds its margins as the lane drives it: the strobe reaches every sampler rail to rail with edges of 21.5 ps at worst, the sampler's threshold no longer follows its last decision, and the delay line keeps every step between 0 and 5 ps over 8 mismatch seeds at ss and ff. The routed logic meets setup and hold at both library corners, and every planted fault is caught.
 
-The sign-off run of commit 8c11868 ends `SIGNOFF FAIL`: every row passed except the two `dly_switch` rows at ff, whose deck stopped with a time step too small at 0.31 ns, and every planted fault was caught. The deck now runs with a 2 ps step limit beside its node shunt and gives no runt and no slip at tt, ss and ff, but no whole sign-off run has been made on that commit. `signoff/pending` lists the project's own open items, which `signoff` does not judge and `.ci/run` prints at its end. The datasheet names the run behind every figure.
+The sign-off run of commit 0005f60 ends `SIGNOFF OPEN`: 75 of 76 rows pass and every planted fault is caught. The one open row is the project's skew between the two sampling phases over mismatch (14.10 ps at ss against 6.2 ps), listed in `signoff/pending`. The delay line now registers its fine code bits with the coarse ones, and a one-index update moves no strobe edge more than 0.42 ps outside the old and the new index's delays. `signoff/pending` lists the project's own open items, which `signoff` does not judge and `.ci/run` prints at its end. The datasheet names the run behind every figure.
 
 ## Planted faults
 
@@ -90,24 +90,24 @@ These targets run one part at a time:
 | `make model-cases` | the tt and ff parameter includes that the logic bench reads |
 | `make plots` | the plots in `doc/plots` from the last runs under `build/` |
 
-The sign-off run of commit 8c11868, `.ci/run` on a clean clone restricted to two cores (`taskset -c 0,1`) with an empty HOME, took 139.4 minutes and 274 CPU minutes (16,297 s user and 167 s system): the specification's rows 120.8 minutes and the planted faults 17.5. That is over the 100 minutes it is held to. The delay line's mismatch run alone takes 2,972 CPU s, and the wider delay line, strobe buffer and sampler latch made the lane, dly and model runs dearer. The table gives the CPU time of each bench summed over its runs, read once a second from the processes working in each run folder of the clone. It accounts for 16,143 s of the 16,464 s.
+The sign-off run of commit 0005f60, `.ci/run` on a clean clone restricted to two cores (`taskset -c 0,1`) with an empty HOME, took 135.3 minutes and 267 CPU minutes (15,780 s user and 257 s system): the specification's rows 115.9 minutes and the planted faults 18.7. That is over the 100 minutes it is held to and over the 120 minutes that one CI run may take on a two-core machine. The switching bench's new walk (2,309 CPU s) and the longer dly sweep of the registered delay line outweigh the cheaper mismatch run. The table gives the CPU time of each bench summed over its runs, read once a second from the processes working in each run folder of the clone. It accounts for 15,712 s of the 16,037 s.
 
 | bench | runs | CPU (s) |
 |---|---|---|
-| lane, with its model part | tt, ss, ff, ss with doubled wire loads | 4,140 |
-| dly_mc | ss, ff | 2,972 |
-| dly | tt, ss, ff, ss with doubled wire loads | 2,189 |
-| flow | one, on up to two threads | 1,670 |
-| model | tt, ss, ff, ss with doubled wire loads | 897 |
-| rx_slice | tt, ss, ff | 416 |
-| vref_kick | tt, ss, ff | 392 |
-| dly_switch | tt, ss, ff (ff stopped early) | 301 |
-| serialiser | tt, ss, ff | 247 |
-| sampler_mc | tt, ss, ff | 216 |
-| pdn | tt, ss, ff | 172 |
-| ibis, with the IBIS file | tt, ss, ff | 166 |
-| rx_div, logic, fit, sampler, driver, vref, rx_strobe, channel, reset | all their runs | 360 |
-| planted faults, tests, installs and signoff itself | | 2,007 |
+| lane, with its model part | tt, ss, ff, ss with doubled wire loads | 3,829 |
+| dly | tt, ss, ff, ss with doubled wire loads | 2,329 |
+| dly_switch | tt, ss, ff, ss with doubled wire loads | 2,309 |
+| dly_mc | ss, ff | 1,532 |
+| flow | one, on up to two threads | 1,239 |
+| model | tt, ss, ff, ss with doubled wire loads | 882 |
+| rx_slice | tt, ss, ff | 271 |
+| vref_kick | tt, ss, ff | 244 |
+| sampler_mc | tt, ss, ff | 190 |
+| serialiser | tt, ss, ff | 171 |
+| pdn | tt, ss, ff | 141 |
+| ibis | tt, ss, ff | 113 |
+| fit, rx_div, logic, sampler, driver, vref, rx_strobe, channel, reset | all their runs | 291 |
+| planted faults, tests, installs and signoff itself | | 2,173 |
 
 `--corner` also applies to the doubled-wire rows, so at any corner `signoff sim` runs the lane, the model, dly and the sampler a second time with wscale = 2.
 

@@ -222,7 +222,7 @@ The routed controller adds 0.090 to 0.149 pJ per data bit (see Controller).
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | range (ps) | dly | 238.8 | 301.8 | 204.4 | ≥ 125 at ff |
-| largest / smallest step (ps) | dly | 2.91 / 1.50 | 3.01 / 1.95 | 2.71 / 1.02 | ≤ 5 at ss, > 0 |
+| largest / smallest step (ps) | dly | 2.91 / 1.50 | 2.97 / 1.95 | 2.57 / 1.02 | ≤ 5 at ss, > 0 |
 | tap / fine step (ps) | dly | 15.3 / 1.83 | 19.2 / 2.39 | 13.1 / 1.54 | |
 | strobe path at the latest trainable index (ps) | dly | 284 at 100 | 313 at 79 | 268 at 117 | |
 | supply sensitivity there (ps/mV) | dly | 0.38 | 0.48 | 0.28 | |
@@ -239,7 +239,7 @@ The routed controller adds 0.090 to 0.149 pJ per data bit (see Controller).
 
 A code written to `dly_code` is taken on the first rising edge of the selected tap after the write and released in the low phase that follows, together with the coarse select, so every output edge after it carries the new index and no edge carries a third one. The first moved edge leaves the line 1 to 3 strobe periods after the write, the line's own delay included. A one-index update moves every strobe edge by that index's own step (the tap or fine step above), and no edge of the update lies more than 0.42 ps outside the old and the new index's delays at any corner (0.37 ps at ss with doubled wire loads).
 
-The dly figures come from `signoff sim signoff/kradex.toml dly --corner C` on commit f99ffc5 at tt and on commit 4760352 at ss and ff, whose sweep read each index one strobe period later on the same circuits. The dly_switch bench steps the index by one through every coarse boundary both ways and through the fine steps that change all three fine bits, and crosses 47/48 at eight instants of the strobe period each way, with the code bits 2 ps apart. It times every output edge of both strobe phases against its pad edge. Its figures come from that bench on commit 140ba66 at tt, ss with doubled wire loads and ff, and on commit 973afef at ss, whose deck differs only with doubled wire loads. On the line before the fine bits were registered the same walk gave 17.88 ps at ss and 19.15 ps at ss with doubled wire loads (commit daa6450). The delay line's tap inverters and pass gates are 24 fins wide, so that threshold mismatch moves a coarse boundary's step by about half a picosecond. `dly_mc` gives every device of the strobe receiver, the line and both strobe buffers its own threshold draw (25 mV on one fin over the root of the fin count) for each of 8 fixed seeds. It reads every coarse boundary on both edges, each code in the last strobe period before the next code is taken, and the skew between the sampling phases (strobeb's edge less strobe's, less half a strobe period, on rising and falling edges) at every code that training can choose. Its figures come from `signoff sim signoff/kradex.toml dly_mc --corner C` on commit 71a1e52 (845 and 904 CPU s at ss and ff, each run alone). The phase skew misses its row, mostly through the duty error of the single-ended strobe before the phase split, as the design failure notes record.
+The dly figures come from the sign-off run of commit 0005f60 (largest step 3.09 ps at ss with doubled wire loads). The dly_switch bench steps the index by one through every coarse boundary both ways and through the fine steps that change all three fine bits, and crosses 47/48 at eight instants of the strobe period each way, with the code bits 2 ps apart. It times every output edge of both strobe phases against its pad edge. Its figures come from the sign-off run of commit 0005f60, which repeats those of the bench on commits 140ba66 and 973afef to the printed digit. On the line before the fine bits were registered the same walk gave 17.88 ps at ss and 19.15 ps at ss with doubled wire loads (commit daa6450). The delay line's tap inverters and pass gates are 24 fins wide, so that threshold mismatch moves a coarse boundary's step by about half a picosecond. `dly_mc` gives every device of the strobe receiver, the line and both strobe buffers its own threshold draw (25 mV on one fin over the root of the fin count) for each of 8 fixed seeds. It reads every coarse boundary on both edges, each code in the last strobe period before the next code is taken, and the skew between the sampling phases (strobeb's edge less strobe's, less half a strobe period, on rising and falling edges) at every code that training can choose. Its figures come from `signoff sim signoff/kradex.toml dly_mc --corner C` on commit 71a1e52 (845 and 904 CPU s at ss and ff, each run alone). The phase skew misses its row, mostly through the duty error of the single-ended strobe before the phase split, as the design failure notes record.
 
 ### Sampler and Vref
 
@@ -347,7 +347,7 @@ The controller serves one byte of eight DQ at 8 Gb/s, so with every net toggling
 - At ss with every wire load doubled, the far-end eye (293 mV, 0.70 UI) misses the 300 mV of its stretch row, and the driver's pull-up dead time is 10.06 ps against the project's 3 to 10 ps.
 - The skew between the two sampling phases over mismatch (14.10 ps at ss, 11.12 ps at ff) misses the project's 6.2 ps. It is a duty error of the single-ended strobe before the phase split, and a duty corrector or a line that carries both phases is not built.
 - The delay line's mismatch run takes 845 and 904 CPU s at ss and ff alone, against 1,200 CPU s for both in a two-core sign-off run, and the switching bench 537 to 631 CPU s a corner against about 150.
-- The sign-off run of commit 8c11868 on two cores took 139.4 minutes, over the 100 minutes it is held to, and failed on `dly_switch` at ff (see the README).
+- The sign-off run of commit 0005f60 on two cores took 135.3 minutes, over the 100 minutes it is held to and over the 120 minutes of one CI run on a two-core machine (see the README).
 - The findings of the review of the built byte that are still open are listed in the design review and in `signoff/pending`.
 - A read path driven by a DRAM-side driver model, and per-bit deskew, are not built.
 
