@@ -423,9 +423,10 @@ def strobe_figures(t, waves, vdd, start, end):
 
 def check_delay_code(delay_index, delay_code):
     """The lane drives the code pins from the trained index, so the logic's own code must match it"""
-    if model_params.gray_index(delay_code) != delay_index:
+    index = model_params.gray_index(delay_code)
+    if index != delay_index:
         raise SystemExit(f"lane: the logic's delay code {delay_code:07b} is index "
-                         f"{model_params.gray_index(delay_code)}, not the trained index {delay_index}")
+                         f"{index}, not the trained index {delay_index}")
 
 
 def run_lane(run_dir, header, netlist, corner, params, model):
