@@ -3,13 +3,14 @@
 set results $::env(FLOW_RESULTS)
 set out $::env(FLOW_REPORT_DIR)
 set corner $::env(FLOW_CORNER)
+source [file join [file dirname [info script]] derate.tcl]
 
 # Load one corner only
 foreach lib $::env(FLOW_LIBS) {
   read_liberty $lib
 }
 read_db $results/6_final.odb
-read_sdc $::env(FLOW_SDC)
+read_constraints
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
@@ -86,10 +87,5 @@ report_power -digits 6 > $out/power_$corner.rpt
 set_power_activity -global -activity 0.1 -duty 0.5
 report_power -digits 6 > $out/power_fixed_$corner.rpt
 
-# Write paths with and without the derate, so that the applied derate can be read back
-set paths {-group_path_count 20 -fields {input_pins} -digits 4}
-report_checks -path_delay max {*}$paths > $out/late_derated_$corner.rpt
-report_checks -path_delay min {*}$paths > $out/early_derated_$corner.rpt
-unset_timing_derate
-report_checks -path_delay max {*}$paths > $out/late_plain_$corner.rpt
-report_checks -path_delay min {*}$paths > $out/early_plain_$corner.rpt
+# Derated and plain paths
+write_derate_paths $out $corner

@@ -192,6 +192,15 @@ def derate_pct(late, early):
     return 100 * min(values)
 
 
+def read_derate(folder, tag):
+    """Smallest derate in percent from the derated and plain path reports of one timing run"""
+    late = derate_ratios(read(folder / f"late_derated_{tag}.rpt"), read(folder / f"late_plain_{tag}.rpt"))
+    early = derate_ratios(read(folder / f"early_derated_{tag}.rpt"), read(folder / f"early_plain_{tag}.rpt"))
+    say(f"{tag}: late derate {late[0]:.4f} on cells and {late[1]:.4f} on nets, "
+        f"early {early[0]:.4f} and {early[1]:.4f}")
+    return derate_pct(late, early)
+
+
 def flow_setting(name):
     """A variable of the flow as its Makefile sets it"""
     result = subprocess.run([str(ROOT / "flow" / "run.sh"), f"print-{name}"],
@@ -250,39 +259,40 @@ def report_corner(corner):
         raise FlowError(f"{missing} nets have no parasitics at {corner}")
     figures["power_mw"] = power_mw(read(reports / f"power_{corner}.rpt"))
     figures["power_fixed_mw"] = power_mw(read(reports / f"power_fixed_{corner}.rpt"))
-    late = derate_ratios(read(reports / f"late_derated_{corner}.rpt"),
-                         read(reports / f"late_plain_{corner}.rpt"))
-    early = derate_ratios(read(reports / f"early_derated_{corner}.rpt"),
-                          read(reports / f"early_plain_{corner}.rpt"))
-    figures["derate_pct"] = derate_pct(late, early)
-    say(f"{corner}: late derate {late[0]:.4f} on cells and {late[1]:.4f} on nets, "
-        f"early {early[0]:.4f} and {early[1]:.4f}")
+    figures["derate_pct"] = read_derate(reports, corner)
     return figures
 
 
 def fit():
-    """Run the flow to its placed ports, then read the padded cells' utilisation from the placer"""
+    """Run the flow to its placed ports, time the placed cells at ss, then read the padded cells'
+    utilisation from the placer"""
     run_flow("3_2_place_iop")
     density = float(flow_setting("PLACE_DENSITY"))
     if not 0 < density <= 1:
         raise FlowError(f"the placement density {density} is not a fraction")
+    reports = WORK / "fit"
+    reports.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, FLOW_RESULTS=str(WORK / "results" / FLOW), FLOW_LIBS=" ".join(flow_libs("ss")),
                FLOW_DONT_USE=flow_setting("DONT_USE_CELLS"), FLOW_DENSITY=str(density),
-               FLOW_PAD=flow_setting("CELL_PAD_IN_SITES_GLOBAL_PLACEMENT"))
-    say("sizing the padded cells against the core")
+               FLOW_PAD=flow_setting("CELL_PAD_IN_SITES_GLOBAL_PLACEMENT"),
+               FLOW_SDC=str(ROOT / "flow" / "kradex_ctrl.sdc"), FLOW_SET_RC=flow_setting("SET_RC_TCL"),
+               FLOW_REPORT_DIR=str(reports))
+    say("timing the placed cells at ss, then sizing the padded cells against the core")
     log = WORK / "fit.log"
     with open(log, "w") as handle:
         result = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
                                  str(ROOT / "flow" / "report_fit.tcl")],
                                 env=env, stdout=handle, stderr=subprocess.STDOUT)
     text = read(log)
-    if result.returncode != 0 or "fit: done" not in text:
+    if result.returncode != 0 or "fit: timed" not in text or "fit: done" not in text:
         print(text[-3000:], file=sys.stderr)
         raise FlowError(f"the fit run failed, see {log}")
+    derate = read_derate(reports, "placed")
     utilisation = place_utilisation(text)
     print(f"place_utilisation_pct = {utilisation:.2f}")
     print(f"place_density_pct = {100 * density:.2f}")
     print(f"place_margin_pct = {100 * density - utilisation:.2f}")
+    print(f"derate_pct = {derate:.2f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
 
