@@ -184,3 +184,36 @@ def test_path_report_garbled_fails():
     text = case("flow_late_plain.rpt").replace("data arrival time", "data arrival")
     with pytest.raises(flow.FlowError):
         flow.load_paths(text)
+
+
+def derate_folder(folder, tag, late_derated="flow_late_derated.rpt"):
+    names = {"late_derated": late_derated, "late_plain": "flow_late_plain.rpt",
+             "early_derated": "flow_early_derated.rpt", "early_plain": "flow_early_plain.rpt"}
+    for kind, name in names.items():
+        (folder / f"{kind}_{tag}.rpt").write_text(case(name))
+    return folder
+
+
+def test_read_derate_known_answer(tmp_path):
+    assert flow.read_derate(derate_folder(tmp_path, "placed"), "placed") == pytest.approx(5.0)
+
+
+def test_read_derate_nets_dropped_reads_zero(tmp_path):
+    folder = derate_folder(tmp_path, "placed", late_derated="flow_late_cells_only.rpt")
+    assert flow.read_derate(folder, "placed") == pytest.approx(0.0)
+
+
+def test_read_derate_swapped_reads_negative(tmp_path):
+    folder = derate_folder(tmp_path, "ss")
+    (folder / "early_plain_ss.rpt").write_text(case("flow_early_derated.rpt"))
+    (folder / "early_derated_ss.rpt").write_text(case("flow_early_plain.rpt"))
+    assert flow.read_derate(folder, "ss") < 0
+
+
+def test_read_derate_missing_report_fails(tmp_path):
+    folder = derate_folder(tmp_path, "placed")
+    (folder / "early_plain_placed.rpt").unlink()
+    with pytest.raises(flow.FlowError):
+        flow.read_derate(folder, "placed")
+    with pytest.raises(flow.FlowError):
+        flow.read_derate(folder, "ss")
