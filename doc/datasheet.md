@@ -333,7 +333,7 @@ The routed block from `signoff sim signoff/kradex.toml flow --corner tt`, run fr
 | energy per data bit, the timer's default activity, ss / ff (pJ/bit) | 0.0892 / 0.1486 | 0.0796 / 0.1330 | |
 | CPU time of the flow, of it detailed routing (s) | 2,243, 1,963 | 1,375, 1,140 | |
 
-The fit bench (`signoff sim signoff/kradex.toml fit`) runs the flow to its placed ports and lets the global placer size the padded cells against the core: they take 50.35% of it against a placement density of 52% (row `flow_place`, margin 1.65%).
+The fit bench (`signoff sim signoff/kradex.toml fit`) runs the flow to its placed ports, by which point the flow's first global placement has placed the cells. It times that placement at ss on parasitics estimated from the placement, with the same constraint reading and derated and plain path reports as the final timing (`flow/derate.tcl`), and then lets the global placer size the padded cells against the core. The padded cells take 50.17% of the core against a placement density of 52% (row `flow_place`, margin 1.83%), and the derate read back on the placed design is 5.00% (row `fit_derate`). These figures come from `signoff sim signoff/kradex.toml fit --corner tt` on commit a2bfdea, which took 150 CPU s. Because the constraints are read before the ports are buffered, the clock ports get no buffer, as in the flow's own global placement, which reports the same 50.17% (`signoff sim signoff/kradex.toml flow --corner tt` on commit b58e5cc).
 
 The worst setup path at ss runs into the checker's error accumulator. The checker compares lanes 0 to 3 on the edge that brings a word and lanes 4 to 7 on the next, and its counts take two stages of two lanes each. Signals are routed on M2 to M5, with M2 and M3 kept mostly for pin access. The 4x flop with a true output is left out, so that plain flops map to the 1x flop.
 
