@@ -48,138 +48,44 @@ Xdec7 vref 0 rx_vref_dcap
 Xdec8 vref 0 rx_vref_dcap
 .ic v(vref)={vddq/2}
 
-* drive inp with +20 mV, a full 1, -20 mV and a full 0 in turn
-* The sampled bits (+20 and -20 mV) land on clk rising edges, so the sampler flips every cycle.
-Vin insrc 0 pwl(0 {vddq/2+0.02}
-+ 47.5p {vddq/2+0.02} 77.5p {vddq} 172.5p {vddq} 202.5p {vddq/2-0.02} 297.5p {vddq/2-0.02} 327.5p 0 422.5p 0
-+ 452.5p {vddq/2+0.02} 500p {vddq/2+0.02}) r=0
+* drive inp with 20 mV about vref on each clk rising edge, a full-swing bit between
+* The sampled bits alternate on edges 1 to 7, repeat as 1 on edges 7 to 9 and as 0 on
+* edges 10 to 12, and end on a 1. The full-swing bits between alternate 1 and 0.
+.param up={vddq/2+0.02} down={vddq/2-0.02} one={vddq} zero=0
+Vin insrc 0 pwl(0 {up}
++ 297.5p {up} 327.5p {one} 422.5p {one} 452.5p {down}
++ 547.5p {down} 577.5p {zero} 672.5p {zero} 702.5p {up}
++ 797.5p {up} 827.5p {one} 922.5p {one} 952.5p {down}
++ 1047.5p {down} 1077.5p {zero} 1172.5p {zero} 1202.5p {up}
++ 1297.5p {up} 1327.5p {one} 1422.5p {one} 1452.5p {down}
++ 1547.5p {down} 1577.5p {zero} 1672.5p {zero} 1702.5p {up}
++ 1797.5p {up} 1827.5p {one} 1922.5p {one} 1952.5p {up}
++ 2047.5p {up} 2077.5p {zero} 2172.5p {zero} 2202.5p {up}
++ 2297.5p {up} 2327.5p {one} 2422.5p {one} 2452.5p {down}
++ 2547.5p {down} 2577.5p {zero} 2672.5p {zero} 2702.5p {down}
++ 2797.5p {down} 2827.5p {one} 2922.5p {one} 2952.5p {down}
++ 3047.5p {down} 3077.5p {zero} 3172.5p {zero} 3202.5p {up}
++ 3297.5p {up} 3327.5p {one} 3500p {one})
 Rin insrc pad 50
 Cpad pad 0 {5f*cscale*wscale}
 Vmin pad inp 0
 
-* sampler under test and its loads
-* Tie the load flops' ck low to hold their masters open, the heavier d load.
+* sampler under test, loaded as S1 in the receive slice
+* q carries two flops and qb only its route. Tie the flops' ck low to hold their masters
+* open, the heavier d load.
 Xs inp vref clk q qb vdd 0 rx_sampler
-Xfq q 0 fq vdd 0 rx_flop
-Xfqb qb 0 fqb vdd 0 rx_flop
+Xfq1 q 0 fq1 vdd 0 rx_flop
+Xfq2 q 0 fq2 vdd 0 rx_flop
 Cq q 0 {0.15f*cscale*wscale}
 Cqb qb 0 {0.15f*cscale*wscale}
 
-.tran 0.5p 2000p
+.tran 0.5p 3500p
 .options maxstep=1p
 
 .control
 run
-meas tran vsup find v(vdd) at=10p
-let vh = vsup/2
 
-* preset every measure so that a failed one is caught
-let tc4 = -1
-let tq4 = -1
-let tc5 = -1
-let tb5 = -1
-let tc6 = -1
-let tq6 = -1
-let tc7 = -1
-let tb7 = -1
-let qclk = -1
-let qin = -1
-let tr20 = -1
-let tr80 = -1
-let tf80 = -1
-let tf20 = -1
-
-* resolve on two cycles of each polarity
-meas tran tc4 when v(clk)=$&vh rise=1 td=900p
-meas tran tq4 when v(q)=$&vh rise=1 td=900p
-meas tran tc5 when v(clk)=$&vh rise=1 td=1150p
-meas tran tb5 when v(qb)=$&vh rise=1 td=1150p
-meas tran tc6 when v(clk)=$&vh rise=1 td=1400p
-meas tran tq6 when v(q)=$&vh rise=1 td=1400p
-meas tran tc7 when v(clk)=$&vh rise=1 td=1650p
-meas tran tb7 when v(qb)=$&vh rise=1 td=1650p
-
-* strobe edges and swing at the sampler clock pin, on cycles 4 and 5
-let v20 = 0.2*vsup
-let v80 = 0.8*vsup
-meas tran tr20 when v(clk)=$&v20 rise=1 td=900p
-meas tran tr80 when v(clk)=$&v80 rise=1 td=900p
-meas tran tf80 when v(clk)=$&v80 fall=1 td=$&tr80
-meas tran tf20 when v(clk)=$&v20 fall=1 td=$&tr80
-meas tran clkmax max v(clk) from=900p to=1400p
-meas tran clkmin min v(clk) from=900p to=1400p
-
-* charge into clk over its rising edge
-let tq1 = tc6 - 50p
-let tq2 = tc6 + 80p
-meas tran qclk integ i(vmclk) from=$&tq1 to=$&tq2
-
-* charge into inp over the step from +20 mV to a full 1
-meas tran vi1 find v(inp) at=1540p
-meas tran vi2 find v(inp) at=1610p
-meas tran qin integ i(vmin) from=1540p to=1610p
-
-let bad = 0
-if tc4 < 0
-  let bad = 1
-end
-if tq4 < 0
-  let bad = 1
-end
-if tc5 < 0
-  let bad = 1
-end
-if tb5 < 0
-  let bad = 1
-end
-if tc6 < 0
-  let bad = 1
-end
-if tq6 < 0
-  let bad = 1
-end
-if tc7 < 0
-  let bad = 1
-end
-if tb7 < 0
-  let bad = 1
-end
-if qclk < 0
-  let bad = 1
-end
-if qin < 0
-  let bad = 1
-end
-if tr20 < 0
-  let bad = 1
-end
-if tr80 lt tr20
-  let bad = 1
-end
-if tf80 < 0
-  let bad = 1
-end
-if tf20 lt tf80
-  let bad = 1
-end
-
-if bad = 0
-  let pos = 1e12*max(tq4 - tc4, tq6 - tc6)
-  let neg = 1e12*max(tb5 - tc5, tb7 - tc7)
-  let res = max(pos, neg)
-  let cclk = 1e15*qclk/vsup
-  let cin = 1e15*qin/(vi2 - vi1)
-  let edge = 1e12*max(tr80 - tr20, tf20 - tf80)
-  let reach = 100*(clkmax - clkmin)/vsup
-  echo "resolve_ps = $&res"
-  echo "resolve_pos_ps = $&pos"
-  echo "resolve_neg_ps = $&neg"
-  echo "cclk_ff = $&cclk"
-  echo "cin_ff = $&cin"
-  echo "strobe_edge_ps = $&edge"
-  echo "strobe_reach_pct = $&reach"
-else
-  echo "sampler: a measure failed, no figures"
-end
+* measures, apart so that the tests can run them on known waveforms
+.include benches/sampler_measure.inc
 .endc
 .end
