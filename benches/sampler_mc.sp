@@ -46,8 +46,8 @@ Cq q 0 {0.15f*cscale*wscale}
 Cqb qb 0 {0.15f*cscale*wscale}
 
 * previous decision held in the output latch
-* Every search runs once after a 0 and once after a 1, so that any pull of the set-reset
-* latch's state on the threshold shows as hysteresis. The offset is the centre of the two.
+* Every search runs once after a 0 and once after a 1, so that any pull of the output
+* stage's state on the threshold shows as hysteresis. The offset is the centre of the two.
 .param history=0
 .ic v(q)={history*vdd} v(qb)={(1-history)*vdd}
 
@@ -58,7 +58,6 @@ Cqb qb 0 {0.15f*cscale*wscale}
 .nodeset v(vrefsrc)={vddq/2} v(vref)={vddq/2} v(insrc)={vddq/2} v(pad)={vddq/2}
 .nodeset v(xs.outm)={vdd} v(xs.outp)={vdd} v(xs.fp)={vdd} v(xs.fm)={vdd} v(xs.tail)={0.75*vdd}
 .nodeset v(xs.sinv)=0 v(xs.rinv)=0 v(xs.sbuf)={vdd} v(xs.rbuf)={vdd}
-.nodeset v(xs.nq)={history*vdd} v(xs.nb)={(1-history)*vdd}
 .nodeset v(xfq.ckn)={vdd} v(xfq.ckp)=0 v(xfq.m)={history*vdd} v(xfq.mb)={(1-history)*vdd}
 .nodeset v(xfq.mf1)={vdd} v(xfq.mf2)=0 v(xfq.s)={(1-history)*vdd} v(fq)={history*vdd}
 .nodeset v(xfq.sf1)={(1-history)*vdd} v(xfq.sf2)={(1-history)*vdd}

@@ -42,13 +42,18 @@ def test_sampler_devices_from_the_circuit():
     assert by_name["nlm"][1] == 16 and by_name["nplp"][1] == 16
 
 
-def test_latch_sees_the_strongarm_only_through_matched_buffers():
+def test_output_stage_sees_the_strongarm_only_through_matched_buffers():
     _, devices = sampler_mc.sampler_devices((ROOT / "circuits" / "rx_sampler.sp").read_text())
     on_outm = sorted(fins for _, gate, fins in devices if gate == "outm")
     on_outp = sorted(fins for _, gate, fins in devices if gate == "outp")
     assert on_outm == on_outp
-    gates_of_latch = {gate for name, gate, _ in devices if name in ("nq1", "nq2", "nb1", "nb2")}
-    assert not gates_of_latch & {"outm", "outp"}
+    on_sinv = sorted(fins for _, gate, fins in devices if gate == "sinv")
+    on_rinv = sorted(fins for _, gate, fins in devices if gate == "rinv")
+    assert on_sinv == on_rinv
+    output_stage = {name: gate for name, gate, _ in devices if name in
+                    ("npq", "nq", "npqb", "nqb", "npkq", "nkq", "npkb", "nkb")}
+    assert len(output_stage) == 8
+    assert not set(output_stage.values()) & {"outm", "outp"}
 
 
 def test_sampler_devices_missing_cell_fails():
