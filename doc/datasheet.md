@@ -152,7 +152,7 @@ The eye is folded about its own centre over 3 UI, and a passing span that reache
 
 ### Margins with doubled wire loads
 
-Every estimated wire load is doubled with wscale = 2, which stands in for the layout of the analog blocks. The lane and model columns come from the lane runs of the link table. The sampler and dly columns come from `signoff sim` of each bench at each corner and wire factor on commit 8c11868, and the pdn columns at wscale 2 from `signoff sim signoff/kradex.toml pdn --corner C --at wscale=2` on that commit.
+Every estimated wire load is doubled with wscale = 2, which stands in for the layout of the analog blocks. The lane and model columns come from the lane runs of the link table. The sampler columns come from `signoff sim signoff/kradex.toml sampler --corner C` on commit 1afa7b2, which runs both wire factors. The dly columns come from `signoff sim` of the dly bench at each corner and wire factor on commit 8c11868, and the pdn columns at wscale 2 from `signoff sim signoff/kradex.toml pdn --corner C --at wscale=2` on that commit.
 
 | figure | source | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 |
 |---|---|---|---|---|---|---|---|
@@ -164,7 +164,7 @@ Every estimated wire load is doubled with wscale = 2, which stands in for the la
 | trained delay index, Vref code | model | 47, 32 | 39, 32 | 25, 30 | 65, 31 | 67, 32 | 61, 32 |
 | strobe 20–80% edge at the samplers (ps) | lane | 8.7 | 12.9 | 13.9 | 21.5 | 5.9 | 8.3 |
 | sampler clock to output on the trained codes (ps) | lane | 25.8 | 31.4 | 36.2 | 46.3 | 19.7 | 22.9 |
-| sampler resolution, 20 mV overdrive (ps) | sampler | 19.8 | 24.0 | 28.1 | 35.4 | 15.2 | 17.3 |
+| sampler clk to q, 20 mV overdrive (ps) | sampler | 19.9 | 24.0 | 28.4 | 35.6 | 15.2 | 17.4 |
 | delay range (ps) | dly | 239 | 242 | 302 | 308 | 204 | 206 |
 | largest delay step (ps) | dly | 2.88 | 2.54 | 3.13 | 2.73 | 2.72 | 2.60 |
 | VDDQ bounce, DBI on / off (mV p-p) | pdn | 24.6 / 38.3 | 24.6 / 39.3 | 17.5 / 27.9 | 17.2 / 27.3 | 31.4 / 46.2 | 31.7 / 48.1 |
@@ -245,12 +245,14 @@ The dly figures come from the sign-off run of commit 0005f60 (largest step 3.09 
 
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| resolve 20 mV overdrive about Vref (ps) | sampler | 19.8 | 28.1 | 15.2 | ≤ 50 at ss |
+| clk to q, 20 mV about Vref, worst of q rising, q falling and the later of q and qb (ps) | sampler | 19.9 | 28.4 | 15.2 | ≤ 40 |
+| clk to q rising / falling (ps) | sampler | 19.9 / 19.3 | 28.4 / 27.6 | 15.2 / 14.4 | |
+| held outputs moved past VDD/4, wrong decisions | sampler | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | strobe 20–80% edge / swing at the sampler clock pin (ps / % of VDD) | sampler | 8.5 / 105 | 13.7 / 103 | 5.7 / 105 | ≤ 25 / ≥ 95 |
 | offset sigma, 64 seeds (mV) | sampler_mc | 5.65 | 5.74 | 5.78 | ≤ 8 |
 | offset sigma of the worse history (mV) | sampler_mc | 5.65 | 5.74 | 5.78 | ≤ 8 |
-| threshold after a 0 less after a 1, worst seed (mV) | sampler_mc | 0.109 | 0.137 | 0.083 | ≤ 2 |
-| offset mean, 64 seeds (mV) | sampler_mc | 5.90 | 3.25 | 9.64 | |
+| threshold after a 0 less after a 1, worst seed (mV) | sampler_mc | 0.116 | 0.137 | 0.105 | ≤ 2 |
+| offset mean, 64 seeds (mV) | sampler_mc | 5.90 | 3.25 | 9.63 | |
 | code 32 against half of VDDQ (mV) | vref | −0.001 | −0.004 | −0.001 | within ±1 |
 | Vref error at the decision instant, worst code and pattern (mV) | vref_kick | −1.58 | −0.86 | −2.39 | within ±3 |
 | spread of that error between patterns (mV) | vref_kick | 0.92 | 0.80 | 0.99 | ≤ 2 |
@@ -259,7 +261,7 @@ The dly figures come from the sign-off run of commit 0005f60 (largest step 3.09 
 | bits wrong of 112, bench clocks | rx_slice | 0 | 0 | 0 | 0 |
 | word change after the controller's ck1 edge (ps) | rx_slice | 522 | 530 | 516 | ≥ 250 |
 
-The sampler benches clock the sampler as the lane does: a copy of the delay line's output inverters drives `rx_clkbuf`, whose clock net carries the route and the other eight slices. Each StrongARM output drives two inverters into the set-reset latch, so the StrongARM sees the same load whatever the latch holds and the threshold no longer follows the last decision. The mismatch run draws 25 mV over the root of the fin count on each of the sampler's devices and searches the threshold after a 0 and after a 1 for every seed. The offset mean is systematic and Vref training absorbs it. The sampler, sampler_mc, rx_strobe and vref_kick figures come from `signoff sim` of each bench on commit 8c11868 at tt, ss and ff, except the vref_kick figures at tt and ff and the sampler_mc figures at ss and ff, which come from commit 07e97c4 with the same sampler and strobe buffer. The rx_slice figures come from its bench on commit 8c11868.
+The sampler benches clock the sampler as the lane does: a copy of the delay line's output inverters drives `rx_clkbuf`, whose clock net carries the route and the other eight slices. Each StrongARM output drives two inverters, and these buffers drive both edges of q and qb directly, with a weak cross-coupled keeper that holds the decision while both sides precharge. The StrongARM therefore sees the same load whatever q holds, and the threshold does not follow the last decision. The sampler bench reads clk to q where the slice reads it: q carries two flops, as S1's q does, and the bench times q rising on a 1, q falling on a 0 and the later of q and qb. It applies alternating decisions and runs of three equal ones, with a full-swing bit between every two sampled bits, counts held outputs that move past a quarter of VDD from their rail and counts decisions whose q is not the sign of the input. The mismatch run draws 25 mV over the root of the fin count on each of the sampler's devices and searches the threshold after a 0 and after a 1 for every seed. The offset mean is systematic and Vref training absorbs it. The sampler, sampler_mc, vref_kick and rx_slice figures come from `signoff sim signoff/kradex.toml BENCH --corner C` on commit 1afa7b2 at tt, ss and ff, and the rx_strobe figures from commit 8c11868. With the set-reset latch that the output drivers replace, the sampler bench on commit 553c8e3 read 40.05 ps from clk to a falling q at ss. The lane figures of the link table were taken with that latch.
 
 ## IBIS model
 

@@ -56,6 +56,8 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Mismatch deck stopped on the new buffer's node names.** Once the four-stage strobe buffer was merged, `sampler_mc` stopped at once at every corner, because its `.nodeset` named the old two-stage buffer's inner node, which no longer exists. The deck now sets the three inner nodes of the four-stage buffer, and gives 5.74 and 5.78 mV of offset sigma with 0.137 and 0.083 mV of hysteresis at ss and ff (commit 07e97c4).
 
+**Resolution read on the output that moves first.** The sampler bench timed clk to the first of q or qb to rise. The NAND set-reset latch raised q straight from its buffer on a 1, but on a 0 it lowered q one NAND delay after qb rose, and the slice's first flops read q alone (design review N3). Read at q, with q loaded by two flops as S1's is, a 0 took 40.05 ps at ss and 51.18 ps at ss with doubled wire loads, where the old bench gave 28.1 and 35.4 ps (`signoff sim signoff/kradex.toml sampler --corner ss` on commit 553c8e3, which holds the new bench and the old sampler). The latch is replaced by output drivers that take both edges of q and qb straight from the buffers. A 4-fin PMOS on sbuf raises q, a 3-fin NMOS on rinv lowers it, qb is the mirror, and 1-fin cross-coupled inverters hold the decision while both sides precharge. Clk to q is now 28.36 ps at ss and 35.62 ps with doubled wire loads, worst of q rising, q falling and the later of q and qb (same command on commit 1afa7b2). At 20 mV the common-mode dip of both StrongARM outputs moves a held output by at most 45 mV at ss, well inside the quarter of VDD that the bench counts as a hold failure.
+
 ## Serialiser
 
 **Final mux over budget at ss.** The first tx_mux2 was lvt with 3-fin stacks and a 4-fin output, and took 21.1 ps at ss into six predriver inputs against 20 ps. The falling output, set through the p-side select stack, was the slow edge. The mux became slvt with 4-fin stacks and a 5-fin output, which gives 14.1 ps at ss (`serialiser` bench).
