@@ -1,5 +1,6 @@
 * sampler bench measures
 
+let vsup = -1
 meas tran vsup find v(vdd) at=10p
 let vh = vsup/2
 let vlow = vsup/4
@@ -40,14 +41,15 @@ meas tran vi2 find v(inp) at=1860p
 meas tran qin integ i(vmin) from=1790p to=1860p
 
 let bad = 0
-if (tc6 < 0) or (qclk < 0) or (qin < 0) or (vi1 < 0) or (vi2 lt vi1)
+if (vsup le 0) or (tc6 < 0) or (qclk < 0) or (qin < 0) or (vi1 < 0) or (vi2 lt vi1)
   let bad = 1
 end
 if (tr20 < 0) or (tr80 lt tr20) or (tf80 < 0) or (tf20 lt tf80) or (clkmax lt clkmin)
   let bad = 1
 end
 
-* decisions on edges 2 to 13, 1 for +20 mV; edge 1 starts from the operating point
+* the bench's sampled bits, 1 for +20 mV
+* Edge 1 starts from the operating point, so decisions are read on edges 2 to 13.
 compose want values 1 0 1 0 1 0 1 1 1 0 0 0 1
 let wrong = 0
 let holds = 0

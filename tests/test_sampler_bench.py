@@ -40,14 +40,14 @@ def output_pwl(decisions, delay_of, glitches=()):
 
 
 def deck_text(decisions=WANT, q_delay=(30.0, 40.0), qb_delay=(35.0, 45.0), q_glitches=(),
-              qb_glitches=(), clock=True, with_q=True):
+              qb_glitches=(), clock=True, with_q=True, supply=VDD):
     """Known waveforms on the nets that the sampler bench measures, delays given as (rise, fall) of q"""
     inverted = [1 - value for value in decisions]
     q = output_pwl(decisions, lambda new: q_delay[0] if new else q_delay[1], q_glitches)
     qb = output_pwl(inverted, lambda new: qb_delay[1] if new else qb_delay[0], qb_glitches)
     clk = "pulse(0 0.7 235p 10p 10p 115p 250p)" if clock else "0"
     lines = ["* sampler measure test",
-             f"Vdd vdd 0 {VDD}",
+             f"Vdd vdd 0 {supply}",
              f"Vclk clksrc 0 {clk}",
              "Vmclk clksrc clk 0",
              "Cclk clk 0 3f",
@@ -146,3 +146,7 @@ def test_missing_clock_prints_no_figures(tmp_path):
 
 def test_missing_output_prints_no_figures(tmp_path):
     assert measure(tmp_path, with_q=False) == {}
+
+
+def test_missing_supply_prints_no_figures(tmp_path):
+    assert measure(tmp_path, supply=0) == {}
