@@ -15,7 +15,11 @@ T_FROM = 1.2e-9
 SETTLE_TOLERANCE = 0.5e-12
 MIN_STEP = 0.2e-12
 CLOCK_TO_OUTPUT_SPREAD = 40e-12
-WAVES = ("dqs_t", "dqs_c", "strobe", "strobeb", "ck1")
+CODE_PINS = ("code6", "code5", "code4", "code3", "code2", "code1", "code0")
+WAVES = ("dqs_t", "dqs_c", "strobe", "strobeb", "ck1") + CODE_PINS
+PIN_BEFORE = 5e-12
+PIN_AFTER = 40e-12
+PIN_TOLERANCE = 0.1
 
 # output node, its edge, and the pad edge that launches it
 EDGE_TYPES = (
@@ -27,7 +31,7 @@ EDGE_TYPES = (
 
 
 def read_plan(path):
-    """Supply, stop and end times, and the index changes that the deck wrote"""
+    """Supply, stop, reach and end times, and the index changes that the deck wrote"""
     if not os.path.isfile(path):
         raise ValueError(f"no plan file at {path}")
     values, changes, start = {}, [], None
@@ -41,7 +45,7 @@ def read_plan(path):
             except ValueError:
                 raise ValueError(f"{path}:{number}: non-numeric text") from None
             key = fields[0]
-            if key in ("vdd", "t_stop_ps", "t_end_ps") and len(numbers) == 1:
+            if key in ("vdd", "t_stop_ps", "t_end_ps", "reach_ps") and len(numbers) == 1:
                 values[key] = numbers[0]
             elif key == "start" and len(numbers) == 1:
                 start = numbers[0]
@@ -49,7 +53,7 @@ def read_plan(path):
                 changes.append(numbers)
             else:
                 raise ValueError(f"{path}:{number}: unexpected line")
-    missing = [key for key in ("vdd", "t_stop_ps", "t_end_ps") if key not in values]
+    missing = [key for key in ("vdd", "t_stop_ps", "t_end_ps", "reach_ps") if key not in values]
     if missing or start is None or not changes:
         raise ValueError(f"{path}: lacks {', '.join(missing) or 'the index changes'}")
 
@@ -63,10 +67,32 @@ def read_plan(path):
     if np.any(np.diff(times) <= 0):
         raise ValueError(f"{path}: change times do not increase")
     t_stop, t_end = values["t_stop_ps"] * 1e-12, values["t_end_ps"] * 1e-12
-    if not times[-1] < t_stop <= t_end or values["vdd"] <= 0:
+    reach = values["reach_ps"] * 1e-12
+    # A reach above one period would let two moved edges pass as the old delay unseen
+    if not 0 <= reach <= PERIOD:
+        raise ValueError(f"{path}: reach of {reach * 1e12:.1f} ps outside 0 to one strobe period")
+    if not times[-1] < t_stop <= t_stop + reach <= t_end or values["vdd"] <= 0:
         raise ValueError(f"{path}: stop, end or supply out of order")
-    return {"vdd": values["vdd"], "t_stop": t_stop, "t_end": t_end, "times": times,
-            "from": indices[:-1].astype(int), "to": indices[1:].astype(int)}
+    return {"vdd": values["vdd"], "t_stop": t_stop, "t_end": t_end, "reach": reach,
+            "times": times, "from": indices[:-1].astype(int), "to": indices[1:].astype(int)}
+
+
+def gray_bits(index):
+    code = index ^ (index >> 1)
+    return [(code >> bit) & 1 for bit in range(len(CODE_PINS) - 1, -1, -1)]
+
+
+def check_pins(t, waves, plan):
+    """Pins that do not hold the Gray code of the plan's index before and after each change"""
+    wrong = []
+    for number, t_change in enumerate(plan["times"]):
+        for when, index in ((t_change - PIN_BEFORE, plan["from"][number]),
+                            (t_change + PIN_AFTER, plan["to"][number])):
+            for pin, level in zip(CODE_PINS, gray_bits(index)):
+                value = np.interp(when, t, waves[pin])
+                if abs(value - level * plan["vdd"]) > PIN_TOLERANCE * plan["vdd"]:
+                    wrong.append(f"{pin} at {value:.3f} V at {when * 1e9:.4f} ns, index {index}")
+    return wrong
 
 
 def crossings(t, v, level):
@@ -110,13 +136,14 @@ def launch_delays(out_times, pad_times, first_max=PERIOD, window=PERIOD / 2):
     return delays, pads
 
 
-def track_updates(times, delays, change_times, t_stop, tolerance=SETTLE_TOLERANCE):
+def track_updates(times, delays, change_times, t_stop, reach=0.0, tolerance=SETTLE_TOLERANCE):
     """Settled delays before and after each change, and the edges in between
 
-    The old delay of a change is the last edge before it, the new one the last edge
-    before the next change (or the stop time). Each of these must agree with the edge
-    before it within the tolerance, and that edge must come after the change."""
-    bounds = np.append(change_times, t_stop)
+    The old delay of a change is the last edge before it plus the reach, the new one
+    the last edge before the next change (or the stop time) plus the reach. Each of
+    these must agree with the edge before it within the tolerance, and that edge must
+    come after the one that gave the old delay."""
+    bounds = np.append(change_times, t_stop) + reach
     refs = np.searchsorted(times, bounds, side="left") - 1
     unsettled = []
     for number, ref in enumerate(refs):
@@ -184,6 +211,12 @@ def check(folder):
     t, waves = read_wrdata(os.path.join(folder, "dly_switch_waves.txt"), WAVES)
     if t[-1] < plan["t_end"] - 1e-12:
         raise ValueError(f"the run stopped at {t[-1] * 1e9:.3f} ns, before {plan['t_end'] * 1e9:.3f} ns")
+    wrong = check_pins(t, waves, plan)
+    for line in wrong[:10]:
+        print(f"dly_switch_check: code pin off the plan, {line}")
+    if wrong:
+        raise ValueError(f"{len(wrong)} code pin readings off the plan")
+    t_read = plan["t_stop"] + plan["reach"]
     half = plan["vdd"] / 2
     pad = crossings(t, waves["dqs_t"] - waves["dqs_c"], 0.0)
     out = {node: crossings(t, waves[node], half) for node in ("strobe", "strobeb")}
@@ -192,7 +225,7 @@ def check(folder):
     # runts
     runts, pulses, narrowest = 0, 0, np.inf
     for node in ("strobe", "strobeb"):
-        for rise, high, low in pulse_widths(out[node]["rise"], out[node]["fall"], T_FROM, plan["t_stop"]):
+        for rise, high, low in pulse_widths(out[node]["rise"], out[node]["fall"], T_FROM, t_read):
             pulses += 1
             narrowest = min(narrowest, high, low)
             if high < MIN_WIDTH:
@@ -201,7 +234,7 @@ def check(folder):
             if low < MIN_WIDTH:
                 runts += 1
                 print(f"runt: {node} low for {low * 1e12:.1f} ps from {(rise + high) * 1e9:.4f} ns")
-    expected = 2 * int((plan["t_stop"] - T_FROM) / PERIOD)
+    expected = 2 * int((t_read - T_FROM) / PERIOD)
     if pulses < expected / 2:
         raise ValueError(f"{pulses} pulses against {expected}, the strobe stopped")
 
@@ -209,7 +242,7 @@ def check(folder):
     tracked = {}
     for node, edge, pad_edge in EDGE_TYPES:
         times = out[node][edge]
-        times = times[(times >= T_FROM) & (times < plan["t_stop"])]
+        times = times[(times >= T_FROM) & (times < t_read)]
         delays, pads = launch_delays(times, pad[pad_edge])
         tracked[node, edge] = (times, delays, pads)
 
@@ -217,15 +250,15 @@ def check(folder):
     strobe_times, _, strobe_pads = tracked["strobe", "rise"]
     ck1_rises = rising_edges(t, waves["ck1"], half)
     shift, slips = divider_shift(ck1_rises, strobe_times, strobe_pads,
-                                 T_FROM + PERIOD, plan["t_stop"])
+                                 T_FROM + PERIOD, t_read)
 
     # old and new delays of each change
     results = {}
     problems = []
     for key, (times, delays, _) in tracked.items():
-        records, unsettled = track_updates(times, delays, plan["times"], plan["t_stop"])
+        records, unsettled = track_updates(times, delays, plan["times"], plan["t_stop"], plan["reach"])
         for number, why in unsettled:
-            at = plan["times"][number] if number < len(plan["times"]) else plan["t_stop"]
+            at = (plan["times"][number] if number < len(plan["times"]) else plan["t_stop"]) + plan["reach"]
             problems.append(f"{key[0]} {key[1]} before {at * 1e9:.3f} ns: {why}")
         results[key] = records
     if problems:

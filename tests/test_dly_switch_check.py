@@ -15,7 +15,8 @@ DELAYS = {7: (139.4e-12, 138.7e-12, 137.2e-12, 131.7e-12),
           8: (141.7e-12, 140.3e-12, 140.3e-12, 135.4e-12)}
 CHANGES = [(2.0e-9, 7, 8), (3.015625e-9, 8, 7)]
 T_STOP = 4.28125e-9
-T_END = T_STOP + 100e-12
+REACH = 250e-12
+T_END = T_STOP + REACH + 100e-12
 
 
 def wave(t, rises, falls, start_high=False):
@@ -42,7 +43,30 @@ def edges_for(displaced):
     return pads, out
 
 
-def write_case(folder, displaced, stop_at=T_END, plan_lines=None):
+def code_pins(t, stuck=None, inverted=None):
+    """Gray code of the index on each pin, a pin moving 2 ps after the one below it"""
+    start = CHANGES[0][1]
+    pins = []
+    for number, pin in enumerate(check.CODE_PINS):
+        bit = len(check.CODE_PINS) - 1 - number
+        level = lambda index: (index ^ (index >> 1)) >> bit & 1
+        rises, falls = [], []
+        for time, old, new in CHANGES:
+            centre = time + bit * 2e-12 + EDGE / 2
+            if level(new) > level(old):
+                rises.append(centre)
+            elif level(new) < level(old):
+                falls.append(centre)
+        if pin == stuck:
+            pins.append(np.full_like(t, VDD * level(start)))
+        elif pin == inverted:
+            pins.append(VDD - wave(t, rises, falls, start_high=bool(level(start))))
+        else:
+            pins.append(wave(t, rises, falls, start_high=bool(level(start))))
+    return pins
+
+
+def write_case(folder, displaced, stop_at=T_END, plan_lines=None, stuck=None, inverted=None):
     t = np.arange(0.0, stop_at + 0.25e-12, 0.5e-12)
     pads, out = edges_for(displaced)
     dqs_t = wave(t, pads, pads + PERIOD / 2)
@@ -50,10 +74,11 @@ def write_case(folder, displaced, stop_at=T_END, plan_lines=None):
     strobeb = wave(t, out[2], out[3], start_high=True)
     ck1_rises = np.array(out[0][4::4]) + 30e-12
     ck1 = wave(t, ck1_rises, ck1_rises + 2 * PERIOD)
-    columns = np.column_stack([t, dqs_t, VDD - dqs_t, strobe, strobeb, ck1])
+    columns = np.column_stack([t, dqs_t, VDD - dqs_t, strobe, strobeb, ck1] + code_pins(t, stuck, inverted))
     np.savetxt(folder / "dly_switch_waves.txt", columns, fmt="%.9e")
     if plan_lines is None:
-        plan_lines = [f"vdd {VDD}", f"t_stop_ps {T_STOP * 1e12}", f"t_end_ps {T_END * 1e12}", "start 7"]
+        plan_lines = [f"vdd {VDD}", f"t_stop_ps {T_STOP * 1e12}", f"t_end_ps {T_END * 1e12}",
+                      f"reach_ps {REACH * 1e12}", "start 7"]
         plan_lines += [f"change {time * 1e12} {old} {new}" for time, old, new in CHANGES]
     (folder / "dly_switch_plan.txt").write_text("\n".join(plan_lines) + "\n")
 
@@ -125,6 +150,31 @@ def test_one_edge_after_a_change_is_not_enough():
     assert unsettled == [(1, "fewer than two edges")]
 
 
+def test_edge_moved_within_the_reach_is_not_settled():
+    # The edge 150 ps after the change already has the new delay, inside a 250 ps reach
+    times = 1.5e-9 + PERIOD * np.arange(12)
+    delays = np.full(12, 100e-12)
+    delays[7:] = 102e-12
+    change = np.array([3.1e-9])
+    _, unsettled = check.track_updates(times, delays, change, 4.5e-9, reach=REACH)
+    assert unsettled == [(0, "moved 2.00 ps")]
+    records, unsettled = check.track_updates(times, delays, change, 4.5e-9)
+    assert unsettled == []
+    assert records[0]["old"] == pytest.approx(100e-12)
+    assert records[0]["new"] == pytest.approx(102e-12)
+
+
+def test_code_pin_off_the_plan_fails(tmp_path, capsys):
+    # code3 is the pin that moves between index 7 and 8
+    write_case(tmp_path, {}, stuck="code3")
+    assert check.run(tmp_path) == 1
+    assert "code3" in capsys.readouterr().out
+    # a pin of the other polarity, as from a swapped bit order
+    write_case(tmp_path, {}, inverted="code6")
+    assert check.run(tmp_path) == 1
+    assert "code6" in capsys.readouterr().out
+
+
 def test_runt_is_counted():
     rises = 1.3e-9 + PERIOD * np.arange(8)
     falls = rises + PERIOD / 2
@@ -159,12 +209,18 @@ def test_missing_files_fail(tmp_path):
     assert check.run(tmp_path) == 1
 
 
+HEAD = [f"vdd {VDD}", "t_stop_ps 4281.25", "t_end_ps 4631.25"]
+
+
 @pytest.mark.parametrize("lines", [
-    [f"vdd {VDD}", "t_stop_ps 4281.25", "t_end_ps 4381.25", "start 7", "change 2000 7 8", "change 3015.6 7 8"],
-    [f"vdd {VDD}", "t_stop_ps 4281.25", "start 7", "change 2000 7 8"],
-    [f"vdd {VDD}", "t_stop_ps 4281.25", "t_end_ps 4381.25", "start 7", "change 2000 7 eight"],
-    [f"vdd {VDD}", "t_stop_ps 4281.25", "t_end_ps 4381.25", "start 7", "change 5000 7 8"],
-    [f"vdd {VDD}", "t_stop_ps 4281.25", "t_end_ps 4381.25", "start 7", "change 2000 7 128"],
+    HEAD + ["reach_ps 250", "start 7", "change 2000 7 8", "change 3015.6 7 8"],
+    HEAD[:2] + ["reach_ps 250", "start 7", "change 2000 7 8"],
+    HEAD + ["start 7", "change 2000 7 8"],
+    HEAD + ["reach_ps 250", "start 7", "change 2000 7 eight"],
+    HEAD + ["reach_ps 250", "start 7", "change 5000 7 8"],
+    HEAD + ["reach_ps 250", "start 7", "change 2000 7 128"],
+    HEAD + ["reach_ps 300", "start 7", "change 2000 7 8"],
+    HEAD + ["reach_ps 400", "start 7", "change 2000 7 8"],
 ])
 def test_garbled_plan_fails(tmp_path, lines):
     write_case(tmp_path, {}, plan_lines=lines)
