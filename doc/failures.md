@@ -114,6 +114,10 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Skew between the sampling phases over mismatch.** With its own threshold draw on every device of the strobe receiver, the delay line and both strobe buffers, `dly_mc` pools the skew between the phases (strobeb's edge less strobe's, less 125 ps, on rising and falling edges at every trainable code) to a mean of −3.85 ps with a sigma of 2.56 ps at ss, so that mean − 4σ is −14.10 ps, and to −2.45 ps with 2.17 ps at ff (−11.12 ps), against 6.2 ps (commit 71a1e52, runs above). Each seed's rising skew spans 1.9 to 3.6 ps over the trainable codes at ss and 5.1 to 7.7 ps at ff. The nominal line shows two terms. The complement path through the pass gate is faster than the inverter path by 3.2 ps at ss and 2.0 ps at ff on fine code 0, and by 1.0 to 1.5 ps more on fine code 7, whose slower fine2 edges the two paths follow differently. And a tap's rising and falling delays differ by 0.25 ps at ss and 0.44 ps at ff, so the duty of fine2 drifts along the chain. That term goes from +1.7 to −2.1 ps at ss and from +2.2 to −4.4 ps at ff between tap 0 and tap 15, and it adds to the rising skew and takes from the falling one. Draws on subsets of the devices, in a study outside the bench that ran its functions of commit d410fb5 on 4 seeds at ss and codes 0, 7, 8, 47 and 79, change the rising skew by 1.69 ps rms through the line's input stages (1, 3, 8 and 24 fins), 1.41 ps through the rest of the line outside the phase split, 0.93 ps through the receiver, 0.68 ps through the phase split and 0.17 ps through the buffers, and 2.08 ps with every draw. Nearly all of it is a duty error that enters the rising and falling skews with opposite signs, and a phase split passes the duty error of its single-ended input to the rising skew whatever its design. A cross-coupled pair of 4-fin inverters between out and outb, tried in the phase split, moved the nominal mean from −3.90 to −1.62 ps on those draws but left the sigma at 3.11 ps (figure 14.06 against 15.69 ps), and shifted the boundary step of tap 0 by −1.2 ps on the falling edge, so it was not kept. The fix lies before the split. Equal gate loads of 163 fins on both nodes of each tap, tried on the nominal line in the same way, cut the drift to 0.06 ps a tap at ss and 0.02 ps at ff, with the span from code 0 to code 120 at 288.2 against 289.2 ps at ss and 197.8 against 200.6 ps at ff. Wider input stages in the line and wider restore and output stages in the receiver would shrink the mismatch term, but the taps, mux and fine stage alone give 1.41 ps rms, so four sigma of it stays near 6 ps. Two phases whose edges come from one single-ended strobe therefore need a duty corrector before the split, or a line that carries both phases. None of these is made yet, and the row is listed in the pending file.
 
+**Switching deck's excursion set by its code writes.** The `dly_switch` deck gave an excursion of 0.202 ps at ss and 0.421 ps at ff (`signoff sim signoff/kradex.toml dly_switch --corner ss`, and `--corner ff`, commit 933aca1). At ff the strobe edge that was in flight when a code pin moved came 0.2 to 0.4 ps early on every change, whichever way the index went. The cause was the time step and not the line: each corner of a PWL write is a breakpoint that re-phases the 2 ps steps of the edges then in flight, as in the mismatch run. On the first six changes of the walk at ff, in scratch copies of the deck that are not committed, a 1 ps step limit brought the excursion from 0.342 to 0.067 ps, and the same ramps from behavioural sources, which set no breakpoint, brought it to 0.007 ps with every settled delay and latency unchanged to 0.01 ps. The code pins are now driven by behavioural sources, and the excursion is 0.010, 0.054 and 0.012 ps at tt, ss and ff and 0.311 ps at ss with doubled wire loads (the same command at each corner, commit 2a90191). The settled delays of every change agree with the old deck's within 0.04 ps and the latencies within 0.01 periods. The figure at ss with doubled wire loads is a real edge: the first rising edge from tap 3 on the step from 32 to 31 comes 0.31 ps past the new delay.
+
+**Switching deck over its CPU target.** The walk of 64 changes took 537 to 631 CPU s a run alone against about 150, and about 740 and 804 CPU s at ss and ff beside other runs (commit 933aca1, runs above). The 2 ps step limit sets every time step outside the few after each pad edge (39,731 points over 67.1 ns at ss and at ff), so the cost follows the length of the walk. On the first six changes at ff a 2.5 ps limit took 8% less CPU but moved the delays by 0.6 ps and the excursion from 0.342 to 0.626 ps, a 3 ps limit stopped at 5.22 ns with a time step too small, and a run without KLU took 4% more CPU, so the limit and KLU stay. A change needs up to 2.8 strobe periods before its first moved edge and one settled edge after it. While the writes moved the edges in flight, that settled edge had to come before the next write, so a change took four periods and a sixteenth. With breakpoint-free writes the settled delay is read up to one period after the next write, because no output edge carries a change within one period of it, and a change takes three periods and a sixteenth (four with doubled wire loads), each write at its old instant in the strobe period. The walk is 51.35 ns (27,947 points) and 67.35 ns with doubled wire loads (36,651 points). It took 489, 461 and 477 CPU s at tt, ss and ff and 585 CPU s at ss with doubled wire loads (commit 2a90191, runs above), with the machine at a load of about six against about thirteen for the runs of commit 933aca1, so the time points are the fairer measure: 30% fewer, and a transient 19% shorter with doubled wire loads (67.35 against 83.1 ns). At about 14 ms a point alone, 150 CPU s holds about 20 changes of three periods, so the walk's 64 changes cannot reach it at the 2 ps limit, and the target stays open.
+
 ## Lane
 
 **Lane run killed at its time-out.** The first lane run at tt took longer than the bench's 30 minutes and was stopped with no figures. The lane holds about 2,000 BSIM-CMG devices, and at a 1 to 2 ps step each device evaluation costs about 10 µs, so 27 ns of lane took about 40 minutes with other runs beside it. The run was shortened to 23 words (25 ns, still 33 settling bits and 128 compared bits), the bench time-out raised to 60 minutes, and the byte's current sources were put on the clock sources' own breakpoints (below).
