@@ -139,10 +139,10 @@ def launch_delays(out_times, pad_times, first_max=PERIOD, window=PERIOD / 2):
 def track_updates(times, delays, change_times, t_stop, reach=0.0, tolerance=SETTLE_TOLERANCE):
     """Settled delays before and after each change, and the edges in between
 
-    The old delay of a change is the last edge before it plus the reach, the new one
-    the last edge before the next change (or the stop time) plus the reach. Each of
-    these must agree with the edge before it within the tolerance, and that edge must
-    come after the one that gave the old delay."""
+    The old delay of a change is the last edge before the change time plus the reach,
+    the new one the last edge before the next change time (or the stop time) plus the
+    reach. Each of these must agree with the edge before it within the tolerance, and
+    that edge must come after the one that gave the old delay."""
     bounds = np.append(change_times, t_stop) + reach
     refs = np.searchsorted(times, bounds, side="left") - 1
     unsettled = []
@@ -216,6 +216,7 @@ def check(folder):
         print(f"dly_switch_check: code pin off the plan, {line}")
     if wrong:
         raise ValueError(f"{len(wrong)} code pin readings off the plan")
+    print(f"dly_switch_check: code pins follow the plan at all {len(plan['times'])} changes")
     t_read = plan["t_stop"] + plan["reach"]
     half = plan["vdd"] / 2
     pad = crossings(t, waves["dqs_t"] - waves["dqs_c"], 0.0)
