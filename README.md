@@ -50,14 +50,14 @@ The sign-off run of commit 0005f60 ends `SIGNOFF OPEN`: 75 of 76 rows pass and e
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults` that the sign-off run applies to a copy of the project, and the row beside it must fail there. None aims at a lane row, because a fault reruns its row at every corner. No bench reuses an earlier run, so the derate fault in the timing script costs a whole flow run.
+Each planted fault is a patch in `tests/faults` that the sign-off run applies to a copy of the project, and the row beside it must fail there. Every fault aims at a short bench, because a fault reruns its row at every corner and no bench reuses an earlier run. The derate fault breaks the constraint and derate step that the final timing and the fit bench share, so the fit bench's timing of the placed cells catches it without routing the block a second time.
 
 | patch | slip | row that catches it |
 |---|---|---|
-| `sampler_pair_swapped.patch` | the sampler's input pair wired to the wrong gates | training_done (model) |
+| `sampler_pair_swapped.patch` | the sampler's input pair wired to the wrong gates | sampler_decisions (sampler): 12 wrong decisions in 12 at tt |
 | `dead_time_skew.patch` | the predriver device that turns the pull-down on halved | driver_skew (driver) |
 | `dbi_threshold.patch` | the DBI encoder inverting at four toggles instead of five | logic_bench (logic) |
-| `net_derate_dropped.patch` | the timing script setting the net-delay derate back to 1.0, so only cell delays are derated | flow_derate (flow) |
+| `net_derate_dropped.patch` | the shared timing step setting the net-delay derate back to 1.0, so only cell delays are derated | fit_derate (fit): 0.00% against 5% on the placed cells |
 | `core_utilisation.patch` | the core utilisation raised to 70% with the cell padding kept | flow_place (fit): the padded cells take 100.7% of the core against a placement density of 52% |
 
 ## Running it
