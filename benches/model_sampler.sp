@@ -87,6 +87,8 @@ if b3 gt q3
 end
 
 * offset: bisect the level of edge 2 after a decision of either sign on edge 1
+* The search ends sit on the 0.5 mV grid of a 32 mV search, and the script fails a
+* threshold that lands on an end.
 alterparam level2 = 30
 alterparam level3 = 30
 alterparam level4 = 30
@@ -95,9 +97,9 @@ echo "# history_mv threshold_mv" > model_sampler_offset.txt
 foreach history -30 30
   alterparam early = $history
   alterparam late = $history
-  set lo = -16
-  set hi = 16
-  repeat 6
+  set lo = -8
+  set hi = 8
+  repeat 5
     let mid = ($lo + $hi) / 2
     set mid = "$&mid"
     alterparam level1 = $mid

@@ -37,17 +37,18 @@ STROBE_EDGES = 12
 
 # Strobe path deck slots: (kind, delay index, supply offset in V, length in ps). A 4 GHz strobe
 # train runs from the end of the settle slot to the end of the run, as in operation, and each slot
-# is read on its last two whole edges of each direction. The line needs about five strobe periods
-# after power-up before the coarse select has loaded tap 0, so the first fine slot is the longest.
-# It also carries rising edges down the whole chain, as the reference for the supply and
+# is read on its last two whole edges of each direction. After power-up the line settles to 0.03 ps
+# from the fourth rising edge on at ss with doubled wire loads, so the first fine slot lasts seven
+# periods. It also carries rising edges down the whole chain, as the reference for the supply and
 # temperature readings. The taps are read with tap 15 selected, so that no tap before it carries
-# the select load, and after the jump from tap 0 the output takes three periods to settle. The line
-# registers the fine bits on tap 0 and moves its edges from the next rising edge of the tap, so a
-# fine slot lasts four periods, which leaves two whole edges of each direction after that at ss.
-DLY_SLOTS = ([("settle", 0, 0.0, 200.0), ("fine", 0, 0.0, 2250.0)]
+# the select load, and after the jump from tap 0 the output settles from the third falling edge.
+# The line registers the fine bits on tap 0 and moves its edges from the next rising edge of the
+# tap, so a fine slot lasts four periods, which leaves two whole edges of each direction after
+# that at ss. In a shorter fine slot the earlier of the two edges read still has the old code.
+DLY_SLOTS = ([("settle", 0, 0.0, 200.0), ("fine", 0, 0.0, 1750.0)]
              + [("fine", fine, 0.0, 1000.0) for fine in range(1, 8)]
-             + [("supply", 0, 0.020, 1250.0), ("supply", 0, -0.020, 1250.0), ("taps", 120, 0.0, 2000.0)])
-DLY_SLOTS_TEMPERATURE = [("settle", 0, 0.0, 200.0), ("fine", 0, 0.0, 2250.0)]
+             + [("supply", 0, 0.020, 1250.0), ("supply", 0, -0.020, 1250.0), ("taps", 120, 0.0, 1500.0)])
+DLY_SLOTS_TEMPERATURE = [("settle", 0, 0.0, 200.0), ("fine", 0, 0.0, 1750.0)]
 DLY_TEMPERATURE_STEP_C = 20.0
 DLY_TRAIN_START_PS = 40.0
 
@@ -56,6 +57,12 @@ DLY_SETTLED_PS = 0.5
 
 # Sampler figures
 SAMPLER_TIME_AVAILABLE_PS = 100.0
+
+# Ends of the sampler deck's searches, which a threshold or step time must stay clear of: the offset
+# in mV, bisected to 0.5 mV, and the step time in ps
+SAMPLER_OFFSET_SEARCH_MV = 8.0
+SAMPLER_OFFSET_STEP_MV = 0.5
+SAMPLER_STEP_SEARCH_PS = (214.0, 294.0)
 
 # Constants of the model that no deck sets
 TX_LATENCY_PS = 1062.5
@@ -589,6 +596,9 @@ def sampler_figures(folder, vdd):
     thresholds = {int(round(history)): value for history, value in offsets}
     if set(thresholds) != {-30, 30}:
         raise DeckError("model_sampler_offset.txt lacks a history")
+    for history, value in thresholds.items():
+        if abs(value) > SAMPLER_OFFSET_SEARCH_MV - SAMPLER_OFFSET_STEP_MV:
+            raise DeckError(f"the threshold after {history:+d} mV ({value:.2f} mV) is at an end of its search")
     offset = 0.5 * (thresholds[-30] + thresholds[30])
     hysteresis = 0.5 * (thresholds[-30] - thresholds[30])
 
@@ -624,6 +634,8 @@ def sampler_figures(folder, vdd):
     aperture = load_table(folder / "model_sampler_aperture.txt", 5, rows=4)
     flips = []
     for case, (early, late, low, high, last) in enumerate(aperture):
+        if low <= SAMPLER_STEP_SEARCH_PS[0] or high >= SAMPLER_STEP_SEARCH_PS[1]:
+            raise DeckError(f"the step time of aperture case {case} is at an end of its search")
         step = load_table(folder / f"model_sampler_step_{case}", 3, rows=100)
         ts = step[:, 0] * 1e12
         clock = first_after(crossings(ts, step[:, 1], half, True), 150.0, "clock edge")
@@ -692,10 +704,17 @@ def build(run_dir, header, netlist, corner, say):
     """Run the block decks at the corner and return the model's parameters"""
     vdd, vddq = corner["vdd"], corner["vddq"]
     decks = Path(run_dir) / "decks"
+    spent = [spice.cpu_seconds()]
+
+    def charge(name):
+        now = spice.cpu_seconds()
+        say(f"{name} deck took {now - spent[0]:.1f} CPU s")
+        spent[0] = now
 
     say("driver IBIS tables at drive code 2")
     tables = read_driver(decks / "driver", header, netlist)
     profiles = {edge: switching(tables, vddq, edge) for edge in ("rise", "fall")}
+    charge("driver")
 
     # The decks place pad_esd beside the behavioural driver, so it carries C_comp less the pad
     driver = dict(tables, ccomp_f=tables["ccomp_f"] - pad_capacitance(netlist, corner))
@@ -707,6 +726,7 @@ def build(run_dir, header, netlist, corner, say):
     folder.mkdir(parents=True, exist_ok=True)
     channel_include(folder / "model_channel_drivers.inc", driver, profiles, vddq)
     run_deck("benches/model_channel.sp", folder, header, netlist, "model_channel_done = 1")
+    charge("channel")
     channel = channel_responses(folder)
 
     say("strobe path: fine steps, taps and supply sensitivity")
@@ -714,27 +734,32 @@ def build(run_dir, header, netlist, corner, say):
     folder.mkdir(parents=True, exist_ok=True)
     dly_include(folder / "model_dly_stimulus.inc", driver, profiles, vdd, DLY_SLOTS)
     run_deck("benches/model_dly.sp", folder, header, netlist, "model_dly_done = 1")
+    charge("strobe")
     warm_folder = decks / "strobe_temperature"
     warm_folder.mkdir(parents=True, exist_ok=True)
     warm_header, temperature, step_c = header_with_temperature(header, warm_folder, DLY_TEMPERATURE_STEP_C)
     say(f"strobe path taps at {temperature + step_c:g} C")
     dly_include(warm_folder / "model_dly_stimulus.inc", driver, profiles, vdd, DLY_SLOTS_TEMPERATURE)
     run_deck("benches/model_dly.sp", warm_folder, warm_header, netlist, "model_dly_done = 1")
+    charge("strobe temperature")
     delays = delay_tables(decks / "strobe", vdd, warm_folder, step_c)
 
     say("sampler offset, resolution and aperture")
     folder = decks / "sampler"
     run_deck("benches/model_sampler.sp", folder, header, netlist, "model_sampler_done = 1")
+    charge("sampler")
     sampler = sampler_figures(folder, vdd)
 
     say("Vref ladder taps")
     folder = decks / "vref"
     run_deck("benches/model_vref.sp", folder, header, netlist, "model_vref_done = 1")
+    charge("Vref")
     vref = vref_table(folder)
 
     say("supply charge of a rising edge from the driver bench")
     folder = decks / "supply"
     values = run_deck("benches/driver.sp", folder, header, netlist, None)
+    charge("supply")
     if "rise_charge_pc" not in values:
         raise DeckError("the driver bench printed no rise_charge_pc")
     current = rise_current(folder)

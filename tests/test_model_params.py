@@ -399,6 +399,22 @@ def test_sampler_missing_history_fails(tmp_path):
         mp.sampler_figures(tmp_path, 0.7)
 
 
+def test_sampler_threshold_at_search_end_fails(tmp_path):
+    write_sampler_files(tmp_path)
+    np.savetxt(tmp_path / "model_sampler_offset.txt", np.array([[-30, 7.75], [30, -3.0]]))
+    with pytest.raises(mp.DeckError, match="end of its search"):
+        mp.sampler_figures(tmp_path, 0.7)
+
+
+def test_sampler_step_time_at_search_end_fails(tmp_path):
+    write_sampler_files(tmp_path)
+    rows = np.loadtxt(tmp_path / "model_sampler_aperture.txt")
+    rows[2, 2:] = [292.75, 294.0, 292.75]
+    np.savetxt(tmp_path / "model_sampler_aperture.txt", rows)
+    with pytest.raises(mp.DeckError, match="end of its search"):
+        mp.sampler_figures(tmp_path, 0.7)
+
+
 # Vref table
 
 def write_vref(folder, taps, codes):
