@@ -222,6 +222,10 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Composed table not monotonic.** The composed delay table dipped 0.27 ps from index 119 to 120 at ss. The model's monotonic check allows 0.5 ps.
 
+**Slow parameter decks.** Every model part runs the block decks before the model, about 200 to 240 CPU s, most of it in the strobe deck (about 14 ns of transient) and the sampler deck (about 20 ns of short transients). The strobe deck's first fine slot was cut from 2250 to 1750 ps and its taps slot from 2000 to 1500 ps, in the nominal and the temperature runs, because after power-up the line settles to 0.03 ps from the fourth rising edge at ss with doubled wire loads, and after the jump to tap 15 from the third falling edge. The sampler's offset search now spans ±8 mV in five steps, on the same 0.5 mV grid as the ±16 mV search in six, and both searches fail a threshold or step time that ends on a limit of its range. Against main (commit a9568d4, `signoff sim signoff/kradex.toml model --corner ss`, and the same at tt and ff, each with its doubled-wire twin) commit 1d884f0 moved the delay tables by at most 0.001 ps at ss and tt and 0.097 ps at ff, where successive settled edges scatter by up to 0.3 ps, the supply sensitivity by at most 6e-6 ps/mV and the temperature sensitivity by at most 0.0039 ps/°C (ff). It left the sampler figures unchanged and trained to the same codes and margins at every corner. Run side by side on the ss decks of those runs, the strobe deck took 111.7 CPU s against 131.3, its temperature run 14.8 against 18.5 and the sampler deck 76.5 against 79.7.
+
+Three other cuts, read off the edges and search results of those runs, were dropped. In a fine slot of 750 ps the earlier of the two edges read still has the old code, because the line takes a code on the first rise of tap 0 after the change and moves its output from the next one, so the slot fails its settled check (2.3 ps at ss). Supply slots of 1000 ps read the first rising edge after the jump from index 7 to index 0 at ss with doubled wire loads, 17.6 ps off. A 40 ps window for the sampler's step time on the same 1.25 ps grid fits no single range at every corner, because the step instants lie from 251.5 ps at ss to 279 ps at ss with doubled wire loads.
+
 ## IBIS view
 
 **False operating point.** The IBIS-driven pad of drive code 3 started at −4.07 V. Its pull-down table, clamps included, turns over below −0.63 V, and `pwl()` carries the end slope on, which gives a false root. The reader keeps only the pin range where both tables fall with voltage, and fails unless that range reaches −0.1 V and VDDQ + 0.1 V.
