@@ -410,13 +410,15 @@ def strobe_figures(t, waves, vdd, start, end):
     figures["strobe_swing_mv"] = 1e3 * swing
     figures["strobe_swing_pct"] = 100.0 * swing / vdd
 
-    # S0 decides on clk and S1 on clkb
+    # S0 decides on clk and S1 on clkb, and the slice's flops take q
     delays = []
     for clock, q, qb in (("clk", "s0", "s0b"), ("clkb", "s1", "s1b")):
         found = measure.clock_to_output(t, waves[clock], waves[q], waves[qb], vdd / 2, start, end)
-        figures[f"sampler_{q}_clkq_ps"] = 1e12 * found.max()
-        figures[f"sampler_{q}_decisions"] = found.size
-        delays.append(found.max())
+        figures[f"sampler_{q}_q_rise_ps"] = 1e12 * found["rise"].max()
+        figures[f"sampler_{q}_q_fall_ps"] = 1e12 * found["fall"].max()
+        figures[f"sampler_{q}_clkq_ps"] = 1e12 * found["pair"].max()
+        figures[f"sampler_{q}_decisions"] = found["pair"].size
+        delays += [found[kind].max() for kind in ("rise", "fall", "pair")]
     figures["sampler_clkq_ps"] = 1e12 * max(delays)
     return figures
 

@@ -210,28 +210,33 @@ def clock_edges(t, v, vdd, t_start, t_end):
 
 
 def clock_to_output(t, clock, q, qb, level, t_start, t_end):
-    """Delay from each rising clock edge in the window to the later crossing of a complementary
-    output pair, at the edges where the pair changes"""
+    """Delays from each rising clock edge in the window to q rising (a 1), to q falling (a 0)
+    and to the later crossing of the pair, at the edges where the pair changes"""
     t, clock = _trace(t, clock)
     _, q = _trace(t, q)
     _, qb = _trace(t, qb)
     edges = rising_edges(t, clock, level)
-    q_times, _ = _crossings(t, q, level)
-    qb_times, _ = _crossings(t, qb, level)
-    delays = []
+    q_times, q_rising = _crossings(t, q, level)
+    qb_times, qb_rising = _crossings(t, qb, level)
+    delays = {"rise": [], "fall": [], "pair": []}
     for index in np.flatnonzero((edges >= t_start) & (edges <= t_end)):
         after = edges[index + 1] if index + 1 < edges.size else t[-1]
-        a = q_times[(q_times > edges[index]) & (q_times < after)]
-        b = qb_times[(qb_times > edges[index]) & (qb_times < after)]
-        if a.size == 0 and b.size == 0:
+        a = (q_times > edges[index]) & (q_times < after)
+        b = (qb_times > edges[index]) & (qb_times < after)
+        if not np.any(a) and not np.any(b):
             continue
-        if a.size != 1 or b.size != 1:
-            raise ValueError(f"the outputs cross {a.size} and {b.size} times after the edge at "
-                             f"{edges[index]:.4e} s")
-        delays.append(max(a[0], b[0]) - edges[index])
-    if not delays:
-        raise ValueError("no decision changes the outputs in the window")
-    return np.array(delays)
+        if np.count_nonzero(a) != 1 or np.count_nonzero(b) != 1:
+            raise ValueError(f"the outputs cross {np.count_nonzero(a)} and {np.count_nonzero(b)} times "
+                             f"after the edge at {edges[index]:.4e} s")
+        if q_rising[a][0] == qb_rising[b][0]:
+            raise ValueError(f"q and qb move the same way after the edge at {edges[index]:.4e} s")
+        delay = q_times[a][0] - edges[index]
+        delays["rise" if q_rising[a][0] else "fall"].append(delay)
+        delays["pair"].append(max(q_times[a][0], qb_times[b][0]) - edges[index])
+    for kind in ("rise", "fall"):
+        if not delays[kind]:
+            raise ValueError(f"no decision in the window makes q {kind}")
+    return {kind: np.array(values) for kind, values in delays.items()}
 
 
 def charge(t, i, t_start, t_end):

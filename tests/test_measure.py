@@ -323,28 +323,92 @@ def test_clock_edges_of_a_partial_swing():
         measure.clock_edges(t, v, 0.7, 1e-9, 1.1e-9)
 
 
-def test_clock_to_output_at_changing_decisions():
+DECISIONS = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1]
+
+
+def step(t, at, edge=10e-12):
+    return np.clip((t - at) / edge + 0.5, 0.0, 1.0)
+
+
+def sampler_outputs(t, decisions, q_rise, q_fall, qb_rise, qb_fall, missing=None):
+    # Clock mid-level at index * 250 ps + 10 ps; each output crosses its delay later
+    q = np.zeros_like(t)
+    qb = np.full_like(t, 0.7)
+    previous = 0
+    for index, bit in enumerate(decisions):
+        edge = index * 250e-12 + 10e-12
+        if bit != previous:
+            sign = bit - previous
+            q += sign * 0.7 * step(t, edge + (q_rise if bit else q_fall))
+            if index != missing:
+                qb -= sign * 0.7 * step(t, edge + (qb_fall if bit else qb_rise))
+        previous = bit
+    return q, qb
+
+
+def sampler_bench(**known):
     t = np.arange(0.0, 3e-9, 0.5e-12)
     clock = trapezoid(t, 250e-12, 20e-12, 0.0, 0.7)
-    decisions = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1]
-    q = np.zeros_like(t)
-    for index, bit in enumerate(decisions):
-        # mid-level of the clock rise at index * 250 ps + 10 ps, outputs cross 30 ps later
-        settle = index * 250e-12 + 40e-12
-        previous = decisions[index - 1] if index else 0
-        q += (bit - previous) * 0.7 * np.clip((t - settle) / 10e-12 + 0.5, 0.0, 1.0)
-    qb = 0.7 - q
-    delays = measure.clock_to_output(t, clock, q, qb, 0.35, 0.0, 2.9e-9)
-    changes = sum(1 for a, b in zip([0] + decisions[:-1], decisions) if a != b)
-    assert delays.size == changes
-    assert np.allclose(delays, 30e-12, atol=0.1e-12)
+    delays = dict(q_rise=25e-12, q_fall=44e-12, qb_rise=27e-12, qb_fall=33e-12)
+    delays.update(known)
+    return t, clock, delays
+
+
+def test_clock_to_output_on_both_decisions():
+    t, clock, delays = sampler_bench()
+    q, qb = sampler_outputs(t, DECISIONS, **delays)
+    found = measure.clock_to_output(t, clock, q, qb, 0.35, 0.0, 2.9e-9)
+    ones = sum(1 for a, b in zip([0] + DECISIONS[:-1], DECISIONS) if b > a)
+    zeros = sum(1 for a, b in zip([0] + DECISIONS[:-1], DECISIONS) if b < a)
+    assert found["rise"].size == ones and found["fall"].size == zeros
+    assert np.allclose(found["rise"], 25e-12, atol=0.1e-12)
+    assert np.allclose(found["fall"], 44e-12, atol=0.1e-12)
+    assert found["pair"].size == ones + zeros
+    assert found["pair"].max() == pytest.approx(44e-12, abs=0.1e-12)
+    assert found["pair"].min() == pytest.approx(33e-12, abs=0.1e-12)
+
+
+def test_clock_to_output_follows_q_not_qb():
+    # With the pair swapped, q's figures are qb's edges
+    t, clock, delays = sampler_bench()
+    q, qb = sampler_outputs(t, DECISIONS, **delays)
+    found = measure.clock_to_output(t, clock, qb, q, 0.35, 0.0, 2.9e-9)
+    assert np.allclose(found["rise"], 27e-12, atol=0.1e-12)
+    assert np.allclose(found["fall"], 33e-12, atol=0.1e-12)
+
+
+def test_clock_to_output_reads_the_rising_clock():
+    t, clock, delays = sampler_bench()
+    q, qb = sampler_outputs(t, DECISIONS, **delays)
+    found = measure.clock_to_output(t, 0.7 - clock, q, qb, 0.35, 0.0, 2.9e-9)
+    assert not np.allclose(found["rise"], 25e-12, atol=1e-12)
 
 
 def test_clock_to_output_without_decisions_fails():
-    t = np.arange(0.0, 3e-9, 0.5e-12)
-    clock = trapezoid(t, 250e-12, 20e-12, 0.0, 0.7)
+    t, clock, _ = sampler_bench()
     with pytest.raises(ValueError):
         measure.clock_to_output(t, clock, np.zeros_like(t), np.full_like(t, 0.7), 0.35, 0.0, 2.9e-9)
+
+
+def test_clock_to_output_needs_both_decisions():
+    t, clock, delays = sampler_bench()
+    q, qb = sampler_outputs(t, [0, 0, 1, 1, 1, 1], **delays)
+    with pytest.raises(ValueError, match="fall"):
+        measure.clock_to_output(t, clock, q, qb, 0.35, 0.0, 2.9e-9)
+
+
+def test_clock_to_output_with_a_missing_crossing_fails():
+    t, clock, delays = sampler_bench()
+    q, qb = sampler_outputs(t, DECISIONS, missing=3, **delays)
+    with pytest.raises(ValueError):
+        measure.clock_to_output(t, clock, q, qb, 0.35, 0.0, 2.9e-9)
+
+
+def test_clock_to_output_with_outputs_in_phase_fails():
+    t, clock, delays = sampler_bench()
+    q, _ = sampler_outputs(t, DECISIONS, **delays)
+    with pytest.raises(ValueError, match="same way"):
+        measure.clock_to_output(t, clock, q, q.copy(), 0.35, 0.0, 2.9e-9)
 
 
 # Energy
