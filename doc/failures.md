@@ -56,6 +56,8 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Mismatch deck stopped on the new buffer's node names.** Once the four-stage strobe buffer was merged, `sampler_mc` stopped at once at every corner, because its `.nodeset` named the old two-stage buffer's inner node, which no longer exists. The deck now sets the three inner nodes of the four-stage buffer, and gives 5.74 and 5.78 mV of offset sigma with 0.137 and 0.083 mV of hysteresis at ss and ff (commit 07e97c4).
 
+**Sampler q late on a 0 with doubled wire loads.** In the lane at ss with wscale = 2, q falls 45.55 ps (S0) and 46.30 ps (S1) after its clock on a 0, and rises 33.74 and 33.91 ps after it on a 1, against the 40 ps of the lane's sampler clock-to-q rows (design review N3). On a 0 the latch sets qb first, and q falls only through the second NAND gate. The figures come from `signoff sim signoff/kradex.toml lane --corner ss --at wscale=2` on commit 66fdbca. The sampler circuit is unchanged, so the wire2 row fails until the path to q gets its margin.
+
 ## Serialiser
 
 **Final mux over budget at ss.** The first tx_mux2 was lvt with 3-fin stacks and a 4-fin output, and took 21.1 ps at ss into six predriver inputs against 20 ps. The falling output, set through the p-side select stack, was the slow edge. The mux became slvt with 4-fin stacks and a 5-fin output, which gives 14.1 ps at ss (`serialiser` bench).
@@ -239,5 +241,18 @@ Each entry gives what failed, the cause and the fix, in the order met.
 **Settling set by Vref.** Supplies settle in 99 ps, the strobe reaches its final phase in 0.81 ns at tt (1.87 ns at ss with doubled wire loads and code 127), and every word is right from the third ck1 edge. Vref, with its 3 pF and initial condition, dips 0.85 to 1.95 mV during the supply ramp, so it sets the settling. The reset is released at 2.03 ns, 32 bits settle and the run ends at 23 ns.
 
 **Sign-off run over its CPU budget.** The sign-off run of commit 58ad59a took 258 CPU minutes (37.5 minutes on 8 cores) against about 200. The four lanes take about 111 of it with their model parts, the dly bench about 53, because the retimed coarse select added 28% to the line's devices (498 against 390) and the drift runs added 10 ns to a 64 ns sweep, and the eleven model-bench runs (four model, four lane, three under the planted sampler fault) spend about 47 in their block decks and Verilator builds. Eight runs side by side also raise each run's CPU time by 12 to 24% over a lone run. Attempts: the lane's method, step and settling were trimmed (trap at 2 ps, no KLU, 32 settling bits, 23 ns), which was kept. dly at a 3 ps step limit saved only 6% and moved steps by up to 0.09 ps, and rx_slice at a 2 ps limit saved nothing, so neither was kept. The serialiser at a 2 ps limit ran 40% faster with its delays within 0.08 ps, which was kept. The budget stays open in the pending list. The model part is now run once for the lane and model benches at a corner, which saves 4 to 5 CPU minutes a lane. The logic flow then added about 104 CPU minutes on its own (126 in the sign-off run, beside the lanes), so the sign-off run of commit 1d1ccb4 took 392 CPU minutes and 60.3 minutes on 8 cores. A third round cut the flow to 84 CPU minutes (routing layers, above) and the dly bench's drift runs by about 2 CPU minutes over its four runs, and found no exact cut in the other block benches, which take about 95 CPU minutes together (dly 52, rx_slice 11, dly_switch 9, vref_kick 8, serialiser 8). The IBIS generator and bench add about 6 CPU minutes, and the model's strobe deck on a toggling train about 1 a model part. The four lanes with their model parts (about 110), the block benches (about 95) and the flow (84) alone exceed the budget, so it stays open. The sign-off run of commit 15b44cc took 335 CPU minutes and 60.1 minutes on 8 cores. The budget is now 100 minutes of a clean-clone run on two cores, which took 77 minutes and 149 CPU minutes on commit 5fa7f32 with two stores of earlier results in place. Those stores were removed (the model part shared by the lane and model benches, and the route reused by the derate fault), and the controller was made leaner, which cut the flow from 2,243 to 1,375 CPU s on one thread. The sign-off run of commit 356457a then took 103.7 minutes and 188 CPU minutes on two cores: lanes 786 to 1,008 CPU s each with their own model part, dly 1,528 s over four runs, the flow 1,379 s, and the planted faults 1,913 s, of which 1,383 s is the derate fault's second flow. That flow runs on one thread after the other faults have finished, so the last 20 minutes use one core. The flow now takes the cores it may run on, up to four, whatever signoff sets OMP_NUM_THREADS to: on two cores it ran in 12 minutes 24 seconds and 1,303 CPU s with the same figures (commit d9a0f47, run alone under taskset on two cores), against about 23 minutes on one. The next cut is the dly bench, the largest block bench.
+
+**Lane over two CPU seconds a bit.** Alone, the ss lane with doubled wire loads took 524 CPU s in ngspice for about 160 bits (3.3 s a bit) against about 2. Device loading is 85% of its transient (179 of 210 s over the first 6 ns, the rest mostly matrix factoring), so only fewer time points or fewer Newton iterations cut it. Each change below was tried on the first 6 ns of that lane, the deck of `signoff sim signoff/kradex.toml lane --corner ss --at wscale=2` on commit 933aca1 rerun in ngspice with `rusage all`. As it stands that span takes 3,696 time points and 13,367 iterations.
+
+| change | time points | iterations | largest edge move (clk, sampler outputs) |
+|---|---|---|---|
+| KLU | not finished | not finished | stopped short of 6 ns after 458 CPU s, against 210 s |
+| reltol = 2e-3 | 3,652 | 13,072 | 0.01 ps |
+| vntol = 1e-5, abstol = 1e-10 | 3,696 | 12,903 | 0.03 ps |
+| 2.5 ps step limit | 3,175 | 11,645 | 0.59 ps, 0.77 ps |
+| 3 ps step limit | 2,818 | 10,477 | 1.29 ps, 1.52 ps |
+| behavioural bench sources | 3,095 | 11,832 | 0.15 ps, 0.17 ps |
+
+A PULSE or PWL corner is a breakpoint, after which ngspice cuts the step to a tenth, and the bench clocks have corners every 62.5 ps and 20 ps after. Written as behavioural sources (a `.func` trapezoid for the clocks, `pwl(time, ...)` for the words, aggressors and line currents) they set none, which saved 16% of the time points with the far-end pad within 0.9 mV. Two faults came with it. The behavioural pwl extrapolates its last segment where a PWL source holds its last value, so each word input ran off past the rails after its last edge and the eye closed from 18 ns on. A flat end point after the run fixed that. The ff lane then still stopped at 7.16 ns with "timestep too small" on code0, an abort that the sign-off runs of the PULSE and PWL deck have not met. Nothing in the table is kept. The tolerances save under 4%. The 3 ps limit moves the strobe and sampler edges by more than the 1 ps that the lane's figures resolve. The 2.5 ps limit saves 13% within it, but has not been run over a whole lane at ff, where 3 ps once aborted, and the behavioural sources need the ff abort understood first. The run keeps its length too, because the compared bits start at bit 36 or 37 against the 32 that the divider reset needs and the last word clock falls 0.18 ns before the end.
 
 **Instance multiplier on OSDI devices.** `m` on a subcircuit instance scaled the resistors and capacitors inside but not the BSIM-CMG devices, whose current stayed at one copy, and nested subcircuits stopped with a parameter mismatch. So the eight identical vref_kick lines and the six serialiser predriver loads stay as separate instances.
