@@ -253,6 +253,6 @@ Each entry gives what failed, the cause and the fix, in the order met.
 | 3 ps step limit | 2,818 | 10,477 | 1.29 ps, 1.52 ps |
 | behavioural bench sources | 3,095 | 11,832 | 0.15 ps, 0.17 ps |
 
-A PULSE or PWL corner is a breakpoint, after which ngspice cuts the step to a tenth, and the bench clocks have corners every 62.5 ps and 20 ps after. Written as behavioural sources (a `.func` trapezoid for the clocks, `pwl(time, ...)` for the words, aggressors and line currents) they set none, which saved 16% of the time points with the far-end pad within 0.9 mV. Two faults came with it. The behavioural pwl extrapolates its last segment where a PWL source holds its last value, so each word input ran off past the rails after its last edge and the eye closed from 18 ns on. A flat end point after the run fixed that. The ff lane then still stopped at 7.16 ns with "timestep too small" on code0, an abort that the sign-off runs of the PULSE and PWL deck have not met. Nothing in the table is kept. The tolerances save under 4%. The 3 ps limit moves the strobe and sampler edges by more than the 1 ps that the lane's figures resolve. The 2.5 ps limit saves 13% within it, but has not been run over a whole lane at ff, where 3 ps once aborted, and the behavioural sources need the ff abort understood first. The run keeps its length too, because the compared bits start at bit 36 or 37 against the 32 that the divider reset needs and the last word clock falls 0.18 ns before the end.
+A PULSE or PWL corner is a breakpoint, after which ngspice cuts the step to a tenth, and the bench clocks have corners every 62.5 ps and 20 ps after. Written as behavioural sources (a `.func` trapezoid for the clocks, `pwl(time, ...)` for the words, aggressors and line currents) they set none, which saved 16% of the time points with the far-end pad within 0.9 mV. Two faults came with it. The behavioural pwl extrapolates its last segment where a PWL source holds its last value, so each word input ran off past the rails after its last edge and the eye closed from 18 ns on. A flat end point after the run fixed that. The whole ss lane with doubled wire loads then gave 11,562 time points against 13,992 and 706 against 795 CPU s beside other runs, with no errors in 128 bits, the eye 0.22 mV and 0.0002 UI smaller, the strobe edge 0.02 ps and the sampler clock to q 0.05 ps apart (the same command on commit 66fdbca with the behavioural sources in). The ff lane then still stopped at 7.16 ns with "timestep too small" on code0, an abort that the sign-off runs of the PULSE and PWL deck have not met. Nothing in the table is kept. The tolerances save under 4%. The 3 ps limit moves the strobe and sampler edges by more than the 1 ps that the lane's figures resolve. The 2.5 ps limit saves 13% within it, but has not been run over a whole lane at ff, where 3 ps once aborted, and the behavioural sources need the ff abort understood first. The run keeps its length too, because the compared bits start at bit 36 or 37 against the 32 that the divider reset needs and the last word clock falls 0.18 ns before the end.
 
 **Instance multiplier on OSDI devices.** `m` on a subcircuit instance scaled the resistors and capacitors inside but not the BSIM-CMG devices, whose current stayed at one copy, and nested subcircuits stopped with a parameter mismatch. So the eight identical vref_kick lines and the six serialiser predriver loads stay as separate instances.
