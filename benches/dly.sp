@@ -68,29 +68,94 @@ let vd = @vsupply[dc]
 let half = vd/2
 let wire = @vwire[dc]
 
+* strobe timing
+* The sources' edges start every UI from 100 ps and last 30 ps, and their first
+* differential crossing is at 115 ps. Index 0 is read in the first strobe period
+* after 1.25 ns, once the line has left the tap that its registers came up with.
+let period = 250e-12
+let ui = 125e-12
+let first_edge = 115e-12
+let source_start = 100e-12
+let source_edge = 30e-12
+let settle_period = 5
+let settled = first_edge + settle_period*period
+let setup = 40e-12 + 20e-12*(wire - 1)
+let clock = vector(16)
+let t_write = vector(128)
+let t_take = vector(129)
+let changed = vector(128)
+
+* register clock on every tap
+* A short run at index 0 times the rising edge of the register clock (ckb) on
+* every tap after the input source's, so that each code can be written just
+* ahead of the edge that takes it.
+save v(xdl.ckb) v(xdl.tap0) v(xdl.tap1) v(xdl.tap2) v(xdl.tap3) v(xdl.tap4) v(xdl.tap5) v(xdl.tap6) v(xdl.tap7) v(xdl.tap8) v(xdl.tap9) v(xdl.tap10) v(xdl.tap11) v(xdl.tap12) v(xdl.tap13) v(xdl.tap14) v(xdl.tap15)
+let t_clock = settled + 2.5*period
+tran 1p $&t_clock 0 2p uic
+let after = settled
+foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let m_tap = -1
+  meas tran m_tap when v(xdl.tap$tap)=$&half rise=1 td=$&after > /dev/null
+  if m_tap lt 0
+    echo "dly: tap $tap has no rising edge, no figures"
+    quit 1
+  end
+  let clock[$tap] = m_tap - settled
+  let after = m_tap
+end
+let m_ckb = -1
+let after = settled + clock[0]
+meas tran m_ckb when v(xdl.ckb)=$&half rise=1 td=$&after > /dev/null
+if m_ckb lt 0 or m_ckb - after gt ui
+  echo "dly: the register clock does not follow tap 0, no figures"
+  quit 1
+end
+let lag = m_ckb - after
+let k = 0
+while k < 16
+  let clock[k] = clock[k] + lag
+  let k = k + 1
+end
+let clock_first = clock[0]*1e12
+let clock_last = clock[15]*1e12
+echo "register clock after the input: $&clock_first ps on tap 0, $&clock_last ps on tap 15"
+
+* code schedule
+* Each index is written on a rising or falling ramp of the input sources, the last
+* one that ends setup (40 ps, 60 ps with doubled wire loads) or more before the
+* register clock edge that takes it, so that a write adds no breakpoint of its
+* own. An extra breakpoint moves the time steps of the edges in flight, and with
+* them a delay by up to 0.2 ps. A fine index owns one strobe period and a coarse
+* one two, because the first rising edge from a newly taken tap comes up to 0.5 ps
+* early at ss with doubled wire loads. Index 128 stands for the edge that would
+* take the next code.
+let p = settle_period
+let k = 1
+while k < 129
+  let t_take[k] = first_edge + p*period + clock[floor((k - 1)/8)]
+  if k lt 128
+    let t_write[k] = source_start + floor((t_take[k] - setup - source_edge - source_start)/ui)*ui
+    let weight = 1
+    let b = 0
+    while floor(k/weight) - 2*floor(k/(2*weight)) eq 0
+      let weight = 2*weight
+      let b = b + 1
+    end
+    let changed[k] = b
+  end
+  let p = p + 1
+  if k - 8*floor(k/8) eq 0
+    let p = p + 1
+  end
+  let k = k + 1
+end
+
 * code sweep
 * The strobe runs throughout and the index steps up by one, with the pins in the
 * Gray code of the index. The line takes a new code on a rising edge of its
-* selected tap (mux) and moves its output edges from the next one. A change 30 ps
-* (60 ps with doubled wire loads) or more before a mux rise is taken on it, so the
-* index is read on the output edges of the mux rise after that one, which no later
-* change reaches in two strobe periods. A coarse step is read one pulse later,
-* because the first pulse from a newly taken tap can come 0.7 ps late. Index 0 is
-* read after 1.25 ns, once the line has left the tap that its registers came up with.
-let edge_t = 20e-12
-let take_guard = 30e-12 + 30e-12*(wire - 1)
-let t_code = vector(129)
-let t_code[0] = 0
-let t_code[1] = 1.75e-9
-let k = 1
-while k < 128
-  let slot = 500e-12 + 125e-12*(wire - 1)
-  if k - 8*floor(k/8) eq 0
-    let slot = slot + 250e-12
-  end
-  let t_code[k + 1] = t_code[k] + slot
-  let k = k + 1
-end
+* register clock and moves its output edges from the next mux rise, and the edge
+* that takes a code still carries the one before it. Each index is therefore read
+* on the output edges of the mux rise whose register clock takes the next index.
 foreach bit 0 1 2 3 4 5 6
   let wave = vector(4*127 + 2)
   let wave[0] = 0
@@ -101,53 +166,72 @@ foreach bit 0 1 2 3 4 5 6
     let b0 = floor(k/weight) - 2*floor(k/(2*weight))
     let b1 = floor(k/(2*weight)) - 2*floor(k/(4*weight))
     let level = b0 + b1 - 2*b0*b1
-    let wave[4*k - 2] = t_code[k]
+    let wave[4*k - 2] = t_write[k]
     let wave[4*k - 1] = wave[4*k - 3]
-    let wave[4*k] = t_code[k] + edge_t
+    let wave[4*k] = t_write[k] + source_edge
     let wave[4*k + 1] = level*vd
     let k = k + 1
   end
   alter vcode$bit pwl = wave
 end
 * A 4 ps step limit moved single steps by up to 0.8 ps against 2 ps.
-* The last index is read up to two and a half periods after its slot.
-let t_end = t_code[128] + 500e-12
-save v(dqs_t) v(dqs_c) v(strobe) v(strobeb) v(xdl.muxout) v(temp_ref)
+let t_end = t_take[128] + period
+save v(dqs_t) v(dqs_c) v(strobe) v(strobeb) v(xdl.muxout) v(xdl.g0) v(xdl.g1) v(xdl.g2) v(xdl.g3) v(xdl.g4) v(xdl.g5) v(xdl.g6) v(temp_ref)
 tran 1p $&t_end 0 2p uic
 let temp_corner = v(temp_ref)[0]
+
+* find each take
+* Every index must be taken on the first register clock edge after its write,
+* with its changed bit moving within a UI of that edge.
+let failed = 0
+let take = vector(129)
+let k = 1
+while k < 129
+  let m_take = -1
+  let m_bit = -1
+  let after = t_take[k] - ui/2
+  if k lt 128
+    let after = t_write[k] + source_edge
+  end
+  meas tran m_take when v(xdl.ckb)=$&half rise=1 td=$&after > /dev/null
+  if k lt 128
+    foreach bit 0 1 2 3 4 5 6
+      if changed[k] eq $bit
+        meas tran m_bit when v(xdl.g$bit)=$&half cross=1 td=$&after > /dev/null
+      end
+    end
+    if m_take lt 0 or m_bit lt m_take or m_bit gt m_take + ui
+      let failed = failed + 1
+      echo "index $&k: not taken on the edge after its write"
+    end
+  end
+  if m_take lt 0
+    let failed = failed + 1
+  end
+  let take[k] = m_take
+  let k = k + 1
+end
+if failed gt 0
+  echo "dly: $&failed indices were not taken as written, no figures"
+  quit 1
+end
 
 * measure each index
 let rise_ps = vector(128)
 let fall_ps = vector(128)
-let failed = 0
 let guess_r = 0
 let guess_f = 0
 echo "# k rise_ps fall_ps" > dly_table.txt
 let k = 0
 while k < 128
+  let m_mux = -1
   let m_out_r = -1
   let m_outb_r = -1
   let m_in_r = -1
   let m_in_f = -1
-  let after = 1.25e-9
-  let t_mux = 0
-  if k gt 0
-    let m_take = -1
-    let m_mux = -1
-    let after = t_code[k] + take_guard
-    meas tran m_take when v(xdl.muxout)=$&half rise=1 td=$&after > /dev/null
-    let after = m_take + 1e-12
-    meas tran m_mux when v(xdl.muxout)=$&half rise=1 td=$&after > /dev/null
-    if k - 8*floor(k/8) eq 0
-      let after = m_mux + 1e-12
-      meas tran m_mux when v(xdl.muxout)=$&half rise=1 td=$&after > /dev/null
-    end
-    let t_mux = m_mux
-    let after = m_mux + 1e-12
-    if m_take lt 0 or m_mux lt 0
-      let after = t_end
-    end
-  end
+  let after = take[k + 1] - ui
+  meas tran m_mux when v(xdl.muxout)=$&half rise=1 td=$&after > /dev/null
+  let after = m_mux + 1e-12
   meas tran m_out_r when v(strobe)=$&half rise=1 td=$&after > /dev/null
   let after = m_out_r + 1e-12
   meas tran m_outb_r when v(strobeb)=$&half rise=1 td=$&after > /dev/null
@@ -162,13 +246,14 @@ while k < 128
   end
   meas tran m_in_r when v(dqs_t)=v(dqs_c) rise=1 td=$&before_r > /dev/null
   meas tran m_in_f when v(dqs_t)=v(dqs_c) fall=1 td=$&before_f > /dev/null
-  * The mux rise read must come before any the next change can reach.
-  let t_next = t_code[k + 1] + 230e-12
-  if k eq 0
-    let t_next = t_code[1]
-    let t_mux = m_outb_r
+  * The mux rise read must belong to the period after this index was taken.
+  let early = 0
+  if k gt 0
+    if m_mux lt take[k]
+      let early = 1
+    end
   end
-  if m_out_r lt 0 or m_outb_r lt 0 or m_in_r lt 0 or m_in_f lt 0 or t_mux gt t_next
+  if m_mux lt 0 or m_mux gt take[k + 1] or early eq 1 or m_out_r lt 0 or m_outb_r lt 0 or m_in_r lt 0 or m_in_f lt 0
     let failed = failed + 1
     echo "index $&k: no measurement"
   end
