@@ -83,7 +83,7 @@ let setup = 40e-12 + 20e-12*(wire - 1)
 let clock = vector(16)
 let t_write = vector(128)
 let t_take = vector(129)
-let changed = vector(128)
+let changed = vector(129)
 
 * register clock on every tap
 * A short run at index 0 times the rising edge of the register clock (ckb) on
