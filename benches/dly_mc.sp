@@ -47,7 +47,7 @@ Cdivt strobe 0 {divider_clk_ff}
 Cdivc strobeb 0 {divider_clk_ff}
 
 * The run starts from zero with its supply ramped, as the dly bench does.
-.options klu
+.options klu reltol=3e-3 vntol=1e-4 abstol=1e-9
 * The registered code bits and the register clock show the strobe period in which each code
 * is taken, and the taps give the clock's timing on each of them.
 .save v(dqs_t) v(dqs_c) v(strobe) v(strobeb) v(xdl.g0) v(xdl.g1) v(xdl.g2) v(xdl.g3) v(xdl.g4) v(xdl.g5) v(xdl.g6) v(xdl.ckb) v(xdl.tap0) v(xdl.tap1) v(xdl.tap2) v(xdl.tap3) v(xdl.tap4) v(xdl.tap5) v(xdl.tap6) v(xdl.tap7) v(xdl.tap8) v(xdl.tap9) v(xdl.tap10) v(xdl.tap11) v(xdl.tap12) v(xdl.tap13) v(xdl.tap14) v(xdl.tap15)
