@@ -83,7 +83,7 @@ let setup = 40e-12 + 20e-12*(wire - 1)
 let clock = vector(16)
 let t_write = vector(128)
 let t_take = vector(129)
-let changed = vector(129)
+let changed = vector(128)
 
 * register clock on every tap
 * A short run at index 0 times the rising edge of the register clock (ckb) on
@@ -127,9 +127,8 @@ echo "register clock after the input: $&clock_first ps on tap 0, $&clock_last ps
 * own. An extra breakpoint moves the time steps of the edges in flight, and with
 * them a delay by up to 0.2 ps. A fine index owns one strobe period and a coarse
 * one two, because the first rising edge from a newly taken tap comes up to 0.5 ps
-* early at ss with doubled wire loads. With doubled wire loads an index that moves
-* Gray bit 2 (8c + 4) also owns two, because the first rising edge after it was
-* 0.25 ps late at ss. Index 128 stands for the edge that would take the next code.
+* early at ss with doubled wire loads. Index 128 stands for the edge that would
+* take the next code.
 let p = settle_period
 let k = 1
 while k < 129
@@ -146,9 +145,6 @@ while k < 129
   end
   let p = p + 1
   if k - 8*floor(k/8) eq 0
-    let p = p + 1
-  end
-  if k lt 128 and wire gt 1.5 and changed[k] eq 2
     let p = p + 1
   end
   let k = k + 1
