@@ -46,7 +46,10 @@ Cnetc strobeb 0 {(45f+0.15f)*cscale*wscale+9*(slice_clkb_ff+0.15f*cscale*wscale)
 Cdivt strobe 0 {divider_clk_ff}
 Cdivc strobeb 0 {divider_clk_ff}
 
-* The run starts from zero with its supply ramped, as the dly bench does.
+* The run starts from zero with its supply ramped, as the dly bench does. Its Newton
+* tolerances are looser than the defaults, which takes 15% of the iterations off and
+* moves no pooled figure by more than 0.06 ps. The dly bench keeps the defaults,
+* because there the looser ones shift the delays along the line by up to 0.19 ps.
 .options klu reltol=3e-3 vntol=1e-4 abstol=1e-9
 * The registered code bits and the register clock show the strobe period in which each code
 * is taken, and the taps give the clock's timing on each of them.
