@@ -116,7 +116,7 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Sweep slots longer than the register needs.** The `dly` sweep wrote every index at one fixed phase with 20 ps ramps of its own, 500 ps apart and 250 ps more before a coarse index (each 125 ps longer with wscale = 2), and read it on the second mux rise after the change. That made a 69.5 ns transient, and with the drift runs it took 727 CPU s at ss and 817 CPU s at ss with wscale = 2 on a machine shared with other runs (`signoff sim signoff/kradex.toml dly --corner ss` on commit 933aca1). A 2 ns run at index 0 now times the register clock on every tap, and each index is written on the last ramp of the input sources that ends 40 ps (60 ps with wscale = 2) or more before the edge that takes it, so that a write adds no breakpoint. The index is read on the output edges of the mux rise that takes the next index, and every take is checked against the registered bit that it moves. A fine index then owns one strobe period and a coarse index two, and the sweep at ss is 37.6 ns. The same command on commit e0309f7, whose deck the present one repeats, took 355 CPU s at ss and 364 CPU s at ss with wscale = 2, with the range, the smallest step and every drift figure as before and the largest step at 3.005 against 2.974 ps (3.04 against 3.09 ps with wscale = 2). No index moved by more than 0.13 ps at ss, within the 0.2 ps that trapezoidal integration at a 2 ps step leaves against a 1 ps run. Two other schedules were tried at ss with wscale = 2. With one period for a coarse index too, the first rising edge from the newly taken tap came 0.03 to 0.51 ps early, and the smallest step fell from 1.35 to 0.90 ps. With a second period for an index that moves Gray bit 2 (8c + 4), its rising delay on an odd tap came 0.08 to 0.43 ps earlier than on the first edge after the take, which the earlier and the present sweep both read, and the largest step (123 to 124) fell from 3.04 to 2.74 ps. That edge is therefore still settling one period after the take, and the largest step with doubled wire loads reads about 0.4 ps high. The sweep keeps the first edge, as before.
 
-**Looser solver tolerances.** At the binding 2 ps step the cost of a run is set by the Newton iterations a time point (3.66 on the line). On a 2.4 ns run of the `dly` deck at index 0 at ss, reltol = 2e-3, vntol = 1e-5 and abstol = 1e-9 alone took 1.8%, 3.2% and 0% of the iterations off, and reltol = 3e-3 with vntol = 1e-4 and abstol = 1e-9 took 15% off. On the whole sweep at ss with wscale = 2 that set moved the delays by up to 0.19 ps, growing along the line, the range by 0.16 ps and the change from 0 to 105 °C by 0.09 ps, so `dly` keeps the default tolerances. In `dly_mc`, whose figures are steps and skews, the set moved every pooled figure by 0.06 ps or less (phase skew 14.05 against 14.10 ps at ss and 11.11 against 11.13 ps at ff, worst step 3.87 against 3.85 ps and 3.11 against 3.09 ps), so the mismatch run uses it. On the shared machine that run took 786 against 1,090 CPU s at ss and 916 against 1,016 CPU s at ff (`signoff sim signoff/kradex.toml dly_mc --corner ss`, and `--corner ff`, commit 0b6301b against 933aca1), and the machine's load widens that spread both ways.
+**Looser solver tolerances.** At the binding 2 ps step the cost of a run is set by the Newton iterations a time point (3.66 on the line). On a 2.4 ns run of the `dly` deck at index 0 at ss, reltol = 2e-3, vntol = 1e-5 and abstol = 1e-9 alone took 1.8%, 3.2% and 0% of the iterations off, and reltol = 3e-3 with vntol = 1e-4 and abstol = 1e-9 took 15% off. On the whole sweep at ss with wscale = 2 that set moved the delays by up to 0.19 ps, growing along the line, the range by 0.16 ps and the change from 0 to 105 °C by 0.09 ps, so `dly` keeps the default tolerances. In `dly_mc`, whose figures are steps and skews, the set moved every pooled figure by 0.06 ps or less (phase skew 14.05 against 14.10 ps at ss and 11.11 against 11.13 ps at ff, worst step 3.87 against 3.85 ps and 3.11 against 3.09 ps), so the mismatch run uses it. On the shared machine that run took 786 against 1,090 CPU s at ss and 916 against 1,016 CPU s at ff (`signoff sim signoff/kradex.toml dly_mc --corner ss`, and `--corner ff`, commit 0b6301b against 933aca1), and the machine's load widens that spread both ways. With the looser tolerances the short sequence of seed 4 at ss lies within 0.036 ps of a full sweep in delay and in boundary step, against 0.0046 ps before (`make dly-mc-compare` on commit a426b41, 746 CPU s).
 
 ## Lane
 
