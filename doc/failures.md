@@ -114,7 +114,7 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Skew between the sampling phases over mismatch.** With its own threshold draw on every device of the strobe receiver, the delay line and both strobe buffers, `dly_mc` pools the skew between the phases (strobeb's edge less strobe's, less 125 ps, on rising and falling edges at every trainable code) to a mean of −3.85 ps with a sigma of 2.56 ps at ss, so that mean − 4σ is −14.10 ps, and to −2.45 ps with 2.17 ps at ff (−11.12 ps), against 6.2 ps (commit 71a1e52, runs above). Each seed's rising skew spans 1.9 to 3.6 ps over the trainable codes at ss and 5.1 to 7.7 ps at ff. The nominal line shows two terms. The complement path through the pass gate is faster than the inverter path by 3.2 ps at ss and 2.0 ps at ff on fine code 0, and by 1.0 to 1.5 ps more on fine code 7, whose slower fine2 edges the two paths follow differently. And a tap's rising and falling delays differ by 0.25 ps at ss and 0.44 ps at ff, so the duty of fine2 drifts along the chain. That term goes from +1.7 to −2.1 ps at ss and from +2.2 to −4.4 ps at ff between tap 0 and tap 15, and it adds to the rising skew and takes from the falling one. Draws on subsets of the devices, in a study outside the bench that ran its functions of commit d410fb5 on 4 seeds at ss and codes 0, 7, 8, 47 and 79, change the rising skew by 1.69 ps rms through the line's input stages (1, 3, 8 and 24 fins), 1.41 ps through the rest of the line outside the phase split, 0.93 ps through the receiver, 0.68 ps through the phase split and 0.17 ps through the buffers, and 2.08 ps with every draw. Nearly all of it is a duty error that enters the rising and falling skews with opposite signs, and a phase split passes the duty error of its single-ended input to the rising skew whatever its design. A cross-coupled pair of 4-fin inverters between out and outb, tried in the phase split, moved the nominal mean from −3.90 to −1.62 ps on those draws but left the sigma at 3.11 ps (figure 14.06 against 15.69 ps), and shifted the boundary step of tap 0 by −1.2 ps on the falling edge, so it was not kept. The fix lies before the split. Equal gate loads of 163 fins on both nodes of each tap, tried on the nominal line in the same way, cut the drift to 0.06 ps a tap at ss and 0.02 ps at ff, with the span from code 0 to code 120 at 288.2 against 289.2 ps at ss and 197.8 against 200.6 ps at ff. Wider input stages in the line and wider restore and output stages in the receiver would shrink the mismatch term, but the taps, mux and fine stage alone give 1.41 ps rms, so four sigma of it stays near 6 ps. Two phases whose edges come from one single-ended strobe therefore need a duty corrector before the split, or a line that carries both phases. None of these is made yet, and the row is listed in the pending file.
 
-**Sweep slots longer than the register needs.** The `dly` sweep wrote every index at one fixed phase with 20 ps ramps of its own, 500 ps apart and 250 ps more before a coarse index (each 125 ps longer with wscale = 2), and read it on the second mux rise after the change. That made a 69.5 ns transient, and with the drift runs it took 727 CPU s at ss and 817 CPU s at ss with wscale = 2 on a machine shared with other runs (`signoff sim signoff/kradex.toml dly --corner ss` on commit 933aca1). A 2 ns run at index 0 now times the register clock on every tap, and each index is written on the last ramp of the input sources that ends 40 ps (60 ps with wscale = 2) or more before the edge that takes it, so that a write adds no breakpoint. The index is read on the output edges of the mux rise that takes the next index, and every take is checked against the registered bit that it moves. A fine index then owns one strobe period and a coarse index two, and the sweep at ss is 37.6 ns. The same command on commit e0309f7, whose deck the present one repeats, took 355 CPU s at ss and 364 CPU s at ss with wscale = 2, with the range, the smallest step and every drift figure as before and the largest step at 3.005 against 2.974 ps (3.04 against 3.09 ps with wscale = 2). No index moved by more than 0.13 ps at ss, within the 0.2 ps that trapezoidal integration at a 2 ps step leaves against a 1 ps run. Two other schedules were tried at ss with wscale = 2. With one period for a coarse index too, the first rising edge from the newly taken tap came 0.03 to 0.51 ps early, and the smallest step fell from 1.35 to 0.90 ps. With a second period for an index that moves Gray bit 2 (8c + 4), its rising delay on an odd tap came 0.08 to 0.43 ps earlier than on the first edge after the take, which the earlier and the present sweep both read, and the largest step (123 to 124) fell from 3.04 to 2.74 ps. That edge is therefore still settling one period after the take, and the largest step with doubled wire loads reads about 0.4 ps high. The sweep keeps the first edge, as before.
+**Sweep slots longer than the register needs.** The `dly` sweep wrote every index at one fixed phase with 20 ps ramps of its own, 500 ps apart and 250 ps more before a coarse index (each 125 ps longer with wscale = 2), and read it on the second mux rise after the change. That made a 69.5 ns transient, and with the drift runs it took 727 CPU s at ss and 817 CPU s at ss with wscale = 2 on a machine shared with other runs (`signoff sim signoff/kradex.toml dly --corner ss` on commit 933aca1). A 2 ns run at index 0 now times the register clock on every tap, and each index is written on the last ramp of the input sources that ends 40 ps (60 ps with wscale = 2) or more before the edge that takes it, so that a write adds no breakpoint. The index is read on the output edges of the mux rise that takes the next index, and every take is checked against the registered bit that it moves. A fine index then owns one strobe period and a coarse index two, and the sweep at ss is 37.6 ns. The same command on commit e0309f7, whose deck the present one repeats, took 355 CPU s at ss and 364 CPU s at ss with wscale = 2, with the range, the smallest step and every drift figure as before and the largest step at 3.005 against 2.974 ps (3.04 against 3.09 ps with wscale = 2). No index moved by more than 0.13 ps at ss and 0.153 ps at tt, within the 0.2 ps that trapezoidal integration at a 2 ps step leaves against a 1 ps run. The largest step moved most at tt, from 2.912 to 2.789 ps, on the falling step into index 8 (`signoff sim signoff/kradex.toml dly --corner tt --at wscale=1` on commit 6cce933, 357 CPU s, against the deck of commit 933aca1 run by ngspice on the same run deck, 590 CPU s), and at ff it is 2.708 against 2.57 ps. Two other schedules were tried at ss with wscale = 2. With one period for a coarse index too, the first rising edge from the newly taken tap came 0.03 to 0.51 ps early, and the smallest step fell from 1.35 to 0.90 ps. With a second period for an index that moves Gray bit 2 (8c + 4), its rising delay on an odd tap came 0.08 to 0.43 ps earlier than on the first edge after the take, which the earlier and the present sweep both read, and the largest step (123 to 124) fell from 3.04 to 2.74 ps. That edge is therefore still settling one period after the take, and the largest step with doubled wire loads reads about 0.4 ps high. The sweep keeps the first edge, as before.
 
 **Looser solver tolerances.** At the binding 2 ps step the cost of a run is set by the Newton iterations a time point (3.66 on the line). On a 2.4 ns run of the `dly` deck at index 0 at ss, reltol = 2e-3, vntol = 1e-5 and abstol = 1e-9 alone took 1.8%, 3.2% and 0% of the iterations off, and reltol = 3e-3 with vntol = 1e-4 and abstol = 1e-9 took 15% off. On the whole sweep at ss with wscale = 2 that set moved the delays by up to 0.19 ps, growing along the line, the range by 0.16 ps and the change from 0 to 105 °C by 0.09 ps, so `dly` keeps the default tolerances. In `dly_mc`, whose figures are steps and skews, the set moved every pooled figure by 0.06 ps or less (phase skew 14.05 against 14.10 ps at ss and 11.11 against 11.13 ps at ff, worst step 3.87 against 3.85 ps and 3.11 against 3.09 ps), so the mismatch run uses it. On the shared machine that run took 786 against 1,090 CPU s at ss and 916 against 1,016 CPU s at ff (`signoff sim signoff/kradex.toml dly_mc --corner ss`, and `--corner ff`, commit 0b6301b against 933aca1), and the machine's load widens that spread both ways. With the looser tolerances the short sequence of seed 4 at ss lies within 0.036 ps of a full sweep in delay and in boundary step, against 0.0046 ps before (`make dly-mc-compare` on commit a426b41, 746 CPU s).
 
