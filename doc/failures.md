@@ -120,6 +120,10 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Switching deck over its CPU target.** The walk of 64 changes took 537 to 631 CPU s a run alone against about 150, and about 740 and 804 CPU s at ss and ff beside other runs (commit 933aca1, runs above). The 2 ps step limit sets every time step outside the few after each pad edge (39,731 points over 67.1 ns at ss and at ff), so the cost follows the length of the walk. On the first six changes at ff a 2.5 ps limit took 8% less CPU but moved the delays by 0.6 ps and the excursion from 0.342 to 0.626 ps, a 3 ps limit stopped at 5.22 ns with a time step too small, and a run without KLU took 4% more CPU, so the limit and KLU stay. A change needs up to 2.8 strobe periods before its first moved edge and one settled edge after it. While the writes moved the edges in flight, that settled edge had to come before the next write, so a change took four periods and a sixteenth. With breakpoint-free writes the settled delay is read up to one period after the next write, because no output edge carries a change within one period of it, and a change takes three periods and a sixteenth (four with doubled wire loads), each write at its old instant in the strobe period. The walk is 51.35 ns (27,947 points) and 67.35 ns with doubled wire loads (36,651 points). It took 489, 461 and 477 CPU s at tt, ss and ff and 585 CPU s at ss with doubled wire loads (commit 2a90191, runs above), with the machine at a load of about six against about thirteen for the runs of commit 933aca1, so the time points are the fairer measure: 30% fewer, and a transient 19% shorter with doubled wire loads (67.35 against 83.1 ns). At about 14 ms a point alone, 150 CPU s holds about 20 changes of three periods, so the walk's 64 changes cannot reach it at the 2 ps limit, and the target stays open.
 
+**Sweep slots longer than the register needs.** The `dly` sweep wrote every index at one fixed phase with 20 ps ramps of its own, 500 ps apart and 250 ps more before a coarse index (each 125 ps longer with wscale = 2), and read it on the second mux rise after the change. That made a 69.5 ns transient, and with the drift runs it took 727 CPU s at ss and 817 CPU s at ss with wscale = 2 on a machine shared with other runs (`signoff sim signoff/kradex.toml dly --corner ss` on commit 933aca1). A 2 ns run at index 0 now times the register clock on every tap, and each index is written on the last ramp of the input sources that ends 40 ps (60 ps with wscale = 2) or more before the edge that takes it, so that a write adds no breakpoint. The index is read on the output edges of the mux rise that takes the next index, and every take is checked against the registered bit that it moves. A fine index then owns one strobe period and a coarse index two, and the sweep at ss is 37.6 ns. The same command on commit e0309f7, whose deck the present one repeats, took 355 CPU s at ss and 364 CPU s at ss with wscale = 2, with the range, the smallest step and every drift figure as before and the largest step at 3.005 against 2.974 ps (3.04 against 3.09 ps with wscale = 2). No index moved by more than 0.13 ps at ss and 0.153 ps at tt, within the 0.2 ps that trapezoidal integration at a 2 ps step leaves against a 1 ps run. The largest step moved most at tt, from 2.912 to 2.789 ps, on the falling step into index 8 (`signoff sim signoff/kradex.toml dly --corner tt --at wscale=1` on commit 6cce933, 357 CPU s, against the deck of commit 933aca1 run by ngspice on the same run deck, 590 CPU s), and at ff it is 2.708 against 2.57 ps. Two other schedules were tried at ss with wscale = 2. With one period for a coarse index too, the first rising edge from the newly taken tap came 0.03 to 0.51 ps early, and the smallest step fell from 1.35 to 0.90 ps. With a second period for an index that moves Gray bit 2 (8c + 4), its rising delay on an odd tap came 0.08 to 0.43 ps earlier than on the first edge after the take, which the earlier and the present sweep both read, and the largest step (123 to 124) fell from 3.04 to 2.74 ps. That edge is therefore still settling one period after the take, and the largest step with doubled wire loads reads about 0.4 ps high. The sweep keeps the first edge, as before.
+
+**Looser solver tolerances.** At the binding 2 ps step the cost of a run is set by the Newton iterations a time point (3.66 on the line). On a 2.4 ns run of the `dly` deck at index 0 at ss, reltol = 2e-3, vntol = 1e-5 and abstol = 1e-9 alone took 1.8%, 3.2% and 0% of the iterations off, and reltol = 3e-3 with vntol = 1e-4 and abstol = 1e-9 took 15% off. On the whole sweep at ss with wscale = 2 that set moved the delays by up to 0.19 ps, growing along the line, the range by 0.16 ps and the change from 0 to 105 °C by 0.09 ps, so `dly` keeps the default tolerances. In `dly_mc`, whose figures are steps and skews, the set moved every pooled figure by 0.06 ps or less (phase skew 14.05 against 14.10 ps at ss and 11.11 against 11.13 ps at ff, worst step 3.87 against 3.85 ps and 3.11 against 3.09 ps), so the mismatch run uses it. On the shared machine that run took 786 against 1,090 CPU s at ss and 916 against 1,016 CPU s at ff (`signoff sim signoff/kradex.toml dly_mc --corner ss`, and `--corner ff`, commit 0b6301b against 933aca1), and the machine's load widens that spread both ways. With the looser tolerances the short sequence of seed 4 at ss lies within 0.036 ps of a full sweep in delay and in boundary step, against 0.0046 ps before (`make dly-mc-compare` on commit a426b41, 746 CPU s).
+
 ## Lane
 
 **Lane run killed at its time-out.** The first lane run at tt took longer than the bench's 30 minutes and was stopped with no figures. The lane holds about 2,000 BSIM-CMG devices, and at a 1 to 2 ps step each device evaluation costs about 10 µs, so 27 ns of lane took about 40 minutes with other runs beside it. The run was shortened to 23 words (25 ns, still 33 settling bits and 128 compared bits), the bench time-out raised to 60 minutes, and the byte's current sources were put on the clock sources' own breakpoints (below).
