@@ -280,8 +280,8 @@ The repaired receive path (eye measure, strobe buffer, sampler output buffers, 2
    * - N3
      - The sampler bench times clk to the first of q or qb to rise, while the slice's first flop reads q, which follows one NAND delay later. Read at q, a 0 takes 39.0 ps at ss and 49.8 ps at ss with doubled wire loads.
      - high
-     - Read the resolution at the net each flop takes, on both decisions, with the slice's loads, and give the path to q margin.
-     - Open (``sampler_at_q``).
+     - The sampler bench reads q on both decisions and the later of q and qb, with q loaded by two flops, over alternating and repeated decisions, and counts held outputs that move past VDD/4 and wrong decisions. The set-reset latch is replaced by an output stage in which both edges of q and qb come straight from the buffers (q raised from sbuf and lowered from rinv, qb the mirror), with a 1-fin keeper that holds the decision while both sides precharge.
+     - Rows ``sampler_clkq`` (every corner), ``sampler_clkq_wire2``, ``sampler_hold``, ``sampler_decisions``, ``lane_sampler_clkq`` and ``lane_sampler_clkq_wire2``, all at most 40 ps or 0. The bench gives 19.9, 28.4 and 15.2 ps at tt, ss and ff and 35.6 ps at ss with doubled wire loads (commit 1afa7b2), where the old latch gave 28.4, 40.0, 21.7 and 51.2 ps on the same measure. The lane gives 18.17 ps at tt, 25.68 ps at ss and 32.69 ps at ss with doubled wire loads (``signoff sim signoff/kradex.toml lane``, commit 8cc4fef), where q fell at 46.30 ps before.
    * - N4
      - The skew between the two sampling phases under mismatch is never measured. With draws on the delay line alone, 16 seeds at ss put the clkb path 3.6 ps ahead of clk with a sigma of 1.1 ps.
      - medium

@@ -19,10 +19,10 @@ CLOCK_DUTY_PS = 3.0
 MUX_MISMATCH_PS = 4.0
 
 # Skew between the two sampling phases over threshold mismatch, the larger magnitude of mean less
-# and plus 4 sigma over 8 seeds at the trainable indices (dly_mc.phase_skew_ps, commit 71a1e52). One trained
+# and plus 4 sigma over 8 seeds at the trainable indices (dly_mc.phase_skew_ps, commit 0b6301b). One trained
 # code serves both phases, so training removes none of it. tt, which the mismatch run does not
 # visit, takes the larger corner's figure.
-PHASE_SKEW_PS = {"ss": 14.10, "ff": 11.12}
+PHASE_SKEW_PS = {"ss": 14.05, "ff": 11.11}
 
 
 def phase_skew_ps(corner):

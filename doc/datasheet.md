@@ -148,7 +148,7 @@ The lane bench runs one DQ on transistors from logic word to logic word with the
 
 The eye is folded about its own centre over 3 UI, and a passing span that reaches either end of the fold stops the run with an error rather than a clipped figure. `doc/plots/eye_tt.png` and `doc/plots/eye_ss.png` show the far-end eyes of these runs with the trained Vref and sampling instants. `doc/plots/bathtub_ss.png` shows the model's bathtubs at 1e-12 at every corner and a Vref scan at ss.
 
-`make budget CORNER=ss` sums the timing budget of a model run by hand. On the lane runs of commit 6c77867, at ss and delay index 55, it came to 73.3 ps (0.586 UI): ISI 16.8 ps, random jitter at 1e-12 14.1 ps, drift between re-centrings 12.9 ps, crosstalk 8.5 ps, strobe both-edge mismatch 6.2 ps, supply-noise jitter 5.6 ps, and allowances for duty, mux mismatch, skew and supply. That left 0.41 UI, against 0.68 UI at tt and 0.73 UI at ff, close to the statistical eye's margins. The lane run at ss on commit 162d162 trains on index 25, and its budget was not summed. The budget now takes its strobe phase term from the mismatch run (14.1 ps at ss and 11.1 ps at ff, the larger at tt), where that sum carried 6.2 ps from nominal runs, and it has not been summed again. The strobe delay table comes from a strobe that toggles every UI, as in operation, because a lone pulse put the falling insertion delay up to 55 ps short of the rising one at ss with doubled wire loads.
+`make budget CORNER=ss` sums the timing budget of a model run by hand, and `python3 scripts/timing_budget.py FOLDER` does the same on a lane run's folder. On the lane run at ss of commit 8cc4fef (`signoff sim signoff/kradex.toml lane --corner ss`), which trains on delay index 25, it comes to 72.7 ps (0.581 UI): ISI 16.8 ps, the strobe phase skew over mismatch 14.1 ps, random jitter at 1e-12 14.1 ps, crosstalk 8.5 ps, drift between re-centrings 7.0 ps, supply-noise jitter 3.0 ps, and allowances for duty (3.0 ps), mux mismatch (4.0 ps), rise and fall skew (0.3 ps) and supply (2.0 ps). That leaves 0.42 UI. The phase skew term is the mismatch run's figure at the corner (14.05 ps at ss and 11.11 ps at ff, commit 0b6301b, the larger at tt), because one trained code serves both phases. The strobe delay table comes from a strobe that toggles every UI, as in operation, because a lone pulse put the falling insertion delay up to 55 ps short of the rising one at ss with doubled wire loads.
 
 ### Margins with doubled wire loads
 
@@ -222,24 +222,24 @@ The routed controller adds 0.090 to 0.149 pJ per data bit (see Controller).
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | range (ps) | dly | 238.8 | 301.8 | 204.4 | ≥ 125 at ff |
-| largest / smallest step (ps) | dly | 2.91 / 1.50 | 2.97 / 1.95 | 2.57 / 1.02 | ≤ 5 at ss, > 0 |
+| largest / smallest step (ps) | dly | 2.79 / 1.51 | 3.01 / 1.95 | 2.71 / 1.02 | ≤ 5 at ss, > 0 |
 | tap / fine step (ps) | dly | 15.3 / 1.83 | 19.2 / 2.39 | 13.1 / 1.54 | |
 | strobe path at the latest trainable index (ps) | dly | 284 at 100 | 313 at 79 | 268 at 117 | |
 | supply sensitivity there (ps/mV) | dly | 0.38 | 0.48 | 0.28 | |
 | change from 0 to 105 °C there (ps) | dly | 23.1 | 23.6 | 21.8 | |
 | coarse-boundary step over 8 mismatch seeds, mean ± sigma (ps) | dly_mc | | 2.53 ± 0.49 | 2.43 ± 0.30 | |
-| coarse-boundary step, mean + 4 sigma / mean − 4 sigma (ps) | dly_mc | | 4.49 / 0.58 | 3.64 / 1.21 | ≤ 5 at ss / > 0 |
-| worst step and non-monotonic steps over those seeds | dly_mc | | 3.85 ps, 0 | 3.09 ps, 0 | ≤ 5 ps at ss, none |
+| coarse-boundary step, mean + 4 sigma / mean − 4 sigma (ps) | dly_mc | | 4.48 / 0.56 | 3.64 / 1.21 | ≤ 5 at ss / > 0 |
+| worst step and non-monotonic steps over those seeds | dly_mc | | 3.87 ps, 0 | 3.11 ps, 0 | ≤ 5 ps at ss, none |
 | skew between the sampling phases over those seeds, mean / sigma (ps) | dly_mc | | −3.85 / 2.56 | −2.45 / 2.17 | |
-| that skew, larger magnitude of mean ± 4 sigma (ps) | dly_mc | | 14.10 | 11.12 | ≤ 6.2, not met |
-| edge outside the old and the new index's delays, one-index updates (ps) | dly_switch | 0.26 | 0.20 | 0.42 | ≤ 2 |
+| that skew, larger magnitude of mean ± 4 sigma (ps) | dly_mc | | 14.05 | 11.11 | ≤ 6.2, not met |
+| edge outside the old and the new index's delays, one-index updates (ps) | dly_switch | 0.010 | 0.054 | 0.012 | ≤ 2 |
 | latest first moved edge after a code write (strobe periods) | dly_switch | 2.66 | 2.75 | 2.68 | |
 | runts and divider slips over that walk | dly_switch | 0, 0 | 0, 0 | 0, 0 | 0 |
 | divider start states ending in another phase | rx_div | 0 of 3 | 0 of 3 | 0 of 3 | 0 |
 
-A code written to `dly_code` is taken on the first rising edge of the selected tap after the write and released in the low phase that follows, together with the coarse select, so every output edge after it carries the new index and no edge carries a third one. The first moved edge leaves the line 1 to 3 strobe periods after the write, the line's own delay included. A one-index update moves every strobe edge by that index's own step (the tap or fine step above), and no edge of the update lies more than 0.42 ps outside the old and the new index's delays at any corner (0.37 ps at ss with doubled wire loads).
+A code written to `dly_code` is taken on the first rising edge of the selected tap after the write and released in the low phase that follows, together with the coarse select, so every output edge after it carries the new index and no edge carries a third one. The first moved edge leaves the line 1 to 3 strobe periods after the write, the line's own delay included. A one-index update moves every strobe edge by that index's own step (the tap or fine step above), and no edge of the update lies more than 0.06 ps outside the old and the new index's delays at tt, ss and ff (0.31 ps at ss with doubled wire loads, on the first rising edge from tap 3 as the index steps from 32 to 31).
 
-The dly figures come from the sign-off run of commit 0005f60 (largest step 3.09 ps at ss with doubled wire loads). The dly_switch bench steps the index by one through every coarse boundary both ways and through the fine steps that change all three fine bits, and crosses 47/48 at eight instants of the strobe period each way, with the code bits 2 ps apart. It times every output edge of both strobe phases against its pad edge. Its figures come from the sign-off run of commit 0005f60, which repeats those of the bench on commits 140ba66 and 973afef to the printed digit. On the line before the fine bits were registered the same walk gave 17.88 ps at ss and 19.15 ps at ss with doubled wire loads (commit daa6450). The delay line's tap inverters and pass gates are 24 fins wide, so that threshold mismatch moves a coarse boundary's step by about half a picosecond. `dly_mc` gives every device of the strobe receiver, the line and both strobe buffers its own threshold draw (25 mV on one fin over the root of the fin count) for each of 8 fixed seeds. It reads every coarse boundary on both edges, each code in the last strobe period before the next code is taken, and the skew between the sampling phases (strobeb's edge less strobe's, less half a strobe period, on rising and falling edges) at every code that training can choose. Its figures come from `signoff sim signoff/kradex.toml dly_mc --corner C` on commit 71a1e52 (845 and 904 CPU s at ss and ff, each run alone). The phase skew misses its row, mostly through the duty error of the single-ended strobe before the phase split, as the design failure notes record.
+The dly figures come from `signoff sim signoff/kradex.toml dly --corner C` on commits e0309f7 (ss, and ss with doubled wire loads, where the largest step is 3.04 ps) and 6cce933 (tt and ff), which carry the same deck. The sweep writes each index on a source ramp that ends at least 40 ps (60 ps with doubled wire loads) before the tap edge that takes it, gives a fine index one strobe period and a coarse one two, and reads each index on the edges of the take of the next one. A first 2 ns run at index 0 times the register clock on every tap for that schedule. The dly_switch bench steps the index by one through every coarse boundary both ways and through the fine steps that change all three fine bits, and crosses 47/48 at eight instants of the strobe period each way, with the code bits 2 ps apart. It times every output edge of both strobe phases against its pad edge. Behavioural sources drive the code pins, because the corners of a PWL ramp are breakpoints that re-phase the time steps of an edge in flight and moved it by up to 0.4 ps at ff. Each change owns three strobe periods and a sixteenth (four and a sixteenth with doubled wire loads). Its figures come from `signoff sim signoff/kradex.toml dly_switch --corner C` on commit 2a90191. On the line before the fine bits were registered the same walk gave 17.88 ps at ss and 19.15 ps at ss with doubled wire loads (commit daa6450). The delay line's tap inverters and pass gates are 24 fins wide, so that threshold mismatch moves a coarse boundary's step by about half a picosecond. `dly_mc` gives every device of the strobe receiver, the line and both strobe buffers its own threshold draw (25 mV on one fin over the root of the fin count) for each of 8 fixed seeds. It reads every coarse boundary on both edges, each code in the last strobe period before the next code is taken, and the skew between the sampling phases (strobeb's edge less strobe's, less half a strobe period, on rising and falling edges) at every code that training can choose. Its figures come from `signoff sim signoff/kradex.toml dly_mc --corner C` on commit 0b6301b, whose Newton tolerances (reltol 3e-3, vntol 0.1 mV, abstol 1 nA) moved no pooled figure by more than 0.06 ps from the default ones of commit 933aca1. The short code sequence of one seed differs from a full sweep by 0.036 ps (`make dly-mc-compare`, commit 0b6301b). The phase skew misses its row, mostly through the duty error of the single-ended strobe before the phase split, as the design failure notes record.
 
 ### Sampler and Vref
 
