@@ -263,4 +263,13 @@ Three other cuts, read off the edges and search results of those runs, were drop
 
 A PULSE or PWL corner is a breakpoint, after which ngspice cuts the step to a tenth, and the bench clocks have corners every 62.5 ps and 20 ps after. Written as behavioural sources (a `.func` trapezoid for the clocks, `pwl(time, ...)` for the words, aggressors and line currents) they set none, which saved 16% of the time points with the far-end pad within 0.9 mV. Two faults came with it. The behavioural pwl extrapolates its last segment where a PWL source holds its last value, so each word input ran off past the rails after its last edge and the eye closed from 18 ns on. A flat end point after the run fixed that. The whole ss lane with doubled wire loads then gave 11,562 time points against 13,992 and 706 against 795 CPU s beside other runs, with no errors in 128 bits, the eye 0.22 mV and 0.0002 UI smaller, the strobe edge 0.02 ps and the sampler clock to q 0.05 ps apart (the same command on commit 66fdbca with the behavioural sources in). The ff lane then still stopped at 7.16 ns with "timestep too small" on code0, an abort that the sign-off runs of the PULSE and PWL deck have not met. Nothing in the table is kept. The tolerances save under 4%. The 3 ps limit moves the strobe and sampler edges by more than the 1 ps that the lane's figures resolve. The 2.5 ps limit saves 13% within it, but has not been run over a whole lane at ff, where 3 ps once aborted, and the behavioural sources need the ff abort understood first. The run keeps its length too, because the compared bits start at bit 36 or 37 against the 32 that the divider reset needs and the last word clock falls 0.18 ns before the end.
 
+**Behavioural sources still abort at ff.** The ff lane aborts on the PULSE and PWL deck as well, so the behavioural sources are not its cause. On commit 8cc4fef, `signoff sim signoff/kradex.toml lane --corner ff --at wscale=1` trained to delay index 67 and Vref code 32 and then stopped at 8.41 ns with "timestep too small" on vc0. Like code0, that pin is a static code input behind 1 kΩ with nothing on it but device charge. Each code pin was given its route load (0.15 fF times cscale and wscale) on commit c254714, which has the behavioural sources in. The ff lane then ran past 7.16 ns but stopped at 15.66 ns on vddq_die. At tt and at ss with doubled wire loads, the same commit moved no lane figure by more than its resolution and cut the lane's CPU time by 14% and 18% (three lanes side by side, a load of 3 to 6 on 8 cores).
+
+| corner | lane_cpu_s, 8cc4fef | lane_cpu_s, c254714 | largest changes |
+|---|---|---|---|
+| tt | 905.2 | 779.3 | eye +0.10 mV and +0.0003 UI, strobe edge 0.01 ps, clock to q 0.05 ps, strobe levels 1.4 mV |
+| ss, wscale = 2 | 841.5 | 693.5 | eye −0.22 mV and −0.0002 UI, strobe edge 0.02 ps, clock to q 0.04 ps, strobe levels 0.95 mV |
+
+Errors, bits, latency, energy and the Vref word offset were unchanged at both corners. The change is not kept, because it has not finished a lane at ff, and the 2.5 ps step limit was not tried on top of it. The ff abort on the present deck stays open. Its run.sp, rerun in ngspice with `.options itl4=100` and stopped at 8.6 ns, passed the abort with 5,833 time points and 336 rejected. The run.sp of commit c254714 with the same option also passed its abort and was stopped at 15.8 ns. A larger iteration limit is therefore the first thing to try over a whole ff lane, with both kinds of source.
+
 **Instance multiplier on OSDI devices.** `m` on a subcircuit instance scaled the resistors and capacitors inside but not the BSIM-CMG devices, whose current stayed at one copy, and nested subcircuits stopped with a parameter mismatch. So the eight identical vref_kick lines and the six serialiser predriver loads stay as separate instances.
