@@ -171,9 +171,9 @@ Cw6 w6 0 {0.15f*cscale*wscale}
 Cw7 w7 0 {0.15f*cscale*wscale}
 
 * Trapezoidal at 2 ps is 0.7 ps off a 1 ps reference on clock edges (gear 2.2 ps), and KLU aborts it at ff
-* Allow 100 Newton iterations a time point, because with the default 10 the ff lane cut its step to
-* nothing on a static code pin at 8.41 ns and stopped.
-.options method=trap itl4=100
+* Give every node a 1 TOhm shunt, as the switching bench does, because without it the ff lane
+* cut its step to nothing at 8.41 ns and stopped.
+.options method=trap rshunt=1e12
 .tran {tstep} {tstop} 0 2p uic
 
 .control
