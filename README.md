@@ -15,18 +15,19 @@ Kradex is one data byte of an 8 Gb/s per pin, HBM-style parallel interface betwe
 
 ## Results
 
-The table gives the worst figure over tt, ss and ff of every binding row of the specification, of the two stretch rows and of the project's receive rows, from the runs that the datasheet names: the lane at every corner and both wire factors on commit 162d162, the block benches on commit 8c11868, whose circuits the sign-off run of commit 8c11868 repeats, and the delay line's mismatch run on commit 71a1e52, which registers the fine code bits. "Schematic" is hand-written SPICE with estimated wire loads in ngspice, and "model" the real-number model. The datasheet gives every figure by corner with the run that made it.
+The table gives the worst figure over tt, ss and ff of every binding row of the specification, of the two stretch rows and of the project's receive rows, from the runs that the datasheet names: the lane at every corner on commits 8cc4fef and d967aed, which carry the sampler's new output stage, the delay line's benches on commits e0309f7, 6cce933, 2a90191 and 0b6301b, the sampler benches on commit 1afa7b2, and the other block benches on commit 8c11868, whose circuits later sign-off runs repeat. "Schematic" is hand-written SPICE with estimated wire loads in ngspice, and "model" the real-number model. The datasheet gives every figure by corner with the run that made it.
 
 | row | bench | source | worst figure | limit |
 |---|---|---|---|---|
 | PRBS7 errors, 128 bits a corner, neighbours switching | lane | schematic | 0 | 0 |
 | far-end eye at ss, height and width | lane | schematic | 320.2 mV, 0.731 UI | ≥ 300 mV, ≥ 0.6 UI |
 | VDDQ bounce with DBI on | pdn | schematic | 31.4 mV (ff) | ≤ 50 mV |
-| strobe delay range at ff, largest step at ss, smallest step | dly | schematic | 204.4 ps, 2.97 ps, 1.02 ps (ff) | ≥ 125 ps, ≤ 5 ps, > 0 |
-| strobe edge outside the old and the new index's delays on a one-index update | dly_switch | schematic | 0.42 ps (ff) | ≤ 2 ps |
-| coarse-boundary step over 8 mismatch seeds at ss, mean + 4 sigma and worst | dly_mc | schematic | 4.49 ps, 3.85 ps | ≤ 5 ps |
-| skew between the sampling phases over those seeds, mean ± 4 sigma (not met) | dly_mc | schematic | 14.10 ps (ss) | ≤ 6.2 ps |
-| sampler resolution at ss, 20 mV overdrive | sampler | schematic | 28.1 ps | ≤ 50 ps |
+| strobe delay range at ff, largest step at ss, smallest step | dly | schematic | 204.4 ps, 3.01 ps, 1.02 ps (ff) | ≥ 125 ps, ≤ 5 ps, > 0 |
+| strobe edge outside the old and the new index's delays on a one-index update | dly_switch | schematic | 0.054 ps (ss) | ≤ 2 ps |
+| coarse-boundary step over 8 mismatch seeds at ss, mean + 4 sigma and worst | dly_mc | schematic | 4.48 ps, 3.87 ps | ≤ 5 ps |
+| skew between the sampling phases over those seeds, mean ± 4 sigma (not met) | dly_mc | schematic | 14.05 ps (ss) | ≤ 6.2 ps |
+| sampler clock to q at ss, 20 mV overdrive, both decisions | sampler | schematic | 28.4 ps | ≤ 50 ps |
+| sampler clock to q in the lane, both decisions, doubled wire loads included | lane | schematic | 32.7 ps (ss ×2) | ≤ 40 ps |
 | strobe 20–80% edge at the samplers, doubled wire loads included | lane | schematic | 21.5 ps (ss ×2) | ≤ 25 ps |
 | sampler offset sigma, 64 seeds, worse history | sampler_mc | schematic | 5.78 mV (ff) | ≤ 8 mV |
 | sampler threshold after a 0 less after a 1 | sampler_mc | schematic | 0.137 mV (ss) | ≤ 2 mV |
@@ -46,7 +47,7 @@ The control logic (`kradex_ctrl`) sits beside the analog byte on each die. It se
 
 Every binding row of the specification is met on the schematic at tt, ss and ff: zero PRBS7 errors on transistors, the far-end eye at ss (320 mV, 0.73 UI), VDDQ bounce with DBI on (31.4 mV at worst), the strobe delay range and step, the sampler's resolution and offset, energy at tt (0.203 pJ/bit), IBIS agreement within 20% (worst 16.75%, at ff) and training in 34.4 µs on the model. The stretch rows for the timing margin (0.556 UI at ss) and the bounce with DBI off (46.2 mV at ff) are met too. The receive path holds its margins as the lane drives it: the strobe reaches every sampler rail to rail with edges of 21.5 ps at worst, the sampler's threshold no longer follows its last decision, and the delay line keeps every step between 0 and 5 ps over 8 mismatch seeds at ss and ff. The routed logic meets setup and hold at both library corners, and every planted fault is caught.
 
-The sign-off run of commit 0005f60 ends `SIGNOFF OPEN`: 75 of 76 rows pass and every planted fault is caught. The one open row is the project's skew between the two sampling phases over mismatch (14.10 ps at ss against 6.2 ps), listed in `signoff/pending`. The delay line now registers its fine code bits with the coarse ones, and a one-index update moves no strobe edge more than 0.42 ps outside the old and the new index's delays. `signoff/pending` lists the project's own open items, which `signoff` does not judge and `.ci/run` prints at its end. The datasheet names the run behind every figure.
+Every row of the last finished sign-off run (commit 0005f60) passed but the project's skew between the two sampling phases over mismatch (14.05 ps at ss against 6.2 ps), which is listed in `signoff/pending`. Since then the sampler's q is read where the slice reads it, on both decisions, and its output stage drives both edges of q straight from its buffers, so q follows the clock by 28.4 ps at ss in the sampler bench and by 32.7 ps at ss with doubled wire loads in the lane, against 40 ps. Every planted fault now aims at a short bench. `signoff/pending` lists the project's own open items, which `signoff` does not judge and `.ci/run` prints at its end. The datasheet names the run behind every figure.
 
 ## Planted faults
 
@@ -90,24 +91,25 @@ These targets run one part at a time:
 | `make model-cases` | the tt and ff parameter includes that the logic bench reads |
 | `make plots` | the plots in `doc/plots` from the last runs under `build/` |
 
-The sign-off run of commit 0005f60, `.ci/run` on a clean clone restricted to two cores (`taskset -c 0,1`) with an empty HOME, took 135.3 minutes and 267 CPU minutes (15,780 s user and 257 s system): the specification's rows 115.9 minutes and the planted faults 18.7. That is over the 100 minutes it is held to and over the 120 minutes that one CI run may take on a two-core machine. The switching bench's new walk (2,309 CPU s) and the longer dly sweep of the registered delay line outweigh the cheaper mismatch run. The table gives the CPU time of each bench summed over its runs, read once a second from the processes working in each run folder of the clone. It accounts for 15,712 s of the 16,037 s.
+The sign-off run of commit d967aed, `.ci/run` on a clean clone restricted to two cores (`taskset -c 0,1`) with an empty HOME, had used 10,463 CPU s in its first 89 minutes with the dly_switch, dly_mc, rx_slice and vref_kick benches and the planted faults still to finish, so it runs for about two hours, over the 100 minutes it is held to. The lanes take most of it. The 1 TΩ node shunt that the ff lane needs with the sampler's new output stage raised them from 3,829 CPU s in the finished run of commit 0005f60 (135.3 minutes) to 5,049. The planted faults now cost little, and dly and the model's decks are cheaper. The table gives each bench's CPU time in the run of commit d967aed, read once a second from the processes working in each run folder of the clone, beside the budget that a 90-minute run on two cores allows it.
 
-| bench | runs | CPU (s) |
-|---|---|---|
-| lane, with its model part | tt, ss, ff, ss with doubled wire loads | 3,829 |
-| dly | tt, ss, ff, ss with doubled wire loads | 2,329 |
-| dly_switch | tt, ss, ff, ss with doubled wire loads | 2,309 |
-| dly_mc | ss, ff | 1,532 |
-| flow | one, on up to two threads | 1,239 |
-| model | tt, ss, ff, ss with doubled wire loads | 882 |
-| rx_slice | tt, ss, ff | 271 |
-| vref_kick | tt, ss, ff | 244 |
-| sampler_mc | tt, ss, ff | 190 |
-| serialiser | tt, ss, ff | 171 |
-| pdn | tt, ss, ff | 141 |
-| ibis | tt, ss, ff | 113 |
-| fit, rx_div, logic, sampler, driver, vref, rx_strobe, channel, reset | all their runs | 291 |
-| planted faults, tests, installs and signoff itself | | 2,173 |
+| bench | runs | CPU (s) | budget (s) |
+|---|---|---|---|
+| lane, with its model part | tt, ss, ff, ss with doubled wire loads | 5,049 | 2,800 |
+| dly | tt, ss, ff, ss with doubled wire loads | 1,828 | 1,300 |
+| dly_switch | tt, ss, ff, ss with doubled wire loads | 312 (2 of 4 runs so far) | 1,000 |
+| dly_mc | ss, ff | 0 (0 of 2 runs so far) | 1,200 |
+| flow | one, on up to two threads | 1,229 | 1,300 |
+| model | tt, ss, ff, ss with doubled wire loads | 881 | 900 |
+| rx_slice | tt, ss, ff | 0 (0 of 3 runs so far) | 300 |
+| vref_kick | tt, ss, ff | 0 (0 of 3 runs so far) | 300 |
+| sampler_mc | tt, ss, ff | 226 | 250 |
+| serialiser | tt, ss, ff | 165 | 200 |
+| pdn | tt, ss, ff | 212 | 200 |
+| ibis | tt, ss, ff | 120 | 150 |
+| fit, rx_div, logic, sampler, driver, vref, rx_strobe, channel, reset | all their runs | 277 | 400 |
+| planted faults, tests, installs and signoff itself | | 164 | 500 |
+| total | | 10,463 | 10,800 |
 
 `--corner` also applies to the doubled-wire rows, so at any corner `signoff sim` runs the lane, the model, dly and the sampler a second time with wscale = 2.
 

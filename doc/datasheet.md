@@ -144,9 +144,9 @@ The lane bench runs one DQ on transistors from logic word to logic word with the
 | worst word-average Vref offset over the compared bits (mV) | lane | 0.09 | 0.40 | 0.05 | ≤ 1 |
 | strobe 20–80% edge at the samplers (ps) | lane | 8.7 | 13.9 | 5.9 | ≤ 25 |
 | strobe swing at the samplers (% of VDD) | lane | 103 | 103 | 103 | ≥ 95 |
-| sampler clock to output on the trained codes (ps) | lane | 25.8 | 36.2 | 19.7 | |
+| sampler clock to q on the trained codes, both decisions (ps) | lane | 18.2 | 25.7 | 13.6 | ≤ 40 |
 
-The eye is folded about its own centre over 3 UI, and a passing span that reaches either end of the fold stops the run with an error rather than a clipped figure. `doc/plots/eye_tt.png` and `doc/plots/eye_ss.png` show the far-end eyes of these runs with the trained Vref and sampling instants. `doc/plots/bathtub_ss.png` shows the model's bathtubs at 1e-12 at every corner and a Vref scan at ss.
+The sampler clock-to-q row reads q of both samplers on both decisions, and the later of q and qb, from the lane runs of commits 8cc4fef (tt and ss) and d967aed (ff), whose eyes, errors, edges and energy repeat those above to the printed digit. The eye is folded about its own centre over 3 UI, and a passing span that reaches either end of the fold stops the run with an error rather than a clipped figure. `doc/plots/eye_tt.png` and `doc/plots/eye_ss.png` show the far-end eyes of these runs with the trained Vref and sampling instants. `doc/plots/bathtub_ss.png` shows the model's bathtubs at 1e-12 at every corner and a Vref scan at ss.
 
 `make budget CORNER=ss` sums the timing budget of a model run by hand, and `python3 scripts/timing_budget.py FOLDER` does the same on a lane run's folder. On the lane run at ss of commit 8cc4fef (`signoff sim signoff/kradex.toml lane --corner ss`), which trains on delay index 25, it comes to 72.7 ps (0.581 UI): ISI 16.8 ps, the strobe phase skew over mismatch 14.1 ps, random jitter at 1e-12 14.1 ps, crosstalk 8.5 ps, drift between re-centrings 7.0 ps, supply-noise jitter 3.0 ps, and allowances for duty (3.0 ps), mux mismatch (4.0 ps), rise and fall skew (0.3 ps) and supply (2.0 ps). That leaves 0.42 UI. The phase skew term is the mismatch run's figure at the corner (14.05 ps at ss and 11.11 ps at ff, commit 0b6301b, the larger at tt), because one trained code serves both phases. The strobe delay table comes from a strobe that toggles every UI, as in operation, because a lone pulse put the falling insertion delay up to 55 ps short of the rising one at ss with doubled wire loads.
 
@@ -163,14 +163,14 @@ Every estimated wire load is doubled with wscale = 2, which stands in for the la
 | model against lane, eye height / width (%) | lane | 5.9 / 3.9 | 1.9 / 6.0 | 4.2 / 11.9 | 14.1 / 12.5 | 1.3 / 1.5 | 0.9 / 2.0 |
 | trained delay index, Vref code | model | 47, 32 | 39, 32 | 25, 30 | 65, 31 | 67, 32 | 61, 32 |
 | strobe 20–80% edge at the samplers (ps) | lane | 8.7 | 12.9 | 13.9 | 21.5 | 5.9 | 8.3 |
-| sampler clock to output on the trained codes (ps) | lane | 25.8 | 31.4 | 36.2 | 46.3 | 19.7 | 22.9 |
+| sampler clock to q on the trained codes, both decisions (ps) | lane | 18.2 | | 25.7 | 32.7 | 13.6 | |
 | sampler clk to q, 20 mV overdrive (ps) | sampler | 19.9 | 24.0 | 28.4 | 35.6 | 15.2 | 17.4 |
 | delay range (ps) | dly | 239 | 242 | 302 | 308 | 204 | 206 |
 | largest delay step (ps) | dly | 2.88 | 2.54 | 3.13 | 2.73 | 2.72 | 2.60 |
 | VDDQ bounce, DBI on / off (mV p-p) | pdn | 24.6 / 38.3 | 24.6 / 39.3 | 17.5 / 27.9 | 17.2 / 27.3 | 31.4 / 46.2 | 31.7 / 48.1 |
 | energy (pJ/bit) | lane | 0.203 | 0.222 | 0.168 | 0.191 | 0.227 | 0.247 |
 
-Only ss suffers. The doubled loads on the transmit side slow the serialiser, predriver and pad edges, so the far-end eye closes to 293 mV and 0.70 UI, below the 300 mV of its stretch row, although the lane carries its 128 bits without error on the trained codes and the width meets 0.6 UI. The model keeps 0.470 UI of margin there, and its eye is 14% taller and 12% wider than the lane's, within the 20% it is held to. The strobe stays rail to rail at every sampler with edges of 21.5 ps at worst, and the sampler then decides in 46 ps on the trained codes.
+Only ss suffers. The doubled loads on the transmit side slow the serialiser, predriver and pad edges, so the far-end eye closes to 293 mV and 0.70 UI, below the 300 mV of its stretch row, although the lane carries its 128 bits without error on the trained codes and the width meets 0.6 UI. The model keeps 0.470 UI of margin there, and its eye is 14% taller and 12% wider than the lane's, within the 20% it is held to. The strobe stays rail to rail at every sampler with edges of 21.5 ps at worst, and the sampler's q then moves 32.7 ps after its clock at worst on the trained codes. The lane's clock-to-q row comes from the lane runs of commits 8cc4fef (tt, ss and ss ×2) and d967aed (ff), after the sampler's output stage changed, and was not rerun at tt and ff with doubled wire loads.
 
 ### VDDQ bounce
 
@@ -347,9 +347,9 @@ The controller serves one byte of eight DQ at 8 Gb/s, so with every net toggling
 - The lane runs compare 128 bits a corner, so a lower error rate is an estimate of the model.
 - The crossed corners (document Crossed corners) were run once on the block benches, before the delay line's fine loads were split and before its taps were widened, the strobe buffer tapered and the sampler's latch buffered, and are not part of CI.
 - At ss with every wire load doubled, the far-end eye (293 mV, 0.70 UI) misses the 300 mV of its stretch row, and the driver's pull-up dead time is 10.06 ps against the project's 3 to 10 ps.
-- The skew between the two sampling phases over mismatch (14.10 ps at ss, 11.12 ps at ff) misses the project's 6.2 ps. It is a duty error of the single-ended strobe before the phase split, and a duty corrector or a line that carries both phases is not built.
-- The delay line's mismatch run takes 845 and 904 CPU s at ss and ff alone, against 1,200 CPU s for both in a two-core sign-off run, and the switching bench 537 to 631 CPU s a corner against about 150.
-- The sign-off run of commit 0005f60 on two cores took 135.3 minutes, over the 100 minutes it is held to and over the 120 minutes of one CI run on a two-core machine (see the README).
+- The skew between the two sampling phases over mismatch (14.05 ps at ss, 11.11 ps at ff) misses the project's 6.2 ps. It is a duty error of the single-ended strobe before the phase split, and a duty corrector or a line that carries both phases is not built.
+- The delay line's mismatch run takes 786 and 916 CPU s at ss and ff on a loaded machine against 1,200 for both in a two-core sign-off run, the switching bench 461 to 585 CPU s a corner against about 150, and the lane's transistor part more than 3 CPU s a bit against about 2.
+- The sign-off run of commit d967aed on two cores runs for about two hours (10,463 CPU s in its first 89 minutes), over the 100 minutes it is held to (see the README).
 - The findings of the review of the built byte that are still open are listed in the design review and in `signoff/pending`.
 - A read path driven by a DRAM-side driver model, and per-bit deskew, are not built.
 

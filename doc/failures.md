@@ -274,6 +274,8 @@ A PULSE or PWL corner is a breakpoint, after which ngspice cuts the step to a te
 | tt | 905.2 | 779.3 | eye +0.10 mV and +0.0003 UI, strobe edge 0.01 ps, clock to q 0.05 ps, strobe levels 1.4 mV |
 | ss, wscale = 2 | 841.5 | 693.5 | eye −0.22 mV and −0.0002 UI, strobe edge 0.02 ps, clock to q 0.04 ps, strobe levels 0.95 mV |
 
-Errors, bits, latency, energy and the Vref word offset were unchanged at both corners. The change is not kept, because it has not finished a lane at ff, and the 2.5 ps step limit was not tried on top of it. The ff abort on the present deck stays open. Its run.sp, rerun in ngspice with `.options itl4=100` and stopped at 8.6 ns, passed the abort with 5,833 time points and 336 rejected. The run.sp of commit c254714 with the same option also passed its abort and was stopped at 15.8 ns. A larger iteration limit is therefore the first thing to try over a whole ff lane, with both kinds of source.
+Errors, bits, latency, energy and the Vref word offset were unchanged at both corners. The change is not kept, because it has not finished a lane at ff, and the 2.5 ps step limit was not tried on top of it. The ff abort on the present deck is the subject of the next note.
+
+**ff lane stopped on the output-stage sampler.** With the sampler whose buffers drive both edges of q, the ff lane on the PULSE and PWL deck stopped at 8.41219 ns with "timestep too small", where clkb rises and S1 turns from a 0 to a 1 (`signoff sim signoff/kradex.toml lane --corner ff --at wscale=1`, commit 8cc4fef). The same run.sp stopped at the same instant with 10 fF on every code and Vref code pin, and so did the lane with `.options itl4=100` (commit 8d6ecc0), so neither the code pins nor the iteration limit cause it. A 1 TΩ shunt on every node (`rshunt=1e12`, as the switching bench has) let the whole ff lane through on commit d967aed: no error in 128 bits, 654.13 mV and 0.9775 UI, sampler clock to q 13.63 ps. At tt, ss and ss with doubled wire loads the shunt left every printed lane figure exactly as it was on commit 8cc4fef. It costs CPU time, though: the lane's transistor part took 1,063, 1,027 and 1,005 CPU s at tt, ss and ss with doubled wire loads and 1,255 CPU s at ff beside one another (a load of about 6 on 8 cores), against 905, 845 and 842 CPU s without it. In the sign-off run of that commit on two cores the ff lane took 1,677 CPU s with its model part, against 1,039 in the sign-off run of commit 0005f60. Over the first 9 ns of the ff run.sp the 1 TΩ shunt cost no more than the unshunted deck took to its abort (534 against 521 CPU s beside other runs), so the extra time comes later in the run. A 1 PΩ shunt stopped the same deck at 4.16 ns, and gmin = 1e-13 stopped it at 8.41 ns. A shunt at ff alone, or a cheaper cure of the abort, is not made.
 
 **Instance multiplier on OSDI devices.** `m` on a subcircuit instance scaled the resistors and capacitors inside but not the BSIM-CMG devices, whose current stayed at one copy, and nested subcircuits stopped with a parameter mismatch. So the eight identical vref_kick lines and the six serialiser predriver loads stay as separate instances.
