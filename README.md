@@ -91,25 +91,25 @@ These targets run one part at a time:
 | `make model-cases` | the tt and ff parameter includes that the logic bench reads |
 | `make plots` | the plots in `doc/plots` from the last runs under `build/` |
 
-The sign-off run of commit d967aed, `.ci/run` on a clean clone restricted to two cores (`taskset -c 0,1`) with an empty HOME, had used 10,463 CPU s in its first 89 minutes with the dly_switch, dly_mc, rx_slice and vref_kick benches and the planted faults still to finish, so it runs for about two hours, over the 100 minutes it is held to. The lanes take most of it. The 1 TΩ node shunt that the ff lane needs with the sampler's new output stage raised them from 3,829 CPU s in the finished run of commit 0005f60 (135.3 minutes) to 5,049. The planted faults now cost little, and dly and the model's decks are cheaper. The table gives each bench's CPU time in the run of commit d967aed, read once a second from the processes working in each run folder of the clone, beside the budget that a 90-minute run on two cores allows it.
+The sign-off run of commit d967aed, `.ci/run` on a clean clone restricted to two cores (`taskset -c 0,1`) with an empty HOME, had used 13,031 CPU s in its first 110 minutes with the dly_mc bench and the planted faults still to finish, so it runs for about two hours, over the 100 minutes it is held to. The lanes take most of it. The 1 TΩ node shunt that the ff lane needs with the sampler's new output stage raised them from 3,829 CPU s in the finished run of commit 0005f60 (135.3 minutes) to 5,049. The planted faults now cost little, and dly and the model's decks are cheaper. The table gives each bench's CPU time in the run of commit d967aed, read once a second from the processes working in each run folder of the clone, beside the budget that a 90-minute run on two cores allows it.
 
 | bench | runs | CPU (s) | budget (s) |
 |---|---|---|---|
 | lane, with its model part | tt, ss, ff, ss with doubled wire loads | 5,049 | 2,800 |
 | dly | tt, ss, ff, ss with doubled wire loads | 1,828 | 1,300 |
-| dly_switch | tt, ss, ff, ss with doubled wire loads | 312 (2 of 4 runs so far) | 1,000 |
-| dly_mc | ss, ff | 0 (0 of 2 runs so far) | 1,200 |
+| dly_switch | tt, ss, ff, ss with doubled wire loads | 1,848 | 1,000 |
+| dly_mc | ss, ff | 389, both runs unfinished | 1,200 |
 | flow | one, on up to two threads | 1,229 | 1,300 |
 | model | tt, ss, ff, ss with doubled wire loads | 881 | 900 |
-| rx_slice | tt, ss, ff | 0 (0 of 3 runs so far) | 300 |
-| vref_kick | tt, ss, ff | 0 (0 of 3 runs so far) | 300 |
+| rx_slice | tt, ss, ff | 291 | 300 |
+| vref_kick | tt, ss, ff | 280 | 300 |
 | sampler_mc | tt, ss, ff | 226 | 250 |
 | serialiser | tt, ss, ff | 165 | 200 |
 | pdn | tt, ss, ff | 212 | 200 |
 | ibis | tt, ss, ff | 120 | 150 |
-| fit, rx_div, logic, sampler, driver, vref, rx_strobe, channel, reset | all their runs | 277 | 400 |
-| planted faults, tests, installs and signoff itself | | 164 | 500 |
-| total | | 10,463 | 10,800 |
+| fit, rx_div, logic, sampler, driver, vref, rx_strobe, channel, reset | all their runs | 334 | 400 |
+| planted faults, tests, installs and signoff itself | | 177, faults not yet run | 500 |
+| total | | 13,029 in 110 minutes | 10,800 |
 
 `--corner` also applies to the doubled-wire rows, so at any corner `signoff sim` runs the lane, the model, dly and the sampler a second time with wscale = 2.
 

@@ -349,7 +349,7 @@ The controller serves one byte of eight DQ at 8 Gb/s, so with every net toggling
 - At ss with every wire load doubled, the far-end eye (293 mV, 0.70 UI) misses the 300 mV of its stretch row, and the driver's pull-up dead time is 10.06 ps against the project's 3 to 10 ps.
 - The skew between the two sampling phases over mismatch (14.05 ps at ss, 11.11 ps at ff) misses the project's 6.2 ps. It is a duty error of the single-ended strobe before the phase split, and a duty corrector or a line that carries both phases is not built.
 - The delay line's mismatch run takes 786 and 916 CPU s at ss and ff on a loaded machine against 1,200 for both in a two-core sign-off run, the switching bench 461 to 585 CPU s a corner against about 150, and the lane's transistor part more than 3 CPU s a bit against about 2.
-- The sign-off run of commit d967aed on two cores runs for about two hours (10,463 CPU s in its first 89 minutes), over the 100 minutes it is held to (see the README).
+- The sign-off run of commit d967aed on two cores runs for about two hours (13,031 CPU s in its first 110 minutes), over the 100 minutes it is held to (see the README).
 - The findings of the review of the built byte that are still open are listed in the design review and in `signoff/pending`.
 - A read path driven by a DRAM-side driver model, and per-bit deskew, are not built.
 
