@@ -38,22 +38,26 @@ Vvddq_rx vddq_rx 0 PWL(0 0 100p {vddq})
 Vm_vref vddq_rx vddq_ref 0
 
 * bench clocks, differential, 50 ohm and 20 ps edges
-Vi1_0 s1_0 0 PULSE(0 {vdd} {t0} 20p 20p 480p 1n)
-Vi1_180 s1_180 0 PULSE({vdd} 0 {t0} 20p 20p 480p 1n)
-Vi1_45 s1_45 0 PULSE(0 {vdd} {t0+125p} 20p 20p 480p 1n)
-Vi1_225 s1_225 0 PULSE({vdd} 0 {t0+125p} 20p 20p 480p 1n)
-Vi1_90 s1_90 0 PULSE(0 {vdd} {t0+250p} 20p 20p 480p 1n)
-Vi1_270 s1_270 0 PULSE({vdd} 0 {t0+250p} 20p 20p 480p 1n)
-Vi1_135 s1_135 0 PULSE(0 {vdd} {t0+375p} 20p 20p 480p 1n)
-Vi1_315 s1_315 0 PULSE({vdd} 0 {t0+375p} 20p 20p 480p 1n)
-Vi2_0 s2_0 0 PULSE(0 {vdd} {t0} 20p 20p 230p 500p)
-Vi2_180 s2_180 0 PULSE({vdd} 0 {t0} 20p 20p 230p 500p)
-Vi2_90 s2_90 0 PULSE(0 {vdd} {t0+125p} 20p 20p 230p 500p)
-Vi2_270 s2_270 0 PULSE({vdd} 0 {t0+125p} 20p 20p 230p 500p)
-Vi4_0 s4_0 0 PULSE(0 {vdd} {t0} 20p 20p 105p 250p)
-Vi4_180 s4_180 0 PULSE({vdd} 0 {t0} 20p 20p 105p 250p)
-Vi4_90 s4_90 0 PULSE(0 {vdd} {t0+62.5p} 20p 20p 105p 250p)
-Vi4_270 s4_270 0 PULSE({vdd} 0 {t0+62.5p} 20p 20p 105p 250p)
+* Behavioural sources set no breakpoints, where PULSE corners every 62.5 ps and 20 ps
+* after cut the step to a tenth and cost the lane about 16% of its time points.
+.func bench_phase(delay, period) {time-delay-period*floor((time-delay)/period)}
+.func bench_clock(delay, high, period) {u(time-delay)*(min(max(bench_phase(delay, period)/20p, 0), 1)-min(max((bench_phase(delay, period)-20p-high)/20p, 0), 1))}
+Bi1_0 s1_0 0 V={vdd}*bench_clock({t0}, 480p, 1n)
+Bi1_180 s1_180 0 V={vdd}*(1-bench_clock({t0}, 480p, 1n))
+Bi1_45 s1_45 0 V={vdd}*bench_clock({t0+125p}, 480p, 1n)
+Bi1_225 s1_225 0 V={vdd}*(1-bench_clock({t0+125p}, 480p, 1n))
+Bi1_90 s1_90 0 V={vdd}*bench_clock({t0+250p}, 480p, 1n)
+Bi1_270 s1_270 0 V={vdd}*(1-bench_clock({t0+250p}, 480p, 1n))
+Bi1_135 s1_135 0 V={vdd}*bench_clock({t0+375p}, 480p, 1n)
+Bi1_315 s1_315 0 V={vdd}*(1-bench_clock({t0+375p}, 480p, 1n))
+Bi2_0 s2_0 0 V={vdd}*bench_clock({t0}, 230p, 500p)
+Bi2_180 s2_180 0 V={vdd}*(1-bench_clock({t0}, 230p, 500p))
+Bi2_90 s2_90 0 V={vdd}*bench_clock({t0+125p}, 230p, 500p)
+Bi2_270 s2_270 0 V={vdd}*(1-bench_clock({t0+125p}, 230p, 500p))
+Bi4_0 s4_0 0 V={vdd}*bench_clock({t0}, 105p, 250p)
+Bi4_180 s4_180 0 V={vdd}*(1-bench_clock({t0}, 105p, 250p))
+Bi4_90 s4_90 0 V={vdd}*bench_clock({t0+62.5p}, 105p, 250p)
+Bi4_270 s4_270 0 V={vdd}*(1-bench_clock({t0+62.5p}, 105p, 250p))
 Rs1_0 s1_0 i1_0 50
 Rs1_180 s1_180 i1_180 50
 Rs1_45 s1_45 i1_45 50

@@ -249,12 +249,19 @@ def pwl_bits(bits, start, period, edge, high):
             t = start + k * period
             points.append((t, high * bits[k - 1]))
             points.append((t + edge, high * bits[k]))
-    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+    return points
+
+
+def pwl_time(points, value="{:.6g}"):
+    # A behavioural source sets no breakpoints. A PWL corner is one, and ngspice cuts the step
+    # to a tenth after it, which cost the lane about 16% of its time points.
+    # The behavioural pwl extrapolates its last segment, so a flat point is added past the end.
+    points = list(points) + [(max(TSTOP, points[-1][0]) + 1e-9, points[-1][1])]
+    return "pwl(time, " + ", ".join(f"{t:.6e}, {value.format(v)}" for t, v in points) + ")"
 
 
 def current_grid():
-    # Put the byte's current breakpoints on the bench clocks' own breakpoints (every
-    # 62.5 ps and 20 ps after), so that the sources add no time steps of their own.
+    # Average the byte's currents onto the bench clocks' corners (every 62.5 ps and 20 ps after).
     phases = np.arange(T0 + SERIAL_LATENCY, TSTOP, UI / 2)
     grid = np.sort(np.concatenate([phases, phases + 20e-12]))
     return grid[grid < TSTOP]
@@ -287,14 +294,14 @@ def write_stimulus(run_dir, corner, lanes, codes, vref_dc, wave_t, wave_i):
     victim = lanes[:, VICTIM]
     for bit in range(8):
         word_bits = victim[bit::8]
-        pwl = pwl_bits(word_bits, T0 + WORD_LAUNCH, WORD, 20e-12, vdd)
-        lines.append(f"Vd{bit} dsrc{bit} 0 PWL({pwl})")
+        pwl = pwl_time(pwl_bits(word_bits, T0 + WORD_LAUNCH, WORD, 20e-12, vdd))
+        lines.append(f"Bd{bit} dsrc{bit} 0 V={pwl}")
         lines.append(f"Rd{bit} dsrc{bit} d{bit} 300")
 
     # aggressors in step with the victim's pad edges
     for name, line in zip(("agg1_src", "agg2_src"), AGGRESSORS):
-        pwl = pwl_bits(lanes[:, line], T0 + SERIAL_LATENCY + TX_DELAY, UI, 30e-12, vddq)
-        lines.append(f"V{name} {name} 0 PWL({pwl})")
+        pwl = pwl_time(pwl_bits(lanes[:, line], T0 + SERIAL_LATENCY + TX_DELAY, UI, 30e-12, vddq))
+        lines.append(f"B{name} {name} 0 V={pwl}")
 
     # supply currents of the byte's other eight lines
     grid = current_grid()
@@ -303,19 +310,23 @@ def write_stimulus(run_dir, corner, lanes, codes, vref_dc, wave_t, wave_i):
         current = line_current(bits, wave_t, wave_i, grid)
         keep = np.ones_like(grid, dtype=bool)
         keep[1:-1] = (current[1:-1] != current[:-2]) | (current[1:-1] != current[2:])
-        pwl = " ".join(f"{t:.6e} {i:.6e}" for t, i in zip(grid[keep], current[keep]))
-        lines.append(f"Iline{index} vddq_die 0 PWL(0 0 {pwl})")
+        pwl = pwl_time([(0.0, 0.0)] + list(zip(grid[keep], current[keep])), "{:.6e}")
+        lines.append(f"Bline{index} vddq_die 0 I={pwl}")
 
     # strobe delay and Vref codes from the logic
+    # Give every code pin its route load. With only device charge on it, code0 stopped the ff
+    # lane with "timestep too small" once the bench sources set no breakpoints.
     code = model_params.gray_code(delay_index)
     for bit in range(7):
         level = vdd * ((code >> bit) & 1)
         lines.append(f"Vcode{bit} code{bit}_src 0 {level:.6g}")
         lines.append(f"Rcode{bit} code{bit}_src code{bit} 1k")
+        lines.append(f"Ccode{bit} code{bit} 0 {{0.15f*cscale*wscale}}")
     for bit in range(6):
         level = vdd * ((vref_code >> bit) & 1)
         lines.append(f"Vvc{bit} vc{bit}_src 0 {level:.6g}")
         lines.append(f"Rvc{bit} vc{bit}_src vc{bit} 1k")
+        lines.append(f"Cvc{bit} vc{bit} 0 {{0.15f*cscale*wscale}}")
 
     # drive code enables
     for segment in range(6):
