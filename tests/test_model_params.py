@@ -516,6 +516,18 @@ def test_raw_compare_inverted_lanes_all_wrong():
     assert errors > 0.4 * bits
 
 
+def test_pwl_time_holds_the_last_value_past_the_run():
+    points = lane.pwl_bits([1, 1, 0, 1], 1e-9, 1e-9, 20e-12, 0.7)
+    text = lane.pwl_time(points)
+    assert text.startswith("pwl(time, ") and text.endswith(")")
+    values = [float(field) for field in text[len("pwl(time, "):-1].split(",")]
+    times, levels = values[0::2], values[1::2]
+    assert np.allclose(times[:5], [0, 3e-9, 3.02e-9, 4e-9, 4.02e-9])
+    assert np.allclose(levels[:5], [0.7, 0.7, 0, 0, 0.7])
+    assert times[-1] > lane.TSTOP and levels[-1] == levels[-2]
+    assert np.all(np.diff(times) > 0)
+
+
 def test_lane_segment_finds_the_rotated_prbs(tmp_path):
     import measure
     count = 8 * 40
