@@ -278,6 +278,6 @@ Errors, bits, latency, energy and the Vref word offset were unchanged at both co
 
 **ff lane stopped on the output-stage sampler.** With the sampler whose buffers drive both edges of q, the ff lane on the PULSE and PWL deck stopped at 8.41219 ns with "timestep too small", where clkb rises and S1 turns from a 0 to a 1 (`signoff sim signoff/kradex.toml lane --corner ff --at wscale=1`, commit 8cc4fef). The same run.sp stopped at the same instant with 10 fF on every code and Vref code pin, and so did the lane with `.options itl4=100` (commit 8d6ecc0), so neither the code pins nor the iteration limit cause it. A 1 TΩ shunt on every node (`rshunt=1e12`, as the switching bench has) let the whole ff lane through on commit d967aed: no error in 128 bits, 654.13 mV and 0.9775 UI, sampler clock to q 13.63 ps. At tt, ss and ss with doubled wire loads the shunt left every printed lane figure exactly as it was on commit 8cc4fef. It costs CPU time, though: the lane's transistor part took 1,063, 1,027 and 1,005 CPU s at tt, ss and ss with doubled wire loads and 1,255 CPU s at ff beside one another (a load of about 6 on 8 cores), against 905, 845 and 842 CPU s without it. In the sign-off run of that commit on two cores the ff lane took 1,677 CPU s with its model part, against 1,039 in the sign-off run of commit 0005f60. Over the first 9 ns of the ff run.sp the 1 TΩ shunt cost no more than the unshunted deck took to its abort (534 against 521 CPU s beside other runs), so the extra time comes later in the run. A 1 PΩ shunt stopped the same deck at 4.16 ns, and gmin = 1e-13 stopped it at 8.41 ns. A shunt at ff alone, or a cheaper cure of the abort, is not made.
 
-**The shunt costs no time on a quiet machine.** The lane run.sp files of that sign-off run, rerun alone on separate cores of an otherwise quiet machine with `rusage`, took 718 and 718 s of analysis at ss with and without the 1 TΩ shunt (14,030 and 14,032 time points) and 687 and 700 s at ss with doubled wire loads, so the shunt itself is free. Two of them pinned to cores 0 and 1 side by side took 717 and 687 s, so two lanes on two cores do not slow each other either. The ff lane took 837 s for 15,799 time points. The 1,060 to 1,340 CPU s that the sign-off run of commit d967aed gave its lanes came from the other benches running on the remaining six cores at the time, and the earlier shunt figures above were measured under the same load. The behavioural bench sources of commit c254714 were then put back with the shunt kept. The ff lane now finishes, and against commit 8cc4fef (d967aed at ff) the eye moved by at most 0.22 mV and 0.0009 UI, the strobe edge by 0.08 ps and the sampler clock to q by 0.04 ps, all below the 1 ps grid that the lane reads its waves on: 521.76 mV and 0.9316 UI at tt, 320.11 mV and 0.7317 UI at ss, 654.03 mV and 0.9766 UI at ff and 292.36 mV and 0.7025 UI at ss with doubled wire loads, no error in 128 bits at any of them. The transistor part took 629, 592, 722 and 586 CPU s at tt, ss, ff and ss with doubled wire loads, four lanes side by side with two other runs (`signoff sim signoff/kradex.toml lane --corner C --at wscale=W -j 1` on each corner).
+**The shunt costs no time on a quiet machine.** The lane run.sp files of that sign-off run, rerun alone on separate cores of an otherwise quiet machine with `rusage`, took 718 and 718 s of analysis at ss with and without the 1 TΩ shunt (14,030 and 14,032 time points) and 687 and 700 s at ss with doubled wire loads, so the shunt itself is free. Two of them pinned to cores 0 and 1 side by side took 717 and 687 s, so two lanes on two cores do not slow each other either. The ff lane took 837 s for 15,799 time points. The 1,060 to 1,340 CPU s that the sign-off run of commit d967aed gave its lanes came from the other benches running on the remaining six cores at the time, and the earlier shunt figures above were measured under the same load. The behavioural bench sources of commit c254714 were then put back with the shunt kept. The ff lane now finishes, and against commit 8cc4fef (d967aed at ff) the eye moved by at most 0.22 mV and 0.0009 UI, the strobe edge by 0.08 ps and the sampler clock to q by 0.04 ps, all below the 1 ps grid that the lane reads its waves on: 521.76 mV and 0.9316 UI at tt, 320.11 mV and 0.7317 UI at ss, 654.03 mV and 0.9766 UI at ff and 292.36 mV and 0.7025 UI at ss with doubled wire loads, no error in 128 bits at any of them. The transistor part took 629, 592, 722 and 586 CPU s at tt, ss, ff and ss with doubled wire loads, four lanes side by side with two other runs (`signoff sim signoff/kradex.toml lane --corner C --at wscale=W -j 1` at each, commit d409208).
 
 **Instance multiplier on OSDI devices.** `m` on a subcircuit instance scaled the resistors and capacitors inside but not the BSIM-CMG devices, whose current stayed at one copy, and nested subcircuits stopped with a parameter mismatch. So the eight identical vref_kick lines and the six serialiser predriver loads stay as separate instances.
