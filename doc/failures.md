@@ -124,6 +124,10 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Looser solver tolerances.** At the binding 2 ps step the cost of a run is set by the Newton iterations a time point (3.66 on the line). On a 2.4 ns run of the `dly` deck at index 0 at ss, reltol = 2e-3, vntol = 1e-5 and abstol = 1e-9 alone took 1.8%, 3.2% and 0% of the iterations off, and reltol = 3e-3 with vntol = 1e-4 and abstol = 1e-9 took 15% off. On the whole sweep at ss with wscale = 2 that set moved the delays by up to 0.19 ps, growing along the line, the range by 0.16 ps and the change from 0 to 105 °C by 0.09 ps, so `dly` keeps the default tolerances. In `dly_mc`, whose figures are steps and skews, the set moved every pooled figure by 0.06 ps or less (phase skew 14.05 against 14.10 ps at ss and 11.11 against 11.13 ps at ff, worst step 3.87 against 3.85 ps and 3.11 against 3.09 ps), so the mismatch run uses it. On the shared machine that run took 786 against 1,090 CPU s at ss and 916 against 1,016 CPU s at ff (`signoff sim signoff/kradex.toml dly_mc --corner ss`, and `--corner ff`, commit 0b6301b against 933aca1), and the machine's load widens that spread both ways. With the looser tolerances the short sequence of seed 4 at ss lies within 0.036 ps of a full sweep in delay and in boundary step, against 0.0046 ps before (`make dly-mc-compare` on commit a426b41, 746 CPU s).
 
+**Looser tolerances on both delay line decks.** The tolerances of the mismatch run (reltol = 3e-3, vntol = 1e-4 and abstol = 1e-9) were tried again on the `dly` and `dly_switch` decks, each try beside the present deck on its own core. A change was to be kept only if it moved no printed figure by more than 0.05 ps, left every count and index equal and saved 10% of the CPU at tt, ss, ff and ss with wscale = 2. On `dly` at ss with wscale = 2 it took 231 against 280 CPU s, but it moved the range from 307.99 to 307.83 ps, the 0 °C delay at the drift index from 311.41 to 311.25 ps and the change from 0 to 105 °C from 25.026 to 25.117 ps, and single indices by up to 0.19 ps, as the note above found. The sweep therefore keeps the default tolerances, and its other corners were not run. On `dly_switch` at ss with wscale = 2 it took 378 against 457 CPU s at the same 36,651 time points, with the shortest pulse at 115.96 against 115.94 ps, the excursion at 0.316 against 0.311 ps, the latency at 2.73 periods and every count unchanged. At ff it saved only 9% (about 353 against 388 CPU s, read from a run that also did ff with wscale = 2, 800 against 870 CPU s for both), the excursion rose from 0.012 to 0.048 ps, the worst change moved from 95 to 96 to 111 to 112, and the settled delays moved by up to 0.12 ps. The switching deck keeps the default tolerances too, and tt and ss were not run. The runs were `signoff sim signoff/kradex.toml dly --corner ss --at wscale=2`, the same for `dly_switch`, and `signoff sim signoff/kradex.toml dly_switch --corner ff`, on commit fd588d0 and on that commit with the tolerances added.
+
+**Longer step limits on the switching deck.** With the code pins on breakpoint-free behavioural sources, 2.5 and 3 ps step limits were tried again on `dly_switch` at ff, under the same rule as the note above. At 2.5 ps the run finished at 23,018 time points against 27,947 and took 327 CPU s against about 388 CPU s, but the excursion rose from 0.012 to 0.111 ps, the shortest pulse moved from 117.46 to 117.34 ps, the latency from 2.68 to 2.69 periods and the worst change from 95 to 96 to 39 to 40, and the settled delays moved by up to 1.55 ps. At 3 ps the run stopped at 4.47 ns with a time step too small on dqs_t (26 CPU s). The deck keeps the 2 ps limit, and the other corners were not run. The runs were `signoff sim signoff/kradex.toml dly_switch --corner ff --at wscale=1` on commit fd588d0 with the step limit changed.
+
 ## Lane
 
 **Lane run killed at its time-out.** The first lane run at tt took longer than the bench's 30 minutes and was stopped with no figures. The lane holds about 2,000 BSIM-CMG devices, and at a 1 to 2 ps step each device evaluation costs about 10 µs, so 27 ns of lane took about 40 minutes with other runs beside it. The run was shortened to 23 words (25 ns, still 33 settling bits and 128 compared bits), the bench time-out raised to 60 minutes, and the byte's current sources were put on the clock sources' own breakpoints (below).
