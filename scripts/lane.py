@@ -252,6 +252,11 @@ def pwl_bits(bits, start, period, edge, high):
     return points
 
 
+def pwl_text(points):
+    """Points as the value list of a PWL source"""
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
 def pwl_time(points, value="{:.6g}"):
     # A behavioural source sets no breakpoints. A PWL corner is one, and ngspice cuts the step
     # to a tenth after it, which cost the lane about 16% of its time points.

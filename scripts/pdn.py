@@ -319,12 +319,12 @@ def write_stimulus(run_dir, corner, stream, tstop, wave_t, wave_i):
     lines = [
         "* VDDQ bounce stimulus, written by scripts/pdn.py",
         f".param t0={lane.T0:.6e} tstop={tstop:.6e}",
-        f"Vdata dsrc 0 PWL({lane.pwl_bits(stream[:, lane.VICTIM], ORIGIN + VICTIM_DELAY, UI, 20e-12, vdd)})",
+        f"Vdata dsrc 0 PWL({lane.pwl_text(lane.pwl_bits(stream[:, lane.VICTIM], ORIGIN + VICTIM_DELAY, UI, 20e-12, vdd))})",
     ]
 
     # Drive the aggressors with their bits
     for name, line in zip(("agg1_src", "agg2_src"), lane.AGGRESSORS):
-        pwl = lane.pwl_bits(stream[:, line], ORIGIN + lane.TX_DELAY, UI, 30e-12, vddq)
+        pwl = lane.pwl_text(lane.pwl_bits(stream[:, line], ORIGIN + lane.TX_DELAY, UI, 30e-12, vddq))
         lines.append(f"V{name} {name} 0 PWL({pwl})")
 
     # Fire the other eight lines' currents

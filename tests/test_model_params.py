@@ -528,6 +528,14 @@ def test_pwl_time_holds_the_last_value_past_the_run():
     assert np.all(np.diff(times) > 0)
 
 
+def test_pwl_text_lists_plain_number_pairs():
+    points = lane.pwl_bits([1, 0], 1e-9, 1e-9, 20e-12, 0.7)
+    text = lane.pwl_text(points)
+    assert "(" not in text and "np." not in text
+    values = [float(field) for field in text.split()]
+    assert np.allclose(values[:6], [0, 0.7, 2e-9, 0.7, 2.02e-9, 0])
+
+
 def test_lane_segment_finds_the_rotated_prbs(tmp_path):
     import measure
     count = 8 * 40

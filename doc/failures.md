@@ -287,3 +287,5 @@ Errors, bits, latency, energy and the Vref word offset were unchanged at both co
 **The shunt costs no time on a quiet machine.** The lane run.sp files of that sign-off run, rerun alone on separate cores of an otherwise quiet machine with `rusage`, took 718 and 718 s of analysis at ss with and without the 1 TΩ shunt (14,030 and 14,032 time points) and 687 and 700 s at ss with doubled wire loads, so the shunt itself is free. Two of them pinned to cores 0 and 1 side by side took 717 and 687 s, so two lanes on two cores do not slow each other either. The ff lane took 837 s for 15,799 time points. The 1,060 to 1,340 CPU s that the sign-off run of commit d967aed gave its lanes came from the other benches running on the remaining six cores at the time, and the earlier shunt figures above were measured under the same load. The behavioural bench sources of commit c254714 were then put back with the shunt kept. The ff lane now finishes, and against commit 8cc4fef (d967aed at ff) the eye moved by at most 0.22 mV and 0.0009 UI, the strobe edge by 0.08 ps and the sampler clock to q by 0.04 ps, all below the 1 ps grid that the lane reads its waves on: 521.76 mV and 0.9316 UI at tt, 320.11 mV and 0.7317 UI at ss, 654.03 mV and 0.9766 UI at ff and 292.36 mV and 0.7025 UI at ss with doubled wire loads, no error in 128 bits at any of them. The transistor part took 629, 592, 722 and 586 CPU s at tt, ss, ff and ss with doubled wire loads, four lanes side by side with two other runs (`signoff sim signoff/kradex.toml lane --corner C --at wscale=W -j 1` at each, commit d409208).
 
 **Instance multiplier on OSDI devices.** `m` on a subcircuit instance scaled the resistors and capacitors inside but not the BSIM-CMG devices, whose current stayed at one copy, and nested subcircuits stopped with a parameter mismatch. So the eight identical vref_kick lines and the six serialiser predriver loads stay as separate instances.
+
+**Bounce bench stopped on the lane's point lists.** With the lane's word sources written as behavioural pwl functions, `lane.pwl_bits` returned a list of points, and the `pdn` bench, which writes PWL sources from the same function, put the Python list into its deck. ngspice refused the source and the bench stopped at tt, ss and ff in the sign-off run of commit a66b329. The lane now gives the PWL value list through `lane.pwl_text`, with a test, and `pdn` writes its sources exactly as before: 24.55 / 38.32 mV at tt, 17.47 / 27.86 mV at ss and 31.40 / 46.23 mV at ff with DBI on and off, the figures of the datasheet (`signoff sim signoff/kradex.toml pdn --corner C` after the change, about 50 CPU s a corner).
