@@ -291,4 +291,4 @@ The repaired receive path (eye measure, strobe buffer, sampler output buffers, 2
      - The sign-off run of commit 8c11868 took 139.4 minutes on two cores, and a clean clone of 065109a 105.8 minutes, against 100.
      - high
      - Aim each fault at a short bench, bring the mismatch run to a fixed CPU budget and publish each bench's CPU beside its limit.
-     - Every fault aims at a short bench: the input-pair fault at the sampler bench (row ``sampler_decisions``, 12 wrong decisions under the patch at tt), and the dropped net derate at the fit bench, which times the placed cells on placement parasitics through the constraint and derate step it shares with the final timing (row ``fit_derate``, 0.00% under the patch). dly writes each index just ahead of the edge that takes it, so a fine index owns one strobe period, dly_switch drives its code pins without breakpoints and owns three strobe periods a change, and the mismatch run and the model's decks take looser tolerances and shorter slots. The sign-off run of commit d967aed on two cores had used 13,031 CPU s in its first 110 minutes, on course for about two hours, and the README gives each bench's CPU beside its budget. Open (``ci_cpu_budget``, ``lane_cpu``, ``delay_mc_cpu``, ``delay_switch_cpu``): the lane's transistor part still takes about 3.3 CPU s a bit alone, and a 1 TΩ node shunt that the ff lane needs to finish adds to it.
+     - Every fault aims at a short bench: the input-pair fault at the sampler bench (row ``sampler_decisions``, 12 wrong decisions under the patch at tt), and the dropped net derate at the fit bench, which times the placed cells on placement parasitics through the constraint and derate step it shares with the final timing (row ``fit_derate``, 0.00% under the patch). dly writes each index just ahead of the edge that takes it, so a fine index owns one strobe period, dly_switch drives its code pins without breakpoints and owns three strobe periods a change, and the mismatch run and the model's decks take looser tolerances and shorter slots. The lane's bench clocks and words set no time-step breakpoints, and its 1 TΩ node shunt costs nothing on a quiet machine. The sign-off run of commit a66b329 on two cores took 90.6 minutes and 10,694 CPU s with 5 of 5 faults caught, but stopped red on the ``pdn`` bench, which commit ba43d31 mends, and the README gives each bench's CPU beside its budget. Open (``ci_cpu_budget`` until a green two-core run, ``lane_cpu``, ``delay_mc_cpu``, ``delay_switch_cpu``): the lane's transistor part takes 3.0 to 3.7 CPU s a bit.

@@ -91,25 +91,25 @@ These targets run one part at a time:
 | `make model-cases` | the tt and ff parameter includes that the logic bench reads |
 | `make plots` | the plots in `doc/plots` from the last runs under `build/` |
 
-The sign-off run of commit d967aed, `.ci/run` on a clean clone restricted to two cores (`taskset -c 0,1`) with an empty HOME, had used 13,031 CPU s in its first 110 minutes with the dly_mc bench and the planted faults still to finish, so it runs for about two hours, over the 100 minutes it is held to. The lanes take most of it. The 1 TΩ node shunt that the ff lane needs with the sampler's new output stage raised them from 3,829 CPU s in the finished run of commit 0005f60 (135.3 minutes) to 5,049. The planted faults now cost little, and dly and the model's decks are cheaper. The table gives each bench's CPU time in the run of commit d967aed, read once a second from the processes working in each run folder of the clone, beside the budget that a 90-minute run on two cores allows it.
+The sign-off run of commit a66b329, `.ci/run` on a clean clone restricted to two cores (`taskset -c 0,1`) with an empty HOME and the machine's other cores idle, took 90.6 minutes and 10,694 CPU s (178 CPU minutes). It ended with SIGNOFF FAIL, because the `pdn` bench stopped at its deck at every corner, a fault of the lane's stimulus change that commit ba43d31 mends (see the design failure notes). The three `pdn` runs take about 50 CPU s each, so the run would take about 92 minutes with them. The four lanes took 480 to 585 CPU s each for their transistor part. In the run of commit d967aed they took 1,060 to 1,340 with other simulations on the machine's remaining cores, which slowed every bench. The table gives each bench's CPU time in the run of commit a66b329, read once a second from the processes working in each run folder of the clone, which misses the shortest processes, beside the budget that a 90-minute run on two cores allows it.
 
 | bench | runs | CPU (s) | budget (s) |
 |---|---|---|---|
-| lane, with its model part | tt, ss, ff, ss with doubled wire loads | 5,049 | 2,800 |
-| dly | tt, ss, ff, ss with doubled wire loads | 1,828 | 1,300 |
-| dly_switch | tt, ss, ff, ss with doubled wire loads | 1,848 | 1,000 |
-| dly_mc | ss, ff | 389, both runs unfinished | 1,200 |
-| flow | one, on up to two threads | 1,229 | 1,300 |
-| model | tt, ss, ff, ss with doubled wire loads | 881 | 900 |
-| rx_slice | tt, ss, ff | 291 | 300 |
-| vref_kick | tt, ss, ff | 280 | 300 |
-| sampler_mc | tt, ss, ff | 226 | 250 |
-| serialiser | tt, ss, ff | 165 | 200 |
-| pdn | tt, ss, ff | 212 | 200 |
-| ibis | tt, ss, ff | 120 | 150 |
-| fit, rx_div, logic, sampler, driver, vref, rx_strobe, channel, reset | all their runs | 334 | 400 |
-| planted faults, tests, installs and signoff itself | | 177, faults not yet run | 500 |
-| total | | 13,029 in 110 minutes | 10,800 |
+| lane, with its model part | tt, ss, ff, ss with doubled wire loads | 2,897 | 2,800 |
+| dly | tt, ss, ff, ss with doubled wire loads | 1,144 | 1,300 |
+| dly_switch | tt, ss, ff, ss with doubled wire loads | 1,630 | 1,000 |
+| dly_mc | ss, ff | 1,324 | 1,200 |
+| flow | one, on up to two threads | 1,144 | 1,300 |
+| model | tt, ss, ff, ss with doubled wire loads | 740 | 900 |
+| rx_slice | tt, ss, ff | 270 | 300 |
+| vref_kick | tt, ss, ff | 227 | 300 |
+| sampler_mc | tt, ss, ff | 175 | 250 |
+| serialiser | tt, ss, ff | 157 | 200 |
+| pdn | tt, ss, ff | 34, stopped at its deck | 200 |
+| ibis | tt, ss, ff | 98 | 150 |
+| fit, rx_div, logic, sampler, driver, vref, rx_strobe, channel, reset | all their runs | 288 | 400 |
+| planted faults, tests, installs and signoff itself | | 319 | 500 |
+| total | | 10,447 (10,694 by the run's own count) | 10,800 |
 
 `--corner` also applies to the doubled-wire rows, so at any corner `signoff sim` runs the lane, the model, dly and the sampler a second time with wscale = 2.
 

@@ -146,7 +146,7 @@ The lane bench runs one DQ on transistors from logic word to logic word with the
 | strobe swing at the samplers (% of VDD) | lane | 103 | 103 | 103 | ≥ 95 |
 | sampler clock to q on the trained codes, both decisions (ps) | lane | 18.2 | 25.7 | 13.6 | ≤ 40 |
 
-The sampler clock-to-q row reads q of both samplers on both decisions, and the later of q and qb, from the lane runs of commits 8cc4fef (tt and ss) and d967aed (ff), whose eyes, errors, edges and energy repeat those above to the printed digit. The eye is folded about its own centre over 3 UI, and a passing span that reaches either end of the fold stops the run with an error rather than a clipped figure. `doc/plots/eye_tt.png` and `doc/plots/eye_ss.png` show the far-end eyes of these runs with the trained Vref and sampling instants. `doc/plots/bathtub_ss.png` shows the model's bathtubs at 1e-12 at every corner and a Vref scan at ss.
+The sampler clock-to-q row reads q of both samplers on both decisions, and the later of q and qb, from the lane runs of commits 8cc4fef (tt and ss) and d967aed (ff), whose eyes, errors, edges and energy repeat those above to the printed digit. The lane in the sign-off run of commit a66b329, whose bench clocks and words set no time-step breakpoints, repeats them within its 1 ps grid: 521.8, 320.1 and 654.0 mV, 0.932, 0.732 and 0.977 UI, strobe edges of 8.66, 13.84 and 5.98 ps and clock to q of 18.16, 25.67 and 13.67 ps at tt, ss and ff, and 292.4 mV, 0.703 UI, 21.55 ps and 32.73 ps at ss with doubled wire loads, with no error at any of them. The eye is folded about its own centre over 3 UI, and a passing span that reaches either end of the fold stops the run with an error rather than a clipped figure. `doc/plots/eye_tt.png` and `doc/plots/eye_ss.png` show the far-end eyes of these runs with the trained Vref and sampling instants. `doc/plots/bathtub_ss.png` shows the model's bathtubs at 1e-12 at every corner and a Vref scan at ss.
 
 `make budget CORNER=ss` sums the timing budget of a model run by hand, and `python3 scripts/timing_budget.py FOLDER` does the same on a lane run's folder. On the lane run at ss of commit 8cc4fef (`signoff sim signoff/kradex.toml lane --corner ss`), which trains on delay index 25, it comes to 72.7 ps (0.581 UI): ISI 16.8 ps, the strobe phase skew over mismatch 14.1 ps, random jitter at 1e-12 14.1 ps, crosstalk 8.5 ps, drift between re-centrings 7.0 ps, supply-noise jitter 3.0 ps, and allowances for duty (3.0 ps), mux mismatch (4.0 ps), rise and fall skew (0.3 ps) and supply (2.0 ps). That leaves 0.42 UI. The phase skew term is the mismatch run's figure at the corner (14.05 ps at ss and 11.11 ps at ff, commit 0b6301b, the larger at tt), because one trained code serves both phases. The strobe delay table comes from a strobe that toggles every UI, as in operation, because a lone pulse put the falling insertion delay up to 55 ps short of the rising one at ss with doubled wire loads.
 
@@ -348,8 +348,8 @@ The controller serves one byte of eight DQ at 8 Gb/s, so with every net toggling
 - The crossed corners (document Crossed corners) were run once on the block benches, before the delay line's fine loads were split and before its taps were widened, the strobe buffer tapered and the sampler's latch buffered, and are not part of CI.
 - At ss with every wire load doubled, the far-end eye (293 mV, 0.70 UI) misses the 300 mV of its stretch row, and the driver's pull-up dead time is 10.06 ps against the project's 3 to 10 ps.
 - The skew between the two sampling phases over mismatch (14.05 ps at ss, 11.11 ps at ff) misses the project's 6.2 ps. It is a duty error of the single-ended strobe before the phase split, and a duty corrector or a line that carries both phases is not built.
-- The delay line's mismatch run takes 786 and 916 CPU s at ss and ff on a loaded machine against 1,200 for both in a two-core sign-off run, the switching bench 461 to 585 CPU s a corner against about 150, and the lane's transistor part more than 3 CPU s a bit against about 2.
-- The sign-off run of commit d967aed on two cores runs for about two hours (13,031 CPU s in its first 110 minutes), over the 100 minutes it is held to (see the README).
+- In the two-core sign-off run of commit a66b329 the delay line's mismatch run took 1,324 CPU s for ss and ff against 1,200, the switching bench 365 to 489 CPU s a run against about 150, and the lane's transistor part 3.0 to 3.7 CPU s a bit against about 2.
+- That run took 90.6 minutes on two cores, within the 100 minutes it is held to, but stopped red on the `pdn` bench, which a later commit mends (see the README).
 - The findings of the review of the built byte that are still open are listed in the design review and in `signoff/pending`.
 - A read path driven by a DRAM-side driver model, and per-bit deskew, are not built.
 

@@ -202,7 +202,7 @@ Each entry gives what failed, the cause and the fix, in the order met.
 
 **Flow over its 20-minute goal.** The flow of the leaner logic takes 1,375 CPU s on one thread, 1,140 of them in detailed routing, against 2,243 and 1,963 before, so it is 23 minutes against a goal of 20. The rest is the routing of about 11,400 cells in a core at 35% utilisation.
 
-**Router time does not follow the placement.** Five settings were each run through the whole flow on two cores from commit fd588d0 (`signoff sim signoff/kradex.toml flow --corner tt` under `taskset`), against 1,127 CPU s and 931 in detailed routing for the flow as it stands. Every one ended with no violation and met every slack, and none took the router below 930 CPU s: a placement density of 0.62 with two sites of padding (962 CPU s of routing), M2 and M3 adjustments of 0.90 and 0.65 (954), area-oriented mapping in ABC (970, core 3,730 µm²), a core utilisation of 28% with a density of 0.42 (967, core 4,641 µm² against 3,704), and vias in pins on M1 only (954). The flow keeps its settings, and its CPU time stays at about 1,130 to 1,260 CPU s.
+**Router time does not follow the placement.** Five settings were each run through the whole flow on two cores from commit fd588d0 (`signoff sim signoff/kradex.toml flow --corner tt` under `taskset`), against 1,127 CPU s and 931 in detailed routing for the flow as it stands. Every one ended with no violation and met every slack, and none took the router below 930 CPU s: a placement density of 0.62 with two sites of padding (962 CPU s of routing), M2 and M3 adjustments of 0.90 and 0.65 (954), area-oriented mapping in ABC (970, core 3,730 µm²), a core utilisation of 28% with a density of 0.42 (967, core 4,641 µm² against 3,704), and vias in pins on M1 only (954). The router's first pass left 1,213 to 1,563 violations in every run, mostly end-of-line keep-outs on M2 and spacing at cell pins, so its second pass re-routed nearly every window and took about 460 CPU s each time. The flow keeps its settings, and its CPU time stays at about 1,130 to 1,260 CPU s.
 
 **Tool pitfalls.** `nproc` honours `OMP_NUM_THREADS`, which signoff sets to 1 for a bench, so the flow runs on one thread under signoff and on up to four by hand. `checker` is a keyword of SystemVerilog 2009 and cannot name an instance. Icarus rejects enum values from a ternary without a cast. Verilator is two-state, so `$isunknown` never fires there, and the reset test runs in Icarus. A loopback of 994 ps in place of 1000 ps slipped a bit every few hundred words.
 
