@@ -116,7 +116,7 @@ Write CMD.train after reset with the pattern and DBI mode set in MODE. The seque
 3. frames on a marker word to find the word boundary,
 4. verifies the codes with the lockstep PRBS compare over CHECK_WORDS words.
 
-STATUS.trained is set when all four steps pass. A closed eye ends the sweep by time-out with STATUS.timeout and STATUS.closed_eye set, and the codes return to their reset values. With MODE.track_auto set, tracking re-checks five codes at each edge of the delay window every TRACK_INTERVAL and follows an edge that moves by at most one code between runs. It raises retrain_needed when the start code fails, an edge is lost or the window touches an end of the line.
+STATUS.trained is set when all four steps pass. A closed eye ends the sweep by time-out with STATUS.timeout and STATUS.closed_eye set. The Vref code returns to its reset value (32), and the delay index is left where the sweep stopped (127). With MODE.track_auto set, tracking re-checks five codes at each edge of the delay window every TRACK_INTERVAL and follows an edge that moves by at most one code between runs. It raises retrain_needed when the start code fails, an edge is lost or the window touches an end of the line.
 
 | figure | source | tt | ss | ff | limit |
 |---|---|---|---|---|---|
